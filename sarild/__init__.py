@@ -1,0 +1,1 @@
+"""Sarild design scripts: bench drivers, measurements and the loop model."""
