@@ -1,6 +1,7 @@
 """Running ngspice decks from command benches and make targets."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -33,6 +34,30 @@ def workdir(name):
     return path
 
 
+def kit_cells(names=("sky130_fd_sc_hd__buf_2",), folder=None):
+    """A run-time copy of the named kit standard cells, for decks that use a few of them."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    library = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise SimulationError(f"{library}: no such file")
+    wanted = {name.lower() for name in names}
+    kept, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1].lower() in wanted:
+            inside = True
+            wanted.discard(words[1].lower())
+        if inside:
+            kept.append(line)
+            if words[:1] == [".ends"]:
+                inside = False
+    if wanted:
+        raise SimulationError(f"kit cells not found: {', '.join(sorted(wanted))}")
+    path = Path(folder or workdir("kit")) / "kit_cells.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
 def header_lines():
     """Model and cell includes for a deck.
 
@@ -55,10 +80,11 @@ def header_lines():
     return lines
 
 
-def run(deck, name, folder, timeout=None):
+def run(deck, name, folder, timeout=None, tolerate=()):
     """Write DECK (without its title line) to FOLDER/NAME.sp, run it, return the log.
 
     A deck whose run prints an error, or exits non-zero, raises SimulationError.
+    Error lines that match a pattern in TOLERATE are left to the caller.
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
@@ -71,8 +97,9 @@ def run(deck, name, folder, timeout=None):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
+           if (line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+               or "timestep too small" in line.lower())
+           and not any(re.search(pattern, line) for pattern in tolerate)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{path}: exit {done.returncode}; " + "; ".join(bad[:3]))
     return log
@@ -94,3 +121,54 @@ def read_wrdata(path, count):
     if data.shape[0] < 2 or data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: expected {2 * count} finite columns, got {data.shape}")
     return data[:, 0], data[:, 1::2].T
+
+
+def read_raw(path, names):
+    """Vectors NAMES of a binary ngspice raw file of one real analysis.
+
+    Returns (scale, {name: values}). A missing, truncated or garbled file, or a
+    missing vector, raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such file")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode("latin-1").splitlines()
+    fields = {}
+    variables = []
+    reading = False
+    for line in header:
+        if reading:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                variables.append(parts[1].lower())
+                continue
+            reading = False
+        if line.startswith("Variables:"):
+            reading = True
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip().lower()] = value.strip()
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: garbled header") from error
+    if "complex" in fields.get("flags", "") or len(variables) != count:
+        raise SimulationError(f"{path}: expected {count} real variables, read {len(variables)}")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len("Binary:\n"))
+    if data.size < count * points or points < 2:
+        raise SimulationError(f"{path}: truncated ({data.size} values for {points} points)")
+    table = data[:count * points].reshape(points, count)
+    vectors = {}
+    for name in names:
+        key = name.lower()
+        if key not in variables:
+            raise SimulationError(f"{path}: no vector {name} (has {', '.join(variables)})")
+        vectors[name] = table[:, variables.index(key)]
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: non-finite values")
+    return table[:, 0], vectors

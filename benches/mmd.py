@@ -1,0 +1,198 @@
+"""CML-to-CMOS converter driving the multi-modulus divider at one corner."""
+
+import numpy as np
+
+from sarild import mmd
+from sarild.measure import MeasureError, crossings
+from sarild.spice import corner, read_wrdata, run, workdir
+
+INPUT_HZ = 1.6e9
+INPUT_PERIOD = 1 / INPUT_HZ
+STEP = INPUT_PERIOD / 50
+AMPLITUDE = 0.4  # each side
+COMMON_MODE = 1.2
+SOURCE_OHMS = 50
+REFERENCE_CURRENT = 50e-6
+LOAD = "20f"  # PFD input and route
+TOLERANCE = 10e-12
+GUARD = 0.5e-9
+
+START_RATIO = 16
+PRELUDE = 30e-9
+CHANGE_AFTER_EDGE = 5e-9  # the falling edge of a locked reference
+BIT_EDGE = 50e-12
+STATIC = [12] * 3 + [15] * 3 + [16] * 3 + [17] * 3 + [20] * 3
+MASH_LIKE = [13, 20, 16, 14, 19, 15, 16, 12, 17, 20, 16]
+
+SPEED_RATIO = 12
+SPEED_START, SPEED_STEP, SPEED_TOP = 1.6e9, 0.4e9, 6.4e9
+SPEED_STEPS = 2
+SPEED_PERIODS = 8
+
+
+def bit_sources(change_times, ratios):
+    """PWL sources for ratio[4:0] that hold RATIOS[0] and step at each change time."""
+    lines = []
+    for bit in range(5):
+        points = [(0.0, (ratios[0] >> bit) & 1)]
+        for time, ratio in zip(change_times, ratios[1:]):
+            level = (ratio >> bit) & 1
+            if level != points[-1][1]:
+                points += [(time, points[-1][1]), (time + BIT_EDGE, level)]
+        text = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+        lines.append(f"vr{bit} r{bit} 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def divider_deck(stop, change_times, ratios):
+    return f"""
+vddm vddm 0 {{vdd}}
+vddc vddc 0 {{vdd}}
+vsp sp 0 sin({COMMON_MODE} {AMPLITUDE} {INPUT_HZ})
+vsn sn 0 sin({COMMON_MODE} {-AMPLITUDE} {INPUT_HZ})
+rsp sp inp {SOURCE_OHMS}
+rsn sn inn {SOURCE_OHMS}
+iref vddc ib {REFERENCE_CURRENT}
+xconv inp inn to_dcc to_mmd ib vddc 0 cml2cmos
+cdcc to_dcc 0 20f
+{bit_sources(change_times, ratios)}
+xdiv to_mmd r4 r3 r2 r1 r0 out vddm 0 mmd
+cout out 0 {LOAD}
+.option method=trap
+.tran {STEP:.6e} {stop:.6e}
+.control
+run
+let vin = v(inp) - v(inn)
+wrdata divider.txt v(out) v(to_mmd) vin i(vddm) i(vddc)
+.endc
+"""
+
+
+def simulate(folder, name, stop, change_times, ratios):
+    run(divider_deck(stop, change_times, ratios), name, folder)
+    return mmd.increasing(*read_wrdata(folder / "divider.txt", 5))
+
+
+def schedule(last_edge, sequence):
+    """Change times, 5 ns after each expected edge, and the edge that ends the last period."""
+    changes = []
+    edge, ratio = last_edge, START_RATIO
+    for following in sequence:
+        changes.append(edge + CHANGE_AFTER_EDGE)
+        edge += ratio * INPUT_PERIOD
+        ratio = following
+    return np.array(changes), edge + ratio * INPUT_PERIOD
+
+
+def mean_current(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("too few points for a mean current")
+    return -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def divides(folder, frequency):
+    """True when ratio 12 holds over the last half of a short run at FREQUENCY."""
+    period = 1 / frequency
+    edge = period * 0.15
+    stop = SPEED_PERIODS * SPEED_RATIO * period
+    deck = f"""
+vddm vddm 0 {{vdd}}
+vin in 0 pulse(0 {{vdd}} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})
+xdiv in 0 {{vdd}} {{vdd}} 0 0 out vddm 0 mmd
+cout out 0 {LOAD}
+.option method=trap
+.tran {period / 50:.4e} {stop:.4e}
+.control
+run
+wrdata speed.txt v(out)
+.endc
+"""
+    run(deck, "speed", folder)
+    time, values = mmd.increasing(*read_wrdata(folder / "speed.txt", 1))
+    edges = crossings(time, values[0], corner()["vdd"] / 2)
+    edges = edges[edges > stop / 2]
+    if edges.size < 3:
+        return False
+    count, _ = mmd.ratio_errors(edges, [SPEED_RATIO] * (edges.size - 1), period, TOLERANCE)
+    return count == 0
+
+
+def main():
+    folder = workdir("mmd")
+    half = corner()["vdd"] / 2
+
+    # EDGE PHASE AT THE START RATIO
+    time, values = simulate(folder, "prelude", PRELUDE, [], [START_RATIO])
+    edges = crossings(time, values[0], half)
+    if edges.size < 3:
+        raise MeasureError("the divider gave fewer than three edges in the prelude")
+    start_errors, _ = mmd.ratio_errors(edges[-3:], [START_RATIO] * 2, INPUT_PERIOD, TOLERANCE)
+    if start_errors:
+        raise MeasureError("the divider had not settled at the start ratio in the prelude")
+    last_edge = edges[-1]
+
+    # STATIC AND MASH-LIKE RATIOS
+    sequence = STATIC + MASH_LIKE
+    changes, final_edge = schedule(last_edge, sequence)
+    stop = final_edge + 2e-9
+    time, values = simulate(folder, "divider", stop, changes, [START_RATIO] + sequence)
+    out, to_mmd, vin, mmd_supply, conv_supply = values
+    edges = crossings(time, out, half)
+    edges = edges[edges > last_edge - GUARD]
+    expected_count = len(sequence) + 2
+    if edges.size != expected_count:
+        print(f"divider gave {edges.size} edges after the prelude where {expected_count} were due")
+    expected = mmd.ratio_at_edges(edges[:-1], changes, [START_RATIO] + sequence, GUARD)
+    errors, lengths = mmd.ratio_errors(edges, expected, INPUT_PERIOD, TOLERANCE)
+    errors += abs(expected_count - edges.size)
+    for ratio, length in zip(expected, lengths):
+        if abs(length - ratio) * INPUT_PERIOD > TOLERANCE:
+            print(f"period of ratio {ratio} measured {length:.3f} input cycles")
+
+    # CURRENTS OVER THE STATIC 16 BLOCK
+    block = [index for index, ratio in enumerate(expected) if ratio == 16]
+    start, stop_block = edges[block[0]], edges[block[-1] + 1]
+    mmd_ma = mean_current(time, mmd_supply, start, stop_block) * 1e3
+    conv_ma = mean_current(time, conv_supply, start, stop_block) * 1e3
+
+    # DELAYS
+    window = time > last_edge
+    clock_edges = crossings(time[window], to_mmd[window], half)
+    mmd_delay = mmd.edge_delay(clock_edges, edges[1:], INPUT_PERIOD)
+    input_edges = crossings(time[window], vin[window], 0.0)
+    conv_delay = mmd.edge_delay(input_edges, clock_edges[1:], INPUT_PERIOD)
+
+    print(f"ratio_errors = {errors}")
+    print(f"mmd_current_ma = {mmd_ma:.4f}")
+    print(f"cml2cmos_current_ma = {conv_ma:.4f}")
+    print(f"mmd_delay_ps = {mmd_delay * 1e12:.1f}")
+    print(f"cml2cmos_delay_ps = {conv_delay * 1e12:.1f}")
+
+    # SPEED, COARSE
+    # Pass and fail are not monotonic in frequency. Once the mod path of the
+    # first cell runs past one input period the pulse is caught one cycle
+    # later and the count is right again, so the sweep climbs from the
+    # working frequency and stops at the first failure before it bisects.
+    low = None
+    frequency = SPEED_START
+    while frequency <= SPEED_TOP and divides(folder, frequency):
+        low = frequency
+        frequency += SPEED_STEP
+    if low is None:
+        raise MeasureError(f"ratio {SPEED_RATIO} fails at {SPEED_START / 1e9:g} GHz from a square input")
+    if frequency <= SPEED_TOP:
+        high = frequency
+        for _ in range(SPEED_STEPS):
+            middle = (low + high) / 2
+            if divides(folder, middle):
+                low = middle
+            else:
+                high = middle
+    else:
+        print(f"ratio {SPEED_RATIO} still divides at the top of the sweep")
+    print(f"mmd_max_input_ghz = {low / 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,153 @@
+"""Tuning-curve figures for the VCO bench."""
+
+import numpy as np
+
+from sarild.measure import MeasureError, frequency as crossing_frequency
+
+
+def _table(vctrl, frequency):
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctrl.ndim != 1 or vctrl.size < 2:
+        raise MeasureError("vctrl must be a 1-D array of two or more points")
+    if frequency.ndim != 2 or frequency.shape[1] != vctrl.size or frequency.shape[0] < 1:
+        raise MeasureError(f"frequency must be codes x {vctrl.size}, got {frequency.shape}")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise MeasureError("tuning table holds a non-finite point")
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("vctrl does not increase")
+    if np.any(frequency <= 0):
+        raise MeasureError("tuning table holds a frequency of zero or less")
+    return vctrl, frequency
+
+
+def _inside(vctrl, low, high):
+    keep = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+    if not (np.any(np.isclose(vctrl, low)) and np.any(np.isclose(vctrl, high))):
+        raise MeasureError(f"table has no point at {low:g} V or {high:g} V")
+    return keep
+
+
+def code_ranges(vctrl, frequency, low, high):
+    """Lowest and highest frequency of each code with vctrl within LOW..HIGH."""
+    vctrl, frequency = _table(vctrl, frequency)
+    keep = _inside(vctrl, low, high)
+    inside = frequency[:, keep]
+    return inside.min(axis=1), inside.max(axis=1)
+
+
+def bank_span(vctrl, frequency, low, high):
+    """Lowest and highest frequency over every code within the control range."""
+    bottom, top = code_ranges(vctrl, frequency, low, high)
+    return bottom.min(), top.max()
+
+
+def overlaps_pct(vctrl, frequency, low, high):
+    """Overlap of codes k and k+1, in percent of the middle of the shared span.
+
+    A gap between two codes gives a negative overlap.
+    """
+    bottom, top = code_ranges(vctrl, frequency, low, high)
+    if bottom.size < 2:
+        raise MeasureError("overlap needs two or more codes")
+    shared_low = np.maximum(bottom[:-1], bottom[1:])
+    shared_high = np.minimum(top[:-1], top[1:])
+    middle = 0.5 * (shared_low + shared_high)
+    return (shared_high - shared_low) / middle * 100.0
+
+
+def overlap_min_pct(vctrl, frequency, low, high):
+    return float(np.min(overlaps_pct(vctrl, frequency, low, high)))
+
+
+def code_steps_pct(vctrl, frequency, at):
+    """Step between adjacent codes at vctrl AT, in percent of their mean."""
+    vctrl, frequency = _table(vctrl, frequency)
+    match = np.nonzero(np.isclose(vctrl, at))[0]
+    if match.size != 1:
+        raise MeasureError(f"table has no point at {at:g} V")
+    column = frequency[:, match[0]]
+    if column.size < 2:
+        raise MeasureError("code steps need two or more codes")
+    return np.abs(np.diff(column)) / (0.5 * (column[:-1] + column[1:])) * 100.0
+
+
+def kvco(vctrl, frequency_row, low=0.6, high=1.2):
+    """Mean gain over LOW..HIGH and the largest deviation of a local slope from it.
+
+    Returns (gain in Hz/V, deviation in percent of the mean gain).
+    """
+    vctrl, table = _table(vctrl, np.atleast_2d(frequency_row))
+    if table.shape[0] != 1:
+        raise MeasureError("kvco takes one code")
+    row = table[0]
+    keep = _inside(vctrl, low, high)
+    points, values = vctrl[keep], row[keep]
+    if points.size < 2:
+        raise MeasureError("kvco needs two or more points")
+    mean = (values[-1] - values[0]) / (points[-1] - points[0])
+    if mean == 0:
+        raise MeasureError("no tuning over the kvco span")
+    local = np.diff(values) / np.diff(points)
+    return mean, float(np.max(np.abs(local - mean)) / abs(mean) * 100.0)
+
+
+def nearest_code(vctrl, frequency, target, at):
+    """The code whose frequency at vctrl AT lies nearest TARGET."""
+    vctrl, frequency = _table(vctrl, frequency)
+    match = np.nonzero(np.isclose(vctrl, at))[0]
+    if match.size != 1:
+        raise MeasureError(f"table has no point at {at:g} V")
+    return int(np.argmin(np.abs(frequency[:, match[0]] - target)))
+
+
+def setting_for(vctrl, frequency, target, low, high):
+    """Code and vctrl that give TARGET, the vctrl nearest the middle of LOW..HIGH.
+
+    vctrl is interpolated linearly on each code's curve. Raises when no code
+    reaches TARGET within the control range.
+    """
+    vctrl, frequency = _table(vctrl, frequency)
+    keep = _inside(vctrl, low, high)
+    points = vctrl[keep]
+    middle = 0.5 * (low + high)
+    best = None
+    for code, row in enumerate(frequency[:, keep]):
+        for index in range(points.size - 1):
+            f0, f1 = row[index], row[index + 1]
+            if min(f0, f1) <= target <= max(f0, f1) and f0 != f1:
+                found = points[index] + (target - f0) * (points[index + 1] - points[index]) / (f1 - f0)
+                if best is None or abs(found - middle) < abs(best[1] - middle):
+                    best = (code, float(found))
+    if best is None:
+        raise MeasureError(f"no code reaches {target:g} within {low:g} to {high:g} V")
+    return best
+
+
+def amplitude(time, value, start):
+    """Half the peak-to-peak of VALUE after START."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value must be equal 1-D arrays")
+    window = value[time >= start]
+    if window.size < 3 or not np.all(np.isfinite(window)):
+        raise MeasureError(f"no usable points after {start:g} s")
+    return 0.5 * (window.max() - window.min())
+
+
+def oscillation(time, difference, settle, window=2e-9, minimum=0.15):
+    """Frequency and amplitude of a steady oscillation after SETTLE.
+
+    The amplitude over the last WINDOW must reach MINIMUM volts and 0.9 of the
+    amplitude over the first WINDOW after SETTLE, because a kicked tank rings
+    on for a few nanoseconds even when the pair cannot sustain it.
+    """
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    found = crossing_frequency(time, difference, 0.0, start=settle, minimum_cycles=15)
+    early = amplitude(time[time <= settle + window], difference[time <= settle + window], settle)
+    late = amplitude(time, difference, time[-1] - window)
+    if late < minimum or late < 0.9 * early:
+        raise MeasureError(f"no steady oscillation (amplitude {early:.3f} V, then {late:.3f} V)")
+    return found, late

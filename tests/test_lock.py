@@ -1,0 +1,171 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sarild import lock, mash
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 10e-9
+FRAC = mash.fraction_word(0.96)
+N = 15 + FRAC / mash.MODULUS
+VCO_PERIOD = PERIOD / N
+
+
+def synthetic_loop(cycles=400, settle=60e-12, tau=20.0, static=0.0, drift=0.0):
+    """Edges of an ideal loop: the MASH phase plus a decaying error."""
+    offsets = mash.offsets(FRAC, cycles)
+    phase = mash.quantisation_phase(offsets[:cycles - 1], FRAC, VCO_PERIOD)
+    k = np.arange(cycles)
+    error = settle * np.exp(-k / tau) + static + drift * k
+    refs = 1e-9 + PERIOD * np.arange(cycles + 5)
+    divs = refs[2:cycles + 2] + phase - phase.mean() + error
+    return refs, divs, offsets, error
+
+
+# PHASE ERRORS
+def test_known_phase_error():
+    refs = 1e-9 + PERIOD * np.arange(20)
+    times, errors = lock.phase_errors(refs, refs[3:15] + 130e-12, PERIOD)
+    assert np.allclose(errors, 130e-12, rtol=0, atol=1e-15)
+    assert np.allclose(times, refs[3:15], rtol=0, atol=1e-15)
+
+
+def test_early_divider_reads_negative():
+    refs = 1e-9 + PERIOD * np.arange(20)
+    _, errors = lock.phase_errors(refs, refs[3:15] - 70e-12, PERIOD)
+    assert np.allclose(errors, -70e-12, rtol=0, atol=1e-15)
+
+
+def test_swapped_inputs_flip_the_sign():
+    refs = 1e-9 + PERIOD * np.arange(20)
+    divs = refs + 200e-12
+    _, forward = lock.phase_errors(refs, divs[2:12], PERIOD)
+    _, swapped = lock.phase_errors(divs, refs[2:12], PERIOD)
+    assert np.allclose(forward, -swapped, rtol=0, atol=1e-15)
+    assert np.allclose(forward, 200e-12, rtol=0, atol=1e-15)
+
+
+def test_cycle_slip_fails():
+    refs = 1e-9 + PERIOD * np.arange(20)
+    divs = np.delete(refs[2:15], 5) + 10e-12
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(refs, divs, PERIOD)
+
+
+def test_far_edge_fails():
+    refs = 1e-9 + PERIOD * np.arange(20)
+    divs = refs[2:15] + 10e-12
+    divs[4] += 0.5 * PERIOD
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(refs, divs, PERIOD)
+
+
+@pytest.mark.parametrize("bad", [[], [1e-9], [2e-9, 1e-9, 3e-9], [1e-9, np.nan, 3e-9]])
+def test_garbled_edges_fail(bad):
+    refs = 1e-9 + PERIOD * np.arange(20)
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(refs, bad, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.phase_errors(bad, refs, PERIOD)
+
+
+# MASH CORRECTION AND LOCK
+def test_correction_recovers_the_loop_error():
+    refs, divs, offsets, error = synthetic_loop()
+    _, raw = lock.phase_errors(refs, divs, PERIOD)
+    corrected = lock.corrected_errors(raw, offsets, FRAC, VCO_PERIOD)
+    assert np.abs(raw[-50:]).max() > 200e-12
+    assert np.allclose(corrected, error, rtol=0, atol=1e-15)
+    assert lock.is_locked(corrected)
+
+
+def test_wrong_sign_correction_reads_unlocked():
+    refs, divs, offsets, _ = synthetic_loop()
+    _, raw = lock.phase_errors(refs, divs, PERIOD)
+    assert not lock.is_locked(lock.corrected_errors(-raw, offsets, FRAC, VCO_PERIOD))
+
+
+def test_misaligned_correction_reads_unlocked():
+    refs, divs, offsets, _ = synthetic_loop()
+    _, raw = lock.phase_errors(refs, divs, PERIOD)
+    assert not lock.is_locked(lock.corrected_errors(raw, offsets[1:], FRAC, VCO_PERIOD))
+
+
+def test_static_offset_beyond_limit_reads_unlocked():
+    assert not lock.is_locked(np.full(100, 25e-12))
+    assert lock.is_locked(np.full(100, 15e-12))
+
+
+def test_static_offset_taken_out():
+    settled = 1.25e-9 + 5e-12 * np.sin(np.arange(100))
+    assert not lock.is_locked(settled)
+    assert lock.is_locked(settled, about=1.25e-9)
+    assert not lock.is_locked(settled, about=1.2e-9)
+    times = 1e-8 * np.arange(100)
+    assert lock.settle_time(times, settled, about=1.25e-9) == pytest.approx(times[0])
+
+
+def test_drift_reads_unlocked():
+    # stays inside 20 ps but drifts 25 ps over the window
+    drifting = -12.5e-12 + 0.5e-12 * np.arange(50)
+    assert np.abs(drifting).max() <= 20e-12
+    assert not lock.is_locked(drifting)
+    assert lock.is_locked(drifting / 2)
+
+
+def test_too_few_errors_fail():
+    with pytest.raises(lock.LockError):
+        lock.is_locked(np.zeros(49))
+    with pytest.raises(lock.LockError):
+        lock.is_locked(np.full(60, np.nan))
+
+
+def test_settle_time_known_answer():
+    times = 1e-8 * np.arange(200)
+    errors = 100e-12 * np.exp(-np.arange(200) / 10.0)
+    # 100 exp(-k/10) <= 20 from k = 17 on
+    assert lock.settle_time(times, errors) == pytest.approx(times[17])
+    assert lock.settle_time(times, -errors) == pytest.approx(times[17])
+
+
+def test_settle_time_takes_the_last_excursion():
+    times = 1e-8 * np.arange(100)
+    errors = np.zeros(100)
+    errors[[10, 40]] = [30e-12, -30e-12]
+    assert lock.settle_time(times, errors) == pytest.approx(times[41])
+    errors[[10, 40]] = [-30e-12, 30e-12]
+    assert lock.settle_time(times, errors) == pytest.approx(times[41])
+
+
+def test_unsettled_end_fails():
+    with pytest.raises(lock.LockError):
+        lock.settle_time(np.arange(10.0), np.r_[np.zeros(9), 1.0])
+
+
+# VCD
+def test_vcd_known_edges_and_bus():
+    changes = lock.read_vcd(CASES / "edges.vcd")
+    # the 0-x-1 edge at 1 ns counts once, at the defined 1
+    assert np.allclose(lock.rising_edges(changes, "clk"), [1.01e-9, 11e-9], rtol=0, atol=1e-15)
+    assert list(lock.bus_value(changes, ["b1", "b0"], np.array([0.5e-9, 5e-9, 12e-9]))) == [1, 3, 2]
+
+
+def test_vcd_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(lock.LockError):
+        lock.read_vcd(tmp_path / "none.vcd")
+    text = (CASES / "edges.vcd").read_text()
+    for bad in (text.replace("#6000000", "#6e6"), text.replace("0!\n#11000000", "0?\n#11000000"),
+                text.replace("$timescale 1 fs $end", ""), text.split("$dumpvars")[0]):
+        path = tmp_path / "bad.vcd"
+        path.write_text(bad)
+        with pytest.raises(lock.LockError):
+            lock.read_vcd(path)
+
+
+def test_vcd_unknown_signal_fails():
+    changes = lock.read_vcd(CASES / "edges.vcd")
+    with pytest.raises(lock.LockError):
+        lock.rising_edges(changes, "div")
+    with pytest.raises(lock.LockError):
+        lock.bus_value(changes, ["b1", "b2"], np.array([5e-9]))

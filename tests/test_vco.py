@@ -1,0 +1,232 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sarild import vco
+from sarild.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VCTRL = np.array([0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35])
+
+
+def linear_bank(centres, gain=100e6):
+    """One row a code, each rising GAIN Hz/V about its centre at 0.9 V."""
+    return np.array([[centre + gain * (point - 0.9) for point in VCTRL] for centre in centres])
+
+
+# RANGE AND OVERLAP
+
+def test_span_known_answer():
+    table = linear_bank([3.5e9, 3.2e9, 2.9e9])
+    low, high = vco.bank_span(VCTRL, table, 0.45, 1.35)
+    assert low == pytest.approx(2.9e9 - 45e6)
+    assert high == pytest.approx(3.5e9 + 45e6)
+
+
+def test_span_ignores_points_outside_control_range():
+    table = linear_bank([3.2e9])
+    low, high = vco.bank_span(VCTRL, table, 0.6, 1.2)
+    assert low == pytest.approx(3.17e9)
+    assert high == pytest.approx(3.23e9)
+
+
+def test_overlap_known_answer():
+    # each code spans 90 MHz and the codes are 60 MHz apart, so 30 MHz is shared
+    table = linear_bank([3.26e9, 3.2e9])
+    expected = 30e6 / 3.23e9 * 100
+    assert vco.overlap_min_pct(VCTRL, table, 0.45, 1.35) == pytest.approx(expected, rel=1e-6)
+
+
+def test_overlap_gap_is_negative():
+    table = linear_bank([3.4e9, 3.2e9])
+    assert vco.overlap_min_pct(VCTRL, table, 0.45, 1.35) < 0
+
+
+def test_overlap_takes_worst_pair_in_either_order():
+    wide, narrow = 30e6, 70e6
+    falling = linear_bank([3.3e9, 3.3e9 - wide, 3.3e9 - wide - narrow])
+    rising = falling[::-1]
+    first = vco.overlaps_pct(VCTRL, falling, 0.45, 1.35)
+    assert first[1] < first[0]
+    worst = (90e6 - narrow) / (3.3e9 - wide - narrow / 2) * 100
+    assert vco.overlap_min_pct(VCTRL, falling, 0.45, 1.35) == pytest.approx(worst, rel=1e-3)
+    assert vco.overlap_min_pct(VCTRL, rising, 0.45, 1.35) == pytest.approx(worst, rel=1e-3)
+
+
+def test_overlap_does_not_depend_on_tuning_sense():
+    table = linear_bank([3.26e9, 3.2e9])
+    falling = table[:, ::-1]
+    assert vco.overlap_min_pct(VCTRL, falling, 0.45, 1.35) == pytest.approx(
+        vco.overlap_min_pct(VCTRL, table, 0.45, 1.35))
+
+
+def test_code_steps():
+    table = linear_bank([3.3e9, 3.2e9, 3.15e9])
+    steps = vco.code_steps_pct(VCTRL, table, 0.9)
+    assert steps[0] == pytest.approx(100e6 / 3.25e9 * 100)
+    assert steps[1] == pytest.approx(50e6 / 3.175e9 * 100)
+
+
+# GAIN
+
+def test_kvco_known_answer():
+    row = linear_bank([3.2e9], gain=100e6)[0]
+    gain, flatness = vco.kvco(VCTRL, row)
+    assert gain == pytest.approx(100e6)
+    assert flatness == pytest.approx(0, abs=1e-6)
+
+
+def test_kvco_catches_factor_of_two_and_sign():
+    row = linear_bank([3.2e9], gain=200e6)[0]
+    assert vco.kvco(VCTRL, row)[0] == pytest.approx(200e6)
+    assert vco.kvco(VCTRL, row[::-1])[0] == pytest.approx(-200e6)
+
+
+def test_kvco_flatness_known_answer():
+    # slopes 100, 100, 120 and 80 MHz/V give a mean of 100 and a worst local slope 20% off
+    points = [3.2e9]
+    for slope in (100e6, 100e6, 100e6, 120e6, 80e6, 100e6):
+        points.append(points[-1] + slope * 0.15)
+    gain, flatness = vco.kvco(VCTRL, np.array(points))
+    assert gain == pytest.approx(100e6)
+    assert flatness == pytest.approx(20, rel=1e-6)
+
+
+def test_nearest_code_and_setting():
+    table = linear_bank([3.3e9, 3.19e9, 3.1e9])
+    assert vco.nearest_code(VCTRL, table, 3.2e9, 0.9) == 1
+    code, setting = vco.setting_for(VCTRL, table, 3.192e9, 0.45, 1.35)
+    assert code == 1
+    assert setting == pytest.approx(0.92)
+
+
+def test_setting_out_of_reach_fails():
+    table = linear_bank([3.3e9])
+    with pytest.raises(MeasureError):
+        vco.setting_for(VCTRL, table, 3.192e9, 0.45, 1.35)
+
+
+def test_amplitude():
+    time = np.linspace(0, 10e-9, 2001)
+    wave = 0.4 * np.sin(2 * np.pi * 3.2e9 * time)
+    assert vco.amplitude(time, wave, 5e-9) == pytest.approx(0.4, rel=1e-3)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("table", [
+    np.full((2, 7), np.nan),
+    np.ones((2, 6)),
+    np.ones(7),
+    np.zeros((2, 7)),
+])
+def test_garbled_table_fails(table):
+    with pytest.raises(MeasureError):
+        vco.overlap_min_pct(VCTRL, table, 0.45, 1.35)
+
+
+def test_unsorted_vctrl_fails():
+    with pytest.raises(MeasureError):
+        vco.bank_span(VCTRL[::-1], linear_bank([3.2e9]), 0.45, 1.35)
+
+
+def test_missing_range_end_fails():
+    with pytest.raises(MeasureError):
+        vco.bank_span(VCTRL[:-1], linear_bank([3.2e9])[:, :-1], 0.45, 1.35)
+
+
+def test_single_code_has_no_overlap():
+    with pytest.raises(MeasureError):
+        vco.overlap_min_pct(VCTRL, linear_bank([3.2e9]), 0.45, 1.35)
+
+
+def test_flat_curve_has_no_kvco():
+    with pytest.raises(MeasureError):
+        vco.kvco(VCTRL, np.full(7, 3.2e9))
+
+
+# STEADY OSCILLATION
+
+def ring(decay, frequency=3.2e9, amplitude=0.5):
+    time = np.arange(0, 16.5e-9, 1 / (50 * frequency))
+    return time, amplitude * np.exp(-time / decay) * np.sin(2 * np.pi * frequency * time)
+
+
+def test_oscillation_known_answer():
+    time, wave = ring(decay=np.inf)
+    found, swing = vco.oscillation(time, wave, 10e-9)
+    assert found == pytest.approx(3.2e9, rel=1e-4)
+    assert swing == pytest.approx(0.5, rel=1e-2)
+
+
+def test_oscillation_bottom_of_bank():
+    time, wave = ring(decay=np.inf, frequency=2.8e9)
+    assert vco.oscillation(time, wave, 10e-9)[0] == pytest.approx(2.8e9, rel=1e-4)
+
+
+def test_decaying_ring_fails():
+    time, wave = ring(decay=20e-9)
+    with pytest.raises(MeasureError):
+        vco.oscillation(time, wave, 10e-9)
+
+
+def test_small_oscillation_fails():
+    time, wave = ring(decay=np.inf, amplitude=0.05)
+    with pytest.raises(MeasureError):
+        vco.oscillation(time, wave, 10e-9)
+
+
+def test_too_few_cycles_fails():
+    time, wave = ring(decay=np.inf)
+    with pytest.raises(MeasureError):
+        vco.oscillation(time, wave, 15e-9)
+
+
+# BENCH READ-BACK
+
+def write_wrdata(path, time, plus, minus, current):
+    columns = np.column_stack([time, plus, time, minus, time, current])
+    np.savetxt(path, columns)
+
+
+def test_bench_point_known_answer(tmp_path):
+    from benches import vco as bench
+    time, wave = ring(decay=np.inf, frequency=3.1e9, amplitude=0.6)
+    path = tmp_path / "point0.data"
+    write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1.8e-3))
+    frequency, swing, supply = bench.measure_point(path)
+    assert frequency == pytest.approx(3.1e9, rel=1e-4)
+    assert swing == pytest.approx(0.6, rel=1e-2)
+    assert supply == pytest.approx(1.8e-3)
+
+
+def test_bench_point_swapped_outputs_keep_frequency(tmp_path):
+    from benches import vco as bench
+    time, wave = ring(decay=np.inf, frequency=3.1e9, amplitude=0.6)
+    path = tmp_path / "point0.data"
+    write_wrdata(path, time, 0.9 - wave / 2, 0.9 + wave / 2, np.full(time.size, -1.8e-3))
+    assert bench.measure_point(path)[0] == pytest.approx(3.1e9, rel=1e-4)
+
+
+def test_bench_point_dead_tank_fails(tmp_path):
+    from benches import vco as bench
+    time, wave = ring(decay=1e-9)
+    path = tmp_path / "point0.data"
+    write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1e-3))
+    with pytest.raises(MeasureError):
+        bench.measure_point(path)
+
+
+def test_bench_point_garbled_file_fails():
+    from benches import vco as bench
+    from sarild.spice import SimulationError
+    with pytest.raises(SimulationError):
+        bench.measure_point(CASES / "vco_garbled.data")
+
+
+def test_bench_point_missing_file_fails(tmp_path):
+    from benches import vco as bench
+    from sarild.spice import SimulationError
+    with pytest.raises(SimulationError):
+        bench.measure_point(tmp_path / "point9.data")

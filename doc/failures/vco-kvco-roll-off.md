@@ -1,0 +1,7 @@
+# Kvco fell off above 1.05 V
+
+With four identical l=0.5 varactor segments and gate taps up to vdd, the gain over 0.6 to 1.2 V was 143 MHz/V and dropped by 20 to 60% above 1.05 V. The top segment is already biased at vdd, so its C-V step cannot be moved up by its tap.
+
+A short channel (l=0.15) on the top segment moved its step down, not up. A long one (l=1) moves it up by about 0.1 V, and the bench confirmed the flatter curve. The top segment is now 22 um at l=1 and the lower three are 16, 22 and 22 um at l=0.5, on taps at 0.88, 0.76 and 0.64 of vdd. At tt the largest local slope over 0.6 to 1.2 V is within 7.2% of the mean. The gain above 1.2 V still falls to about half, which only matters near the top of the pump's range.
+
+The flatness does not hold at the other corners. The bench gives 20.7% at ss_hot (code 3) and 17.9% at ff_cold (code 10), where the top segment's step moves up with the 1.89 V tap and the smaller swing sharpens every step. Doubling the pair for a steadier swing brought ff_cold to 31% in a run by hand (fast fets at 1.89 V and -40 C, without the resistor and capacitor corner), so that change was not kept.
