@@ -1,4 +1,5 @@
 import argparse
+import re
 import resource
 import subprocess
 import tomllib
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sarild import lock, mash, spice
+from sarild import lock, loopfit, mash, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/mash3.sv", "rtl/regs.sv", "rtl/sarild_ctrl.sv", "benches/loop_ctrl.sv"]
@@ -14,17 +15,20 @@ RTL = ["rtl/mash3.sv", "rtl/regs.sv", "rtl/sarild_ctrl.sv", "benches/loop_ctrl.s
 REF_PERIOD = 10e-9
 REF_EDGE = 100e-12      # 0-100% ramp of the reference
 REF_DELAY = 1e-9
+RESET_END = 12.05e-9    # rst_n crosses mid-swing
+SETUP_WRITES = 3        # register writes before the wrapper releases hold
 BRIDGE_EDGE = 50e-12    # dac_bridge ramp on the logic outputs
+COSIM_DELAY = 1e-12
 RATIO_INT = 15
 RATIO_FRAC = mash.fraction_word(0.96)
 N_FRAC = RATIO_INT + RATIO_FRAC / mash.MODULUS
-# The MASH phase at release is about -0.6 ns, so the first divider edge is
-# placed on the first VCO edge after 0.65 ns. At tt that starts the loop about
-# 0.7 ns off once the MASH phase is taken out.
-START_DELAY = 650e-12
-STOP = 16e-6
+OUTPUT_PERIOD = REF_PERIOD / N_FRAC    # behavioural VCO at its preset
+STOP = 3.5e-6
+STEP_ERROR = 0.5e-9     # reference early of its lock point at the start
+PLACE_TOLERANCE = 20e-12
 LIMIT = 20e-12
 WINDOW = 50
+REVERSAL = r"time reversal .* in Icarus"
 
 RATIO_BITS = [f"ratio{bit}" for bit in range(4, -1, -1)]
 OUTPUTS = RATIO_BITS + [f"band{bit}" for bit in range(3, -1, -1)] \
@@ -46,16 +50,26 @@ def fit(corner):
     return tomllib.loads(path.read_text())
 
 
-def reference_edges(count):
+def reference_edges(count, ref_delay=REF_DELAY):
     """Mid-swing rising times of the reference source."""
-    return REF_DELAY + REF_EDGE / 2 + REF_PERIOD * np.arange(count)
+    return ref_delay + REF_EDGE / 2 + REF_PERIOD * np.arange(count)
 
 
-def common_lines(image, plusargs):
+def release_edge(ref_delay):
+    """Mid-swing time of the first reference rise that sees hold low.
+
+    The wrapper writes one register on each falling edge after reset and
+    releases hold on the next falling edge.
+    """
+    falls = ref_delay + REF_PERIOD / 2 + REF_EDGE / 2 + REF_PERIOD * np.arange(SETUP_WRITES + 3)
+    return falls[falls > RESET_END][SETUP_WRITES] + REF_PERIOD / 2
+
+
+def common_lines(image, plusargs, ref_delay=REF_DELAY):
     args = " ".join(f'"+{name}={value}"' for name, value in plusargs.items())
     return f"""
 vsupply vdd 0 {{vdd}}
-vref ref 0 pulse(0 {{vdd}} {REF_DELAY} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE} {REF_PERIOD})
+vref ref 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE} {REF_PERIOD})
 vreset rst_n 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0 12n 0 12.1n {{vdd}})
 .model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
 .model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})
@@ -130,17 +144,44 @@ def block(name, stand_in, transistors):
     return name if transistors and (ROOT / "spice" / f"{name}.spice").is_file() else stand_in
 
 
-def loop(transistors=True, stop=STOP, options="", run_name=""):
-    spot = spice.corner()
-    params = fit(spot["name"])
-    folder = spice.workdir(("loop_behavioural" if transistors else "loop_stand_in") + run_name)
-    image = compile_ctrl(folder, "loop_ctrl_mmd")
+def preset_voltage(params):
+    vco = params["vco"]
+    return vco["v0"] + (2 * N_FRAC / REF_PERIOD - vco["f0"]) / vco["kvco"]
+
+
+def mash_phase_mean(cycles):
+    """Mean MASH phase over CYCLES divider cycles from the cleared state."""
+    words = mash_words(cycles)
+    return mash.quantisation_phase(words[:cycles - 1], RATIO_FRAC, OUTPUT_PERIOD).mean()
+
+
+def placement(params, stop):
+    """Reference delay, arming wait and planned first error.
+
+    The first divider edge must lag its reference by the static offset plus
+    STEP_ERROR once the MASH phase is taken out. The d_osc output starts low
+    with init_phase 0, so its rising edges sit at (k + 1/2) periods while vctrl
+    holds its preset. The arming wait puts the armed time half a VCO period
+    before the chosen edge, so that rounding in Icarus cannot pick another one.
+    """
+    period = OUTPUT_PERIOD
+    cycles = int((stop - release_edge(REF_DELAY)) / REF_PERIOD)
+    planned = params["pump"]["static_offset"] + STEP_ERROR - mash_phase_mean(cycles)
+    gap = planned - params["mmd"]["delay"] - BRIDGE_EDGE / 2 - COSIM_DELAY
+    wait = gap - period / 2
+    if wait <= 0:
+        raise spice.SimulationError(f"first divider edge can't be placed {planned * 1e12:.0f} ps late")
+    nominal = release_edge(REF_DELAY)
+    release = loopfit.place_reference(period / 2, period, gap, nominal)
+    return REF_DELAY + release - nominal, wait, planned
+
+
+def loop_deck(image, params, ref_delay, wait, stop, transistors, max_step):
     vco, flt, pfd_fit = params["vco"], params["filter"], params["pfd"]
-    preset = vco["v0"] + (2 * N_FRAC / REF_PERIOD - vco["f0"]) / vco["kvco"]
+    preset = preset_voltage(params)
     plusargs = {"ratio_int": RATIO_INT, "ratio_frac": RATIO_FRAC,
                 "mmd_delay_ps": round(params["mmd"]["delay"] * 1e12),
-                "start_ps": round(START_DELAY * 1e12)}
-
+                "start_ps": round(wait * 1e12)}
     pfd = block("pfd", "behavioural_pfd", transistors)
     cp = block("cp", "behavioural_cp", transistors)
     lpf = block("lpf", "behavioural_lpf", transistors)
@@ -150,78 +191,112 @@ def loop(transistors=True, stop=STOP, options="", run_name=""):
     cp_params = f"icp={params['pump']['icp']}" if cp != "cp" else ""
     lpf_params = " ".join(f"{key}={flt[key]}" for key in ("r1", "c1", "c2", "r3", "c3")) \
         if lpf != "lpf" else ""
-    bias = ("xbias vdd 0 vco_en ib_vco ib_buf ib_ilfd ib_cml ib_cp bias" if use_bias
+    bias = ("xbias vdd 0 vdd ib_vco ib_buf ib_ilfd ib_cml ib_cp bias" if use_bias
             else "iib vdd ib_cp dc 50e-6")
+    vdd = spice.corner()["vdd"]
 
-    deck = common_lines(image, plusargs) + f"""
+    return common_lines(image, plusargs, ref_delay) + f"""
 .include {ROOT}/models/behavioural.spice
-.option method=trap {options}
+.option method=trap
+
+* LOGIC AND DIVIDER
 abridge [ref rst_n] [ref_d rst_d] logic_in
 actl [ref_d vco_d rst_d] [{' '.join(OUTPUTS)} div_d] null ctl
-aout [hold_d vco_en_d div_d] [hold vco_en div] logic_out
+aout [hold_d div_d] [hold div] logic_out
+
+* LOOP
 xvco vctrl vco_d behavioural_vco f0={vco['f0']} kvco={vco['kvco']} v0={vco['v0']}
 xpfd ref div hold up upb dn dnb vdd 0 {pfd} {pfd_params}
 xcp up upb dn dnb pump ib_cp vdd 0 {cp} {cp_params}
-xlpf pump vctrl hold vdd 0 {lpf} {lpf_params}
+xlpf pump vctrl filter_hold vdd 0 {lpf} {lpf_params}
+vfilter_hold filter_hold 0 0
 {bias}
+
+* PRESET
+* The filter's own hold would pull the pump node to vdd/2, so it stays off and
+* the bench holds the node at its preset while the logic holds the PFD. The
+* pump's offset sink flows from vpreset until the divider starts. The bias is
+* enabled from the operating point to avoid its start-up.
+vpreset preset 0 {preset:.6f}
+spreset pump preset hold 0 preset_switch
+.model preset_switch sw(vt={vdd / 2:.4f} vh=0.1 ron=1 roff=1e12)
 .ic v(pump)={preset:.6f} v(vctrl)={preset:.6f}
-.tran 1n {stop} 0 {REF_PERIOD / N_FRAC / 50:.4e}
+
+.tran 1n {stop:.6e} 0 {max_step:.4e}
 .control
 run
-eprvcd ref_d div_d hold_d {' '.join(RATIO_BITS)} > loop.vcd
-meas tran div_last when v(div)={{vdd/2}} rise=last
-meas tran ref_last when v(ref)={{vdd/2}} rise=last
+eprvcd ref_d div_d hold_d {' '.join(RATIO_BITS)} > settle.vcd
+meas tran div_last when v(div)={vdd / 2:.4f} rise=last
+meas tran ref_last when v(ref)={vdd / 2:.4f} rise=last
 let last_gap = div_last - ref_last
 set numdgt=10
 print last_gap
 linearize v(vctrl) v(pump)
-wrdata loop_vctrl.dat v(vctrl) v(pump)
+wrdata settle_vctrl.dat v(vctrl) v(pump)
 .endc
 """
+
+
+def settle(corner_name, stop=STOP, transistors=True, max_step=OUTPUT_PERIOD / 50):
+    """Settling run of the loop from its preset, at the corner that signoff set.
+
+    Returns the figures as a dict. settle_us is left out when the loop did not
+    lock. Simulation errors raise, except Icarus time reversals under 20 ps.
+    """
+    spot = spice.corner()
+    if corner_name != spot["name"]:
+        raise spice.SimulationError(f"settle at {corner_name} asked while the corner is {spot['name']}")
+    params = fit(corner_name)
+    folder = spice.workdir(f"loop_settle_{corner_name}" + ("" if transistors else "_stand_in")) / "settle"
+    folder.mkdir(exist_ok=True)
+    image = compile_ctrl(folder, "loop_ctrl_mmd")
+    ref_delay, wait, planned = placement(params, stop)
+    print(f"reference delay {ref_delay * 1e9:.4f} ns, arming wait {wait * 1e12:.0f} ps")
+    deck = loop_deck(image, params, ref_delay, wait, stop, transistors, max_step)
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        log = spice.run(deck, "loop", folder)
-        reversals = []
-    except spice.SimulationError as error:
-        log = (folder / "loop.log").read_text()
-        reversals = cosim_reversals(log, error)
+    log = spice.run(deck, "settle", folder, tolerate=(REVERSAL,))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    analyse(folder, log, params, preset, stop, transistors, spot["name"], cpu, reversals)
+    reversals = cosim_reversals(log)
+
+    figures = analyse(folder, log, params, ref_delay, planned, stop, corner_name)
+    figures["cpu_s"] = round(cpu, 1)
+    figures["cosim_reversals"] = len(reversals)
+    if reversals:
+        figures["cosim_reversal_max_ps"] = round(max(reversals) * 1e12, 2)
+    return figures
 
 
-def cosim_reversals(log, error):
-    """Sizes of the Icarus time reversals in LOG; any other error is raised again.
+def cosim_reversals(log):
+    """Sizes of the Icarus time reversals in LOG.
 
     A rejected analog step after d_cosim has advanced makes the shim report a
     time reversal and carry on. Reversals far below a VCO period are accepted
-    here, because the ratio and edge checks below catch a miscounted edge.
+    here, because the ratio and edge checks catch a miscounted edge.
     """
     sizes = []
     for line in log.splitlines():
-        lower = line.lower()
-        if "time reversal" in lower and "icarus" in lower:
-            times = line.split("(")[1].split(")")[0].split("->")
-            sizes.append(float(times[0]) - float(times[1]))
-        elif lower.startswith(("error", "fatal")) or "simulation interrupted" in lower \
-                or "timestep too small" in lower:
-            raise error
-    if not sizes:
-        raise error
-    if max(sizes) > 20e-12:
+        if not re.search(REVERSAL, line):
+            continue
+        found = re.search(r"time reversal \(([-+.eE\d]+)->([-+.eE\d]+)\)", line)
+        if not found:
+            raise spice.SimulationError(f"unreadable time reversal: {line}")
+        sizes.append(float(found.group(1)) - float(found.group(2)))
+    if sizes and max(sizes) > 20e-12:
         raise spice.SimulationError(f"Icarus time reversal of {max(sizes) * 1e12:.1f} ps")
     return sizes
 
 
-def analyse(folder, log, params, preset, stop, transistors, corner, cpu, reversals):
+def analyse(folder, log, params, ref_delay, planned, stop, corner):
     # EDGES AT THE PFD
     # A divider edge reaches mid-swing half a bridge ramp after its event.
-    changes = lock.read_vcd(folder / "loop.vcd")
+    changes = lock.read_vcd(folder / "settle.vcd")
     div_edges = lock.rising_edges(changes, "div_d") + BRIDGE_EDGE / 2
-    refs = reference_edges(int(stop / REF_PERIOD) + 1)
+    refs = reference_edges(int(stop / REF_PERIOD) + 1, ref_delay)
     times, errors = lock.phase_errors(refs[refs < stop], div_edges, REF_PERIOD)
     # The gap is printed on its own, because a measured time keeps only 10 ps
-    # of resolution at 16 us.
+    # of resolution at some microseconds.
     found = [line for line in log.splitlines() if line.split()[:2] == ["last_gap", "="]]
     if not found:
         raise spice.SimulationError("last edge pair not measured")
@@ -229,47 +304,43 @@ def analyse(folder, log, params, preset, stop, transistors, corner, cpu, reversa
     if abs(analog_error - errors[-1]) > 2e-12:
         raise spice.SimulationError(
             f"last edge pair: analog {analog_error:.4g} s against events {errors[-1]:.4g} s")
+    if abs(errors[0] - planned) > PLACE_TOLERANCE:
+        raise spice.SimulationError(
+            f"first edge pair {errors[0] * 1e12:.1f} ps where {planned * 1e12:.1f} ps was placed")
 
     # MASH CORRECTION
     # The MMD samples ratio on the VCO edge that raises div_clk.
     events = lock.rising_edges(changes, "div_d") - params["mmd"]["delay"]
     ratios = ratio_sequence(changes, events)
     skip, step = match_mash(ratios, "loop")
-    if skip != 0:
-        raise spice.SimulationError("loop: the first divider cycles did not follow the MASH")
-    offsets = mash_words(step + ratios.size)[step:]
-    print(f"mash_step_at_release = {step}")
-    corrected = lock.corrected_errors(errors, offsets, RATIO_FRAC, REF_PERIOD / N_FRAC)
+    if skip != 0 or step != 0:
+        raise spice.SimulationError(f"loop: divider starts at MASH step {step} after {skip} cycles")
+    offsets = mash_words(ratios.size)
+    corrected = lock.corrected_errors(errors, offsets, RATIO_FRAC, OUTPUT_PERIOD)
     jump = np.abs(np.diff(corrected)).max()
-    if jump > 0.5 * REF_PERIOD / N_FRAC:
+    if jump > 0.5 * OUTPUT_PERIOD:
         raise spice.SimulationError(f"corrected error jumps {jump * 1e12:.0f} ps (edge miscounted)")
 
-    scale, (vctrl, pump) = spice.read_wrdata(folder / "loop_vctrl.dat", 2)
+    # JUDGEMENT
     # The pump's offset current sets a static phase offset by design, so the
     # error is judged about its mean over the last window.
+    scale, (vctrl, _) = spice.read_wrdata(folder / "settle_vctrl.dat", 2)
     last = corrected[-WINDOW:]
     offset = last.mean()
     locked = lock.is_locked(corrected, WINDOW, LIMIT, offset)
-    print(f"initial_error_ps = {corrected[0] * 1e12:.1f}")
-    print(f"initial_raw_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"locked = {int(locked)}")
+    figures = {"locked": int(locked)}
     if locked:
-        print(f"settle_us = {lock.settle_time(times, corrected, LIMIT, offset) * 1e6:.3f}")
-    print(f"final_error_ps = {np.abs(last - offset).max() * 1e12:.2f}")
-    print(f"phase_offset_ps = {offset * 1e12:.2f}")
-    print(f"vctrl_final_v = {vctrl[scale > times[-WINDOW]].mean():.4f}")
-    print(f"vctrl_preset_v = {preset:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cosim_reversals = {len(reversals)}")
-    if reversals:
-        print(f"cosim_reversal_max_ps = {max(reversals) * 1e12:.2f}")
-    plot(times, errors, corrected, offset, scale, vctrl, corner,
-         "" if transistors else "_stand_in")
-    if not locked:
-        raise SystemExit("loop did not lock")
+        figures["settle_us"] = round(float(lock.settle_time(times, corrected, LIMIT, offset)) * 1e6, 3)
+    figures["final_error_ps"] = round(float(np.abs(last - offset).max()) * 1e12, 2)
+    figures["phase_offset_ps"] = round(float(offset) * 1e12, 2)
+    figures["initial_error_ps"] = round(float(corrected[0] - offset) * 1e12, 1)
+    figures["vctrl_final_v"] = round(float(vctrl[scale > times[-WINDOW]].mean()), 4)
+    figures["vctrl_preset_v"] = round(float(preset_voltage(params)), 4)
+    plot(folder / f"settle_{corner}.png", times, errors, corrected, offset, scale, vctrl, corner)
+    return figures
 
 
-def plot(times, errors, corrected, offset, scale, vctrl, corner, suffix=""):
+def plot(path, times, errors, corrected, offset, scale, vctrl, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -286,11 +357,10 @@ def plot(times, errors, corrected, offset, scale, vctrl, corner, suffix=""):
     bottom.plot(scale * 1e6, vctrl, lw=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"Behavioural loop, N = {N_FRAC:.2f}, {corner}", fontsize=9)
+    figure.suptitle(f"Settling run, behavioural VCO and MMD, N = {N_FRAC:.2f}, {corner}", fontsize=9)
     figure.tight_layout()
-    path = ROOT / "plots" / f"lock_behavioural_{corner}{suffix}.png"
-    path.parent.mkdir(exist_ok=True)
     figure.savefig(path, dpi=90)
+    plt.close(figure)
 
 
 if __name__ == "__main__":
@@ -298,8 +368,14 @@ if __name__ == "__main__":
     parser.add_argument("--link", action="store_true", help="run the short d_cosim link check")
     parser.add_argument("--stand-in", action="store_true", help="behavioural PFD, CP and LPF")
     parser.add_argument("--stop-us", type=float, default=STOP * 1e6)
+    parser.add_argument("--step-ps", type=float, help="largest time step")
     options = parser.parse_args()
     if options.link:
         link()
     else:
-        loop(not options.stand_in, options.stop_us * 1e-6)
+        step = options.step_ps * 1e-12 if options.step_ps else OUTPUT_PERIOD / 50
+        result = settle(spice.corner()["name"], options.stop_us * 1e-6, not options.stand_in, step)
+        for name, value in result.items():
+            print(f"{name} = {value}")
+        if not result["locked"]:
+            raise SystemExit("loop did not lock")

@@ -1,4 +1,4 @@
-"""VCO tuning bench: every band code against vctrl, frequency from zero crossings."""
+"""VCO tuning bench: every band code against vctrl, then drift over temperature at one code."""
 
 import csv
 import os
@@ -17,6 +17,8 @@ STOP = 16.5e-9
 STEP = 1 / (50 * 3.6e9)  # 50 steps a cycle at the top of the bank
 MARGIN = 0.45  # pump compliance at each rail
 CODES = range(16)
+COLD, HOT = -40, 125
+SENSE_MIN = 0.05  # volts the sensor diode must fall from COLD to HOT
 
 
 def control_points(vdd):
@@ -43,18 +45,21 @@ def load_lines(with_buffer):
     return ["Cloadp tp 0 30f", "Cloadn tn 0 30f"]
 
 
-def deck(code, points, with_buffer):
+def core_lines(code, with_buffer, vctrl=0.9):
     bits = [(code >> bit) & 1 for bit in range(4)]
-    lines = ["Vvdd vdd 0 {vdd}",
-             "Vvctrl vctrl 0 0.9",
-             "Iib 0 ib 50u",
-             *[f"Vband{bit} band{bit} 0 {{{bits[bit]}*vdd}}" for bit in range(4)],
-             "Xvco tp tn vctrl band3 band2 band1 band0 ib vdd 0 vco",
-             f"Xcoil tp tn coil l={COIL_NH}n f=3.2e9 q=10",
-             *load_lines(with_buffer),
-             "Ikick tp tn pulse(0 2m 10p 20p 20p 200p 1)",
-             ".option method=trap",
-             ".control"]
+    return ["Vvdd vdd 0 {vdd}",
+            f"Vvctrl vctrl 0 {vctrl}",
+            "Iib 0 ib 50u",
+            *[f"Vband{bit} band{bit} 0 {{{bits[bit]}*vdd}}" for bit in range(4)],
+            "Xvco tp tn vctrl band3 band2 band1 band0 ib vdd 0 vco",
+            f"Xcoil tp tn coil l={COIL_NH}n f=3.2e9 q=10",
+            *load_lines(with_buffer),
+            "Ikick tp tn pulse(0 2m 10p 20p 20p 200p 1)",
+            ".option method=trap"]
+
+
+def deck(code, points, with_buffer):
+    lines = [*core_lines(code, with_buffer), ".control"]
     for index, point in enumerate(points):
         lines += [f"alter vvctrl dc={point}",
                   f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
@@ -63,8 +68,24 @@ def deck(code, points, with_buffer):
     return "\n".join(lines)
 
 
-def measure_point(path):
-    time, (plus, minus, current) = spice.read_wrdata(path, 3)
+def drift_deck(code, vctrl, with_buffer):
+    # The header's .temp is overridden per transient. A diode at 1 uA outside
+    # the VCO shows that the temperature really changed.
+    lines = [*core_lines(code, with_buffer, vctrl),
+             "Isense 0 sense 1u",
+             "XMsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1",
+             ".control"]
+    for index, temp in enumerate((COLD, HOT)):
+        lines += [f"option temp={temp}",
+                  f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
+                  f"wrdata drift{index}.data v(tp) v(tn) i(vvdd) v(sense)"]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
+def measure_point(path, count=3):
+    time, values = spice.read_wrdata(path, count)
+    plus, minus, current = values[:3]
     try:
         frequency, swing = tuning.oscillation(time, plus - minus, SETTLE)
     except measure.MeasureError as error:
@@ -79,6 +100,19 @@ def run_code(code, points, with_buffer, base):
     folder.mkdir(exist_ok=True)
     spice.run(deck(code, points, with_buffer), f"vco_code{code:02d}", folder)
     return [measure_point(folder / f"point{index}.data") for index in range(len(points))]
+
+
+def run_drift(code, vctrl, with_buffer, base):
+    folder = base / "drift"
+    folder.mkdir(exist_ok=True)
+    spice.run(drift_deck(code, vctrl, with_buffer), "vco_drift", folder)
+    frequency, sense = [], []
+    for index in range(2):
+        path = folder / f"drift{index}.data"
+        frequency.append(measure_point(path, 4)[0])
+        sense.append(spice.read_wrdata(path, 4)[1][3].mean())
+    tuning.sensor_moved(sense[0], sense[1], SENSE_MIN)
+    return frequency[0], frequency[1]
 
 
 def main():
@@ -134,6 +168,15 @@ def main():
     print(f"current_ma = {supply[row, column] * 1e3:.3f}")
     print(f"vctrl_range_low_v = {low:.2f}")
     print(f"vctrl_range_high_v = {high:.2f}")
+
+    # DRIFT OVER TEMPERATURE
+    cold, hot = run_drift(codes[row], middle, with_buffer, base)
+    budget = tuning.drift_budget(gain, vdd, MARGIN)
+    print(f"drift_code = {codes[row]}")
+    print(f"f_cold_ghz = {cold / 1e9:.4f}")
+    print(f"f_hot_ghz = {hot / 1e9:.4f}")
+    print(f"drift_mhz = {(hot - cold) / 1e6:.2f}")
+    print(f"drift_budget_mhz = {budget / 1e6:.2f}")
 
 
 if __name__ == "__main__":

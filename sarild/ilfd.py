@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sarild.measure import MeasureError, crossings
+from sarild.measure import MeasureError, crossings, frequency
 
 
 @dataclass
@@ -51,23 +51,30 @@ def lock_state(time, output, reference, ratio=2, cycles=50, drift_limit=1.0, tol
     return LockState(bool(locked), float(period_ratio), float(drift))
 
 
-def bisect_edge(is_locked, inside, outside, steps):
-    """Bisect between a locking frequency INSIDE and a non-locking OUTSIDE.
+def search_edge(is_locked, inside, far, limit, resolution, margin):
+    """Lock edge between a locking frequency INSIDE and FAR, beyond the row LIMIT.
 
-    IS_LOCKED is called exactly STEPS times. Returns the last frequency found
-    to lock and the last one found not to lock, so the edge lies between them.
+    FAR is tried first. If it locks, the edge lies past the search span and
+    (FAR, None, True) is returned. Otherwise the bracket is bisected until it is
+    no wider than RESOLUTION, or until its locking end is past LIMIT by MARGIN
+    or more, since a finer edge there cannot change the row. Returns (last
+    locking, last failing, False).
     """
-    if steps < 1:
-        raise ValueError("steps must be one or more")
-    if inside == outside:
-        raise ValueError("inside and outside must differ")
-    for _ in range(steps):
+    if inside == far:
+        raise ValueError("inside and far must differ")
+    if resolution <= 0 or margin < 0:
+        raise ValueError("resolution must be positive and margin not negative")
+    direction = 1.0 if far > inside else -1.0
+    if is_locked(far):
+        return far, None, True
+    outside = far
+    while abs(outside - inside) > resolution and (inside - limit) * direction < margin:
         middle = 0.5 * (inside + outside)
         if is_locked(middle):
             inside = middle
         else:
             outside = middle
-    return inside, outside
+    return inside, outside, False
 
 
 def find_window(is_locked, start, codes=16, pool=None):
@@ -110,6 +117,25 @@ def find_window(is_locked, start, codes=16, pool=None):
     return first, last, (first + last) // 2, results
 
 
+def free_frequency(time, output, start, minimum_swing):
+    """Frequency of a differential output after START, which must swing MINIMUM_SWING peak to peak.
+
+    A dead oscillator still crosses zero on its decaying ring and on numerical
+    noise, so its crossings are never taken as a frequency.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.shape != output.shape or time.size < 3:
+        raise MeasureError("time and output must be equal arrays of three or more points")
+    tail = output[time >= start]
+    if tail.size < 3 or not np.all(np.isfinite(tail)):
+        raise MeasureError(f"no finite samples after {start:g} s")
+    swing = float(tail.max() - tail.min())
+    if swing < minimum_swing:
+        raise MeasureError(f"output swings {swing:.3g} V, under {minimum_swing:g} V")
+    return frequency(time, output, 0.0, start=start)
+
+
 def smallest_step(frequencies):
     """Smallest absolute step between adjacent codes, and the code below it."""
     frequencies = np.asarray(frequencies, dtype=float)
@@ -118,6 +144,22 @@ def smallest_step(frequencies):
     steps = np.abs(np.diff(frequencies))
     code = int(np.argmin(steps))
     return float(steps[code]), code
+
+
+def longest_live_run(frequencies):
+    """Slice of the longest run of adjacent codes with a finite frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0:
+        raise MeasureError("need a frequency for each code")
+    best, start = slice(0, 0), None
+    for code, live in enumerate(np.append(np.isfinite(frequencies), False)):
+        if live and start is None:
+            start = code
+        elif not live and start is not None:
+            if code - start > best.stop - best.start:
+                best = slice(start, code)
+            start = None
+    return best
 
 
 def worst_edges(lows, highs):

@@ -151,3 +151,24 @@ def oscillation(time, difference, settle, window=2e-9, minimum=0.15):
     if late < minimum or late < 0.9 * early:
         raise MeasureError(f"no steady oscillation (amplitude {early:.3f} V, then {late:.3f} V)")
     return found, late
+
+
+def drift_budget(gain, vdd, margin=0.45, band=22.5e6, spread=8e6):
+    """Control range left for drift after band choice and spreading, in Hz.
+
+    From mid-rail the pump reaches vdd/2 - MARGIN either way. Choosing the
+    nearest code can leave up to BAND to take up, and the spread half its depth.
+    """
+    if not np.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"drift budget needs a positive gain, got {gain!r}")
+    if not np.isfinite(vdd) or vdd <= 2 * margin:
+        raise MeasureError(f"no control range at vdd {vdd!r} V")
+    return gain * (vdd / 2 - margin) - band - spread
+
+
+def sensor_moved(cold, hot, minimum):
+    """Raise unless the sensor voltage fell by MINIMUM or more from COLD to HOT."""
+    if not (np.isfinite(cold) and np.isfinite(hot)):
+        raise MeasureError("temperature sensor reading is not finite")
+    if cold - hot < minimum:
+        raise MeasureError(f"temperature did not change (sensor {cold:.4f} V cold, {hot:.4f} V hot)")

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sarild.ilfd import bisect_edge, find_window, lock_state, smallest_step, worst_edges
+from sarild.ilfd import (find_window, free_frequency, lock_state, search_edge, smallest_step,
+                         worst_edges)
 from sarild.measure import MeasureError
 from sarild.spice import SimulationError, read_wrdata
 
@@ -86,24 +87,58 @@ def test_garbled_file_fails():
         read_wrdata(CASES / "ilfd_absent.txt", 2)
 
 
-# BISECTION
-def test_bisect_lower_and_upper_edge():
-    low, high = 3.0371e9, 3.3123e9
-    inside = lambda f: low <= f <= high
-    edge, outside = bisect_edge(inside, 3.192e9, 3.192e9 - 0.32e9, 6)
-    assert edge >= low and outside < low and edge - outside == pytest.approx(5e6)
-    edge, outside = bisect_edge(inside, 3.192e9, 3.192e9 + 0.32e9, 6)
-    assert edge <= high and outside > high and outside - edge == pytest.approx(5e6)
-
-
-def test_bisect_calls_a_fixed_count():
+# EDGE SEARCH
+def recorder(low, high):
     calls = []
-    bisect_edge(lambda f: calls.append(f) or True, 1.0, 0.0, 7)
-    assert len(calls) == 7
+
+    def locks(f):
+        calls.append(f)
+        return low <= f <= high
+    return locks, calls
+
+
+def test_search_edge_near_the_limit():
+    locks, calls = recorder(3.0987e9, 3.3032e9)
+    edge, outside, at_span = search_edge(locks, 3.192e9, 3.0e9, 3.10e9, 5e6, 25e6)
+    assert not at_span and calls[0] == 3.0e9
+    assert outside < 3.0987e9 <= edge and edge - outside <= 5e6
+    locks, calls = recorder(3.0987e9, 3.3032e9)
+    edge, outside, at_span = search_edge(locks, 3.192e9, 3.4e9, 3.30e9, 5e6, 25e6)
+    assert not at_span and calls[0] == 3.4e9
+    assert edge <= 3.3032e9 < outside and outside - edge <= 5e6
+
+
+def test_search_edge_stops_early_far_past_the_limit():
+    locks, calls = recorder(3.012e9, 3.371e9)
+    edge, outside, at_span = search_edge(locks, 3.192e9, 3.0e9, 3.10e9, 5e6, 25e6)
+    assert edge == pytest.approx(3.048e9) and outside == 3.0e9 and not at_span
+    assert len(calls) == 3
+    locks, calls = recorder(3.012e9, 3.371e9)
+    edge, outside, at_span = search_edge(locks, 3.192e9, 3.4e9, 3.30e9, 5e6, 25e6)
+    assert edge == pytest.approx(3.348e9) and outside == 3.4e9 and len(calls) == 3
+
+
+def test_search_edge_past_the_span():
+    locks, calls = recorder(2.9e9, 3.5e9)
+    assert search_edge(locks, 3.192e9, 3.0e9, 3.10e9, 5e6, 25e6) == (3.0e9, None, True)
+    assert search_edge(locks, 3.192e9, 3.4e9, 3.30e9, 5e6, 25e6) == (3.4e9, None, True)
+    assert len(calls) == 2
+
+
+def test_search_edge_failing_row():
+    # an edge inside the row is resolved to 5 MHz, never stopped early
+    locks, _ = recorder(3.151e9, 3.262e9)
+    edge, outside, _ = search_edge(locks, 3.192e9, 3.0e9, 3.10e9, 5e6, 25e6)
+    assert outside < 3.151e9 <= edge and edge - outside <= 5e6
+    edge, outside, _ = search_edge(locks, 3.192e9, 3.4e9, 3.30e9, 5e6, 25e6)
+    assert edge <= 3.262e9 < outside and outside - edge <= 5e6
+
+
+def test_search_edge_bad_arguments():
     with pytest.raises(ValueError):
-        bisect_edge(lambda f: True, 1.0, 1.0, 6)
+        search_edge(lambda f: True, 3.1e9, 3.1e9, 3.1e9, 5e6, 25e6)
     with pytest.raises(ValueError):
-        bisect_edge(lambda f: True, 1.0, 0.0, 0)
+        search_edge(lambda f: True, 3.2e9, 3.0e9, 3.1e9, 0, 25e6)
 
 
 # WINDOW
@@ -135,6 +170,34 @@ def test_window_none():
         find_window(lambda code: True, 16)
 
 
+# FREE-RUNNING FREQUENCY
+def test_free_frequency_of_a_live_output():
+    time = np.arange(0, 40e-9, 10e-12)
+    output = 1.2 * np.sin(2 * np.pi * 1.55e9 * time)
+    assert free_frequency(time, output, 20e-9, 0.2) == pytest.approx(1.55e9, rel=1e-3)
+
+
+def test_dead_output_has_no_frequency():
+    # a ring that decays below a millivolt still crosses zero at the tank frequency
+    time = np.arange(0, 40e-9, 10e-12)
+    ring = 0.5 * np.exp(-time / 2e-9) * np.sin(2 * np.pi * 1.7e9 * time)
+    with pytest.raises(MeasureError):
+        free_frequency(time, ring, 20e-9, 0.2)
+    assert free_frequency(time, ring, 0.0, 0.2) == pytest.approx(1.7e9, rel=0.02)
+
+
+def test_free_frequency_bad_input():
+    time = np.arange(0, 40e-9, 10e-12)
+    output = np.sin(2 * np.pi * 1.55e9 * time)
+    with pytest.raises(MeasureError):
+        free_frequency(time, output[:-1], 20e-9, 0.2)
+    with pytest.raises(MeasureError):
+        free_frequency(time, output, 50e-9, 0.2)
+    output[3000] = np.nan
+    with pytest.raises(MeasureError):
+        free_frequency(time, output, 20e-9, 0.2)
+
+
 # DAC STEPS
 def test_smallest_step_either_order():
     assert smallest_step([1.40e9, 1.43e9, 1.45e9, 1.50e9]) == (pytest.approx(20e6), 1)
@@ -161,3 +224,13 @@ def test_worst_edges_bad_input():
         worst_edges([3.3e9], [3.1e9])
     with pytest.raises(MeasureError):
         worst_edges([np.nan], [3.3e9])
+
+
+def test_longest_live_run_skips_dead_codes():
+    from sarild.ilfd import longest_live_run
+    nan = float("nan")
+    assert longest_live_run([nan, 1.5, 1.52, 1.54, nan, 1.6]) == slice(1, 4)
+    assert longest_live_run([1.5, 1.52, nan, 1.6, 1.62, 1.64]) == slice(3, 6)
+    assert longest_live_run([nan, nan]) == slice(0, 0)
+    with pytest.raises(MeasureError):
+        longest_live_run([])

@@ -230,3 +230,63 @@ def test_bench_point_missing_file_fails(tmp_path):
     from sarild.spice import SimulationError
     with pytest.raises(SimulationError):
         bench.measure_point(tmp_path / "point9.data")
+
+
+# TEMPERATURE DRIFT
+
+def test_drift_budget_known_answer():
+    # 100 MHz/V over 0.45 V is 45 MHz, less 22.5 MHz for the band and 8 MHz for the spread
+    assert vco.drift_budget(100e6, 1.8) == pytest.approx(14.5e6)
+    assert vco.drift_budget(200e6, 1.8) == pytest.approx(59.5e6)
+    assert vco.drift_budget(100e6, 1.71) == pytest.approx(10.0e6)
+
+
+def test_drift_budget_can_be_negative():
+    assert vco.drift_budget(50e6, 1.71) < 0
+
+
+@pytest.mark.parametrize("gain, vdd", [(-100e6, 1.8), (0.0, 1.8), (np.nan, 1.8), (100e6, 0.8)])
+def test_drift_budget_bad_input_fails(gain, vdd):
+    with pytest.raises(MeasureError):
+        vco.drift_budget(gain, vdd)
+
+
+def test_sensor_moved_passes_on_falling_diode():
+    vco.sensor_moved(0.594, 0.466, 0.05)
+
+
+@pytest.mark.parametrize("cold, hot", [(0.466, 0.594), (0.594, 0.594), (0.594, 0.560), (np.nan, 0.466)])
+def test_sensor_still_or_reversed_fails(cold, hot):
+    with pytest.raises(MeasureError):
+        vco.sensor_moved(cold, hot, 0.05)
+
+
+def test_drift_deck_sets_cold_then_hot_before_each_run():
+    from benches import vco as bench
+    lines = bench.drift_deck(7, 0.9, False).splitlines()
+    temps = [index for index, line in enumerate(lines) if line.startswith("option temp=")]
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert [lines[index] for index in temps] == [f"option temp={bench.COLD}", f"option temp={bench.HOT}"]
+    assert bench.COLD < bench.HOT
+    assert temps[0] < runs[0] < temps[1] < runs[1]
+    assert "Vvctrl vctrl 0 0.9" in lines
+
+
+def test_bench_drift_point_known_answer(tmp_path):
+    from benches import vco as bench
+    time, wave = ring(decay=np.inf, frequency=3.2e9, amplitude=0.6)
+    path = tmp_path / "drift0.data"
+    columns = np.column_stack([time, 0.9 + wave / 2, time, 0.9 - wave / 2,
+                               time, np.full(time.size, -1.8e-3), time, np.full(time.size, 0.59)])
+    np.savetxt(path, columns)
+    assert bench.measure_point(path, 4)[0] == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_bench_drift_point_without_sensor_fails(tmp_path):
+    from benches import vco as bench
+    from sarild.spice import SimulationError
+    time, wave = ring(decay=np.inf)
+    path = tmp_path / "drift0.data"
+    write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1e-3))
+    with pytest.raises(SimulationError):
+        bench.measure_point(path, 4)

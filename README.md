@@ -17,7 +17,42 @@ ref_clk -> PFD -> CP -> LPF -- vctrl --> VCO 3.2G -> VCO_BUF -> ILFD /2 -> CML2C
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic simulation (junction areas and estimated wire loads, no
+layout yet) and names the bench run that made it. The loop figures come from the specification's
+two-run form, because one settling run of the whole transistor loop costs about 3 CPU-seconds for
+each simulated nanosecond, far over its 30 minutes a corner (see the loop section below).
+
+LOOP_TABLE
+
+| row (limit) | tt | ss_hot | ff_cold | bench run |
+|---|---|---|---|---|
+VCO_ROWS
+ILFD_ROWS
+| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.45 to 51.04 | | `make duty CORNER=ss_hot`, schematic |
+
+Rows not met or not built yet stand in `signoff/pending` with their reasons: bandwidth, phase
+margin, jitter, spread, calibration, reference spur, power, model agreement, the logic bench and the
+logic's flow.
+
+## The closed loop
+
+The loop bench (`benches/loop.py`, `make loop`) runs at N = 15.96 with the MASH in SystemVerilog,
+co-simulated through ngspice's d_cosim with Icarus, driving the MMD's ratio pins through kit
+buffers (sky130_fd_sc_hd__buf_2). It starts from the calibrated band and DAC codes in
+`benches/loop_presets.toml` (the table names the bench run behind each value) with the pump node
+preset and the reference 0.5 ns ahead of its lock point. Its two runs are:
+
+- The settling run: the transistor PFD, pump, filter and bias around a behavioural VCO, ILFD and MMD
+  fitted to this corner's block benches (`benches/loop_fit_CORNER.toml`). It runs until settled and
+  judges lock as the phase error per reference cycle, less the MASH's own quantisation phase,
+  staying within 20 ps of its mean over the last 50 cycles with no drift. The mean is the pump's
+  static phase offset, which its offset current sets on purpose.
+- Ten reference cycles on transistors alone: every block as transistors, the logic in d_cosim,
+  released in lock with the 0.5 ns error. Each divider cycle must have the length of the word the
+  logic gave it, and the error must shrink, which shows a correction of the right sign.
+
+`locked` is 1 only when both hold. CPU_LINE
+
 
 ## Tools
 
