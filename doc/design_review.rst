@@ -68,7 +68,9 @@ run that covers it, or the part that will. A row marked "not built yet" stands i
      - medium
      - The loop starts with 0.5 ns of phase error. Faults aim at short benches. The two-run form
        stands by for a corner over 30 minutes.
-     - loop bench prints cpu_s at each corner, and the README records it.
+     - loop bench prints settle_cpu_s and transistor_cpu_s at each corner, and the README records
+       them. The whole transistor loop costs about 3 CPU-seconds a simulated nanosecond, so the
+       bench uses the specification's two-run form.
    * - R1
      - The lock detector compares each 256-cycle window on its own, so a frozen VCO at the spread's
        low end reads 257.3 counts and never raises lol. A VCO stuck 20 MHz off, or a stopped VCO with
@@ -85,8 +87,10 @@ run that covers it, or the part that will. A row marked "not built yet" stands i
      - high
      - Budget the VCO drift at a fixed code and compensate it in the varactor segment biases, then
        add a case that calibrates at each temperature extreme and holds lock at the other.
-     - vco bench prints drift_mhz at a fixed code and control voltage between -40 and 125 C. The
-       calibrate-cold, run-hot case is listed in signoff/pending.
+     - vco bench prints drift_mhz at a fixed code and vctrl = vdd/2 between -40 and 125 C, and
+       drift_budget_mhz. The lower varactor taps now sit on two diode-connected nfets, so they
+       track the threshold, and the drift is inside its budget at every corner. The case that
+       calibrates at one extreme and holds lock at the other is listed in signoff/pending.
    * - R3
      - After a word change beyond the control range, lol repeats the DAC sweep at the same band,
        finds a window there and releases again, without end and without a flag.

@@ -7,7 +7,8 @@ class MeasureError(ValueError):
     pass
 
 
-def _check(time, value):
+def waveform(time, value):
+    """TIME and VALUE as float arrays, checked to be one finite, increasing waveform."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 3:
@@ -21,7 +22,7 @@ def _check(time, value):
 
 def crossings(time, value, level, edge="rise"):
     """Times at which VALUE crosses LEVEL, by linear interpolation."""
-    time, value = _check(time, value)
+    time, value = waveform(time, value)
     above = value >= level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]

@@ -2,24 +2,12 @@
 
 import numpy as np
 
-from sarild.measure import MeasureError, crossings
-
-
-def _waveform(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise MeasureError("time and value must be equal 1-D arrays of three or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a non-finite point")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    return time, value
+from sarild.measure import MeasureError, crossings, waveform
 
 
 def charge(time, current, start, stop):
     """Integral of CURRENT from START to STOP, which must lie inside the waveform."""
-    time, current = _waveform(time, current)
+    time, current = waveform(time, current)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:g} to {stop:g} s is outside the waveform")
     inside = (time > start) & (time < stop)
@@ -78,7 +66,7 @@ def count_pulses(time, value, level):
 
 def largest_excursion(time, value, start, stop, reference):
     """Signed largest distance of VALUE from REFERENCE between START and STOP."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
@@ -88,7 +76,7 @@ def largest_excursion(time, value, start, stop, reference):
 
 def running_mean(time, value, span):
     """Mean of VALUE over the SPAN before each time point, from one SPAN after the start."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     if not 0 < span < time[-1] - time[0]:
         raise MeasureError(f"span {span:g} s does not fit the waveform")
     area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
