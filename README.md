@@ -26,9 +26,12 @@ LOOP_TABLE
 
 | row (limit) | tt | ss_hot | ff_cold | bench run |
 |---|---|---|---|---|
-VCO_ROWS
-ILFD_ROWS
-| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.45 to 51.04 | | `make duty CORNER=ss_hot`, schematic |
+| vco_range_low (at most 3.15 GHz) | 2.778 | 2.629 | 2.950 | vco bench, schematic |
+| vco_range_high (at least 3.25 GHz) | 3.765 | 3.566 | 3.988 | vco bench, schematic |
+| vco_code_overlap (at least 0.25 %) | 0.913 | 0.372 | 1.346 | vco bench, schematic |
+| ilfd_lock_low (at most 3.10 GHz) | 3.000 (search span end) | no window | no window | ilfd bench, schematic |
+| ilfd_lock_high (at least 3.30 GHz) | 3.341 | no window | 3.25 to 3.275 (code 0, probe runs) | ilfd bench, schematic |
+| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.45 to 51.04 | | duty bench, schematic |
 
 Rows not met or not built yet stand in `signoff/pending` with their reasons: bandwidth, phase
 margin, jitter, spread, calibration, reference spur, power, model agreement, the logic bench and the
@@ -54,6 +57,23 @@ preset and the reference 0.5 ns ahead of its lock point. Its two runs are:
 `locked` is 1 only when both hold. CPU_LINE
 
 
+## Block benches
+
+The blocks' own benches carry no row of the specification and run by hand (`make pfdcp`,
+`make mmd`). Their last runs, schematic, gave the figures below.
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| pump current up / down (uA) | 100.3 / 100.5 | 80.1 / 79.9 | 125.2 / 125.9 | `make pfdcp CORNER=...` |
+| static phase offset, reference early (ps) | 865 | 752 | 968 | `make pfdcp CORNER=...` |
+| pump node error in hold (mV) | 0.12 | 4.4 | 3.0 | `make pfdcp CORNER=...` |
+| detector pulses in hold | 0 | 0 | 0 | `make pfdcp CORNER=...` |
+| MMD period errors, ratios 12 to 20 and a changing word | 0 | 0 | 0 | `make mmd CORNER=...` |
+| MMD plus CML2CMOS delay (ps) | 301 | 386 | 240 | `make mmd CORNER=...` |
+| VCO drift, fixed code, -40 to 125 C (MHz) | -9.6 | -10.2 | -22.7 | vco bench (budget 21.7, 13.0, 27.8) |
+| VCO Kvco at the calibrated code (MHz/V) | 116 | 107 | 118 | vco bench |
+| ILFD smallest DAC step (MHz) | 16.9 | | 10.4 | ilfd bench (3 counts need 19) |
+
 ## Tools
 
 The project needs `signoff`, the sign-off tool of these machines, together with ngspice 45 (with
@@ -61,16 +81,17 @@ d_cosim and Icarus), Icarus Verilog, Yosys and the sky130A PDK under `$PDK_ROOT`
 figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 
-Two commands do the whole set-up on a fresh machine and then the work:
+Each of these commands does the whole set-up on a fresh machine (a Python environment in
+build/venv with the packages of requirements.txt) and then its work:
 
 ```
-bash .ci/run                 # installs, builds, passes the tests and runs signoff on every configuration
-make loop                    # the closed transistor loop at tt, writing plots/lock_tt.png
+make loop      # the loop bench at tt, both runs, writing plots/lock_tt.png
+make test      # builds the RTL and passes the tests
 ```
 
-`make test` runs the tests alone, and `make vco`, `make ilfd` and the other bench names run one bench
-at one corner (`CORNER=ss_hot`). `make loop-behavioural` runs the fast loop with behavioural VCO, ILFD
-and MMD.
+`bash .ci/run` is what CI runs: the tests, then `signoff run` on every configuration in signoff/,
+then the pending list. `make vco`, `make ilfd` and the other bench names run one bench at one corner
+(`CORNER=ss_hot`). `make loop-behavioural` runs the fast loop with behavioural VCO, ILFD and MMD.
 
 ## Layout of the repository
 
