@@ -138,6 +138,9 @@ def mash_phase(divs, after=RESET_END):
     """
     period = REF_PERIOD / N_FRAC
     edges = divs[divs > after]
+    if edges.size < 5:
+        raise spice.SimulationError(
+            f"only {edges.size} divider edges after {after * 1e9:g} ns: the divider chain does not run")
     lengths = np.rint(np.diff(edges) / period).astype(int)
     words = RATIO_INT + np.concatenate(([0], mash.offsets(RATIO_FRAC, MASH_MEAN_CYCLES)))
     # The integer word is written a few cycles before the fraction, so a

@@ -52,3 +52,8 @@ def test_correction_needs_a_real_series():
         loop.corrects([1e-12, np.nan, 0.0])
     with pytest.raises(lock.LockError):
         loop.corrects([1e-12])
+
+
+def test_dead_divider_raises():
+    with pytest.raises(spice.SimulationError, match="does not run"):
+        loop.mash_phase(np.array([1e-9, 2e-9]))

@@ -22,7 +22,21 @@ layout yet) and names the bench run that made it. The loop figures come from the
 two-run form, because one settling run of the whole transistor loop costs about 3 CPU-seconds for
 each simulated nanosecond, far over its 30 minutes a corner (see the loop section below).
 
-LOOP_TABLE
+| loop figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | no value | 0 | loop bench, both runs |
+| settling run: locked, settle time | 1, 0.83 us | 1, 0.76 us | 1, 1.16 us | loop bench, settling run (behavioural VCO, ILFD and MMD) |
+| settling run: error over the last 50 cycles, static offset | 5.2 ps, 866 ps | 3.0 ps, 730 ps | 5.8 ps, 999 ps | same |
+| ten cycles on transistors: cycle lengths follow the logic's words | yes | no divider edges | yes | loop bench, ten cycles on transistors |
+| ten cycles on transistors: error from lock point, first to tenth | 510 to 463 ps | | 514 to 547 ps | same |
+| ten cycles on transistors: vctrl step | +80 mV | | +12 mV | same |
+| CPU, settling run and ten cycles (s) | 386 and 733 | 381 and not reached | 373 and 760 | same |
+
+The ten cycles on transistors also need a first run of about 100 ns that places the reference, which
+costs about 8 CPU-minutes more, so the bench takes about 26 CPU-minutes a corner. The figures are
+from the CI run of `signoff run signoff/sarild.toml` on this commit's parent, in
+build/signoff/sarild/spec/loop/CORNER/command.log. `plots/lock_tt.png` and `plots/settle_tt.png` come
+from `make loop`.
 
 | row (limit) | tt | ss_hot | ff_cold | bench run |
 |---|---|---|---|---|
@@ -54,7 +68,12 @@ preset and the reference 0.5 ns ahead of its lock point. Its two runs are:
   released in lock with the 0.5 ns error. Each divider cycle must have the length of the word the
   logic gave it, and the error must shrink, which shows a correction of the right sign.
 
-`locked` is 1 only when both hold. CPU_LINE
+`locked` is 1 only when both hold.
+
+A settling run of the whole loop on transistors was not used. Its cost was measured at about 3
+CPU-seconds for each simulated nanosecond at tt (the 100 ns placing run takes 7 to 8 CPU-minutes), so
+the 3 to 4 us that the loop needs to settle would take some 3 hours a corner, far over the 30
+minutes that the specification allows before the two-run form takes its place.
 
 
 ## Block benches
