@@ -34,7 +34,7 @@ each simulated nanosecond, far over its 30 minutes a corner (see the loop sectio
 
 The ten cycles on transistors also need a first run of about 100 ns that places the reference, which
 costs about 8 CPU-minutes more, so the bench takes about 26 CPU-minutes a corner. The figures are
-from the CI run of `signoff run signoff/sarild.toml` on this commit's parent, in
+from a run of `bash .ci/run` on a clean clone of commit a3fbc66, in
 build/signoff/sarild/spec/loop/CORNER/command.log. `plots/lock_tt.png` and `plots/settle_tt.png` come
 from `make loop`.
 
@@ -44,7 +44,7 @@ from `make loop`.
 | vco_range_high (at least 3.25 GHz) | 3.765 | 3.566 | 3.988 | vco bench, schematic |
 | vco_code_overlap (at least 0.25 %) | 0.913 | 0.372 | 1.346 | vco bench, schematic |
 | ilfd_lock_low (at most 3.10 GHz) | 3.000 (search span end) | no window | no window | ilfd bench, schematic |
-| ilfd_lock_high (at least 3.30 GHz) | 3.341 | no window | 3.25 to 3.275 (code 0, probe runs) | ilfd bench, schematic |
+| ilfd_lock_high (at least 3.30 GHz) | 3.341 | no window | no window | ilfd bench, schematic |
 | duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.45 to 51.04 | | duty bench, schematic |
 
 Rows not met or not built yet stand in `signoff/pending` with their reasons: bandwidth, phase
@@ -75,6 +75,9 @@ CPU-seconds for each simulated nanosecond at tt (the 100 ns placing run takes 7 
 the 3 to 4 us that the loop needs to settle would take some 3 hours a corner, far over the 30
 minutes that the specification allows before the two-run form takes its place.
 
+
+CI (`bash .ci/run`) took about 35 minutes on 8 cores, 30 of them in signoff's spec check, where
+the loop bench at its three corners is the longest part.
 
 ## Block benches
 
