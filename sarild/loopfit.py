@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sarild.measure import MeasureError
+from sarild.measure import MeasureError, waveform
 
 
 def tuning_row(path, code):
@@ -33,14 +33,7 @@ def tuning_row(path, code):
 
 def operating_point(vctrl, frequency, at):
     """Frequency and local slope at vctrl AT, from a parabola through the three nearest points."""
-    vctrl = np.asarray(vctrl, dtype=float)
-    frequency = np.asarray(frequency, dtype=float)
-    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 3:
-        raise MeasureError("need three or more points of vctrl and frequency")
-    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
-        raise MeasureError("tuning points must be finite")
-    if np.any(np.diff(vctrl) <= 0):
-        raise MeasureError("vctrl does not increase")
+    vctrl, frequency = waveform(vctrl, frequency)
     if not vctrl[0] <= at <= vctrl[-1]:
         raise MeasureError(f"{at:g} V lies outside the table ({vctrl[0]:g} to {vctrl[-1]:g} V)")
     nearest = np.sort(np.argsort(np.abs(vctrl - at), kind="stable")[:3])
