@@ -1,11 +1,45 @@
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sarild import lock, mash
 
-CASES = Path(__file__).resolve().parent / "cases"
+
+# A short ngspice-style value-change dump, written here rather than kept as a waveform file.
+EDGES_VCD = """\
+$date today $end
+$version ngspice 45 $end
+$timescale 1 fs $end
+$var wire 1 ! clk $end
+$var wire 1 " b1 $end
+$var wire 1 # b0 $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+1#
+$end
+#1000000
+x!
+#1010000
+1!
+1"
+#6000000
+0!
+#11000000
+1!
+0#
+#16000000
+0!
+"""
+
+
+@pytest.fixture
+def edges_vcd(tmp_path):
+    path = tmp_path / "edges.vcd"
+    path.write_text(EDGES_VCD)
+    return path
+
 PERIOD = 10e-9
 FRAC = mash.fraction_word(0.96)
 N = 15 + FRAC / mash.MODULUS
@@ -144,17 +178,17 @@ def test_unsettled_end_fails():
 
 
 # VCD
-def test_vcd_known_edges_and_bus():
-    changes = lock.read_vcd(CASES / "edges.vcd")
+def test_vcd_known_edges_and_bus(edges_vcd):
+    changes = lock.read_vcd(edges_vcd)
     # the 0-x-1 edge at 1 ns counts once, at the defined 1
     assert np.allclose(lock.rising_edges(changes, "clk"), [1.01e-9, 11e-9], rtol=0, atol=1e-15)
     assert list(lock.bus_value(changes, ["b1", "b0"], np.array([0.5e-9, 5e-9, 12e-9]))) == [1, 3, 2]
 
 
-def test_vcd_missing_or_garbled_fails(tmp_path):
+def test_vcd_missing_or_garbled_fails(tmp_path, edges_vcd):
     with pytest.raises(lock.LockError):
         lock.read_vcd(tmp_path / "none.vcd")
-    text = (CASES / "edges.vcd").read_text()
+    text = edges_vcd.read_text()
     for bad in (text.replace("#6000000", "#6e6"), text.replace("0!\n#11000000", "0?\n#11000000"),
                 text.replace("$timescale 1 fs $end", ""), text.split("$dumpvars")[0]):
         path = tmp_path / "bad.vcd"
@@ -163,8 +197,8 @@ def test_vcd_missing_or_garbled_fails(tmp_path):
             lock.read_vcd(path)
 
 
-def test_vcd_unknown_signal_fails():
-    changes = lock.read_vcd(CASES / "edges.vcd")
+def test_vcd_unknown_signal_fails(edges_vcd):
+    changes = lock.read_vcd(edges_vcd)
     with pytest.raises(lock.LockError):
         lock.rising_edges(changes, "div")
     with pytest.raises(lock.LockError):
