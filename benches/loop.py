@@ -1,7 +1,6 @@
 """Closed transistor loop at N = 15.96 from preset codes, with the logic in d_cosim."""
 
 import argparse
-import re
 import resource
 import shutil
 import tomllib
@@ -9,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop_behavioural import RATIO_BITS, RATIO_FRAC, RATIO_INT, N_FRAC, compile_ctrl
+from benches.loop_behavioural import (N_FRAC, RATIO_BITS, RATIO_FRAC, RATIO_INT, REVERSAL,
+                                      compile_ctrl, cosim_reversals)
 from sarild import lock, mash, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +28,6 @@ LIMIT = 20e-12
 WINDOW = 50
 MASH_MEAN_CYCLES = 20000
 CLOCK_LOAD = 100e-15
-REVERSAL = r"time reversal .* in Icarus"
 
 # The logic's own codes and controls stay on digital nodes here, because the
 # bench drives the preset codes.
@@ -108,13 +107,7 @@ def simulate(folder, name, text):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run(text, name, folder, tolerate=(REVERSAL,))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    reversals = []
-    for line in log.splitlines():
-        found = re.search(r"time reversal \(([-+.eE\d]+)->([-+.eE\d]+)\)", line)
-        if found:
-            reversals.append(float(found.group(1)) - float(found.group(2)))
-    if reversals and max(reversals) > 20e-12:
-        raise spice.SimulationError(f"Icarus time reversal of {max(reversals) * 1e12:.1f} ps")
+    reversals = cosim_reversals(log)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return cpu, reversals
 
@@ -181,8 +174,6 @@ def placement(folder, image, preset, vdd):
         raise spice.SimulationError("no reference edges in the placing run")
     insertion = np.median((refs - nominal) % REF_PERIOD)
     edges, phase, first = mash_phase(divs)
-    if edges.size < 5:
-        raise spice.SimulationError(f"only {edges.size} divider edges in the placing run")
 
     # The lock point has the reference early by the pump's static offset.
     clean = edges - phase
@@ -225,7 +216,7 @@ def ten_cycles(folder, vdd, release, preset):
         (times[:CYCLES], corrected, time, vctrl)
 
 
-def plot(folder, corner, transistor, settling=None):
+def plot(folder, corner, transistor):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
