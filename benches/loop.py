@@ -1,16 +1,19 @@
 """Closed transistor loop at N = 15.96 from preset codes, with the logic in d_cosim."""
 
-import argparse
 import resource
-import shutil
+import sys
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from benches.loop_behavioural import (N_FRAC, RATIO_BITS, RATIO_FRAC, RATIO_INT, REVERSAL,
-                                      compile_ctrl, cosim_reversals)
-from sarild import lock, mash, measure, spice
+                                      DIRECT_OP, STEP_ERROR, TANK_START, LoopFailure, assemble,
+                                      compile_ctrl, cosim_reversals, fit_filter, fit_pump, fit_vco,
+                                      loop_fit, preset_voltage, print_fits, probe_figures, run_chip,
+                                      settle)
+from sarild import lock, mash, measure, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,20 +22,22 @@ REF_EDGE = 100e-12          # 0-100% ramp of the reference source
 SOURCE_OHMS = 50
 BRIDGE_EDGE = 50e-12        # dac_bridge ramp into the ratio buffers
 STEP = 6.25e-12             # 50 steps a VCO cycle
-PRE_STOP = 100e-9          # run that places the reference phase
+PRE_STOP = 190e-9           # held run, past the last released cycle
+NOMINAL_DELAY = 2e-9        # reference delay of the held run
 CYCLES = 10
 RESET_END = 12.5e-9         # the logic's reset ends at 12.1 ns
-RESET_WORDS = 8            # reset words 16 seen at most before the MASH starts
-STEP_ERROR = 0.5e-9         # reference phase error at the start, ref early
-LIMIT = 20e-12
-WINDOW = 50
+RESET_WORDS = 8             # reset words 16 seen at most before the MASH starts
 MASH_MEAN_CYCLES = 20000
 CLOCK_LOAD = 100e-15
+ILFD_WANDER = 0.05          # VCO cycles
+WORKERS = 2
 
 # The logic's own codes and controls stay on digital nodes here, because the
 # bench drives the preset codes.
 OUTPUTS = RATIO_BITS + [f"logic_band{bit}" for bit in range(3, -1, -1)] \
     + [f"logic_dac{bit}" for bit in range(3, -1, -1)] + ["logic_hold", "logic_vco_en"]
+VECTORS = ["v(ref_clk)", "v(div_clk)", "v(xchip.vctrl)", "v(xchip.tp)", "v(xchip.tn)",
+           "v(xchip.ilfd_p)", "v(xchip.ilfd_n)", "v(xchip.clk_mmd)"]
 
 
 def presets(corner):
@@ -42,7 +47,7 @@ def presets(corner):
     return table[corner]
 
 
-def deck(image, preset, ref_delay, stop, release):
+def deck(image, preset, pump_v, ref_delay, stop, release, name):
     cells = spice.kit_cells(folder=Path(image).parent)
     band = [(preset["band"] >> bit) & 1 for bit in range(4)]
     dac = [(preset["dac"] >> bit) & 1 for bit in range(4)]
@@ -52,7 +57,7 @@ def deck(image, preset, ref_delay, stop, release):
     return f"""
 .include {cells}
 .include {ROOT}/spice/sarild.spice
-.option method=trap
+{DIRECT_OP}
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {{vdd}}
@@ -82,57 +87,56 @@ actl [ref_d div_d rst_d] [{' '.join(OUTPUTS)}] null ctl
 aratio [{' '.join(RATIO_BITS)}] [{ratio_in}] logic_out
 
 * START
-* hold keeps the detector reset, and a switch holds the pump node at its
-* preset, until the release time, which falls just after a divider edge so
-* that the reference edge comes first. ngspice finds this operating point by
-* its ramped fallback, which drops .ic, hence the switch. A noiseless run
-* also needs a kick to leave the balanced operating point of each tank.
-vpreset preset 0 {preset["pump_v"]}
+* hold keeps the detector reset until the release time, which falls just
+* after a divider edge so that the reference edge comes first. The filter's
+* own hold ties C1 and C2 to vdd/2, so switches hold both C1's top and the
+* pump node at the preset instead, and C1 cannot pull vctrl after release.
+* ngspice finds this operating point by its ramped fallback, which drops .ic,
+* hence the switches.
+vpreset preset 0 {pump_v:.6f}
 vrelease release 0 pwl(0 1 {release:.6e} 1 {release + 1e-12:.6e} 0)
 spreset xchip.pump preset release 0 preset_switch
+spreset_c1 xchip.xlpf.c1top preset release 0 preset_switch
 .model preset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e13)
-ikick_vco xchip.tp xchip.tn pulse(0 2m 10p 20p 20p 200p 1)
-ikick_ilfd xchip.ta xchip.tb pulse(0 2m 10p 20p 20p 400p 1)
-
+{TANK_START}
 .tran {STEP} {stop:.6e} 0 {STEP}
 .control
 run
-write loop.raw v(ref_clk) v(div_clk) v(xchip.vctrl)
-eprvcd ref_d {' '.join(RATIO_BITS)} > loop.vcd
+write {name}.raw {' '.join(VECTORS)}
 .endc
 """
 
 
-def simulate(folder, name, text):
+def timed(function, *args):
+    """FUNCTION(*ARGS) and the CPU seconds of the simulations it ran, in this process."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(text, name, folder, tolerate=(REVERSAL,))
+    result = function(*args)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def transistor_run(folder, image, preset, pump_v, ref_delay, stop, release, name):
+    log = run_chip(deck(image, preset, pump_v, ref_delay, stop, release, name), name, folder,
+                   tolerate=(REVERSAL,))
     reversals = cosim_reversals(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return cpu, reversals
-
-
-def clock_edges(folder, vdd):
-    time, vectors = spice.read_raw(folder / "loop.raw",
-                                   ["v(ref_clk)", "v(div_clk)", "v(xchip.vctrl)"])
-    refs = measure.crossings(time, vectors["v(ref_clk)"], vdd / 2)
-    divs = measure.crossings(time, vectors["v(div_clk)"], vdd / 2)
-    return refs, divs, time, vectors["v(xchip.vctrl)"]
+    time, vectors = spice.read_raw(Path(folder) / f"{name}.raw", VECTORS)
+    return time, vectors, len(reversals)
 
 
 def mash_phase(divs, after=RESET_END):
     """Phase that the logic's own words put on each divider edge after AFTER.
 
-    The cycle lengths, in periods of the divider's input, must run through the
-    reset word 16 into the MASH words from the cleared state. That pins each
-    edge to its word, and a miscounted or missing edge raises. The phase is
-    taken about the MASH's long-run mean, so the corrected error is the loop's
-    own phase error.
+    The cycle lengths, in nominal periods of the divider's input, must run
+    through the reset word 16 into the MASH words from the cleared state. That
+    names the word of each cycle, and a miscounted or missing edge raises. The
+    lengths themselves are checked against the measured ILFD period elsewhere.
+    The phase is taken about the MASH's long-run mean, so the corrected error
+    is the loop's own phase error. Returns (edges, words, phase, first MASH edge).
     """
     period = REF_PERIOD / N_FRAC
     edges = divs[divs > after]
     if edges.size < 5:
-        raise spice.SimulationError(
+        raise LoopFailure(
             f"only {edges.size} divider edges after {after * 1e9:g} ns: the divider chain does not run")
     lengths = np.rint(np.diff(edges) / period).astype(int)
     words = RATIO_INT + np.concatenate(([0], mash.offsets(RATIO_FRAC, MASH_MEAN_CYCLES)))
@@ -152,80 +156,143 @@ def mash_phase(divs, after=RESET_END):
     first = RESET_WORDS + bare - skip
     if first >= edges.size - 1:
         raise spice.SimulationError("no MASH word reached the divider")
-    phase = period * np.concatenate(([0.0], np.cumsum(expected[skip:skip + lengths.size] - N_FRAC)))
+    cycle_words = expected[skip:skip + lengths.size]
+    phase = period * np.concatenate(([0.0], np.cumsum(cycle_words - N_FRAC)))
     whole = period * np.concatenate(([0.0], np.cumsum(words - N_FRAC)))
-    return edges, phase - phase[first] - whole.mean(), first
+    return edges, cycle_words, phase - phase[first] - whole.mean(), first
 
 
-def placement(folder, image, preset, vdd):
-    """Reference delay and release time for the run on transistors.
-
-    A first run with the loop held gives the divider edges, which the held
-    loop does not move. The reference is then put STEP_ERROR ahead of its
-    lock point, and the loop is released 2 ns after a divider edge.
-    """
-    nominal = 2e-9
-    simulate(folder, "loop_place", deck(image, preset, nominal, PRE_STOP, PRE_STOP))
-    shutil.move(folder / "loop.raw", folder / "loop_place.raw")
-    time, vectors = spice.read_raw(folder / "loop_place.raw", ["v(ref_clk)", "v(div_clk)"])
-    divs = measure.crossings(time, vectors["v(div_clk)"], vdd / 2)
+def edges_of(time, vectors, vdd):
+    missing = [name for name in ("v(ref_clk)", "v(div_clk)") if name not in vectors]
+    if missing:
+        raise spice.SimulationError(f"no {', '.join(missing)} in the run")
     refs = measure.crossings(time, vectors["v(ref_clk)"], vdd / 2)
+    divs = measure.crossings(time, vectors["v(div_clk)"], vdd / 2)
+    return refs, divs
+
+
+def placement(time, vectors, vdd, lock_point):
+    """Reference delay and release time from the held run.
+
+    The held loop does not move the divider edges. The reference is put
+    STEP_ERROR ahead of the lock point of the first divider edge after
+    release, less its MASH phase, and the loop is released 2 ns after the
+    divider edge before it, so the reference edge comes first.
+    """
+    refs, divs = edges_of(time, vectors, vdd)
     if refs.size < 3:
         raise spice.SimulationError("no reference edges in the placing run")
-    insertion = np.median((refs - nominal) % REF_PERIOD)
-    edges, phase, first = mash_phase(divs)
-
-    # The lock point has the reference early by the pump's static offset.
-    clean = edges - phase
-    angle = np.angle(np.mean(np.exp(2j * np.pi * clean / REF_PERIOD)))
-    target = angle / (2 * np.pi) * REF_PERIOD - preset["static_offset_s"] - STEP_ERROR
+    insertion = np.median((refs - NOMINAL_DELAY) % REF_PERIOD)
+    edges, _, phase, first = mash_phase(divs)
+    compared = first + 2
+    target = edges[compared] - phase[compared] - lock_point - STEP_ERROR
     delay = (target - insertion) % REF_PERIOD + REF_PERIOD
     return delay, edges[first + 1] + 2e-9
 
 
-def corrects(errors):
-    """True when an error that starts late falls back toward zero, cycle on cycle.
+def loop_shift(divider_edges, ilfd_edges, held_ilfd, release):
+    """How far the loop has moved each divider edge, against the held run.
 
-    ERRORS are divider-late errors about the lock point. The fitted slope must
-    be negative, and the last error below the first.
+    Both runs are alike until release, so their ILFD edges coincide there.
+    Each divider edge is paired with the ILFD edge that triggered it, and
+    the same ILFD edge of the held run, counted from a shared edge before
+    release, gives the time it would have had with the loop still held.
+    This holds whatever words the divider divided by.
     """
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
-        raise lock.LockError("need three or more finite errors")
-    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
-    return bool(errors[0] > 0 and slope < 0 and errors[-1] < errors[0])
+    shared = np.searchsorted(held_ilfd, release - 2e-9) - 1
+    partner = int(np.argmin(np.abs(ilfd_edges - held_ilfd[shared])))
+    if shared < 0 or abs(ilfd_edges[partner] - held_ilfd[shared]) > 20e-12:
+        raise spice.SimulationError("the held and released runs differ before release")
+    trigger = np.searchsorted(ilfd_edges, divider_edges) - 1
+    held_index = shared + trigger - partner
+    if held_index.max() >= held_ilfd.size:
+        raise spice.SimulationError("the held run ends before the last released cycle")
+    return ilfd_edges[trigger] - held_ilfd[held_index]
 
 
-def ten_cycles(folder, vdd, release, preset):
-    """Right count and sign of correction over the ten cycles after release."""
-    refs, divs, time, vctrl = clock_edges(folder, vdd)
-    edges, phase, _ = mash_phase(divs)
+def start_error(time, vectors, vdd, release):
+    """Error of the first cycle after release, less its MASH phase."""
+    refs, divs = edges_of(time, vectors, vdd)
+    edges, _, phase, _ = mash_phase(divs)
     after = edges > release
-    refs = refs[refs > release - 1e-9]
-    times, errors = lock.phase_errors(refs, edges[after], REF_PERIOD)
-    corrected = errors - phase[after]
-    count = int(times.size)
-    if count < CYCLES:
-        raise spice.SimulationError(f"only {count} reference cycles compared after release")
-    corrected = corrected[:CYCLES] - preset["static_offset_s"]
-    right_sign = corrects(corrected)
-    step = vctrl[time > times[CYCLES - 1]][:1].mean() - preset["pump_v"]
-    return {"cycles": count, "count_ok": 1, "initial_error_ps": corrected[0] * 1e12,
-            "final_error_ps": corrected[-1] * 1e12, "correction_ps": (corrected[0] - corrected[-1]) * 1e12,
-            "correction_right_sign": int(right_sign), "vctrl_step_mv": step * 1e3}, \
-        (times[:CYCLES], corrected, time, vctrl)
+    _, errors = lock.phase_errors(refs[refs > release - 1e-9], edges[after], REF_PERIOD)
+    return float(errors[0] - phase[after][0])
 
 
-def plot(folder, corner, transistor):
+def missed_start(time, vectors, vdd, release, lock_point):
+    """How far the ten-cycle run started from its placed start, or None when close enough.
+
+    A moved reference can shift the logic's first MASH word by one divider
+    cycle against the held run, which moves the start by a whole ILFD period,
+    so a miss over a quarter of that period asks for a repeat.
+    """
+    missed = start_error(time, vectors, vdd, release) - lock_point - STEP_ERROR
+    return missed if abs(missed) > REF_PERIOD / N_FRAC / 4 else None
+
+
+def ten_cycles(time, vectors, vdd, release, params, held_ilfd):
+    """Checks of the ten cycles after release, and the errors and traces for the plot."""
+    refs, divs = edges_of(time, vectors, vdd)
+    edges, words, phase, _ = mash_phase(divs)
+    vctrl = vectors["v(xchip.vctrl)"]
+
+    # DIVIDER AND ILFD
+    ilfd_edges = measure.crossings(time, vectors["v(xchip.ilfd_p)"] - vectors["v(xchip.ilfd_n)"], 0.0)
+    vco_edges = measure.crossings(time, vectors["v(xchip.tp)"] - vectors["v(xchip.tn)"], 0.0)
+    start = np.searchsorted(edges, release) - 1
+    if start < 0:
+        raise spice.SimulationError("no divider edge before release")
+    count_ok, deviation, counts = lock.divider_cycles(edges[start:], words[start:], ilfd_edges)
+    window = ilfd_edges[(ilfd_edges >= edges[start]) & (ilfd_edges <= edges[-1])]
+    ilfd_ok, wander = lock.ilfd_follows(window, vco_edges, ILFD_WANDER)
+
+    # ERRORS AFTER RELEASE
+    after = edges > release
+    times, errors = lock.phase_errors(refs[refs > release - 1e-9], edges[after], REF_PERIOD)
+    if times.size < CYCLES:
+        raise spice.SimulationError(f"only {times.size} reference cycles compared after release")
+    corrected = (errors - phase[after])[:CYCLES]
+    times = times[:CYCLES]
+    shift = loop_shift(edges[after][:CYCLES], ilfd_edges, held_ilfd, release)
+    held = corrected - shift
+
+    # CORRECTION AGAINST THE MODEL
+    # The held errors are the same cycles with the loop held, so the VCO's own
+    # drift drops out of both the slope and the comparison with the model.
+    fit = loop_fit(params)
+    modelled = model.step_response(fit, corrected[0], CYCLES)
+    model_slope = float(np.polyfit(np.arange(CYCLES), modelled, 1)[0])
+    held_slope = lock.held_slope(held + REF_PERIOD * np.arange(CYCLES), REF_PERIOD)
+    correction_ok, released = lock.correction(corrected, held_slope, model_slope)
+    before = vctrl[(time > release - REF_PERIOD) & (time <= release)].mean()
+    last = vctrl[(time > times[-1]) & (time <= times[-1] + REF_PERIOD)].mean()
+    step = float(last - before)
+    vctrl_ok = lock.vctrl_follows(step, corrected[0] - params["lock_point"], params["vco"]["kvco"])
+    agreement = lock.step_error_pct(corrected[0] + shift - shift[0], modelled, STEP_ERROR)
+
+    figures = {"cycles": int(times.size), "count_ok": int(count_ok), "divider_deviation_pct": deviation * 100,
+               "ilfd_ok": int(ilfd_ok), "ilfd_wander_vco_cycles": wander,
+               "initial_error_ps": corrected[0] * 1e12, "final_error_ps": corrected[-1] * 1e12,
+               "held_slope_ps": held_slope * 1e12, "released_slope_ps": released * 1e12,
+               "model_slope_ps": model_slope * 1e12, "correction_ok": int(correction_ok),
+               "vctrl_step_mv": step * 1e3, "vctrl_ok": int(vctrl_ok), "step_error_pct": agreement}
+    if not count_ok:
+        print(f"ILFD periods counted in each divider cycle: {counts.tolist()}, words {words[start:].tolist()}")
+    return figures, (times, corrected, modelled + held - held[0], time, vctrl)
+
+
+def plot(folder, corner, transistor, lock_point):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    times, corrected, time, vctrl = transistor
+    times, corrected, modelled, time, vctrl = transistor
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(times * 1e9, corrected * 1e12, "o-", lw=0.9, ms=3)
+    top.plot(times * 1e9, (corrected - lock_point) * 1e12, "o-", lw=0.9, ms=3, label="transistors")
+    top.plot(times * 1e9, (modelled - lock_point) * 1e12, "--", lw=0.9, label="model with the held drift")
     top.axhline(0, color="k", lw=0.5, ls=":")
     top.set_ylabel("error from lock point (ps)")
+    top.legend(fontsize=7)
     keep = time > times[0] - 20e-9
     bottom.plot(time[keep] * 1e9, vctrl[keep], lw=0.8)
     bottom.set_ylabel("vctrl (V)")
@@ -234,41 +301,113 @@ def plot(folder, corner, transistor):
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(folder / f"lock_{corner}.png", dpi=90)
+    plt.close(figure)
+
+
+def unlocked(reason, cpu):
+    print(f"loop fails: {reason}")
+    print("settle_locked = 0")
+    for name, value in cpu.items():
+        print(f"{name} = {value:.0f}")
+    print("locked = 0")
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--transistors-only", action="store_true", help="skip the settling run")
-    options = parser.parse_args()
     spot = spice.corner()
+    vdd = spot["vdd"]
     preset = presets(spot["name"])
     folder = spice.workdir("loop")
-
-    # SETTLING RUN
-    settled = 1
-    if not options.transistors_only:
-        from benches.loop_behavioural import settle
-        figures = settle(spot["name"])
-        for name, value in figures.items():
-            print(f"settle_{name} = {value}")
-        settled = int(figures["locked"])
-
-    # TEN CYCLES ON TRANSISTORS
+    fits = folder / "fits"
+    fits.mkdir(exist_ok=True)
     image = compile_ctrl(folder, "loop_ctrl")
-    delay, release = placement(folder, image, preset, spot["vdd"])
-    print(f"reference delay {delay * 1e9:.3f} ns, release at {release * 1e9:.3f} ns")
-    stop = release + (CYCLES + 1) * REF_PERIOD
-    cpu, reversals = simulate(folder, "loop", deck(image, preset, delay, stop, release))
-    figures, traces = ten_cycles(folder, spot["vdd"], release, preset)
+    cpu = {}
+    print(f"preset codes at {spot['name']}: band {preset['band']}, DAC {preset['dac']}")
+
+    with ProcessPoolExecutor(WORKERS) as pool:
+        # FITS AND HELD RUN
+        # The held run that places the reference also probes the ILFD at the
+        # preset code and gives the divider delay and the held VCO frequency.
+        # It runs on in this process, as nothing else can start before it ends.
+        try:
+            vco, cpu["fit_cpu_s"] = timed(fit_vco, fits, preset, vdd)
+        except LoopFailure as error:
+            unlocked(error, cpu)
+            return
+        for point, frequency in zip(vco["points"], vco["frequencies"]):
+            print(f"VCO at vctrl {point:.3f} V: {frequency / 1e9:.5f} GHz")
+        (time, vectors, _), cpu["place_cpu_s"] = timed(transistor_run, folder, image, preset, vco["v0"],
+                                                       NOMINAL_DELAY, PRE_STOP, PRE_STOP, "loop_place")
+        traces = [vectors[name] for name in ("v(xchip.tp)", "v(xchip.tn)", "v(xchip.ilfd_p)",
+                                              "v(xchip.ilfd_n)", "v(xchip.clk_mmd)", "v(div_clk)")]
+        try:
+            probe = probe_figures(time, traces, vdd, "held run")
+        except LoopFailure as error:
+            unlocked(error, cpu)
+            return
+
+        # The pump and the filter are measured where the loop will settle,
+        # because the pump's currents and the varactors' load on vctrl both
+        # move with the voltage.
+        settling = preset_voltage({"vco": {"f0": probe["held_hz"], "v0": vco["v0"], "kvco": vco["kvco"]}})
+        pump, pump_cpu = timed(fit_pump, fits, settling, vdd)
+        loop_filter, filter_cpu = timed(fit_filter, fits, preset, settling)
+        cpu["fit_cpu_s"] += pump_cpu + filter_cpu
+        params = assemble(vco, pump, probe, loop_filter)
+        print_fits(params)
+        print(f"fit_ilfd_period_ratio = {probe['period_ratio']:.6f}")
+        try:
+            delay, release = placement(time, vectors, vdd, params["lock_point"])
+        except LoopFailure as error:
+            unlocked(error, cpu)
+            return
+        held_ilfd = measure.crossings(time, vectors["v(xchip.ilfd_p)"] - vectors["v(xchip.ilfd_n)"], 0.0)
+        print(f"reference delay {delay * 1e9:.3f} ns, release at {release * 1e9:.3f} ns")
+
+        # SETTLING RUN AND TEN CYCLES ON TRANSISTORS
+        stop = release + (CYCLES + 1) * REF_PERIOD
+        settle_future = pool.submit(timed, settle, params, spot["name"], folder / "settle")
+        ten_future = pool.submit(timed, transistor_run, folder, image, preset, vco["v0"], delay, stop,
+                                 release, "loop")
+        settled, cpu["settle_cpu_s"] = settle_future.result()
+        (time, vectors, reversals), cpu["transistor_cpu_s"] = ten_future.result()
+
+        # A missed start is repeated once, with the reference moved by the miss.
+        missed = missed_start(time, vectors, vdd, release, params["lock_point"])
+        if missed is not None:
+            print(f"start missed by {missed * 1e12:.0f} ps, ten cycles repeated")
+            delay += missed
+            (time, vectors, reversals), again = timed(transistor_run, folder, image, preset, vco["v0"],
+                                                      delay, stop, release, "loop")
+            cpu["transistor_cpu_s"] += again
+        start_miss = start_error(time, vectors, vdd, release) - params["lock_point"] - STEP_ERROR
+
+    for name, value in settled.items():
+        print(f"settle_{name} = {value}")
+    try:
+        figures, traces = ten_cycles(time, vectors, vdd, release, params, held_ilfd)
+    except LoopFailure as error:
+        unlocked(error, cpu)
+        return
     for name, value in figures.items():
         print(f"transistor_{name} = {value:.6g}")
-    print(f"transistor_cpu_s = {cpu:.0f}")
-    print(f"transistor_cosim_reversals = {len(reversals)}")
-    plot(folder, spot["name"], traces)
+    print(f"transistor_start_miss_ps = {start_miss * 1e12:.1f}")
+    print(f"transistor_cosim_reversals = {reversals}")
+    plot(folder, spot["name"], traces, params["lock_point"])
 
-    locked = settled and figures["count_ok"] and figures["correction_right_sign"]
-    print(f"locked = {int(locked)}")
+    print(f"predicted_lock_point_ps = {params['lock_point'] * 1e12:.1f}")
+    print(f"measured_lock_point_ps = {settled['measured_lock_point_ps']:.1f}")
+    print(f"step_error_pct = {max(settled['step_error_pct'], figures['step_error_pct']):.2f}")
+    cpu["total_cpu_s"] = sum(cpu.values())
+    for name, value in cpu.items():
+        print(f"{name} = {value:.0f}")
+    checks = [settled["locked"], figures["count_ok"], figures["ilfd_ok"], figures["correction_ok"],
+              figures["vctrl_ok"]]
+    print(f"locked = {int(all(checks))}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, lock.LockError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

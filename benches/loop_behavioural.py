@@ -2,15 +2,17 @@ import argparse
 import re
 import resource
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from sarild import lock, loopfit, mash, spice
+from sarild import lock, loopfit, mash, model, spice
+from sarild import vco as tuning
+from sarild.measure import MeasureError, crossings
+from sarild.mmd import edge_delay, increasing
+from sarild.pfdcp import charge, pulse_widths
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/mash3.sv", "rtl/regs.sv", "rtl/sarild_ctrl.sv", "benches/loop_ctrl.sv"]
 
 REF_PERIOD = 10e-9
 REF_EDGE = 100e-12      # 0-100% ramp of the reference
@@ -23,31 +25,76 @@ RATIO_INT = 15
 RATIO_FRAC = mash.fraction_word(0.96)
 N_FRAC = RATIO_INT + RATIO_FRAC / mash.MODULUS
 OUTPUT_PERIOD = REF_PERIOD / N_FRAC    # behavioural VCO at its preset
-STOP = 3.5e-6
+STOP = 2.5e-6
 STEP_ERROR = 0.5e-9     # reference early of its lock point at the start
 PLACE_TOLERANCE = 20e-12
 LIMIT = 20e-12
 WINDOW = 50
 REVERSAL = r"time reversal .* in Icarus"
+CLOCK_LOAD = 100e-15
+
+# FIT RUNS
+TARGET_HZ = 2 * N_FRAC / REF_PERIOD     # at the VCO
+FIT_RATIO = 16
+FIT_STEP = 1 / (50 * 3.6e9)
+FIT_OFFSETS = (-0.3, 0.0, 0.3)          # vctrl about vdd/2
+TUNING_STOP = 9e-9
+TUNING_WINDOW = 5e-9
+PROBE_CYCLES = 50                       # ILFD output cycles judged
+PROBE_STOP = 100e-9
+HELD_WINDOW = 30e-9
+PUMP_SOURCE_OHMS = 100
+PUMP_FIRST_EDGE = 3e-9
+PUMP_OFFSETS = (0.6e-9, 1.5e-9, 2.4e-9)  # divider late, spanning the lock points met
+COMPLIANCE = 0.45
+
+FILTER_SWEEP = (10e3, 1e9)
+FILTER_CHOKE = 1e6                      # H, holds the pump node's dc level only
+
+# The lpf cell as drawn, with C3 counting the VCO varactors' control node. The
+# fit of the loaded filter starts here.
+DRAWN_FILTER = {"r1": 20e3, "c1": 100e-12, "c2": 2.2e-12, "r3": 10e3, "c3": 0.75e-12}
+
+DIODE_LOAD = """
+.subckt diode_load ib vss
+xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends diode_load
+"""
+
+# Gmin and source stepping never find the chip's operating point, so the
+# transistor decks go to the ramped fallback at once. At ff_cold the fallback
+# alone fails, and only starts well from where the failed stepping left off,
+# so such a deck is run again with the stepping.
+DIRECT_OP = ".option method=trap gminsteps=0 srcsteps=0"
+STEPPED_OP = ".option method=trap"
+
+# The ramped fallback never settles on an operating point once a tank starts
+# to oscillate inside it, as the VCO did at ss_hot, so both tanks are shorted
+# for the operating point. The shorts open before the kicks, which a noiseless
+# run needs to leave the balanced point.
+TANK_START = """vbalance balance 0 pwl(0 1 5p 1 6p 0)
+sbalance_vco xchip.tp xchip.tn balance 0 balance_switch
+sbalance_ilfd xchip.ta xchip.tb balance 0 balance_switch
+.model balance_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e13)
+ikick_vco xchip.tp xchip.tn pulse(0 2m 10p 20p 20p 200p 1)
+ikick_ilfd xchip.ta xchip.tb pulse(0 2m 10p 20p 20p 400p 1)
+"""
 
 RATIO_BITS = [f"ratio{bit}" for bit in range(4, -1, -1)]
 OUTPUTS = RATIO_BITS + [f"band{bit}" for bit in range(3, -1, -1)] \
     + [f"dac{bit}" for bit in range(3, -1, -1)] + ["hold_d", "vco_en_d"]
 
 
+class LoopFailure(Exception):
+    """A design failure found by a measurement, which leaves the loop unlocked."""
+
+
 def compile_ctrl(folder, top):
     """Compile the wrapper with the RTL into an Icarus image in FOLDER."""
     image = Path(folder) / f"{top}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image),
-                    *[str(ROOT / name) for name in RTL]], check=True)
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "loop_ctrl.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)], check=True)
     return image
-
-
-def fit(corner):
-    path = ROOT / "benches" / f"loop_fit_{corner}.toml"
-    if not path.is_file():
-        raise spice.SimulationError(f"{path}: no fit for corner {corner}")
-    return tomllib.loads(path.read_text())
 
 
 def reference_edges(count, ref_delay=REF_DELAY):
@@ -95,6 +142,358 @@ def match_mash(ratios, label):
             if seen.size >= 16 and np.array_equal(seen, expected[step:step + seen.size]):
                 return skip, step
     raise spice.SimulationError(f"{label}: ratio sequence does not follow sarild/mash.py")
+
+
+# FITS AT THIS CORNER
+def chip_lines(folder, preset, vctrl, ratio=FIT_RATIO):
+    """The whole chip with the loop opened at the pump node, which a source holds at VCTRL.
+
+    The reference stays low and hold is off, so the detector's dn side
+    latches on the first divider edge and its pump current flows into the
+    source. vctrl is reached through the filter's own R3 and C3.
+    """
+    cells = spice.kit_cells(folder=folder)
+    band = [(preset["band"] >> bit) & 1 for bit in range(4)]
+    dac = [(preset["dac"] >> bit) & 1 for bit in range(4)]
+    word = [(ratio >> bit) & 1 for bit in range(5)]
+    codes = "\n".join([f"vband{bit} band{bit} 0 {{{band[bit]}*vdd}}" for bit in range(4)]
+                      + [f"vdac{bit} dac{bit} 0 {{{dac[bit]}*vdd}}" for bit in range(4)]
+                      + [f"vratio{bit} ratio_in{bit} 0 {{{word[bit]}*vdd}}" for bit in range(5)])
+    ratio_in = " ".join(f"ratio_in{bit}" for bit in range(4, -1, -1))
+    return f"""
+.include {cells}
+.include {ROOT}/spice/sarild.spice
+{DIRECT_OP}
+vsupply vdd 0 {{vdd}}
+vref ref_in 0 0
+vhold hold 0 0
+ven en 0 {{vdd}}
+{codes}
+xchip ref_in {ratio_in} band3 band2 band1 band0 dac3 dac2 dac1 dac0 hold en ref_clk div_clk clk_out vdd 0 sarild
+cload clk_out 0 {CLOCK_LOAD}
+vforce xchip.pump 0 {vctrl:.6f}
+{TANK_START}"""
+
+
+def tuning_deck(folder, preset, points):
+    lines = [chip_lines(folder, preset, points[0]), ".control"]
+    for index, point in enumerate(points):
+        lines += [f"alter vforce dc={point:.6f}",
+                  f"tran {FIT_STEP:.4e} {TUNING_STOP:.4e} 0 {FIT_STEP:.4e}",
+                  f"wrdata tuning{index}.txt v(xchip.tp) v(xchip.tn)",
+                  "destroy all"]
+    return "\n".join(lines + ["quit", ".endc"])
+
+
+def probe_deck(folder, preset, vctrl):
+    return chip_lines(folder, preset, vctrl) + f"""
+.tran {FIT_STEP:.4e} {PROBE_STOP:.4e} 0 {FIT_STEP:.4e}
+.control
+run
+wrdata probe.txt v(xchip.tp) v(xchip.tn) v(xchip.ilfd_p) v(xchip.ilfd_n) v(xchip.clk_mmd) v(div_clk)
+.endc
+"""
+
+
+def divider_source(offsets):
+    """PWL clock whose rising edge in cycle k comes OFFSETS[k] after the reference's."""
+    points = ["0 0"]
+    for cycle, offset in enumerate(offsets):
+        rise = PUMP_FIRST_EDGE + cycle * REF_PERIOD + offset
+        fall = rise + REF_PERIOD / 2
+        points += [f"{rise:.6e} 0", f"{rise + REF_EDGE:.6e} {{vdd}}",
+                   f"{fall:.6e} {{vdd}}", f"{fall + REF_EDGE:.6e} 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def pump_offsets():
+    """Divider offset of each cycle of the pump run, every offset held for two cycles."""
+    return [offset for offset in (0.0, *PUMP_OFFSETS) for _ in range(2)]
+
+
+def pump_deck(vctrl, vdd):
+    """Pump currents on the bias block at VCTRL, and the detector and pump in cycles.
+
+    The pump's switch inputs are driven statically for the currents. The
+    detector, on its own bias and pump, sees coincident edges for its reset
+    pulse, then the divider late by each of PUMP_OFFSETS.
+    """
+    offsets = pump_offsets()
+    stop = PUMP_FIRST_EDGE + len(offsets) * REF_PERIOD
+    return f"""
+.option method=trap
+vsupply vdd 0 {{vdd}}
+xbias vdd 0 vdd ib_vco ib_buf ib_ilfd ib_cml ib_cp bias
+xload_vco ib_vco 0 diode_load
+xload_buf ib_buf 0 diode_load
+xload_ilfd ib_ilfd 0 diode_load
+xload_cml ib_cml 0 diode_load
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+xcp up upb dn dnb out ib_cp vdd 0 cp
+vout out 0 {vctrl:.6f}
+
+xbias_pfd vdd 0 vdd pfd_vco pfd_buf pfd_ilfd pfd_cml pfd_cp bias
+xload_pfd_vco pfd_vco 0 diode_load
+xload_pfd_buf pfd_buf 0 diode_load
+xload_pfd_ilfd pfd_ilfd 0 diode_load
+xload_pfd_cml pfd_cml 0 diode_load
+vclock clock_source 0 pulse(0 {{vdd}} {PUMP_FIRST_EDGE} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE} {REF_PERIOD})
+vdivider divider_source 0 {divider_source(offsets)}
+rref clock_source pfd_ref {PUMP_SOURCE_OHMS}
+rdiv divider_source pfd_div {PUMP_SOURCE_OHMS}
+vrst pfd_rst 0 0
+xpfd pfd_ref pfd_div pfd_rst pfd_up pfd_upb pfd_dn pfd_dnb vdd 0 pfd
+xcp_pfd pfd_up pfd_upb pfd_dn pfd_dnb pfd_out pfd_cp vdd 0 cp
+vpfd_out pfd_out 0 {vctrl:.6f}
+{DIODE_LOAD}
+.control
+set numdgt=10
+op
+let current = i(vout)
+echo pump_idle = $&current
+alter vup dc={vdd}
+alter vupb dc=0
+op
+let current = i(vout)
+echo pump_up = $&current
+alter vup dc=0
+alter vupb dc={vdd}
+alter vdn dc={vdd}
+alter vdnb dc=0
+op
+let current = i(vout)
+echo pump_dn = $&current
+tran 5p {stop:.4e} 0 5p
+wrdata pulses.txt v(pfd_up) v(pfd_dn) i(vpfd_out)
+quit
+.endc
+"""
+
+
+def filter_deck(preset, vctrl):
+    """Pump and filter at VCTRL, once loaded by the VCO at the preset band and once bare.
+
+    Each pump node takes a unit AC current. The pumps sit idle on their own
+    bias blocks, and the chip's wire load stays on both vctrl nodes, so the
+    two fits differ by the VCO alone.
+    """
+    band = "\n".join(f"vband{bit} band{bit} 0 {{{(preset['band'] >> bit) & 1}*vdd}}" for bit in range(4))
+    return f"""
+.include {ROOT}/spice/sarild.spice
+vsupply vdd 0 {{vdd}}
+vhold hold 0 0
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vforce force 0 {vctrl:.6f}
+{band}
+{DIODE_LOAD}
+* LOADED BY THE VCO
+xbias vdd 0 vdd ib_vco ib_buf ib_ilfd ib_cml ib_cp bias
+xload_ilfd ib_ilfd 0 diode_load
+xload_cml ib_cml 0 diode_load
+xcp up upb dn dnb pump ib_cp vdd 0 cp
+xlpf pump vctrl hold vdd 0 lpf
+cw_vctrl vctrl 0 10f
+xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco
+xvco_tank tp tn vco_tank
+xvco_buf tp tn inj inj_dummy ib_buf vdd 0 vco_buf
+cw_inj inj 0 10f
+cw_inj_dummy inj_dummy 0 10f
+lchoke force pump {FILTER_CHOKE:g}
+iac 0 pump dc 0 ac 1
+
+* BARE
+xbias_bare vdd 0 vdd bare_vco bare_buf bare_ilfd bare_cml bare_cp bias
+xload_bare_vco bare_vco 0 diode_load
+xload_bare_buf bare_buf 0 diode_load
+xload_bare_ilfd bare_ilfd 0 diode_load
+xload_bare_cml bare_cml 0 diode_load
+xcp_bare up upb dn dnb pump_bare bare_cp vdd 0 cp
+xlpf_bare pump_bare vctrl_bare hold vdd 0 lpf
+cw_vctrl_bare vctrl_bare 0 10f
+lchoke_bare force pump_bare {FILTER_CHOKE:g}
+iac_bare 0 pump_bare dc 0 ac 1
+
+.control
+ac dec 10 {FILTER_SWEEP[0]:g} {FILTER_SWEEP[1]:g}
+wrdata filter.txt v(pump) v(vctrl) v(pump_bare) v(vctrl_bare)
+quit
+.endc
+"""
+
+
+def fit_filter(folder, preset, vctrl):
+    """The filter loaded by the VCO at VCTRL, and the capacitance that the VCO adds to vctrl.
+
+    The VCO's share is the loaded C3 less the bare C3, so that the settling
+    run's behavioural VCO can carry it on the transistor filter.
+    """
+    spice.run(filter_deck(preset, vctrl), "filter", folder)
+    frequency, (pump, control, bare_pump, bare_control) = loopfit.read_ac(Path(folder) / "filter.txt", 4)
+    loaded, _ = loopfit.filter_values(frequency, pump, control, DRAWN_FILTER)
+    bare, _ = loopfit.filter_values(frequency, bare_pump, bare_control, DRAWN_FILTER)
+    load = loaded["c3"] - bare["c3"]
+    if load < 0:
+        raise MeasureError(f"the VCO takes {load * 1e15:.0f} fF off the control node")
+    return {"loaded": loaded, "bare": bare, "vco_load": load}
+
+
+def run_chip(deck, name, folder, tolerate=()):
+    """Run a whole-chip deck, again with gmin and source stepping where the ramped fallback alone fails."""
+    try:
+        return spice.run(deck, name, folder, tolerate=tolerate)
+    except spice.SimulationError as error:
+        if "Transient op failed" not in str(error) or DIRECT_OP not in deck:
+            raise
+        print(f"{name}: the operating point needs gmin and source stepping, run again")
+        return spice.run(deck.replace(DIRECT_OP, STEPPED_OP), name, folder, tolerate=tolerate)
+
+
+def tuning_points(vdd):
+    return [round(vdd / 2 + offset, 4) for offset in FIT_OFFSETS]
+
+
+def tuning_frequencies(folder, preset, points):
+    """VCO frequency at each vctrl of POINTS, at the preset band, loaded by its buffer and the ILFD."""
+    run_chip(tuning_deck(folder, preset, points), "tuning", folder)
+    frequencies = []
+    for index, point in enumerate(points):
+        time, (plus, minus) = increasing(*spice.read_wrdata(folder / f"tuning{index}.txt", 2))
+        try:
+            frequency, _ = tuning.oscillation(time, plus - minus, TUNING_STOP - TUNING_WINDOW)
+        except MeasureError as error:
+            raise LoopFailure(f"the VCO does not oscillate at vctrl {point:g} V ({error})") from error
+        frequencies.append(frequency)
+    return frequencies
+
+
+def fit_vco(folder, preset, vdd):
+    """vctrl at which the parabola through three tuning points reaches the target, and the slope there."""
+    points = tuning_points(vdd)
+    frequencies = tuning_frequencies(folder, preset, points)
+    try:
+        v0, kvco = loopfit.control_for(points, frequencies, TARGET_HZ, COMPLIANCE, vdd - COMPLIANCE)
+    except MeasureError as error:
+        raise LoopFailure(str(error)) from error
+    return {"points": points, "frequencies": frequencies, "v0": v0, "kvco": kvco}
+
+
+def fit_pump(folder, vctrl, vdd):
+    """Pump currents at VCTRL, the detector's reset pulse and the pump's charge against the phase error.
+
+    The line through the charge per cycle at each divider offset gives the
+    lock offset and the pump's gain there, which include the switches' own
+    charge that the static currents leave out.
+    """
+    log = spice.run(pump_deck(vctrl, vdd), "pump", folder)
+    values = loopfit.printed_values(log, ["pump_idle", "pump_up", "pump_dn"])
+    pump = loopfit.pump_currents(values["pump_idle"], values["pump_up"], values["pump_dn"])
+    time, (up, down, current) = increasing(*spice.read_wrdata(folder / "pulses.txt", 3))
+
+    # RESET PULSE
+    second = (time > PUMP_FIRST_EDGE + REF_PERIOD - 1e-9) & (time < PUMP_FIRST_EDGE + 2 * REF_PERIOD - 1e-9)
+    widths = np.concatenate([pulse_widths(time[second], up[second], vdd / 2),
+                             pulse_widths(time[second], down[second], vdd / 2)])
+    if widths.size != 2:
+        raise MeasureError(f"expected one up and one dn reset pulse, found {widths.size}")
+    pump["reset_delay"] = float(widths.mean())
+
+    # CHARGE AGAINST THE PHASE ERROR
+    # The second cycle at each offset is taken, from 2 ns before its reference edge.
+    starts = [PUMP_FIRST_EDGE + (2 * index + 3) * REF_PERIOD - 2e-9 for index in range(len(PUMP_OFFSETS))]
+    charges = [charge(time, current, start, start + REF_PERIOD) for start in starts]
+    pump.update(loopfit.pump_line(PUMP_OFFSETS, charges, REF_PERIOD))
+    pump["effective_offset"] = loopfit.effective_offset(pump["lock_offset"], pump["gain"], pump["down"],
+                                                        pump["reset_delay"], REF_PERIOD)
+    return pump
+
+
+def probe_figures(time, vectors, vdd, label):
+    """ILFD lock, held VCO frequency and divider delay over the end of a held run.
+
+    VECTORS holds tp, tn, ilfd_p, ilfd_n, clk_mmd and div_clk. An ILFD that
+    does not halve the VCO at the CML2CMOS output raises LoopFailure.
+    """
+    tp, tn, ilfd_p, ilfd_n, clk_mmd, div_clk = vectors
+    vco = tp - tn
+    probe = loopfit.ilfd_probe(time, vco, clk_mmd, vdd, PROBE_CYCLES)
+    print(f"{label}: ILFD output over its last {PROBE_CYCLES} cycles: period ratio "
+          f"{probe['period_ratio']:.5f}, drift {probe['drift_deg']:.2f} deg, "
+          f"CML2CMOS output {probe['low_v']:.3f} to {probe['high_v']:.3f} V")
+    if not probe["locked"]:
+        raise LoopFailure("the ILFD does not lock at the preset DAC code: the CML2CMOS output is not "
+                          "an exact, rail-to-rail half of the VCO")
+    held = loopfit.held_frequency(time, vco, HELD_WINDOW)
+    start = time[-1] - HELD_WINDOW
+    ilfd_edges = crossings(time, ilfd_p - ilfd_n, 0.0)
+    div_edges = crossings(time, div_clk, vdd / 2)
+    delay = edge_delay(ilfd_edges[ilfd_edges > start - 2 / held], div_edges[div_edges > start], 2 / held)
+    return {"held_hz": held, "delay": delay, **probe}
+
+
+def fit_probe(folder, preset, vctrl, vdd):
+    """The probe as a run of its own, for the behavioural loop alone."""
+    run_chip(probe_deck(folder, preset, vctrl), "probe", folder)
+    time, vectors = increasing(*spice.read_wrdata(folder / "probe.txt", 6))
+    return probe_figures(time, vectors, vdd, "probe")
+
+
+def assemble(vco, pump, probe, loop_filter):
+    """Parameters of the behavioural loop and the model from the fits of this run."""
+    params = {"vco": {"f0": probe["held_hz"], "v0": vco["v0"], "kvco": vco["kvco"],
+                      "load": loop_filter["vco_load"]},
+              "mmd": {"delay": probe["delay"]},
+              "pump": {key: pump[key] for key in ("up", "down", "offset", "gain", "effective_offset",
+                                                  "lock_offset", "linearity")},
+              "pfd": {"reset_delay": pump["reset_delay"]},
+              "filter": dict(loop_filter["loaded"]),
+              "bare_filter": dict(loop_filter["bare"])}
+    params["lock_point"] = model.lock_point(loop_fit(params))
+    return params
+
+
+def loop_fit(params):
+    # The pump's gain and effective offset come from its charge per cycle, so
+    # that the model's lock point is the one the pump run measured.
+    return model.LoopFit(kvco=params["vco"]["kvco"], icp_up=params["pump"]["gain"],
+                         icp_dn=params["pump"]["down"], i_offset=params["pump"]["effective_offset"],
+                         **params["filter"], ratio=2 * N_FRAC, delay=params["mmd"]["delay"],
+                         f_ref=1 / REF_PERIOD, reset_delay=params["pfd"]["reset_delay"])
+
+
+def print_fits(params, prefix="fit_"):
+    vco, pump = params["vco"], params["pump"]
+    figures = {"vco_v0_v": vco["v0"], "vco_f0_ghz": vco["f0"] / 1e9, "kvco_mhz_per_v": vco["kvco"] / 1e6,
+               "vctrl_preset_v": preset_voltage(params), "divider_delay_ps": params["mmd"]["delay"] * 1e12,
+               "icp_up_ua": pump["up"] * 1e6, "icp_dn_ua": pump["down"] * 1e6,
+               "offset_ua": pump["offset"] * 1e6, "pump_gain_ua": pump["gain"] * 1e6,
+               "offset_effective_ua": pump["effective_offset"] * 1e6,
+               "pump_linearity_pct": pump["linearity"] * 100,
+               "reset_pulse_ps": params["pfd"]["reset_delay"] * 1e12,
+               "lock_point_ps": params["lock_point"] * 1e12}
+    for name, values in (("filter", params["filter"]), ("bare_filter", params["bare_filter"])):
+        figures.update({f"{name}_r1_kohm": values["r1"] / 1e3, f"{name}_c1_pf": values["c1"] * 1e12,
+                        f"{name}_c2_pf": values["c2"] * 1e12, f"{name}_r3_kohm": values["r3"] / 1e3,
+                        f"{name}_c3_pf": values["c3"] * 1e12})
+    figures["vco_control_load_pf"] = vco["load"] * 1e12
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}")
+
+
+def measure_fits(folder, preset, vdd):
+    """Every fit as runs of their own: tuning, pump and a probe of 100 ns."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vco = fit_vco(folder, preset, vdd)
+    probe = fit_probe(folder, preset, vco["v0"], vdd)
+    settling = preset_voltage({"vco": {"f0": probe["held_hz"], "v0": vco["v0"], "kvco": vco["kvco"]}})
+    pump = fit_pump(folder, settling, vdd)
+    loop_filter = fit_filter(folder, preset, settling)
+    return assemble(vco, pump, probe, loop_filter)
 
 
 # LINK CHECK
@@ -146,7 +545,7 @@ def block(name, stand_in, transistors):
 
 def preset_voltage(params):
     vco = params["vco"]
-    return vco["v0"] + (2 * N_FRAC / REF_PERIOD - vco["f0"]) / vco["kvco"]
+    return vco["v0"] + (TARGET_HZ - vco["f0"]) / vco["kvco"]
 
 
 def mash_phase_mean(cycles):
@@ -158,15 +557,16 @@ def mash_phase_mean(cycles):
 def placement(params, stop):
     """Reference delay, arming wait and planned first error.
 
-    The first divider edge must lag its reference by the static offset plus
-    STEP_ERROR once the MASH phase is taken out. The d_osc output starts low
-    with init_phase 0, so its rising edges sit at (k + 1/2) periods while vctrl
-    holds its preset. The arming wait puts the armed time half a VCO period
-    before the chosen edge, so that rounding in Icarus cannot pick another one.
+    The first divider edge must lag its reference by the predicted lock point
+    plus STEP_ERROR once the MASH phase is taken out. The d_osc output starts
+    low with init_phase 0, so its rising edges sit at (k + 1/2) periods while
+    vctrl holds its preset. The arming wait puts the armed time half a VCO
+    period before the chosen edge, so that rounding in Icarus cannot pick
+    another one.
     """
     period = OUTPUT_PERIOD
     cycles = int((stop - release_edge(REF_DELAY)) / REF_PERIOD)
-    planned = params["pump"]["static_offset"] + STEP_ERROR - mash_phase_mean(cycles)
+    planned = params["lock_point"] + STEP_ERROR - mash_phase_mean(cycles)
     gap = planned - params["mmd"]["delay"] - BRIDGE_EDGE / 2 - COSIM_DELAY
     wait = gap - period / 2
     if wait <= 0:
@@ -177,7 +577,7 @@ def placement(params, stop):
 
 
 def loop_deck(image, params, ref_delay, wait, stop, transistors, max_step):
-    vco, flt, pfd_fit = params["vco"], params["filter"], params["pfd"]
+    vco, pump = params["vco"], params["pump"]
     preset = preset_voltage(params)
     plusargs = {"ratio_int": RATIO_INT, "ratio_frac": RATIO_FRAC,
                 "mmd_delay_ps": round(params["mmd"]["delay"] * 1e12),
@@ -187,9 +587,10 @@ def loop_deck(image, params, ref_delay, wait, stop, transistors, max_step):
     lpf = block("lpf", "behavioural_lpf", transistors)
     use_bias = block("bias", None, transistors) is not None
     print("blocks:", pfd, cp, lpf, "bias" if use_bias else "ideal 50 uA into ib")
-    pfd_params = f"treset={pfd_fit['reset_delay']} vsupply={{vdd}}" if pfd != "pfd" else ""
-    cp_params = f"icp={params['pump']['icp']}" if cp != "cp" else ""
-    lpf_params = " ".join(f"{key}={flt[key]}" for key in ("r1", "c1", "c2", "r3", "c3")) \
+    pfd_params = f"treset={params['pfd']['reset_delay']:.4e} vsupply={{vdd}}" if pfd != "pfd" else ""
+    cp_params = (f"iup={pump['gain']:.5e} idn={pump['down']:.5e} ioff={pump['effective_offset']:.5e}"
+                 if cp != "cp" else "")
+    lpf_params = " ".join(f"{key}={params['bare_filter'][key]:.5e}" for key in loopfit.FILTER_KEYS) \
         if lpf != "lpf" else ""
     bias = ("xbias vdd 0 vdd ib_vco ib_buf ib_ilfd ib_cml ib_cp bias" if use_bias
             else "iib vdd ib_cp dc 50e-6")
@@ -205,7 +606,7 @@ actl [ref_d vco_d rst_d] [{' '.join(OUTPUTS)} div_d] null ctl
 aout [hold_d div_d] [hold div] logic_out
 
 * LOOP
-xvco vctrl vco_d behavioural_vco f0={vco['f0']} kvco={vco['kvco']} v0={vco['v0']}
+xvco vctrl vco_d behavioural_vco f0={vco['f0']:.6e} kvco={vco['kvco']:.6e} v0={vco['v0']:.6f} load={vco['load']:.5e}
 xpfd ref div hold up upb dn dnb vdd 0 {pfd} {pfd_params}
 xcp up upb dn dnb pump ib_cp vdd 0 {cp} {cp_params}
 xlpf pump vctrl filter_hold vdd 0 {lpf} {lpf_params}
@@ -237,18 +638,14 @@ wrdata settle_vctrl.dat v(vctrl) v(pump)
 """
 
 
-def settle(corner_name, stop=STOP, transistors=True, max_step=OUTPUT_PERIOD / 50):
-    """Settling run of the loop from its preset, at the corner that signoff set.
+def settle(params, corner_name, folder, stop=STOP, transistors=True, max_step=OUTPUT_PERIOD / 50):
+    """Settling run of the loop from its preset, with the behavioural blocks that PARAMS describe.
 
     Returns the figures as a dict. settle_us is left out when the loop did not
     lock. Simulation errors raise, except Icarus time reversals under 20 ps.
     """
-    spot = spice.corner()
-    if corner_name != spot["name"]:
-        raise spice.SimulationError(f"settle at {corner_name} asked while the corner is {spot['name']}")
-    params = fit(corner_name)
-    folder = spice.workdir(f"loop_settle_{corner_name}" + ("" if transistors else "_stand_in")) / "settle"
-    folder.mkdir(exist_ok=True)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     image = compile_ctrl(folder, "loop_ctrl_mmd")
     ref_delay, wait, planned = placement(params, stop)
     print(f"reference delay {ref_delay * 1e9:.4f} ns, arming wait {wait * 1e12:.0f} ps")
@@ -295,6 +692,7 @@ def analyse(folder, log, params, ref_delay, planned, stop, corner):
     div_edges = lock.rising_edges(changes, "div_d") + BRIDGE_EDGE / 2
     refs = reference_edges(int(stop / REF_PERIOD) + 1, ref_delay)
     times, errors = lock.phase_errors(refs[refs < stop], div_edges, REF_PERIOD)
+    lock.covers(times, stop, REF_PERIOD)
     # The gap is printed on its own, because a measured time keeps only 10 ps
     # of resolution at some microseconds.
     found = [line for line in log.splitlines() if line.split()[:2] == ["last_gap", "="]]
@@ -322,25 +720,28 @@ def analyse(folder, log, params, ref_delay, planned, stop, corner):
         raise spice.SimulationError(f"corrected error jumps {jump * 1e12:.0f} ps (edge miscounted)")
 
     # JUDGEMENT
-    # The pump's offset current sets a static phase offset by design, so the
-    # error is judged about its mean over the last window.
+    # Lock is judged about the lock point that this run's pump measurement
+    # predicts, so a loop that never leaves its start reads unlocked.
+    predicted = params["lock_point"]
+    judged = lock.settle_judgement(corrected, predicted, STEP_ERROR, WINDOW, LIMIT)
+    modelled = model.step_response(loop_fit(params), corrected[0], corrected.size)
     scale, (vctrl, _) = spice.read_wrdata(folder / "settle_vctrl.dat", 2)
-    last = corrected[-WINDOW:]
-    offset = last.mean()
-    locked = lock.is_locked(corrected, WINDOW, LIMIT, offset)
-    figures = {"locked": int(locked)}
-    if locked:
-        figures["settle_us"] = round(float(lock.settle_time(times, corrected, LIMIT, offset)) * 1e6, 3)
-    figures["final_error_ps"] = round(float(np.abs(last - offset).max()) * 1e12, 2)
-    figures["phase_offset_ps"] = round(float(offset) * 1e12, 2)
-    figures["initial_error_ps"] = round(float(corrected[0] - offset) * 1e12, 1)
+    figures = {"locked": int(judged["locked"])}
+    if judged["locked"]:
+        figures["settle_us"] = round(float(lock.settle_time(times, corrected, LIMIT, predicted)) * 1e6, 3)
+    figures["predicted_lock_point_ps"] = round(predicted * 1e12, 1)
+    figures["measured_lock_point_ps"] = round(judged["measured"] * 1e12, 1)
+    figures["final_error_ps"] = round(judged["worst"] * 1e12, 2)
+    figures["final_drift_ps"] = round(judged["drift"] * 1e12, 2)
+    figures["initial_error_ps"] = round(judged["start"] * 1e12, 1)
     figures["vctrl_final_v"] = round(float(vctrl[scale > times[-WINDOW]].mean()), 4)
     figures["vctrl_preset_v"] = round(float(preset_voltage(params)), 4)
-    plot(folder / f"settle_{corner}.png", times, errors, corrected, offset, scale, vctrl, corner)
+    figures["step_error_pct"] = round(lock.step_error_pct(corrected, modelled, STEP_ERROR), 2)
+    plot(folder / f"settle_{corner}.png", times, errors, corrected, modelled, predicted, scale, vctrl, corner)
     return figures
 
 
-def plot(path, times, errors, corrected, offset, scale, vctrl, corner):
+def plot(path, times, errors, corrected, modelled, predicted, scale, vctrl, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -348,22 +749,24 @@ def plot(path, times, errors, corrected, offset, scale, vctrl, corner):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(times * 1e6, errors * 1e12, lw=0.6, color="0.6", label="raw")
     top.plot(times * 1e6, corrected * 1e12, lw=0.9, label="less MASH phase")
-    top.axhline((offset + LIMIT) * 1e12, color="k", lw=0.5, ls=":")
-    top.axhline((offset - LIMIT) * 1e12, color="k", lw=0.5, ls=":")
-    span = max(np.abs(corrected - offset).max() * 1.2, 3 * LIMIT)
-    top.set_ylim((offset - span) * 1e12, (offset + span) * 1e12)
+    top.plot(times * 1e6, modelled * 1e12, lw=0.9, ls="--", label="model")
+    top.axhline((predicted + LIMIT) * 1e12, color="k", lw=0.5, ls=":")
+    top.axhline((predicted - LIMIT) * 1e12, color="k", lw=0.5, ls=":")
+    span = max(np.abs(corrected - predicted).max() * 1.2, 3 * LIMIT)
+    top.set_ylim((predicted - span) * 1e12, (predicted + span) * 1e12)
     top.set_ylabel("div - ref (ps)")
     top.legend(fontsize=7)
     bottom.plot(scale * 1e6, vctrl, lw=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"Settling run, behavioural VCO and MMD, N = {N_FRAC:.2f}, {corner}", fontsize=9)
+    figure.suptitle(f"Settling run, behavioural VCO, ILFD and MMD fitted in the run, N = {N_FRAC:.2f}, "
+                    f"{corner} (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
 
-if __name__ == "__main__":
+def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--link", action="store_true", help="run the short d_cosim link check")
     parser.add_argument("--stand-in", action="store_true", help="behavioural PFD, CP and LPF")
@@ -372,10 +775,24 @@ if __name__ == "__main__":
     options = parser.parse_args()
     if options.link:
         link()
-    else:
-        step = options.step_ps * 1e-12 if options.step_ps else OUTPUT_PERIOD / 50
-        result = settle(spice.corner()["name"], options.stop_us * 1e-6, not options.stand_in, step)
-        for name, value in result.items():
-            print(f"{name} = {value}")
-        if not result["locked"]:
-            raise SystemExit("loop did not lock")
+        return
+    spot = spice.corner()
+    folder = spice.workdir("loop_behavioural" + ("_stand_in" if options.stand_in else ""))
+    from benches.loop import presets
+    try:
+        params = measure_fits(folder / "fits", presets(spot["name"]), spot["vdd"])
+    except LoopFailure as error:
+        print(f"loop fails at {spot['name']}: {error}")
+        raise SystemExit("loop did not lock")
+    print_fits(params)
+    step = options.step_ps * 1e-12 if options.step_ps else OUTPUT_PERIOD / 50
+    result = settle(params, spot["name"], folder / "settle", options.stop_us * 1e-6,
+                    not options.stand_in, step)
+    for name, value in result.items():
+        print(f"{name} = {value}")
+    if not result["locked"]:
+        raise SystemExit("loop did not lock")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,9 +1,11 @@
 * VCO WITH THE ILFD
 * Output is the ILFD clock, so f0 and kvco are taken at the VCO and halved.
 * The output is a digital node. The oscillator places each edge by its
-* integrated phase, so the edge times need no small step.
-.subckt behavioural_vco vctrl clk f0=3.2e9 kvco=100e6 v0=0.9
+* integrated phase, so the edge times need no small step. load is what the
+* varactors add to vctrl, as the loop bench measures it.
+.subckt behavioural_vco vctrl clk f0=3.2e9 kvco=100e6 v0=0.9 load=0.6p
 aosc vctrl clk vco_osc
+cload vctrl 0 {load}
 .model vco_osc d_osc(cntl_array=[-1 3]
 + freq_array=[{(f0 + kvco*(-1 - v0))/2} {(f0 + kvco*(3 - v0))/2}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
@@ -29,9 +31,10 @@ aout [up_d upb_d dn_d dnb_d] [up upb dn dnb] pfd_out
 .ends behavioural_pfd
 
 * CHARGE PUMP
-* ib is loaded but not used.
-.subckt behavioural_cp up upb dn dnb out ib vdd vss icp=100e-6
-bpump vss out i={icp*(v(up, vss) - v(dn, vss))/v(vdd, vss)}
+* Up and down currents and the offset sink are the values measured in the
+* loop bench's own run. ib is loaded but not used.
+.subckt behavioural_cp up upb dn dnb out ib vdd vss iup=100e-6 idn=100e-6 ioff=0
+bpump vss out i={(iup*v(up, vss) - idn*v(dn, vss))/v(vdd, vss) - ioff}
 rib ib vss 10k
 .ends behavioural_cp
 

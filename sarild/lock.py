@@ -169,3 +169,138 @@ def bus_value(changes, names, at):
             raise LockError(f"{name} is unknown at a sampled time")
         result = 2 * result + (bits == "1")
     return result
+
+
+# SETTLING RUN
+def settle_judgement(errors, predicted, step, window=50, limit=20e-12):
+    """Lock of a settling run against the lock point that the pump measurement predicts.
+
+    ERRORS are the per-cycle errors less the MASH phase, from the first cycle
+    after release. The run must start at least 0.8 STEP away from PREDICTED,
+    and over the last WINDOW cycles every error must lie within LIMIT of
+    PREDICTED with a fitted drift under LIMIT. A flat error at the start
+    therefore reads unlocked.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 * window or not np.all(np.isfinite(errors)):
+        raise LockError(f"need {2 * window} or more finite errors, got {errors.size}")
+    if not (np.isfinite(predicted) and step > 0 and limit > 0):
+        raise LockError("the predicted lock point, step and limit must be finite and positive")
+    last = errors[-window:]
+    start = errors[0] - predicted
+    drift = np.polyfit(np.arange(window), last, 1)[0] * window
+    locked = abs(start) >= 0.8 * step and is_locked(errors, window, limit, predicted)
+    return {"locked": bool(locked), "measured": float(last.mean()), "start": float(start),
+            "worst": float(np.abs(last - predicted).max()), "drift": float(drift)}
+
+
+def covers(times, stop, period, margin=2):
+    """Raise unless the compared cycles reach within MARGIN periods of STOP, so a cut trace fails."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or not np.all(np.isfinite(times)):
+        raise LockError("no compared cycles")
+    if times[-1] < stop - margin * period:
+        raise LockError(f"the compared cycles end at {times[-1] * 1e9:.2f} ns, "
+                        f"before the stop time {stop * 1e9:.2f} ns")
+
+
+# CYCLES ON TRANSISTORS
+def held_slope(edges, period):
+    """Drift of divider edges against a clock of PERIOD, in seconds a cycle, by a straight-line fit.
+
+    EDGES are divider edges less the MASH phase, one a reference cycle.
+    """
+    edges = _edges(edges, "divider")
+    if edges.size < 3:
+        raise LockError("need three or more edges for a slope")
+    cycles = np.arange(edges.size)
+    return float(np.polyfit(cycles, edges - period * cycles, 1)[0])
+
+
+def divider_cycles(div_edges, words, ilfd_edges, tolerance=1e-3):
+    """Each divider cycle against its word times the ILFD period measured over that cycle.
+
+    A divider edge follows the ILFD edge that triggered it by less than one
+    ILFD period, so each cycle spans the ILFD periods between the last ILFD
+    edges before its two divider edges. Their count must equal the word, and
+    the cycle length must lie within TOLERANCE of the word times their mean.
+    Returns (ok, largest relative deviation, counts).
+    """
+    div_edges = _edges(div_edges, "divider")
+    ilfd_edges = _edges(ilfd_edges, "ILFD")
+    words = np.asarray(words)
+    if words.shape != (div_edges.size - 1,) or np.any(words <= 0):
+        raise LockError(f"need one positive word for each of {div_edges.size - 1} divider cycles")
+    last = np.searchsorted(ilfd_edges, div_edges, side="right") - 1
+    if last[0] < 0:
+        raise LockError("the ILFD trace starts after the first divider edge")
+    if div_edges[-1] > ilfd_edges[-1] + np.diff(ilfd_edges).max():
+        raise LockError("the ILFD trace ends before the last divider edge")
+    counts = np.diff(last)
+    if np.any(counts <= 0):
+        return False, float("inf"), counts
+    periods = (ilfd_edges[last[1:]] - ilfd_edges[last[:-1]]) / counts
+    deviation = np.abs(np.diff(div_edges) / (words * periods) - 1)
+    ok = bool(np.all(counts == words) and np.all(deviation <= tolerance))
+    return ok, float(deviation.max()), counts
+
+
+def ilfd_follows(ilfd_edges, vco_edges, limit=0.05):
+    """ILFD edges against VCO edges: two VCO cycles between ILFD edges, at a steady phase.
+
+    Each ILFD edge is placed on the VCO's own cycle count, by interpolation
+    between the VCO edges around it. The count must advance by two at every
+    ILFD edge and wander by no more than LIMIT of a VCO cycle over the trace.
+    Returns (ok, wander in VCO cycles).
+    """
+    ilfd_edges = _edges(ilfd_edges, "ILFD")
+    vco_edges = _edges(vco_edges, "VCO")
+    index = np.searchsorted(vco_edges, ilfd_edges, side="right") - 1
+    if index[0] < 0 or index[-1] + 1 >= vco_edges.size:
+        raise LockError("the VCO trace does not cover the ILFD edges")
+    position = index + (ilfd_edges - vco_edges[index]) / (vco_edges[index + 1] - vco_edges[index])
+    residual = position - 2 * np.arange(position.size)
+    wander = float(np.ptp(residual))
+    steps = np.diff(position)
+    return bool(np.all(np.abs(steps - 2) <= limit) and wander <= limit), wander
+
+
+def correction(errors, held, model_slope, share=0.5):
+    """Released error slope against the held slope, as a share of what the model predicts.
+
+    ERRORS are the cycles after release less the MASH phase. The fitted slope
+    must move from HELD (the same divider's drift before release) in the
+    direction of MODEL_SLOPE by at least SHARE of its size. Returns (ok,
+    released slope).
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise LockError("need three or more finite errors")
+    if not (np.isfinite(held) and np.isfinite(model_slope)) or model_slope == 0:
+        raise LockError("the held slope and a nonzero model slope must be finite")
+    released = float(np.polyfit(np.arange(errors.size), errors, 1)[0])
+    moved = (released - held) * np.sign(model_slope)
+    return bool(moved >= share * abs(model_slope)), released
+
+
+def vctrl_follows(step, error_from_lock, kvco, minimum=1e-3):
+    """True when vctrl stepped by MINIMUM or more in the sense that the error asks for.
+
+    A late divider (positive error) asks for a faster VCO, so vctrl must rise
+    when Kvco is positive.
+    """
+    if not all(np.isfinite(value) for value in (step, error_from_lock, kvco)):
+        raise LockError("step, error and Kvco must be finite")
+    asked = np.sign(error_from_lock) * np.sign(kvco)
+    return bool(asked != 0 and step * asked >= minimum)
+
+
+def step_error_pct(measured, modelled, step):
+    """Largest difference between two error series, as a percentage of STEP."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.ndim != 1 or measured.size == 0:
+        raise LockError("the two responses must be equal series")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled)) and step > 0):
+        raise LockError("responses must be finite and the step positive")
+    return float(np.abs(measured - modelled).max() / step * 100)

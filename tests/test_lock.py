@@ -202,3 +202,173 @@ def test_vcd_unknown_signal_fails(edges_vcd):
         lock.rising_edges(changes, "div")
     with pytest.raises(lock.LockError):
         lock.bus_value(changes, ["b1", "b2"], np.array([5e-9]))
+
+
+# SETTLING AGAINST THE PREDICTED LOCK POINT
+PREDICTED = 2.1e-9
+STEP = 0.5e-9
+
+
+def settling(cycles=250, tau=25.0, end=PREDICTED):
+    k = np.arange(cycles)
+    return end + (PREDICTED + STEP - end) * np.exp(-k / tau)
+
+
+def test_settling_to_the_prediction_locks():
+    judged = lock.settle_judgement(settling(), PREDICTED, STEP)
+    assert judged["locked"]
+    assert judged["measured"] == pytest.approx(PREDICTED, abs=1e-13)
+    assert judged["start"] == pytest.approx(STEP)
+
+
+def test_dead_pump_reads_unlocked():
+    # the error stays where it was placed, flat, as with no pump current
+    flat = np.full(250, PREDICTED + STEP)
+    judged = lock.settle_judgement(flat, PREDICTED, STEP)
+    assert not judged["locked"]
+    assert lock.is_locked(flat, about=flat[-50:].mean())
+
+
+def test_steady_drift_reads_unlocked():
+    drifting = PREDICTED + STEP - 2.5e-12 * np.arange(250)
+    assert not lock.settle_judgement(drifting, PREDICTED, STEP)["locked"]
+    # drift that ends on the prediction but still moves through the window
+    ending = PREDICTED + 1e-12 * (200 - np.arange(250)) + np.r_[np.full(200, STEP), np.zeros(50)]
+    assert not lock.settle_judgement(ending, PREDICTED, STEP)["locked"]
+
+
+def test_lock_point_missed_by_30_ps_reads_unlocked():
+    assert not lock.settle_judgement(settling(end=PREDICTED + 30e-12), PREDICTED, STEP)["locked"]
+    assert not lock.settle_judgement(settling(end=PREDICTED - 30e-12), PREDICTED, STEP)["locked"]
+    assert lock.settle_judgement(settling(end=PREDICTED + 10e-12), PREDICTED, STEP)["locked"]
+
+
+def test_start_at_the_lock_point_reads_unlocked():
+    assert not lock.settle_judgement(np.full(250, PREDICTED), PREDICTED, STEP)["locked"]
+
+
+@pytest.mark.parametrize("bad", [settling()[:99], np.r_[settling()[:200], np.nan, settling()[201:]]])
+def test_truncated_or_garbled_settling_fails(bad):
+    with pytest.raises(lock.LockError):
+        lock.settle_judgement(bad, PREDICTED, STEP)
+
+
+def test_trace_cut_before_the_stop_fails():
+    times = 60e-9 + PERIOD * np.arange(200)
+    lock.covers(times, times[-1] + 5e-9, PERIOD)
+    with pytest.raises(lock.LockError):
+        lock.covers(times[:150], times[-1] + 5e-9, PERIOD)
+
+
+# TEN CYCLES ON TRANSISTORS
+ILFD_PERIOD = VCO_PERIOD  # the divider's input
+OSCILLATOR_PERIOD = ILFD_PERIOD / 2
+WORDS_TEN = np.array([16, 15, 17, 14, 16, 16, 18, 15, 16, 16, 13])
+
+
+def ilfd_and_divider(speed=1.0, words=WORDS_TEN, delay=300e-12, start=60e-9):
+    ilfd = start + ILFD_PERIOD * np.arange(words.sum() + 40)
+    counted = np.concatenate(([0], np.cumsum(words)))
+    divs = start + delay + counted * ILFD_PERIOD / speed
+    return ilfd, divs
+
+
+def test_divider_following_its_words():
+    ilfd, divs = ilfd_and_divider()
+    ok, deviation, counts = lock.divider_cycles(divs, WORDS_TEN, ilfd)
+    assert ok and deviation < 1e-9
+    assert counts.tolist() == WORDS_TEN.tolist()
+
+
+def test_divider_1p4_pct_fast_reads_wrong():
+    ilfd, divs = ilfd_and_divider(speed=1.014)
+    ok, deviation, _ = lock.divider_cycles(divs, WORDS_TEN, ilfd)
+    assert not ok
+    assert deviation > 5e-3
+
+
+def test_divider_one_count_short_reads_wrong():
+    words = WORDS_TEN.copy()
+    words[4] -= 1
+    ilfd, divs = ilfd_and_divider(words=words)
+    assert not lock.divider_cycles(divs, WORDS_TEN, ilfd)[0]
+
+
+def test_divider_check_needs_the_ilfd_trace():
+    ilfd, divs = ilfd_and_divider()
+    with pytest.raises(lock.LockError):
+        lock.divider_cycles(divs, WORDS_TEN, ilfd[ilfd > divs[0] + 1e-9])
+    with pytest.raises(lock.LockError):
+        lock.divider_cycles(divs, WORDS_TEN[:-1], ilfd)
+
+
+def vco_and_ilfd(speed=1.0, phase=0.3, count=400):
+    vco = 50e-9 + OSCILLATOR_PERIOD * np.arange(2 * count + 10)
+    ilfd = 50e-9 + OSCILLATOR_PERIOD * (phase + 2 * np.arange(count) / speed)
+    return ilfd, vco
+
+
+def test_ilfd_at_exactly_two_vco_cycles():
+    ok, wander = lock.ilfd_follows(*vco_and_ilfd())
+    assert ok and wander < 1e-9
+    # an ILFD edge that sits on a VCO edge is not a slip
+    ilfd, vco = vco_and_ilfd(phase=0.0)
+    ilfd[1::2] -= 1e-15
+    assert lock.ilfd_follows(ilfd[1:], vco)[0]
+
+
+def test_ilfd_1p4_pct_fast_reads_wrong():
+    ok, wander = lock.ilfd_follows(*vco_and_ilfd(speed=1.014))
+    assert not ok
+    assert wander > 1
+
+
+def test_ilfd_check_needs_vco_edges_around_it():
+    ilfd, vco = vco_and_ilfd()
+    with pytest.raises(lock.LockError):
+        lock.ilfd_follows(ilfd, vco[10:])
+
+
+def test_held_slope_known_answer():
+    edges = 3e-9 + (PERIOD + 4e-12) * np.arange(8)
+    assert lock.held_slope(edges, PERIOD) == pytest.approx(4e-12, rel=1e-6)
+    assert lock.held_slope(edges - 8e-12 * np.arange(8), PERIOD) == pytest.approx(-4e-12, rel=1e-6)
+
+
+def test_correction_against_the_held_drift():
+    held = 5e-12
+    k = np.arange(10)
+    model_slope = -20e-12
+    correcting = 2.6e-9 + (held - 15e-12) * k
+    assert lock.correction(correcting, held, model_slope)[0]
+    # a steady drift with no correction, as a loop that does not act
+    assert not lock.correction(2.6e-9 + held * k, held, model_slope)[0]
+    # a fall that is only the held drift, which a free-running VCO gives
+    assert not lock.correction(2.6e-9 - 5e-12 * k, -5e-12, model_slope)[0]
+    # the other sense, from an early start
+    assert lock.correction(1.6e-9 + 12e-12 * k, 0.0, 20e-12)[0]
+    assert not lock.correction(1.6e-9 + 12e-12 * k, 0.0, -20e-12)[0]
+
+
+def test_correction_needs_a_model_slope():
+    with pytest.raises(lock.LockError):
+        lock.correction(np.zeros(10), 0.0, 0.0)
+    with pytest.raises(lock.LockError):
+        lock.correction(np.r_[np.zeros(9), np.nan], 0.0, -1e-12)
+
+
+def test_vctrl_step_sense():
+    assert lock.vctrl_follows(0.05, 0.5e-9, 110e6)
+    assert not lock.vctrl_follows(-0.05, 0.5e-9, 110e6)
+    assert lock.vctrl_follows(-0.05, -0.5e-9, 110e6)
+    assert lock.vctrl_follows(-0.05, 0.5e-9, -110e6)
+    assert not lock.vctrl_follows(0.0002, 0.5e-9, 110e6)
+
+
+def test_step_error_known_answer():
+    measured = np.array([2.6e-9, 2.5e-9, 2.4e-9])
+    modelled = np.array([2.6e-9, 2.45e-9, 2.42e-9])
+    assert lock.step_error_pct(measured, modelled, 0.5e-9) == pytest.approx(10.0)
+    assert lock.step_error_pct(modelled, measured, 0.5e-9) == pytest.approx(10.0)
+    with pytest.raises(lock.LockError):
+        lock.step_error_pct(measured, modelled[:2], 0.5e-9)

@@ -1,31 +1,39 @@
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import loop
-from sarild import lock, mash, spice
+from benches import loop_behavioural as behavioural
+from sarild import lock, mash, measure, spice
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = loop.REF_PERIOD / loop.N_FRAC
 WORDS = loop.RATIO_INT + np.concatenate(([0], mash.offsets(loop.RATIO_FRAC, 60)))
+VDD = 1.8
 
 
-def divider_edges(reset_words=3, bare=2, cycles=24, start=20e-9, error=0.0):
-    """Edges of a divider whose VCO runs exactly at N = 15.96 times the reference."""
+def divider_edges(reset_words=3, bare=2, cycles=24, start=20e-9, error=0.0, drift=0.0):
+    """Edges of a divider whose VCO runs at N = 15.96 times the reference, DRIFT late a cycle."""
     lengths = np.concatenate((np.full(reset_words, 16), np.full(bare, loop.RATIO_INT), WORDS))[:cycles]
     edges = start + PERIOD * np.concatenate(([0], np.cumsum(lengths)))
-    return edges + error
+    return edges + error + drift * np.arange(edges.size)
 
+
+# MASH PHASE
 
 def test_clean_divider_gives_a_flat_corrected_phase():
-    edges, phase, first = loop.mash_phase(divider_edges())
+    edges, words, phase, first = loop.mash_phase(divider_edges())
     clean = edges - phase
-    steps = np.diff(clean)
     assert first == 5
-    assert np.allclose(steps, loop.REF_PERIOD, atol=1e-15)
+    assert words[:6].tolist() == [16, 16, 16, 15, 15, 15]
+    assert np.allclose(np.diff(clean), loop.REF_PERIOD, atol=1e-15)
 
 
 def test_constant_delay_survives_the_correction():
-    edges, phase, _ = loop.mash_phase(divider_edges(error=300e-12))
-    base, reference, _ = loop.mash_phase(divider_edges())
+    edges, _, phase, _ = loop.mash_phase(divider_edges(error=300e-12))
+    base, _, reference, _ = loop.mash_phase(divider_edges())
     assert np.allclose((edges - phase) - (base - reference), 300e-12, atol=1e-15)
 
 
@@ -40,20 +48,169 @@ def test_short_run_that_matches_two_ways_raises():
         loop.mash_phase(divider_edges(cycles=6))
 
 
-def test_correction_sign():
-    falling = 500e-12 * np.exp(-np.arange(10) / 8.0)
-    assert loop.corrects(falling)
-    assert not loop.corrects(falling[::-1])
-    assert not loop.corrects(-falling)
-
-
-def test_correction_needs_a_real_series():
-    with pytest.raises(lock.LockError):
-        loop.corrects([1e-12, np.nan, 0.0])
-    with pytest.raises(lock.LockError):
-        loop.corrects([1e-12])
-
-
-def test_dead_divider_raises():
-    with pytest.raises(spice.SimulationError, match="does not run"):
+def test_dead_divider_reads_as_a_design_failure():
+    with pytest.raises(behavioural.LoopFailure, match="does not run"):
         loop.mash_phase(np.array([1e-9, 2e-9]))
+
+
+# PLACEMENT FROM THE HELD RUN
+
+def square(edges, stop, step=5e-12):
+    """A 0 to VDD clock rising at EDGES and falling 3 ns later, with 50 ps ramps."""
+    time = np.arange(0, stop, step)
+    value = np.zeros(time.size)
+    for edge in edges:
+        value += np.clip((time - edge) / 50e-12 + 0.5, 0, 1) - np.clip((time - edge - 3e-9) / 50e-12 + 0.5, 0, 1)
+    return time, VDD * value
+
+
+@pytest.mark.parametrize("drift", [4e-12, -4e-12])
+def test_reference_lands_ahead_of_the_lock_point(drift):
+    divs = divider_edges(cycles=10, start=15e-9, drift=drift)
+    stop = divs[-1] + 5e-9
+    time, div_clk = square(divs, stop)
+    insertion = 0.2e-9
+    _, ref_clk = square(loop.NOMINAL_DELAY + insertion + loop.REF_PERIOD * np.arange(int(stop / 1e-8) + 1), stop)
+    lock_point = 1.3e-9
+    delay, release = loop.placement(time, {"v(ref_clk)": ref_clk, "v(div_clk)": div_clk}, VDD, lock_point)
+    edges, _, phase, first = loop.mash_phase(divs)
+    assert release == pytest.approx(edges[first + 1] + 2e-9)
+    clean = edges[first + 2] - phase[first + 2]
+    offset = (clean - delay - insertion) % loop.REF_PERIOD
+    assert offset == pytest.approx(lock_point + loop.STEP_ERROR, abs=0.5e-12)
+
+
+# START OF THE TEN CYCLES
+
+def started_run(error, cycles=14):
+    """Reference and divider clocks whose first cycle after release lies ERROR late, MASH phase aside."""
+    divs = divider_edges(cycles=cycles, start=15e-9)
+    edges, _, phase, first = loop.mash_phase(divs)
+    release = edges[first + 1] + 2e-9
+    compared = first + 2
+    refs = edges[compared] - phase[compared] - error + loop.REF_PERIOD * np.arange(-compared, cycles - compared + 2)
+    stop = divs[-1] + 5e-9
+    time, div_clk = square(divs, stop)
+    _, ref_clk = square(refs[refs > 0], stop)
+    return time, {"v(ref_clk)": ref_clk, "v(div_clk)": div_clk}, release
+
+
+@pytest.mark.parametrize("error", [2.9e-9, -1.3e-9])
+def test_start_error_known_answer(error):
+    time, vectors, release = started_run(error)
+    assert loop.start_error(time, vectors, VDD, release) == pytest.approx(error, abs=0.5e-12)
+
+
+def test_start_one_ilfd_period_late_is_repeated():
+    lock_point = 2.4e-9
+
+    def missed(error):
+        time, vectors, release = started_run(lock_point + loop.STEP_ERROR + error)
+        return loop.missed_start(time, vectors, VDD, release, lock_point)
+
+    assert missed(0.0) is None
+    assert missed(-30e-12) is None
+    assert missed(PERIOD) == pytest.approx(PERIOD, abs=0.5e-12)
+    assert missed(-PERIOD) == pytest.approx(-PERIOD, abs=0.5e-12)
+    assert missed(200e-12) == pytest.approx(200e-12, abs=0.5e-12)
+
+
+def test_garbled_or_cut_start_fails():
+    time, vectors, release = started_run(2.9e-9)
+    garbled = dict(vectors)
+    garbled["v(div_clk)"] = np.where(time > 70e-9, np.nan, vectors["v(div_clk)"])
+    with pytest.raises(measure.MeasureError):
+        loop.start_error(time, garbled, VDD, release)
+    with pytest.raises(spice.SimulationError, match="no v\\(div_clk\\)"):
+        loop.start_error(time, {"v(ref_clk)": vectors["v(ref_clk)"]}, VDD, release)
+    cut = time < release + 9e-9
+    with pytest.raises((lock.LockError, spice.SimulationError)):
+        loop.start_error(time[cut], {name: value[cut] for name, value in vectors.items()}, VDD, release)
+
+
+# LOOP ACTION AGAINST THE HELD RUN
+
+def ilfd_runs(pull=-3e-12, count=400, release=60e-9):
+    """ILFD edges of a held run and of a run whose loop pulls each edge after RELEASE earlier."""
+    held = 5e-9 + PERIOD * np.arange(count)
+    late = np.clip(held - release, 0, None) / PERIOD
+    return held, held + pull * late
+
+
+@pytest.mark.parametrize("pull", [-3e-12, 2e-12])
+def test_loop_shift_known_answer(pull):
+    held, released = ilfd_runs(pull)
+    release = 60e-9
+    index = np.array([120, 136, 151, 167])        # any words between them
+    divs = released[index] + 340e-12
+    shift = loop.loop_shift(divs, released, held, release)
+    expected = pull * (held[index] - release) / PERIOD
+    assert shift == pytest.approx(expected, abs=1e-15)
+
+
+def test_runs_that_differ_before_release_fail():
+    held, released = ilfd_runs()
+    with pytest.raises(spice.SimulationError, match="differ before release"):
+        loop.loop_shift(released[[120, 136]] + 340e-12, released + 100e-12, held, 60e-9)
+
+
+def test_short_held_run_fails():
+    held, released = ilfd_runs()
+    with pytest.raises(spice.SimulationError, match="ends before"):
+        loop.loop_shift(released[[120, 390]] + 340e-12, released, held[:300], 60e-9)
+
+
+# FIT OF AN EDITED VCO
+
+def kit_files(folder, edit=None):
+    """Header and netlist as signoff gives them at tt, from spice/, with EDIT applied to the VCO."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = folder / "header.spice"
+    header.write_text(f".lib {pdk}/{spice.COMBINED} tt\n.temp 27\n.param vdd=1.8\n")
+    blocks = []
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        if path.name != "sarild.spice":
+            text = path.read_text()
+            blocks.append(edit(text) if edit and path.name == "vco.spice" else text)
+    netlist = folder / "netlist.spice"
+    netlist.write_text("\n".join(blocks))
+    return str(header), str(netlist)
+
+
+def larger_bank(text):
+    # About 0.2 pF more across the tank, some 5% down in frequency.
+    assert ".ends vco" in text
+    return text.replace(".ends vco", "XCEDIT tp tn sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends vco")
+
+
+def test_edited_vco_moves_the_fit(tmp_path, monkeypatch):
+    frequencies = {}
+    for name, edit in (("as_drawn", None), ("larger_bank", larger_bank)):
+        folder = tmp_path / name
+        folder.mkdir()
+        header, netlist = kit_files(folder, edit)
+        monkeypatch.setenv("SIGNOFF_HEADER", header)
+        monkeypatch.setenv("SIGNOFF_NETLIST", netlist)
+        frequencies[name] = behavioural.tuning_frequencies(folder, loop.presets("tt"), [VDD / 2])[0]
+    shift = 1 - frequencies["larger_bank"] / frequencies["as_drawn"]
+    assert 0.03 < shift < 0.08
+
+
+def control_load(text):
+    # 0.5 pF more on the VCO's vctrl pin
+    assert ".ends vco" in text
+    return text.replace(".ends vco", "XCLOAD vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66\n.ends vco")
+
+
+def test_edited_vco_moves_the_filter_fit(tmp_path, monkeypatch):
+    fits = {}
+    for name, edit in (("as_drawn", None), ("control_load", control_load)):
+        folder = tmp_path / name
+        folder.mkdir()
+        header, netlist = kit_files(folder, edit)
+        monkeypatch.setenv("SIGNOFF_HEADER", header)
+        monkeypatch.setenv("SIGNOFF_NETLIST", netlist)
+        fits[name] = behavioural.fit_filter(folder, loop.presets("tt"), 0.8)
+    added = fits["control_load"]["vco_load"] - fits["as_drawn"]["vco_load"]
+    assert added == pytest.approx(0.52e-12, rel=0.1)
+    assert fits["control_load"]["bare"]["c3"] == pytest.approx(fits["as_drawn"]["bare"]["c3"], rel=1e-6)

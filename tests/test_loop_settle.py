@@ -1,11 +1,19 @@
+import numpy as np
 import pytest
 
 from benches import loop_behavioural as loop
-from sarild import spice
+from sarild import model, spice
 
-FIT = {"vco": {"f0": 3.19189e9, "v0": 0.9525, "kvco": 114.9e6},
-       "mmd": {"delay": 301.4e-12},
-       "pump": {"static_offset": 865e-12}}
+LOADED = {"r1": 19.86e3, "c1": 101.0e-12, "c2": 2.25e-12, "r3": 9.83e3, "c3": 1.387e-12}
+BARE = {"r1": 19.94e3, "c1": 101.0e-12, "c2": 2.25e-12, "r3": 9.89e3, "c3": 0.519e-12}
+PARAMS = {"vco": {"f0": 3.1897e9, "v0": 0.8384, "kvco": 118.3e6, "load": 0.868e-12},
+          "mmd": {"delay": 345.6e-12},
+          "pump": {"up": 100.3e-6, "down": 100.4e-6, "offset": 12.5e-6, "gain": 105.2e-6,
+                   "effective_offset": 9.15e-6, "lock_offset": 0.8585e-9, "linearity": 0.0024},
+          "pfd": {"reset_delay": 246e-12},
+          "filter": LOADED,
+          "bare_filter": BARE,
+          "lock_point": 1.25e-9}
 
 
 # RELEASE AND PLACEMENT
@@ -16,29 +24,73 @@ def test_release_is_the_rise_after_the_fourth_fall_past_reset():
 
 
 def test_first_divider_edge_lands_on_a_vco_edge():
-    delay, wait, planned = loop.placement(FIT, 3.5e-6)
+    delay, wait, planned = loop.placement(PARAMS, 2.5e-6)
     period = loop.OUTPUT_PERIOD
     release = loop.release_edge(delay)
     assert loop.REF_DELAY <= delay < loop.REF_DELAY + period
     edge = release + wait + period / 2
     assert ((edge - period / 2) / period) % 1 == pytest.approx(0, abs=1e-6)
-    arrival = edge + FIT["mmd"]["delay"] + loop.BRIDGE_EDGE / 2 + loop.COSIM_DELAY
+    arrival = edge + PARAMS["mmd"]["delay"] + loop.BRIDGE_EDGE / 2 + loop.COSIM_DELAY
     assert arrival - release == pytest.approx(planned)
 
 
 def test_later_lock_point_moves_the_reference_early():
-    late = dict(FIT, pump={"static_offset": 965e-12})
-    _, wait, planned = loop.placement(FIT, 3.5e-6)
-    _, later_wait, later_planned = loop.placement(late, 3.5e-6)
+    late = dict(PARAMS, lock_point=PARAMS["lock_point"] + 100e-12)
+    _, wait, planned = loop.placement(PARAMS, 2.5e-6)
+    _, later_wait, later_planned = loop.placement(late, 2.5e-6)
     assert later_planned - planned == pytest.approx(100e-12)
     assert later_wait - wait == pytest.approx(100e-12)
 
 
 def test_preset_gives_the_target_frequency():
-    preset = loop.preset_voltage(FIT)
-    vco = FIT["vco"]
+    preset = loop.preset_voltage(PARAMS)
+    vco = PARAMS["vco"]
     output = (vco["f0"] + vco["kvco"] * (preset - vco["v0"])) / 2
     assert output == pytest.approx(1 / loop.OUTPUT_PERIOD, rel=1e-9)
+    # the measured VCO runs slow of the target here, so the preset lies above v0
+    assert preset > vco["v0"]
+
+
+# FITS INTO THE MODEL
+
+def pump(lock_offset, gain=105e-6, down=100e-6, reset=250e-12):
+    offset = (gain * (lock_offset + reset) - down * reset) / 10e-9
+    return {"up": 100e-6, "down": down, "offset": 12.5e-6, "gain": gain, "effective_offset": offset,
+            "lock_offset": lock_offset, "linearity": 0.0, "reset_delay": reset}
+
+
+FILTER_FIT = {"loaded": LOADED, "bare": BARE, "vco_load": 0.868e-12}
+
+
+def test_lock_point_follows_the_pump_run():
+    vco = {"v0": 0.84, "kvco": 118e6}
+    probe = {"held_hz": 3.19e9, "delay": 340e-12}
+    assert loop.assemble(vco, pump(0.86e-9), probe, FILTER_FIT)["lock_point"] == pytest.approx(0.86e-9, rel=1e-9)
+    assert loop.assemble(vco, pump(1.9e-9, down=110e-6), probe, FILTER_FIT)["lock_point"] \
+        == pytest.approx(1.9e-9, rel=1e-9)
+
+
+def test_fit_carries_the_measured_values():
+    fit = loop.loop_fit(PARAMS)
+    assert isinstance(fit, model.LoopFit)
+    assert (fit.kvco, fit.icp_up, fit.icp_dn, fit.i_offset) == (118.3e6, 105.2e-6, 100.4e-6, 9.15e-6)
+    assert fit.ratio == pytest.approx(2 * loop.N_FRAC)
+    assert fit.delay == 345.6e-12 and fit.reset_delay == 246e-12
+
+
+def test_model_takes_the_loaded_filter():
+    params = loop.assemble({"v0": 0.84, "kvco": 118e6}, pump(2.4e-9), {"held_hz": 3.19e9, "delay": 340e-12},
+                           FILTER_FIT)
+    fit = loop.loop_fit(params)
+    assert (fit.r1, fit.c1, fit.c2, fit.r3, fit.c3) == tuple(LOADED[key] for key in ("r1", "c1", "c2", "r3", "c3"))
+    assert params["vco"]["load"] == 0.868e-12
+
+
+def test_settling_deck_carries_the_vco_load(tmp_path):
+    deck = loop.loop_deck(tmp_path / "ctrl.vvp", PARAMS, 1e-9, 2e-9, 1e-6, True, 12.5e-12)
+    assert "load=8.68000e-13" in deck
+    stand_in = loop.loop_deck(tmp_path / "ctrl.vvp", PARAMS, 1e-9, 2e-9, 1e-6, False, 12.5e-12)
+    assert "c3=5.19000e-13" in stand_in and "c3=1.387" not in stand_in
 
 
 # TIME REVERSALS
@@ -65,3 +117,66 @@ def test_reversal_over_20_ps_fails():
 def test_garbled_reversal_fails():
     with pytest.raises(spice.SimulationError):
         loop.cosim_reversals("Error: time reversal (3e-06->) in Icarus Shim VPI!")
+
+
+# TRACES
+
+def raw_file(path, points=40, cut=0):
+    """A small binary raw file as ngspice writes it, cut short by CUT bytes."""
+    time = np.linspace(0, 1e-9, points)
+    table = np.column_stack([time, np.sin(time * 1e10)])
+    header = ("Title: test\nPlotname: Transient Analysis\nFlags: real\n"
+              f"No. Variables: 2\nNo. Points: {points}\nVariables:\n"
+              "\t0\ttime\ttime\n\t1\tv(div_clk)\tvoltage\nBinary:\n")
+    blob = header.encode() + table.astype("<f8").tobytes()
+    path.write_bytes(blob[:len(blob) - cut])
+    return path
+
+
+def test_whole_raw_file_is_read(tmp_path):
+    time, vectors = spice.read_raw(raw_file(tmp_path / "loop.raw"), ["v(div_clk)"])
+    assert time.size == 40 and vectors["v(div_clk)"][0] == 0.0
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="truncated"):
+        spice.read_raw(raw_file(tmp_path / "loop.raw", cut=96), ["v(div_clk)"])
+    # a cut inside a value is refused by numpy before the length check
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_raw(raw_file(tmp_path / "loop.raw", cut=100), ["v(div_clk)"])
+
+
+def test_garbled_raw_header_fails(tmp_path):
+    path = raw_file(tmp_path / "loop.raw")
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 40", b"No. Points: 4O"))
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(path, ["v(div_clk)"])
+
+
+# OPERATING POINT
+
+def test_failed_fallback_is_run_again_with_stepping(monkeypatch):
+    decks = []
+
+    def run(deck, name, folder, timeout=None, tolerate=()):
+        decks.append(deck)
+        if loop.DIRECT_OP in deck:
+            raise spice.SimulationError("x.sp: exit 1; Error: Transient op failed, timestep too small")
+        return "log"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert loop.run_chip(f"{loop.DIRECT_OP}\nv1 a 0 1", "chip", ".") == "log"
+    assert len(decks) == 2 and loop.STEPPED_OP in decks[1] and "gminsteps" not in decks[1]
+
+
+def test_other_failures_are_not_run_again(monkeypatch):
+    decks = []
+
+    def run(deck, name, folder, timeout=None, tolerate=()):
+        decks.append(deck)
+        raise spice.SimulationError("x.sp: exit 1; Error: unknown subckt")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        loop.run_chip(f"{loop.DIRECT_OP}\nv1 a 0 1", "chip", ".")
+    assert len(decks) == 1
