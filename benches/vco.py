@@ -1,7 +1,5 @@
-"""VCO tuning bench: every band code against vctrl, then drift over temperature at one code."""
-
 import csv
-import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,174 +8,228 @@ import numpy as np
 from sarild import measure, spice
 from sarild import vco as tuning
 
-COIL_NH = 1.2
 TARGET_HZ = 100e6 * 2 * 15.96
-SETTLE = 10e-9
-STOP = 16.5e-9
-STEP = 1 / (50 * 3.6e9)  # 50 steps a cycle at the top of the bank
+SETTLE = 3.5e-9
+STOP = 7.5e-9
+WINDOW = 2e-9  # amplitude windows at each end of the measured span
+TOP_HZ = 3.8e9  # highest frequency the step allows
+STEP = 1 / (50 * TOP_HZ)  # 50 steps a cycle
 MARGIN = 0.45  # pump compliance at each rail
+SPREAD_HZ = 8e6  # half the down-spread, either side of the calibrated word
+KVCO_LOW, KVCO_HIGH = 0.6, 1.2
+SWEEP = (0.6, 0.75, 0.9, 1.05, 1.2)
 CODES = range(16)
+ILFD_CODE = 8  # middle of the ILFD's DAC
 COLD, HOT = -40, 125
 SENSE_MIN = 0.05  # volts the sensor diode must fall from COLD to HOT
+WORKERS = 2
 
 
-def control_points(vdd):
-    points = {MARGIN, 0.6, 0.75, 0.9, 1.05, 1.2, round(vdd / 2, 4), round(vdd - MARGIN, 4)}
-    return sorted(points)
+# DECK
 
-
-def buffer_present():
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    paths = [netlist] if netlist else [spice.ROOT / "spice" / "vco_buf.spice"]
-    for path in paths:
-        if path and os.path.isfile(path) and ".subckt vco_buf" in open(path).read().lower():
-            return True
-    return False
-
-
-def load_lines(with_buffer):
-    if with_buffer:
-        return ["Ibuf 0 ibuf 50u",
-                "Vbuf vddbuf 0 {vdd}",
-                "Xbuf tp tn outp outn ibuf vddbuf 0 vco_buf",
-                "Coutp outp 0 20f",
-                "Coutn outn 0 20f"]
-    return ["Cloadp tp 0 30f", "Cloadn tn 0 30f"]
-
-
-def core_lines(code, with_buffer, vctrl=0.9):
-    bits = [(code >> bit) & 1 for bit in range(4)]
-    return ["Vvdd vdd 0 {vdd}",
-            f"Vvctrl vctrl 0 {vctrl}",
-            "Iib 0 ib 50u",
-            *[f"Vband{bit} band{bit} 0 {{{bits[bit]}*vdd}}" for bit in range(4)],
-            "Xvco tp tn vctrl band3 band2 band1 band0 ib vdd 0 vco",
-            f"Xcoil tp tn coil l={COIL_NH}n f=3.2e9 q=10",
-            *load_lines(with_buffer),
-            "Ikick tp tn pulse(0 2m 10p 20p 20p 200p 1)",
+def fixture_lines(vdd):
+    dac = [(ILFD_CODE >> bit) & 1 for bit in range(4)]
+    return [f".include {spice.ROOT}/spice/sarild.spice",
+            "Vvdd vdd 0 {vdd}",
+            "Vaux aux 0 {vdd}",
+            "Vvctrl vctrl 0 0.9",
+            *[f"Vband{bit} band{bit} 0 0" for bit in range(4)],
+            "",
+            "* BIAS",
+            "Xbias aux 0 aux ib_vco ib_buf ib_ilfd ib_cml ib_cp bias",
+            "XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "",
+            "* VCO AND BUFFER",
+            "Xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco",
+            "Xvco_tank tp tn vco_tank",
+            "Xvco_buf tp tn inj inj_dummy ib_buf aux 0 vco_buf",
+            "",
+            "* NEXT STAGE",
+            "Xilfd inj ilfd_p ilfd_n vtune ta tb td ts ib_ilfd aux 0 ilfd",
+            "Xilfd_coils ta tb td ts vtune ilfd_coils",
+            "Xilfd_dac dac3 dac2 dac1 dac0 vtune aux 0 ilfd_dac",
+            *[f"Vdac{bit} dac{bit} 0 {dac[bit] * vdd}" for bit in range(4)],
+            "Xcml2cmos ilfd_p ilfd_n clk_dcc clk_mmd ib_cml aux 0 cml2cmos",
+            "",
+            "* WIRE LOADS",
+            "Cw_vctrl vctrl 0 10f",
+            "Cw_inj inj 0 10f",
+            "Cw_inj_dummy inj_dummy 0 10f",
+            "Cw_ilfd_p ilfd_p 0 10f",
+            "Cw_ilfd_n ilfd_n 0 10f",
+            "Cw_clk_mmd clk_mmd 0 15f",
+            "Cw_clk_dcc clk_dcc 0 15f",
+            "Cw_vtune vtune 0 5f",
+            "",
+            "* START AND TEMPERATURE SENSOR",
+            "* Both tanks are kicked, because their operating points are balanced.",
+            "Ikick tp tn pulse(0 4m 10p 20p 20p 200p 1)",
+            "Ikick_ilfd 0 ta pulse(0 5m 0 10p 10p 300p 1)",
+            "Isense 0 sense 1u",
+            "XMsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1",
             ".option method=trap"]
 
 
-def deck(code, points, with_buffer):
-    lines = [*core_lines(code, with_buffer), ".control"]
-    for index, point in enumerate(points):
-        lines += [f"alter vvctrl dc={point}",
+def deck(runs, vdd, name):
+    """One transient a run of (code, vctrl, temperature), each written to NAME_INDEX.data."""
+    lines = [*fixture_lines(vdd), ".control"]
+    for index, (code, vctrl, temp) in enumerate(runs):
+        lines += [f"alter vvctrl dc={vctrl:.4f}",
+                  *[f"alter vband{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(4)],
+                  f"option temp={temp:g}",
                   f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
-                  f"wrdata point{index}.data v(tp) v(tn) i(vvdd)"]
+                  f"wrdata {name}_{index}.data v(tp) v(tn) i(vvdd) v(sense)"]
     lines += ["quit", ".endc"]
     return "\n".join(lines)
 
 
-def drift_deck(code, vctrl, with_buffer):
-    # The header's .temp is overridden per transient. A diode at 1 uA outside
-    # the VCO shows that the temperature really changed.
-    lines = [*core_lines(code, with_buffer, vctrl),
-             "Isense 0 sense 1u",
-             "XMsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1",
-             ".control"]
-    for index, temp in enumerate((COLD, HOT)):
-        lines += [f"option temp={temp}",
-                  f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
-                  f"wrdata drift{index}.data v(tp) v(tn) i(vvdd) v(sense)"]
-    lines += ["quit", ".endc"]
-    return "\n".join(lines)
+# MEASUREMENT
 
-
-def measure_point(path, count=3):
-    time, values = spice.read_wrdata(path, count)
-    plus, minus, current = values[:3]
+def measure_point(path):
+    """Frequency, differential peak swing, core supply current and sensor voltage of one run."""
+    time, values = spice.read_wrdata(path, 4)
+    plus, minus, current, sense = values
     try:
-        frequency, swing = tuning.oscillation(time, plus - minus, SETTLE)
+        frequency, swing = tuning.oscillation(time, plus - minus, SETTLE, WINDOW)
+        tuning.steps_per_cycle(frequency, np.diff(time[time >= SETTLE]).max())
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{path}: {error}") from error
     window = time >= SETTLE
     supply = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
-    return frequency, swing, supply
+    return frequency, swing, supply, float(sense.mean())
 
 
-def run_code(code, points, with_buffer, base):
-    folder = base / f"code{code:02d}"
+def simulate(runs, vdd, name, base):
+    folder = base / name
     folder.mkdir(exist_ok=True)
-    spice.run(deck(code, points, with_buffer), f"vco_code{code:02d}", folder)
-    return [measure_point(folder / f"point{index}.data") for index in range(len(points))]
+    spice.run(deck(runs, vdd, name), name, folder)
+    results = []
+    for index in range(len(runs)):
+        try:
+            results.append(measure_point(folder / f"{name}_{index}.data"))
+        except (measure.MeasureError, spice.SimulationError) as error:
+            results.append(error)
+    return results
 
 
-def run_drift(code, vctrl, with_buffer, base):
-    folder = base / "drift"
-    folder.mkdir(exist_ok=True)
-    spice.run(drift_deck(code, vctrl, with_buffer), "vco_drift", folder)
-    frequency, sense = [], []
-    for index in range(2):
-        path = folder / f"drift{index}.data"
-        frequency.append(measure_point(path, 4)[0])
-        sense.append(spice.read_wrdata(path, 4)[1][3].mean())
-    tuning.sensor_moved(sense[0], sense[1], SENSE_MIN)
-    return frequency[0], frequency[1]
+def simulate_all(groups, vdd, base):
+    """Run each named group of runs as one deck, WORKERS at a time; map run to result."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        done = pool.map(lambda item: simulate(item[1], vdd, item[0], base), groups.items())
+        found = {}
+        for runs, results in zip(groups.values(), done):
+            found.update(zip(runs, results))
+    return found
+
+
+def split(runs, parts=WORKERS):
+    return [runs[index::parts] for index in range(parts) if runs[index::parts]]
+
+
+def table(found, codes, points, temp):
+    """Codes x points array of frequency, with the first failure raised."""
+    rows = []
+    for code in codes:
+        row = []
+        for point in points:
+            result = found[(code, point, temp)]
+            if isinstance(result, Exception):
+                raise measure.MeasureError(f"code {code} at {point} V: {result}")
+            row.append(result[0])
+        rows.append(row)
+    return np.array(rows)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     spot = spice.corner()
-    vdd = spot["vdd"]
+    vdd, temp = spot["vdd"], spot["temp"]
     base = spice.workdir("vco")
-    points = control_points(vdd)
-    codes = list(CODES)
-
-    # a comma list of codes on the command line runs only those, for design work
-    if len(sys.argv) > 1:
-        codes = [int(code) for code in sys.argv[1].split(",")]
-    with_buffer = buffer_present()
-    print("load: vco_buf with 20 fF outputs" if with_buffer else "load: 30 fF a side, no vco_buf found")
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda code: run_code(code, points, with_buffer, base), codes))
-
-    frequency = np.array([[point[0] for point in result] for result in results])
-    swing = np.array([[point[1] for point in result] for result in results])
-    supply = np.array([[point[2] for point in result] for result in results])
-    vctrl = np.array(points)
     low, high = MARGIN, round(vdd - MARGIN, 4)
     middle = round(vdd / 2, 4)
+    ends = [low, middle, high]
+    codes = list(CODES)
+
+    # a comma list of codes on the command line runs only their band table, for design work
+    partial = len(sys.argv) > 1
+    if partial:
+        codes = [int(code) for code in sys.argv[1].split(",")]
+    print(f"load: vco_buf driving the ilfd at DAC code {ILFD_CODE}, with its coils and cml2cmos")
+
+    # BAND TABLE
+    runs = [(code, point, temp) for code in codes for point in ends]
+    found = simulate_all({f"band{index}": part for index, part in enumerate(split(runs))}, vdd, base)
+    for code in codes:
+        result = found[(code, middle, temp)]
+        if not isinstance(result, Exception):
+            print(f"band_mhz_{code:02d} = {result[0] / 1e6:.1f}")
+    bands = table(found, codes, ends, temp)
+
+    f_low, f_high = tuning.bank_span(ends, bands, low, high)
+    print(f"f_low_ghz = {f_low / 1e9:.4f}")
+    print(f"f_high_ghz = {f_high / 1e9:.4f}")
+    if partial:
+        return
+    steps = tuning.code_steps_pct(ends, bands, middle)
+    print(f"overlap_min_pct = {tuning.overlap_min_pct(ends, bands, low, high):.3f}")
+    print(f"code_step_pct_max = {steps.max():.3f}")
+    print(f"code_step_pct_min = {steps.min():.3f}")
+
+    # TUNING CURVE OF THE CALIBRATED CODE
+    # The band table picks the code, and its own sweep refines the setting.
+    row, _ = tuning.setting_for(ends, bands, TARGET_HZ, low, high)
+    cal_code = codes[row]
+    points = sorted({*ends, *SWEEP})
+    runs = [(cal_code, point, temp) for point in points if point not in ends]
+    found.update(simulate_all({f"sweep{index}": part for index, part in enumerate(split(runs))}, vdd, base))
+    curves = table(found, [cal_code], points, temp)
+    _, setting = tuning.setting_for(points, curves, TARGET_HZ, low, high)
+    gain, flatness = tuning.kvco(points, curves[0], KVCO_LOW, KVCO_HIGH)
+    up, down = tuning.reach(points, curves[0], setting, low, high)
 
     with open(base / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "vctrl", "frequency_ghz", "swing_v", "current_ma"])
-        for row, code in enumerate(codes):
-            for column, point in enumerate(points):
-                writer.writerow([code, point, f"{frequency[row, column] / 1e9:.5f}",
-                                 f"{swing[row, column]:.4f}", f"{supply[row, column] * 1e3:.4f}"])
+        writer.writerow(["code", "vctrl", "temp", "frequency_ghz", "swing_v", "current_ma"])
+        for (code, point, at), result in sorted(found.items()):
+            if not isinstance(result, Exception):
+                writer.writerow([code, point, at, f"{result[0] / 1e9:.5f}", f"{result[1]:.4f}",
+                                 f"{result[2] * 1e3:.4f}"])
 
-    f_low, f_high = tuning.bank_span(vctrl, frequency, low, high)
-    print(f"f_low_ghz = {f_low / 1e9:.4f}")
-    print(f"f_high_ghz = {f_high / 1e9:.4f}")
-    if len(codes) > 1 and np.all(np.diff(codes) == 1):
-        print(f"overlap_min_pct = {tuning.overlap_min_pct(vctrl, frequency, low, high):.3f}")
-        steps = tuning.code_steps_pct(vctrl, frequency, middle)
-        print(f"code_step_pct_max = {steps.max():.3f}")
-        print(f"code_step_pct_min = {steps.min():.3f}")
-
-    row = tuning.nearest_code(vctrl, frequency, 3.2e9, middle)
-    gain, flatness = tuning.kvco(vctrl, frequency[row], 0.6, 1.2)
-    code, setting = tuning.setting_for(vctrl, frequency, TARGET_HZ, low, high)
-    column = points.index(middle)
-    print(f"kvco_code = {codes[row]}")
+    print(f"kvco_code = {cal_code}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"kvco_flatness_pct = {flatness:.2f}")
-    print(f"cal_code = {codes[code]}")
+    print(f"cal_code = {cal_code}")
     print(f"cal_vctrl_v = {setting:.4f}")
-    print(f"swing_diff_peak_v = {swing[row, column]:.4f}")
-    print(f"current_ma = {supply[row, column] * 1e3:.3f}")
     print(f"vctrl_range_low_v = {low:.2f}")
     print(f"vctrl_range_high_v = {high:.2f}")
 
-    # DRIFT OVER TEMPERATURE
-    cold, hot = run_drift(codes[row], middle, with_buffer, base)
-    budget = tuning.drift_budget(gain, vdd, MARGIN)
-    print(f"drift_code = {codes[row]}")
-    print(f"f_cold_ghz = {cold / 1e9:.4f}")
-    print(f"f_hot_ghz = {hot / 1e9:.4f}")
-    print(f"drift_mhz = {(hot - cold) / 1e6:.2f}")
-    print(f"drift_budget_mhz = {budget / 1e6:.2f}")
+    # CALIBRATED POINT AND DRIFT OVER TEMPERATURE
+    # Runs at the corner's temperature, then cold and hot, at the calibrated code and vctrl.
+    runs = [(cal_code, round(setting, 4), at) for at in dict.fromkeys((temp, COLD, HOT))]
+    found.update(simulate_all({"drift": runs}, vdd, base))
+    failed = [found[run] for run in runs if isinstance(found[run], Exception)]
+    if failed:
+        raise failed[0]
+    held, cold, hot = (found[(cal_code, round(setting, 4), at)] for at in (temp, COLD, HOT))
+    tuning.sensor_moved(cold[3], hot[3], SENSE_MIN)
+    print(f"cal_check_ghz = {held[0] / 1e9:.4f}")
+    print(f"swing_diff_peak_v = {held[1]:.4f}")
+    print(f"current_ma = {held[2] * 1e3:.3f}")
+    print(f"drift_code = {cal_code}")
+    print(f"f_cold_ghz = {cold[0] / 1e9:.4f}")
+    print(f"f_hot_ghz = {hot[0] / 1e9:.4f}")
+    print(f"drift_mhz = {(hot[0] - cold[0]) / 1e6:.2f}")
+    print(f"reach_up_mhz = {up / 1e6:.2f}")
+    print(f"reach_down_mhz = {down / 1e6:.2f}")
+    print(f"drift_budget_mhz = {tuning.drift_budget(up, down, SPREAD_HZ) / 1e6:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        print(f"cpu_seconds = {cpu_seconds():.0f}")

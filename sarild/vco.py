@@ -145,7 +145,7 @@ def oscillation(time, difference, settle, window=2e-9, minimum=0.15):
     """
     time = np.asarray(time, dtype=float)
     difference = np.asarray(difference, dtype=float)
-    found = crossing_frequency(time, difference, 0.0, start=settle, minimum_cycles=15)
+    found = crossing_frequency(time, difference, 0.0, start=settle, minimum_cycles=10)
     early = amplitude(time[time <= settle + window], difference[time <= settle + window], settle)
     late = amplitude(time, difference, time[-1] - window)
     if late < minimum or late < 0.9 * early:
@@ -153,17 +153,50 @@ def oscillation(time, difference, settle, window=2e-9, minimum=0.15):
     return found, late
 
 
-def drift_budget(gain, vdd, margin=0.45, band=22.5e6, spread=8e6):
-    """Control range left for drift after band choice and spreading, in Hz.
+def steps_per_cycle(frequency, step, minimum=50):
+    """Raise when a transient at STEP gave fewer than MINIMUM points a cycle of FREQUENCY."""
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(step) and step > 0):
+        raise MeasureError(f"frequency {frequency!r} or step {step!r} is not positive")
+    steps = 1.0 / (frequency * step)
+    if steps < minimum * (1 - 1e-6):
+        raise MeasureError(f"{steps:.1f} steps a cycle at {frequency / 1e9:.4f} GHz, under {minimum}")
+    return steps
 
-    From mid-rail the pump reaches vdd/2 - MARGIN either way. Choosing the
-    nearest code can leave up to BAND to take up, and the spread half its depth.
+
+def codes_reaching(vctrl, frequency, target, low, high):
+    """Rows whose frequency range within LOW..HIGH holds TARGET."""
+    bottom, top = code_ranges(vctrl, frequency, low, high)
+    if not np.isfinite(target) or target <= 0:
+        raise MeasureError(f"target must be a positive frequency, got {target!r}")
+    return [int(row) for row in np.nonzero((bottom <= target) & (target <= top))[0]]
+
+
+def reach(vctrl, frequency_row, setting, low, high):
+    """Frequency the loop can move up and down from SETTING before vctrl leaves LOW..HIGH.
+
+    Interpolated linearly on one code's curve. The sense of the curve does not
+    matter, so a falling curve reaches up towards LOW.
     """
-    if not np.isfinite(gain) or gain <= 0:
-        raise MeasureError(f"drift budget needs a positive gain, got {gain!r}")
-    if not np.isfinite(vdd) or vdd <= 2 * margin:
-        raise MeasureError(f"no control range at vdd {vdd!r} V")
-    return gain * (vdd / 2 - margin) - band - spread
+    vctrl, table = _table(vctrl, np.atleast_2d(frequency_row))
+    if table.shape[0] != 1:
+        raise MeasureError("reach takes one code")
+    keep = _inside(vctrl, low, high)
+    if not (np.isfinite(setting) and low <= setting <= high):
+        raise MeasureError(f"setting {setting!r} V lies outside {low:g} to {high:g} V")
+    points, row = vctrl[keep], table[0][keep]
+    here = np.interp(setting, points, row)
+    return float(row.max() - here), float(here - row.min())
+
+
+def drift_budget(up, down, spread=8e6):
+    """Drift at a fixed code that the loop can still take up, in Hz.
+
+    The drift can go either way between calibration and use, so the smaller
+    reach counts, less half the spread that the loop must also follow.
+    """
+    if not (np.isfinite(up) and np.isfinite(down)) or up < 0 or down < 0:
+        raise MeasureError(f"reach must be finite and not negative, got {up!r} and {down!r}")
+    return min(up, down) - spread
 
 
 def sensor_moved(cold, hot, minimum):

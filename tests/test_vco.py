@@ -93,6 +93,14 @@ def test_kvco_flatness_known_answer():
     assert flatness == pytest.approx(20, rel=1e-6)
 
 
+def test_kvco_flatness_worst_slope_in_either_order():
+    for slopes in ((100e6, 100e6, 130e6, 90e6, 80e6, 100e6), (100e6, 100e6, 80e6, 90e6, 130e6, 100e6)):
+        points = [3.2e9]
+        for slope in slopes:
+            points.append(points[-1] + slope * 0.15)
+        assert vco.kvco(VCTRL, np.array(points))[1] == pytest.approx(30, rel=1e-6)
+
+
 def test_nearest_code_and_setting():
     table = linear_bank([3.3e9, 3.19e9, 3.1e9])
     assert vco.nearest_code(VCTRL, table, 3.2e9, 0.9) == 1
@@ -183,29 +191,48 @@ def test_too_few_cycles_fails():
         vco.oscillation(time, wave, 15e-9)
 
 
+def test_steps_per_cycle_known_answer():
+    assert vco.steps_per_cycle(3.2e9, 1 / (100 * 3.2e9)) == pytest.approx(100)
+    assert vco.steps_per_cycle(3.2e9, 1 / (50 * 3.2e9)) == pytest.approx(50)
+
+
+def test_steps_per_cycle_half_rate_fails():
+    with pytest.raises(MeasureError):
+        vco.steps_per_cycle(3.2e9, 2 / (50 * 3.2e9))
+
+
+@pytest.mark.parametrize("frequency, step", [(0.0, 5e-12), (3.2e9, 0.0), (np.nan, 5e-12), (3.2e9, -5e-12)])
+def test_steps_per_cycle_bad_input_fails(frequency, step):
+    with pytest.raises(MeasureError):
+        vco.steps_per_cycle(frequency, step)
+
+
 # BENCH READ-BACK
 
-def write_wrdata(path, time, plus, minus, current):
-    columns = np.column_stack([time, plus, time, minus, time, current])
-    np.savetxt(path, columns)
+def write_wrdata(path, time, plus, minus, current, sense=None):
+    vectors = [plus, minus, current] + ([] if sense is None else [sense])
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (time, vector)]))
 
 
 def test_bench_point_known_answer(tmp_path):
     from benches import vco as bench
     time, wave = ring(decay=np.inf, frequency=3.1e9, amplitude=0.6)
     path = tmp_path / "point0.data"
-    write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1.8e-3))
-    frequency, swing, supply = bench.measure_point(path)
+    write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1.8e-3),
+                 np.full(time.size, 0.59))
+    frequency, swing, supply, sense = bench.measure_point(path)
     assert frequency == pytest.approx(3.1e9, rel=1e-4)
     assert swing == pytest.approx(0.6, rel=1e-2)
     assert supply == pytest.approx(1.8e-3)
+    assert sense == pytest.approx(0.59)
 
 
 def test_bench_point_swapped_outputs_keep_frequency(tmp_path):
     from benches import vco as bench
     time, wave = ring(decay=np.inf, frequency=3.1e9, amplitude=0.6)
     path = tmp_path / "point0.data"
-    write_wrdata(path, time, 0.9 - wave / 2, 0.9 + wave / 2, np.full(time.size, -1.8e-3))
+    write_wrdata(path, time, 0.9 - wave / 2, 0.9 + wave / 2, np.full(time.size, -1.8e-3),
+                 np.full(time.size, 0.59))
     assert bench.measure_point(path)[0] == pytest.approx(3.1e9, rel=1e-4)
 
 
@@ -213,7 +240,29 @@ def test_bench_point_dead_tank_fails(tmp_path):
     from benches import vco as bench
     time, wave = ring(decay=1e-9)
     path = tmp_path / "point0.data"
+    write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1e-3),
+                 np.full(time.size, 0.59))
+    with pytest.raises(MeasureError):
+        bench.measure_point(path)
+
+
+def test_bench_point_without_sensor_fails(tmp_path):
+    from benches import vco as bench
+    from sarild.spice import SimulationError
+    time, wave = ring(decay=np.inf)
+    path = tmp_path / "point0.data"
     write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1e-3))
+    with pytest.raises(SimulationError):
+        bench.measure_point(path)
+
+
+def test_bench_point_coarse_step_fails(tmp_path):
+    from benches import vco as bench
+    time = np.arange(0, 16.5e-9, 1 / (25 * 3.1e9))
+    wave = 0.6 * np.sin(2 * np.pi * 3.1e9 * time)
+    path = tmp_path / "point0.data"
+    write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1e-3),
+                 np.full(time.size, 0.59))
     with pytest.raises(MeasureError):
         bench.measure_point(path)
 
@@ -225,6 +274,18 @@ def test_bench_point_garbled_file_fails():
         bench.measure_point(CASES / "vco_garbled.data")
 
 
+def test_bench_point_truncated_file_fails(tmp_path):
+    from benches import vco as bench
+    time, wave = ring(decay=np.inf)
+    path = tmp_path / "point0.data"
+    write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1e-3),
+                 np.full(time.size, 0.59))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 3]) + "\n")
+    with pytest.raises(MeasureError):
+        bench.measure_point(path)
+
+
 def test_bench_point_missing_file_fails(tmp_path):
     from benches import vco as bench
     from sarild.spice import SimulationError
@@ -232,23 +293,80 @@ def test_bench_point_missing_file_fails(tmp_path):
         bench.measure_point(tmp_path / "point9.data")
 
 
-# TEMPERATURE DRIFT
+def test_bench_table_raises_on_a_failed_point():
+    from benches import vco as bench
+    found = {(0, 0.45, 27): (3.3e9, 0.8, 3e-3, 0.5), (0, 1.35, 27): MeasureError("dead")}
+    with pytest.raises(MeasureError):
+        bench.table(found, [0], [0.45, 1.35], 27)
+
+
+def test_bench_table_known_answer():
+    from benches import vco as bench
+    found = {(code, point, 27): (3e9 + code * 1e6 + point * 1e8, 0.8, 3e-3, 0.5)
+             for code in (0, 1) for point in (0.45, 1.35)}
+    frequency = bench.table(found, [1, 0], [0.45, 1.35], 27)
+    assert frequency[0, 1] == pytest.approx(3e9 + 1e6 + 1.35e8)
+    assert frequency[1, 0] == pytest.approx(3e9 + 0.45e8)
+
+
+# CALIBRATED CODE AND DRIFT BUDGET
+
+def test_codes_reaching_known_answer():
+    table = linear_bank([3.3e9, 3.2e9, 3.15e9, 3.0e9])
+    assert vco.codes_reaching(VCTRL, table, 3.192e9, 0.45, 1.35) == [1, 2]
+    assert vco.codes_reaching(VCTRL, table, 3.6e9, 0.45, 1.35) == []
+
+
+def test_reach_known_answer():
+    # 100 MHz/V from 0.45 to 1.35 V, calibrated at 1.0 V
+    row = linear_bank([3.2e9])[0]
+    up, down = vco.reach(VCTRL, row, 1.0, 0.45, 1.35)
+    assert up == pytest.approx(35e6)
+    assert down == pytest.approx(55e6)
+
+
+def test_reach_on_a_falling_curve():
+    row = linear_bank([3.2e9])[0][::-1]
+    up, down = vco.reach(VCTRL, row, 1.0, 0.45, 1.35)
+    assert up == pytest.approx(55e6)
+    assert down == pytest.approx(35e6)
+
+
+def test_reach_outside_control_range_fails():
+    row = linear_bank([3.2e9])[0]
+    with pytest.raises(MeasureError):
+        vco.reach(VCTRL, row, 1.4, 0.45, 1.35)
+    with pytest.raises(MeasureError):
+        vco.reach(VCTRL, row, np.nan, 0.45, 1.35)
+
+
+def test_reach_garbled_curve_fails():
+    row = linear_bank([3.2e9])[0]
+    row[3] = np.nan
+    with pytest.raises(MeasureError):
+        vco.reach(VCTRL, row, 0.9, 0.45, 1.35)
+    with pytest.raises(MeasureError):
+        vco.reach(VCTRL[:-2], row[:-2], 0.9, 0.45, 1.35)
+
 
 def test_drift_budget_known_answer():
-    # 100 MHz/V over 0.45 V is 45 MHz, less 22.5 MHz for the band and 8 MHz for the spread
-    assert vco.drift_budget(100e6, 1.8) == pytest.approx(14.5e6)
-    assert vco.drift_budget(200e6, 1.8) == pytest.approx(59.5e6)
-    assert vco.drift_budget(100e6, 1.71) == pytest.approx(10.0e6)
+    assert vco.drift_budget(35e6, 55e6) == pytest.approx(27e6)
+    assert vco.drift_budget(35e6, 55e6, spread=16e6) == pytest.approx(19e6)
+
+
+def test_drift_budget_takes_smaller_reach_in_either_order():
+    assert vco.drift_budget(20e6, 60e6) == pytest.approx(12e6)
+    assert vco.drift_budget(60e6, 20e6) == pytest.approx(12e6)
 
 
 def test_drift_budget_can_be_negative():
-    assert vco.drift_budget(50e6, 1.71) < 0
+    assert vco.drift_budget(5e6, 60e6) < 0
 
 
-@pytest.mark.parametrize("gain, vdd", [(-100e6, 1.8), (0.0, 1.8), (np.nan, 1.8), (100e6, 0.8)])
-def test_drift_budget_bad_input_fails(gain, vdd):
+@pytest.mark.parametrize("up, down", [(-1e6, 30e6), (30e6, np.nan), (np.inf, 30e6)])
+def test_drift_budget_bad_input_fails(up, down):
     with pytest.raises(MeasureError):
-        vco.drift_budget(gain, vdd)
+        vco.drift_budget(up, down)
 
 
 def test_sensor_moved_passes_on_falling_diode():
@@ -261,32 +379,26 @@ def test_sensor_still_or_reversed_fails(cold, hot):
         vco.sensor_moved(cold, hot, 0.05)
 
 
-def test_drift_deck_sets_cold_then_hot_before_each_run():
+def test_deck_sets_code_vctrl_and_temperature_before_each_run():
     from benches import vco as bench
-    lines = bench.drift_deck(7, 0.9, False).splitlines()
-    temps = [index for index, line in enumerate(lines) if line.startswith("option temp=")]
-    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    assert [lines[index] for index in temps] == [f"option temp={bench.COLD}", f"option temp={bench.HOT}"]
-    assert bench.COLD < bench.HOT
-    assert temps[0] < runs[0] < temps[1] < runs[1]
-    assert "Vvctrl vctrl 0 0.9" in lines
+    runs = [(7, 0.9, 27.0), (7, 0.9, bench.COLD), (5, 1.2, bench.HOT)]
+    lines = bench.deck(runs, 1.8, "drift").splitlines()
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 3
+    for (code, vctrl, temp), stop, start in zip(runs, trans, [0] + trans[:-1]):
+        block = lines[start:stop]
+        assert f"option temp={temp:g}" in block
+        assert f"alter vvctrl dc={vctrl:.4f}" in block
+        for bit in range(4):
+            assert f"alter vband{bit} dc={((code >> bit) & 1) * 1.8}" in block
+    assert "alter vband0 dc=1.8" in lines[trans[1]:trans[2]]
+    assert "alter vband1 dc=0.0" in lines[trans[1]:trans[2]]
 
 
-def test_bench_drift_point_known_answer(tmp_path):
+def test_deck_loads_buffer_with_the_ilfd():
     from benches import vco as bench
-    time, wave = ring(decay=np.inf, frequency=3.2e9, amplitude=0.6)
-    path = tmp_path / "drift0.data"
-    columns = np.column_stack([time, 0.9 + wave / 2, time, 0.9 - wave / 2,
-                               time, np.full(time.size, -1.8e-3), time, np.full(time.size, 0.59)])
-    np.savetxt(path, columns)
-    assert bench.measure_point(path, 4)[0] == pytest.approx(3.2e9, rel=1e-4)
-
-
-def test_bench_drift_point_without_sensor_fails(tmp_path):
-    from benches import vco as bench
-    from sarild.spice import SimulationError
-    time, wave = ring(decay=np.inf)
-    path = tmp_path / "drift0.data"
-    write_wrdata(path, time, 0.9 + wave / 2, 0.9 - wave / 2, np.full(time.size, -1e-3))
-    with pytest.raises(SimulationError):
-        bench.measure_point(path, 4)
+    text = bench.deck([(7, 0.9, 27.0)], 1.8, "band0")
+    assert "Xvco_buf tp tn inj inj_dummy ib_buf aux 0 vco_buf" in text
+    assert "Xilfd inj ilfd_p ilfd_n vtune ta tb td ts ib_ilfd aux 0 ilfd" in text
+    assert "Xcml2cmos ilfd_p ilfd_n" in text
+    assert "Coutp" not in text

@@ -1,46 +1,118 @@
 # VCO
 
-The VCO is an LC oscillator at 3.2 GHz on the 1.2 nH coil, which is placed outside the block on tp and tn. An nfet-only cross-coupled pair (120 um each, l=0.15) sets the negative resistance. Two pfet current sources, each ten times the 150 uA diode mirrored from ib, feed the pair from vdd. The tank common mode is one nfet Vgs, so the core keeps its current when both thresholds are high (ss, 1.71 V, -40 C).
+The VCO is an LC oscillator at 3.2 GHz on the 1.2 nH coil, which is placed outside the block on tp and tn. A complementary cross-coupled pair (nfets 400 um, pfets 200 um, both l=0.15) sits under one pfet tail. The tail (800 um, l=0.5) mirrors 9.1 times a pfet diode, which takes 7.55 times the reference on ib through a long nfet mirror, so the tail carries about 3.3 mA at tt. The tail gate reaches the diode through an RC of 4.3 kOhm and 48 pF (about 0.7 MHz), so the noise of the reference and of the mirror stays off the tail above the loop bandwidth. The reference is 50 uA at 27 C and falls with temperature (58 uA at -40 C, 39 uA at 125 C at tt), so the swing shrinks when hot. That holds the frequency at a fixed code, because a larger swing lowers it. The pfet bodies are tied to the tail node, so the stack carries no body effect when the tail runs out of headroom.
 
-Coarse tuning is a 4-bit binary bank of switched mim capacitors (lsb about 160 fF a side). A high band bit adds its capacitor and lowers the frequency. Fine tuning is four ac-coupled nfet varactor segments with vctrl on source and drain. Each gate is fed from its own tap, so the C-V steps are spread over the control range and Kvco stays flat. The top segment sits on vdd. The three lower taps come from a resistor divider whose bottom is two diode-connected nfets, so they fall with temperature about as the varactor threshold does.
+Coarse tuning is a 4-bit binary bank of switched MIM capacitors (lsb about 125 fF a side) with nfet switches. A high band bit adds its capacitor and lowers the frequency. Fine tuning is four ac-coupled nfet varactor segments with vctrl on source and drain, each gate fed from its own tap. The top segment (37 um, l=1) takes vdd through a 60 kOhm and 3 pF filter, so supply noise above about 0.9 MHz does not reach its bias. The three lower taps come from a resistor divider whose bottom is two diode-connected nfets, so they fall with temperature about as the varactor threshold does.
 
 | Port | Direction | Notes |
 |---|---|---|
 | tp, tn | inout | tank nodes, coil between them |
 | vctrl | in | from the loop filter, 0.45 V to vdd - 0.45 V |
 | band3 to band0 | in | bank code, full-swing CMOS, high adds capacitance |
-| ib | in | 50 uA sourced into the block |
+| ib | in | 50 uA at tt and 27 C, sourced into the block from the bias block, falling with temperature |
 | vdd, vss | supply | |
+
+## Sizes
+
+| Device | Size | Reason |
+|---|---|---|
+| nfet pair | 400 um, l=0.15 | gm for the start at ss, 1.71 V and -40 C, where the tail is in triode |
+| pfet pair | 200 um, l=0.15 | narrow, because its capacitance drifts with temperature (see the drift note) |
+| core mirror | 120.8 um against 16 um, l=8 | x7.55, long for low flicker, W/L of 2 for headroom at ss, 1.71 V and -40 C |
+| pfet diode | 88 um, l=0.5 | about 380 uA, twice the current of the first cut for less mirror noise |
+| tail gate filter | 4.3 kOhm (res_high_po, 0.69 um), 8 x 6 pF of MIM to vdd | corner near 0.7 MHz, resistor small so that its own noise stays low |
+| fast-settle comparator | replica 8 um (l=0.5) against 10 um (l=8) on ib, transmission gate 4 um | shorts the filter resistor until the tail carries about 92 % of its current |
+| tail | 800 um, l=0.5, x9.1 of the diode | long channel, so the current follows ib and not the drain voltage |
+| fixed capacitor | 0.82 pF across the tank | centres the bank on 2.85 to 3.55 GHz at tt |
+| bank | 125, 245, 490 and 980 fF a side, switches 25.5 to 204 um | steps of 1.1 to 1.6 % |
+| varactors | 37 um (l=1), 4, 5 and 56 um (l=0.5), on 0.8 pF coupling | Kvco about 100 MHz/V, flat over 0.6 to 1.2 V |
+
+The varactor widths were fitted from runs with one segment at a time. The large swing smears each C-V step over about 0.8 V, so the top and bottom segments carry most of the slope and the middle ones only fill it near 0.75 V.
+
+## Bias and noise
+
+The VCO's share of the model bench's jitter estimate comes mostly from low-frequency noise in the tail current, which the bench reads through the mean of the impulse sensitivity. The small l=1 nfet mirror of the first cut carried the reference's noise to the tail with a gain of 63 and dominated it (see the note on the VCO noise from its own mirror). Now the largest terms are the nfet pair's own flicker (XMN1), XMB0 and the filter resistor, at about 0.3 ps each at tt.
+
+| Model bench figure (ps) | tt | ff_cold |
+|---|---|---|
+| jitter_vco_ps | 0.661 | 0.681 |
+| jitter_ps, whole loop | 1.248 | 1.476 |
+
+These are model figures from `signoff sim signoff/sarild.toml model --corner <corner>` on this netlist (262 CPU-seconds at each corner). The bench gives no figure at ss_hot, where it stops at the ILFD's lock sweep.
+
+The bench feeds ib from an ideal source. With the bias block in its place, a scratch copy of the bench's noise deck gave 0.82 ps for the VCO at tt, of which the bias block's reference gave 0.58 ps (0.87 ps with the former mirror, 0.77 ps with the long mirror and no filter).
+
+The filter capacitor holds the tail gate at vdd while the supply comes up, and through 4.3 kOhm alone the gate would need about 2 us to come down. A replica of the pfet diode (XMK1, 1/11) is compared with a copy of ib (XMK2), and while the replica carries less than about 92 % of its settled current, the comparator closes a transmission gate (XMK5, XMK6) across the filter resistor. The gate opens with the tail gate about 10 mV from its final value, which the RC then settles. In scratch transients from a 1 us supply ramp with the bias block, the tail gate came within 1 mV of its final value (about 1 % of the tail current) 1.05 us after the ramp at tt, 1.67 us at ss_hot, 0.82 us at ff_cold and 1.53 us at ss, 1.71 V and -40 C, inside the 2 us that the sequencer waits for the bias. The comparator draws about 31 uA at tt. If mismatch kept it from opening, the filter would stay bypassed and only the noise would suffer.
+
+## Temperature
+
+The pair's capacitance grows with temperature, and a flat tail current leaves a drift of about -48 MHz from -40 C to 125 C at tt. The reference for ib comes from its own loop in the bias block, which forces two stacked low-density nfet diodes across a poly resistor. Its fall with temperature lowers the swing when hot and raises it when cold, and the frequency change that follows cancels the pair's drift. The frequency at a fixed code peaks near 2.3 mA at 125 C (ss_hot), so the reference must not fall further than it does. The failure note on the complementary drift has the runs behind this choice.
+
+The core mirror is x7.55 rather than the nominal x6.9 because the long mirror holds its ratio over temperature, where the former short one rose towards the hot corner. The extra current restores the swing at ss_hot and keeps the drift there inside its budget, at the cost of more current at tt and ff_cold.
+
+## Testbench
+
+The vco bench takes the reference currents from the bias block and loads the buffer with its real next stage: the ilfd with its coils (ilfd_coils) and its DAC at code 8, and the cml2cmos on the ILFD outputs, with the wire loads of the top level. The VCO has its own supply, so current_ma is the core and its mirror alone. The bench runs:
+
+- every code at vctrl = 0.45 V, vdd/2 and vdd - 0.45 V (the band table, and band_mhz_CODE at vdd/2),
+- the code that reaches 3.192 GHz with vctrl nearest mid-rail, at 0.6 to 1.2 V in steps of 0.15 V (Kvco, flatness and the calibrated setting),
+- that code at the calibrated vctrl, at the corner's temperature (cal_check_ghz, swing, current), then at -40 C and 125 C (drift).
+
+Each point is a 7.5 ns transient with a 5.26 ps step (50 steps a cycle up to 3.8 GHz), started by a 4 mA kick. Frequency is read from 3.5 ns to the end. The amplitude over the last 2 ns must reach 0.15 V and 0.9 of that over the first 2 ns, and a point with fewer than 50 steps in its measured cycle fails. A diode-connected nfet outside the VCO must fall by 50 mV or more between the cold and the hot run, so a deck in which the temperature did not change fails. The operating point has no guess, because the bias block has one state.
+
+Note that the varactor gates settle through 20 kOhm for about 18 ns after the start, so a point still moves by 1 to 4 MHz after the window. Against 5 to 10 ns windows, the cold run at tt read 1.8 MHz lower and the drift 2.4 MHz higher.
+
+The drift budget is the reach of the calibrated code from its setting to the nearer end of the control range, read on its measured curve, less 8 MHz for half the spread. Drift can go either way between calibration and use, so the smaller reach counts.
 
 ## Results
 
-The vco bench sweeps every code at eight control points and prints the figures below. It then runs the code nearest 3.2 GHz at vctrl = vdd/2 at -40 C and at 125 C, with the corner's own process and supply. The temperature is set in the control block with `option temp`. A diode-connected nfet outside the VCO must fall by 50 mV or more between the two runs, so a deck in which the temperature did not change fails. The drift budget is Kvco x (vdd/2 - 0.45 V) - 22.5 MHz (nearest band) - 8 MHz (half the spread).
-
-Figures from `signoff sim signoff/sarild.toml vco --corner <corner> --out build/signoff/vco2c_<corner>`, schematic with vco_buf as load:
+Figures are from the schematic, from `signoff sim signoff/sarild.toml vco --corner <corner>` on the netlist as it stands, in build/signoff/sarild.sim.vco/spec/vco/<corner>/command.log.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_low_ghz | 2.7775 | 2.6285 | 2.9497 |
-| f_high_ghz | 3.7651 | 3.566 | 3.988 |
-| overlap_min_pct | 0.913 | 0.372 | 1.346 |
-| code_step_pct_max | 2.308 | 2.384 | 2.218 |
-| kvco_code | 7 | 4 | 10 |
-| kvco_mhz_per_v | 116.08 | 107.49 | 117.7 |
-| kvco_flatness_pct | 4.55 | 10.51 | 5.56 |
-| cal_code | 7 | 4 | 11 |
-| cal_vctrl_v | 0.8463 | 0.694 | 1.112 |
-| swing_diff_peak_v | 0.5026 | 0.4739 | 0.5711 |
-| current_ma | 3.955 | 3.799 | 4.918 |
-| f_cold_ghz (-40 C) | 3.2026 | 3.22 | 3.2215 |
-| f_hot_ghz (125 C) | 3.1931 | 3.2099 | 3.1987 |
-| drift_mhz | -9.57 | -10.15 | -22.71 |
-| drift_budget_mhz | 21.73 | 13.03 | 27.76 |
+| f_low_ghz (at most 3.15) | 2.8536 | 2.7194 | 2.9385 |
+| f_high_ghz (at least 3.25) | 3.5273 | 3.4455 | 3.5706 |
+| overlap_min_pct (at least 0.25) | 1.273 | 0.933 | 1.529 |
+| code_step_pct_min, max | 1.044, 1.478 | 1.188, 1.632 | 0.790, 1.367 |
+| kvco_mhz_per_v | 105.85 | 106.12 | 102.97 |
+| kvco_flatness_pct | 8.47 | 10.50 | 16.96 |
+| cal_code, cal_vctrl_v | 6, 0.7722 | 4, 0.8585 | 8, 0.8859 |
+| cal_check_ghz | 3.1919 | 3.1920 | 3.1919 |
+| swing_diff_peak_v | 1.0090 | 0.7486 | 1.1897 |
+| current_ma | 3.741 | 2.690 | 4.829 |
+| f_cold_ghz, f_hot_ghz | 3.1831, 3.1901 | 3.2093, 3.1920 | 3.1919, 3.2174 |
+| drift_mhz (-40 to 125 C) | +6.96 | -17.34 | +25.58 |
+| reach_up_mhz, reach_down_mhz | 56.43, 31.72 | 40.88, 42.04 | 53.54, 38.77 |
+| drift_budget_mhz | 23.72 | 32.88 | 30.77 |
+| CPU seconds | 180 | 159 | 175 |
 
-The drift runs of ss_hot and tt cover the calibration point of the review's drift case (1.71 V, -40 C). A separate run at tt, 1.71 V and -40 C (code 7, 0.855 V) started with 3.18 mA.
+current_ma includes the pfet diode (about 0.38 mA at tt) and the comparator (about 0.03 mA), so the tail itself carries about 3.3 mA at tt.
+
+Band frequencies at vctrl = vdd/2 (MHz, codes 0 to 15):
+
+| Corner | band_mhz |
+|---|---|
+| tt | 3474.6, 3423.6, 3377.6, 3330.3, 3291.2, 3247.1, 3206.5, 3165.4, 3132.5, 3093.8, 3057.3, 3021.1, 2988.2, 2954.2, 2921.4, 2889.5 |
+| ss_hot | 3398.6, 3343.6, 3290.9, 3239.9, 3191.6, 3144.1, 3097.4, 3053.3, 3010.2, 2969.1, 2927.8, 2889.7, 2851.0, 2815.7, 2780.0, 2747.2 |
+| ff_cold | 3507.5, 3459.9, 3418.4, 3374.2, 3340.6, 3299.2, 3262.9, 3224.2, 3198.9, 3162.3, 3129.8, 3095.4, 3068.4, 3036.0, 3006.9, 2976.4 |
+
+The CPU figures were taken with other simulations sharing the machine, so they compare poorly with earlier runs.
+
+## Start at ss, 1.71 V and -40 C
+
+At ss, 1.71 V and -40 C a wide nfet needs 0.80 to 0.85 V and a wide pfet 1.0 to 1.06 V at 1.5 mA, so the stack cannot carry the full current and the tail runs in triode. The pair is sized to start on the current that fits. We ran the vco bench deck by hand at that crossing (nominal resistors and capacitors), with the bias block, at codes 0 and 15:
+
+| Code | vctrl (V) | Frequency (GHz) | Swing (V) | Current (mA) |
+|---|---|---|---|---|
+| 0 | 0.45, 0.855, 1.26 | 3.4000, 3.4594, 3.5133 | 1.242, 1.255, 1.285 | 4.23, 4.23, 4.22 |
+| 15 | 0.45, 0.855, 1.26 | 2.8542, 2.8989, 2.9275 | 1.006, 1.020, 1.034 | 4.05, 4.13, 4.18 |
+
+The core starts at both ends of the bank. The reference is 60 uA there, since it rises in the cold, and the current includes the pfet diode and the comparator. The VCO also started without a kick in the scratch supply-ramp transients at this crossing and at tt, ss_hot and ff_cold.
 
 ## Open points
 
-- Kvco flatness at ss_hot is 10.5% against the 10% aim. The gain falls above 1.05 V, where the top segment on vdd has finished its step.
-- The core draws 3.8 to 4.9 mA at the corners (5.7 mA at ff and 125 C) against 3 mA planned. The pfet sources carry about 30% more than their ratio at tt.
-- The top varactor segment does not track temperature, so ff keeps most of its drift (82% of its budget).
-- The overlap at ss_hot is 0.37% against a 0.25% limit, after the bank was enlarged for the mim corner.
+- Kvco flatness is 8.47 % at tt, 10.50 % at ss_hot and 16.96 % at ff_cold, against 8.07, 10.42 and 14.81 % with the short mirror. The long mirror holds its ratio over temperature, so the corners now spread further in current and swing (see the notes on Kvco flatness against swing and on the VCO noise from its own mirror). A mirror ratio that rises with temperature by about 8 % from ff_cold to ss_hot would restore the former spread.
+- The VCO draws 3.74 mA at tt and 4.83 mA at ff_cold, against 3.34 and 4.19 mA before, of which 0.17 to 0.2 mA is the doubled diode current.
+- The drift margin at ff_cold is 5.2 MHz (25.58 MHz against 30.77 MHz), and it rests on the calibrated setting, because a ratio of x7.25 gave 23.86 MHz against a budget of 22.48 MHz.
+- The model bench feeds ib from an ideal source, so the bias block's reference noise does not enter its VCO term.
+- The bench takes 159 to 180 CPU-seconds a corner against about 120 planned. The ILFD, its DAC and the cml2cmos add to the cost of every step.

@@ -13,3 +13,5 @@ At dc the cross-coupled nfets and pfets are diode-connected in series, so the co
 The core is now an nfet-only cross-coupled pair (120 um each) fed from two pfet current sources (x10 of the 150 uA diode each). Its stack is one Vgs_n plus the pfet saturation voltage, and the current follows ib. At ss, 1.71 V and -40 C it starts with 3.05 mA and 0.45 V of swing. The pair loses the transconductance of the pfets, so it draws 3.8 to 4.9 mA over the corners against 1.1 to 2.6 mA before.
 
 Taking out the pfet pair raised the bank by about 9% at ff_cold and lowered it by 2% at ss_hot, mostly because the mim corner is no longer offset by the old core's swing-dependent capacitance. The bank capacitors were made 1.3 times larger and the fixed capacitor was trimmed to recentre, so both range rows hold at every corner.
+
+The complementary core came back later under one pfet tail (20 times a 150 uA diode, l=0.5), with the pfet bodies on the tail node so the stack carries no body effect. At ss and -40 C a wide nfet needs 0.80 to 0.85 V and a wide pfet 1.0 to 1.06 V at 1.5 mA, so 3 mA cannot fit in 1.71 V. The pair is instead made wide enough to start on the current that does fit. With 400 um nfets and 200 um pfets and the tail in triode, the core fed from a 50 uA source draws 2.7 mA at ss, 1.71 V and -40 C and swings 0.8 V differential.
