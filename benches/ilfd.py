@@ -1,229 +1,476 @@
-"""ILFD bench: free-running frequency per DAC code, calibration and lock edges."""
+"""ILFD bench: the VCO's own swing, free-running map, loop gain, calibration and lock edges."""
 
 import itertools
+import os
+import re
+import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sarild.ilfd import (find_window, longest_live_run, free_frequency, lock_state, search_edge, smallest_step,
-                         worst_edges)
-from sarild.measure import MeasureError
+from sarild.ilfd import (calibrate_window, chirp_edge, count_of, free_frequency, lock_state,
+                         longest_live_run, loop_gain, nearest_band, peak_amplitude, search_edge,
+                         smallest_step, tank_resistance, worst_edges)
+from sarild.measure import MeasureError, frequency
 from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdir
 
 # SETUP
-LOAD_FF = 20  # CML2CMOS input pair
-AMPLITUDE = 0.35  # VCO swing at the buffer input, per side
-COUNT_MHZ = 12.5  # one calibration count at the VCO
-TARGET_GHZ = 3.192
-OFFSETS_GHZ = (-0.030, 0.0, 0.030)
+COUNT_HZ = 12.5e6  # one calibration count at the VCO, 6.25 MHz at the ILFD output
+TARGET_HZ = 3.192e9
+OFFSETS_HZ = (-30e6, 0.0, 30e6)
 JUDGED = 50  # output cycles judged for lock
-SETTLE_NS = 70
-FREE_NS = 40
-MIN_SWING = 0.2  # differential, peak to peak
-WORKERS = 2
+SETTLE_NS = 60  # codes near a loop gain of 1 take 40 to 60 ns to pull in at ss_hot
+COUNTED = 30  # output cycles read for a calibration count
+COUNT_SETTLE_NS = 15
+FREE_NS = 30
+VCO_NS = 16
+VCO_SETTLE_NS = 8
+MIN_SWING = 0.2  # differential peak to peak, free run
+LOAD_FF = 10  # DCC and MMD inputs behind the CML2CMOS
+WORKERS = 3
 
-# EDGE SEARCH
-ROW_LOW_GHZ = 3.10
-ROW_HIGH_GHZ = 3.30
-SPAN_GHZ = 0.10  # search ends this far past each row limit
-RESOLUTION_MHZ = 5
-MARGIN_MHZ = 25  # an edge this far past its limit is not refined further
+# LOCK EDGES
+ROW_LOW_HZ = 3.10e9
+ROW_HIGH_HZ = 3.30e9
+SPAN_HZ = 0.10e9  # sweeps end this far past each row limit
+SWEEP_RATE = 1.5e15  # Hz/s at the input, 1.5 MHz a nanosecond
+SWEEP_HOLD_NS = 25
+RESOLUTION_HZ = 5e6
+MARGIN_HZ = 25e6
+
+# LOOP GAIN
+CORE = ("XM1", "XM2", "XM3", "XM4", "XMPT")  # removed for the passive tank
+AC_POINTS = 281
+AC_START_HZ, AC_STOP_HZ = 1.0e9, 2.4e9
 
 
-HOLD = """
-* VTUNE HOLD
-* The varactor gates take about 150 fC from vtune as the swing builds up, and the
-* DAC returns it with a time constant of 15 to 35 ns. A large capacitor charged
-* to the operating point holds vtune at its settled value, so a short free run
-* reads the settled frequency. Lock probes run without it and settle for 70 ns,
-* because a hold released under injection left a 10 mV step on vtune.
-RHOLD vtune vhold 10
-CHOLD vhold 0 100p
+def vco_tank():
+    """Coil of the VCO tank (henry, its frequency and Q) as the top level places it."""
+    text = (ROOT / "spice" / "sarild.spice").read_text()
+    body = re.search(r"^\.subckt vco_tank .*?^\.ends", text, re.S | re.M | re.I)
+    if body is None:
+        raise MeasureError("spice/sarild.spice has no vco_tank")
+    found = re.search(r"coil\s+l=([\d.]+)n\s+f=([\d.e+]+)\s+q=([\d.]+)", body.group(0))
+    if found is None:
+        raise MeasureError("vco_tank holds no coil with l, f and q")
+    return float(found[1]) * 1e-9, float(found[2]), float(found[3])
+
+
+def source_resistance():
+    """Half the parallel resistance of the VCO tank at the target, one for each side."""
+    return tank_resistance(*vco_tank(), TARGET_HZ) / 2
+
+
+def passive_ilfd(text):
+    """The ilfd subcircuit of a netlist with its core removed, renamed ilfd_passive."""
+    body = re.search(r"^\.subckt\s+ilfd\s.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+    if body is None:
+        raise MeasureError("the netlist has no ilfd subcircuit")
+    kept, removed = [], set()
+    for line in body.group(0).splitlines():
+        name = line.split()[0].upper() if line.split() else ""
+        if name in CORE:
+            removed.add(name)
+            continue
+        kept.append(line)
+    missing = set(CORE) - removed
+    if missing:
+        raise MeasureError(f"the ilfd core has no {', '.join(sorted(missing))}")
+    kept[0] = re.sub(r"^\.subckt\s+ilfd\b", ".subckt ilfd_passive", kept[0], flags=re.I)
+    kept.insert(-1, "Rsa sa vss 1e9\nRsb sb vss 1e9")
+    return "\n".join(kept)
+
+
+def netlist_text():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    return open(path).read() if path else (ROOT / "spice" / "ilfd.spice").read_text()
+
+
+SUPPLIES = """
+VDD vdd 0 {vdd}
+VDDI vddi 0 {vdd}
+VDDB vddb 0 {vdd}
+VEN en 0 {vdd}
+Xbias vdd 0 en ib_vco ib_buf ib_ilfd ib_cml ib_cp bias
+XMCP ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 """
 
 
-def deck(code, f_in, amplitude, stop, step, waves, hold):
+def chain(code, cell="ilfd"):
     bits = [(code >> bit) & 1 for bit in range(4)]
-    hold = HOLD if hold else ""
     return f"""
-.include {ROOT}/spice/sarild.spice
-VDDB vddb 0 {{vdd}}
-VDDI vddi 0 {{vdd}}
-VDDD vddd 0 {{vdd}}
-IBB vddb ibb 50u
-IBI vddi ibi 50u
-
-* SOURCE
-VSP sp 0 sin(0.9 {amplitude} {f_in})
-VSN sn 0 sin(0.9 {-amplitude} {f_in})
-RSP sp inp 50
-RSN sn inn 50
-
-* BLOCKS
-XBUF inp inn inj injn ibb vddb 0 vco_buf
-XILFD inj outp outn vtune ta tb td ts ibi vddi 0 ilfd
-XDAC c3 c2 c1 c0 vtune vddd 0 ilfd_dac
+XBUF inp inn inj injd ib_buf vddb 0 vco_buf
+XILFD inj outp outn vtune ta tb td ts ib_ilfd vddi 0 {cell}
+Xcoils ta tb td ts vtune ilfd_coils
+XDAC c3 c2 c1 c0 vtune vdd 0 ilfd_dac
 VC3 c3 0 {{{bits[3]}*vdd}}
 VC2 c2 0 {{{bits[2]}*vdd}}
 VC1 c1 0 {{{bits[1]}*vdd}}
 VC0 c0 0 {{{bits[0]}*vdd}}
+XCML outp outn odcc ommd ib_cml vdd 0 cml2cmos
+CLD odcc 0 {LOAD_FF}f
+CLM ommd 0 {LOAD_FF}f
+"""
 
-* COILS AND LOAD
-Xcoils ta tb td ts vtune ilfd_coils
-CLP outp 0 {LOAD_FF}f
-CLN outn 0 {LOAD_FF}f
 
-* Starts the tank off its balance point, since the operating point is symmetric.
-IKICK 0 ta pulse(0 5m 0 10p 10p 300p 1)
+def set_code(code, vdd):
+    return [f"alter VC{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(4)]
 
-{hold}
+
+def vco_deck(band, waves):
+    bits = [(band >> bit) & 1 for bit in range(4)]
+    step = 1 / (50 * 3.6e9)
+    return f"""
+.include {ROOT}/spice/sarild.spice
+{SUPPLIES}
+Vvctrl vctrl 0 {{vdd/2}}
+VB3 b3 0 {{{bits[3]}*vdd}}
+VB2 b2 0 {{{bits[2]}*vdd}}
+VB1 b1 0 {{{bits[1]}*vdd}}
+VB0 b0 0 {{{bits[0]}*vdd}}
+Xvco inp inn vctrl b3 b2 b1 b0 ib_vco vdd 0 vco
+Xtank inp inn vco_tank
+{chain(8)}
+Ikick inp inn pulse(0 2m 10p 20p 20p 200p 1)
 .option method=trap
-.tran {step} {stop} 0 {step}
+.tran {step:.4g} {VCO_NS}n 0 {step:.4g}
 .control
 run
-wrdata {waves} v(outp)-v(outn) v(sp)-v(sn) v(outp) i(VDDI) i(VDDB) v(vtune)
+wrdata {waves} v(inp)-v(inn) v(inp)+v(inn)
 .endc
 """
 
 
+# The varactor gates take charge from vtune as the swing builds up, and the DAC
+# returns it in 15 to 35 ns. Every transient holds vtune on a large capacitor,
+# charged to the DC operating point of its code, so that a short run reads the
+# settled state. The 1 kOhm keeps the hold out of the 2.6 pF bypass at 1.6 GHz.
+HOLD = """
+RHOLD vtune vhold 1k
+CHOLD vhold 0 100p
+"""
+
+KICK = "IKICK 0 ta pulse(0 5m 0 10p 10p 300p 1)"
+
+
+def ilfd_deck(code, source, amplitude, common, resistance, stop, step, waves):
+    """A lock probe: SOURCE is 'sin' at a fixed frequency or a B-source phase expression."""
+    if isinstance(source, float):
+        drive = (f"VSP sp 0 sin({common:.4f} {amplitude:.4f} {source:.6g})\n"
+                 f"VSN sn 0 sin({common:.4f} {-amplitude:.4f} {source:.6g})")
+    else:
+        drive = (f"BSP sp 0 v = {common:.4f} + {amplitude:.4f}*sin({source})\n"
+                 f"BSN sn 0 v = {common:.4f} - {amplitude:.4f}*sin({source})")
+    return f"""
+.include {ROOT}/spice/sarild.spice
+{SUPPLIES}
+{drive}
+RSP sp inp {resistance:.1f}
+RSN sn inn {resistance:.1f}
+{chain(code)}
+{KICK}
+{HOLD}
+.option method=trap
+.tran {step:.4g} {stop:.4g} 0 {step:.4g}
+.control
+run
+wrdata {waves} v(ta)-v(tb) v(sp)-v(sn) v(odcc) i(VDDI) i(VDDB) v(vtune) v(inp)-v(inn) v(inj)
+.endc
+"""
+
+
+def free_deck(vdd, common, resistance):
+    """All 16 codes free-running, one transient each, in one ngspice session."""
+    step = 1 / (50 * 2.0e9)
+    lines = [f".include {ROOT}/spice/sarild.spice", SUPPLIES,
+             f"VSP sp 0 {common:.4f}", f"VSN sn 0 {common:.4f}",
+             f"RSP sp inp {resistance:.1f}", f"RSN sn inn {resistance:.1f}",
+             chain(0), KICK, HOLD, ".option method=trap", ".control"]
+    for code in range(16):
+        lines += set_code(code, vdd)
+        lines += [f"tran {step:.4g} {FREE_NS}n 0 {step:.4g}", f"wrdata free{code:02d}.txt v(ta)-v(tb)"]
+    return "\n".join(lines + [".endc"])
+
+
+def admittance_deck(vdd, common, cell, passive, prefix):
+    """Differential admittance across the tank at each code's operating point."""
+    lines = [f".include {ROOT}/spice/sarild.spice", passive, SUPPLIES,
+             f"VSP sp 0 {common:.4f}", f"VSN sn 0 {common:.4f}", "RSP sp inp 100", "RSN sn inn 100",
+             chain(0, cell), "IA 0 ta dc 0 ac 0.5", "IB 0 tb dc 0 ac -0.5", ".control"]
+    for code in range(16):
+        lines += set_code(code, vdd)
+        lines += [f"ac lin {AC_POINTS} {AC_START_HZ:.4g} {AC_STOP_HZ:.4g}",
+                  f"wrdata {prefix}{code:02d}.txt real(v(ta)-v(tb)) imag(v(ta)-v(tb))"]
+    return "\n".join(lines + [".endc"])
+
+
+def read_admittance(path):
+    frequency_hz, (real, imaginary) = read_wrdata(path, 2)
+    impedance = real + 1j * imaginary
+    if np.any(impedance == 0):
+        raise MeasureError(f"{path}: zero impedance")
+    return frequency_hz, 1 / impedance
+
+
 class Bench:
-    def __init__(self):
+    def __init__(self, vdd):
+        self.vdd = vdd
         self.folder = workdir("ilfd")
         self.serial = itertools.count(1)
-        self.count = 0
+        self.runs = 0
         self.probes = {}
         self.lock = threading.Lock()
+        self.resistance = source_resistance()
+        self.amplitude = None
+        self.common = None
 
-    def simulate(self, code, f_in, amplitude, stop, step, hold=False):
+    def deck(self, text, name):
         number = next(self.serial)
-        self.count = max(self.count, number)
-        name = f"ilfd_{number:03d}_c{code:02d}_{f_in / 1e6:.0f}"
+        self.runs = max(self.runs, number)
+        name = f"ilfd_{number:03d}_{name}"
         sub = self.folder / name
         sub.mkdir(exist_ok=True)
-        run(deck(code, f_in, amplitude, stop, step, f"{name}.txt", hold), name, sub)
-        return read_wrdata(sub / f"{name}.txt", 6)
+        run(text.replace("WAVES", f"{name}.txt"), name, sub)
+        return sub, name
 
-    def free_run(self, code):
-        f_out_max = 2.0e9
-        time, values = self.simulate(code, 3.2e9, 0.0, FREE_NS * 1e-9, 1 / (50 * f_out_max), hold=True)
-        try:
-            return free_frequency(time, values[0], FREE_NS * 1e-9 / 2, MIN_SWING)
-        except MeasureError as error:
-            print(f"code {code} does not oscillate: {error}", file=sys.stderr)
-            return float("nan")
+    def simulate(self, text, name, count):
+        sub, name = self.deck(text, name)
+        return read_wrdata(sub / f"{name}.txt", count)
 
-    def probe(self, code, f_in):
-        # Every (code, frequency) pair is simulated once, because the calibrations
-        # at the three held frequencies often land on the same code.
-        key = (code, round(f_in))
+    # VCO
+    def vco(self, band):
+        time, values = self.simulate(vco_deck(band, "WAVES"), f"vco_b{band:02d}", 2)
+        start = VCO_SETTLE_NS * 1e-9
+        f_vco = frequency(time, values[0], 0.0, start=start)
+        swing = peak_amplitude(time, values[0], start)
+        common = float(values[1][time >= start].mean()) / 2
+        print(f"band {band}: {f_vco / 1e9:.4f} GHz, {swing:.3f} V differential peak", file=sys.stderr)
+        return f_vco, swing, common
+
+    # FREE RUN
+    def free_map(self):
+        sub, _ = self.deck(free_deck(self.vdd, self.common, self.resistance), "free")
+        results = []
+        for code in range(16):
+            time, (difference,) = read_wrdata(sub / f"free{code:02d}.txt", 1)
+            start = FREE_NS * 1e-9 / 2
+            amplitude = peak_amplitude(time, difference, start)
+            try:
+                results.append((free_frequency(time, difference, start, MIN_SWING), amplitude))
+            except MeasureError as error:
+                print(f"code {code} does not oscillate: {error}", file=sys.stderr)
+                results.append((float("nan"), amplitude))
+        return results
+
+    # LOOP GAIN
+    def gains(self):
+        passive = passive_ilfd(netlist_text())
+        with ThreadPoolExecutor(2) as pool:
+            active = pool.submit(self.deck, admittance_deck(self.vdd, self.common, "ilfd", "", "on"), "gain_on")
+            lossy = pool.submit(self.deck, admittance_deck(self.vdd, self.common, "ilfd_passive", passive, "off"),
+                                "gain_off")
+            on_folder, off_folder = active.result()[0], lossy.result()[0]
+        gains = []
+        for code in range(16):
+            frequency_hz, y_on = read_admittance(on_folder / f"on{code:02d}.txt")
+            other, y_off = read_admittance(off_folder / f"off{code:02d}.txt")
+            if not np.allclose(frequency_hz, other):
+                raise MeasureError("the two admittance sweeps use different frequencies")
+            gains.append(loop_gain(frequency_hz, y_on, y_off)[1])
+        return gains
+
+    # LOCK PROBE
+    def probe(self, code, f_in, short=False):
+        # Every (code, frequency) pair is simulated once, because calibrations
+        # and edge checks often ask for the same one. A short probe only reads
+        # the count, as the logic does, and never stands for a lock judgement.
+        key = (code, round(f_in), short)
         with self.lock:
             if key in self.probes:
                 return self.probes[key]
-        stop = SETTLE_NS * 1e-9 + (JUDGED + 2) * 2 / f_in
-        time, values = self.simulate(code, f_in, AMPLITUDE, stop, 1 / (50 * f_in))
-        state = lock_state(time, values[0], values[1], ratio=2, cycles=JUDGED)
-        window = time >= time[-1] - JUDGED * 2 / f_in
-        print(f"code {code} at {f_in / 1e9:.4f} GHz: locked {state.locked}, "
-              f"ratio {state.period_ratio:.5f}, drift {state.drift_deg:.2f} deg, "
-              f"vtune {values[5][window].mean():.3f} V", file=sys.stderr)
+            if short and (code, round(f_in), False) in self.probes:
+                return self.probes[code, round(f_in), False]
+        cycles, settle = (COUNTED, COUNT_SETTLE_NS) if short else (JUDGED, SETTLE_NS)
+        stop = settle * 1e-9 + (cycles + 2) * 2 / f_in
+        text = ilfd_deck(code, float(f_in), self.amplitude, self.common, self.resistance, stop, 1 / (50 * f_in),
+                         "WAVES")
+        name = f"c{code:02d}_{f_in / 1e6:.0f}" + ("_count" if short else "")
+        time, values = self.simulate(text, name, 8)
+        state = lock_state(time, values[2], values[1], ratio=2, cycles=cycles, level=self.vdd / 2,
+                           rails=(0.0, self.vdd))
+        window = time >= time[-1] - cycles * 2 / f_in
+        try:
+            f_out = frequency(time[window], values[2][window], self.vdd / 2)
+        except MeasureError:
+            f_out = None
+        result = {
+            "state": state,
+            "count": None if f_out is None else count_of(f_out, 2, COUNT_HZ),
+            "tank": peak_amplitude(time[window], values[0][window], time[window][0]),
+            "input": peak_amplitude(time[window], values[6][window], time[window][0]),
+            "injection": peak_amplitude(time[window], values[7][window], time[window][0]),
+            "current": -float(values[3][window].mean()),
+            "buffer": -float(values[4][window].mean()),
+            "vtune": float(values[5][window].mean()),
+        }
+        print(f"code {code} at {f_in / 1e9:.4f} GHz: locked {state.locked}, ratio {state.period_ratio:.5f}, "
+              f"drift {state.drift_deg:.2f} deg, count {result['count']}, tank {result['tank']:.3f} V, "
+              f"vtune {result['vtune']:.3f} V", file=sys.stderr)
         with self.lock:
-            self.probes[key] = (state, time, values)
-        return state, time, values
+            self.probes[key] = result
+        return result
 
     def locks(self, code, f_in):
-        return self.probe(code, f_in)[0].locked
+        return self.probe(code, f_in)["state"].locked
+
+    # SWEPT EDGE
+    def sweep(self, code, f_start, f_stop):
+        rate = SWEEP_RATE if f_stop > f_start else -SWEEP_RATE
+        hold = SWEEP_HOLD_NS * 1e-9
+        stop = hold + (f_stop - f_start) / rate
+        phase = f"2*pi*({f_start:.6e}*time + 0.5*{rate:.6e}*pow(max(time-{hold:.4e},0),2))"
+        step = 1 / (50 * max(f_start, f_stop))
+        text = ilfd_deck(code, phase, self.amplitude, self.common, self.resistance, stop, step, "WAVES")
+        direction = "up" if rate > 0 else "down"
+        time, values = self.simulate(text, f"c{code:02d}_sweep_{direction}", 8)
+        edge, at_end = chirp_edge(time, values[2], self.vdd / 2, f_start, rate, hold)
+        print(f"code {code} swept {direction} from {f_start / 1e9:.4f} GHz leaves lock at {edge / 1e9:.4f} GHz"
+              + (" (sweep end)" if at_end else ""), file=sys.stderr)
+        return f_stop if at_end else edge
 
     def edge(self, code, inside, far, limit):
-        return search_edge(lambda f: self.locks(code, f), inside, far, limit,
-                           RESOLUTION_MHZ * 1e6, MARGIN_MHZ * 1e6)
+        """Lock edge from a sweep, confirmed by a fixed-frequency probe.
+
+        A sweep holds lock further than a divider started at a fixed frequency
+        acquires it, so the swept edge is only a candidate. A candidate more than
+        MARGIN_HZ past the row limit is pulled back to that distance, since a
+        finer edge there cannot change the row. When the probe does not lock,
+        the edge is bisected between the calibrated frequency and the candidate.
+        """
+        swept = self.sweep(code, inside, far)
+        direction = 1.0 if far > inside else -1.0
+        candidate = limit + direction * MARGIN_HZ
+        if (swept - candidate) * direction < 0:
+            candidate = swept
+        if (candidate - inside) * direction <= 0:
+            return inside
+        if self.locks(code, candidate):
+            return candidate
+        print(f"code {code}: the probe at {candidate / 1e9:.4f} GHz does not lock, so the edge is bisected",
+              file=sys.stderr)
+        return search_edge(lambda f: self.locks(code, f), inside, candidate, limit, RESOLUTION_HZ, MARGIN_HZ)[0]
 
 
 def main():
     spot = corner()
-    bench = Bench()
+    bench = Bench(spot["vdd"])
     print(f"ilfd bench at corner {spot['name']}", file=sys.stderr)
 
-    # FREE-RUNNING FREQUENCY PER CODE
-    with ThreadPoolExecutor(WORKERS) as pool:
-        free = np.array(list(pool.map(bench.free_run, range(16))))
-    dead = [code for code, value in enumerate(free) if np.isnan(value)]
-    for code, value in enumerate(free):
-        if code not in dead:
-            print(f"free_run_code{code:02d}_ghz = {value / 1e9:.4f}")
-    # A code that does not oscillate is a measured result, printed as a count.
-    # The step figures then cover the longest run of live codes.
-    print(f"dead_codes = {len(dead)}")
-    if len(dead) == len(free):
+    # VCO AT ITS CALIBRATED BAND
+    bands = {}
+
+    def band_frequency(band):
+        bands[band] = bench.vco(band)
+        return bands[band][0]
+
+    band, _ = nearest_band(band_frequency, TARGET_HZ)
+    f_vco, swing, common = bands[band]
+    bench.amplitude = swing / 2
+    bench.common = common
+    print(f"vco_band = {band}")
+    print(f"vco_freq_ghz = {f_vco / 1e9:.4f}")
+    print(f"vco_swing_v = {swing:.4f}")
+    print(f"source_ohm = {bench.resistance:.1f}")
+
+    # FREE-RUNNING MAP AND LOOP GAIN
+    with ThreadPoolExecutor(2) as pool:
+        mapped = pool.submit(bench.free_map)
+        gained = pool.submit(bench.gains)
+        results, gains = mapped.result(), gained.result()
+    free = np.array([value for value, _ in results])
+    for code, (value, amplitude) in enumerate(results):
+        if np.isfinite(value):
+            print(f"ilfd_free_mhz_{code} = {value / 1e6:.2f}")
+        print(f"ilfd_amp_v_{code} = {amplitude:.4f}")
+    for code, gain in enumerate(gains):
+        print(f"ilfd_gain_{code} = {gain:.3f}")
+    print(f"ilfd_gain_min = {min(gains):.3f}")
+    dead = int(np.sum(~np.isfinite(free)))
+    print(f"dead_codes = {dead}")
+    if dead == free.size:
         raise MeasureError("no DAC code oscillates")
     live = longest_live_run(free)
     if live.stop - live.start >= 2:
         step, below = smallest_step(free[live])
-        below += live.start
-        print(f"smallest step between codes {below} and {below + 1}"
-              + (f", over codes {live.start} to {live.stop - 1}" if dead else ""), file=sys.stderr)
+        print(f"smallest step between codes {below + live.start} and {below + live.start + 1}",
+              file=sys.stderr)
         print(f"dac_step_mhz_min = {step / 1e6:.2f}")
-        print(f"dac_step_counts_min = {2 * step / (COUNT_MHZ * 1e6):.2f}")
+        print(f"dac_step_counts_min = {2 * step / COUNT_HZ:.2f}")
 
     # CALIBRATION AT EACH HELD VCO FREQUENCY
-    calibrated = []
-    for offset in OFFSETS_GHZ:
-        f_vco = (TARGET_GHZ + offset) * 1e9
-        start = int(np.nanargmin(np.abs(free - f_vco / 2)))
-        with ThreadPoolExecutor(WORKERS) as pool:
-            first, last, code, tried = find_window(lambda c: bench.locks(c, f_vco), start, pool=pool)
+    def calibrate(f_in):
+        predicted = int(np.nanargmin(np.abs(free - f_in / 2)))
+        first, last, code, counts = calibrate_window(lambda c: bench.probe(c, f_in, short=True)["count"],
+                                                     predicted)
+        read = ", ".join(f"{c}:{counts[c]}" for c in sorted(counts))
+        print(f"at {f_in / 1e9:.3f} GHz the counts are {read}", file=sys.stderr)
         if code is None:
-            raise MeasureError(f"no DAC code locks at {f_vco / 1e9:.3f} GHz (tried {sorted(tried)})")
-        print(f"at {f_vco / 1e9:.3f} GHz the window is codes {first} to {last}, code {code}",
-              file=sys.stderr)
-        calibrated.append((f_vco, code, first, last))
+            raise MeasureError(f"no window at {f_in / 1e9:.3f} GHz")
+        print(f"at {f_in / 1e9:.3f} GHz the window is codes {first} to {last}, code {code}", file=sys.stderr)
+        return f_in, code
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        calibrated = list(pool.map(calibrate, [TARGET_HZ + offset for offset in OFFSETS_HZ]))
+    chosen = calibrated[OFFSETS_HZ.index(0.0)][1]
+    print(f"calibrated_code = {chosen}")
 
     # LOCK EDGES OF EACH CALIBRATED CODE
-    # The edges belong to the code, so a code found at several held frequencies
-    # is searched once, from the first frequency it was found at.
-    edges = {}
-    for f_vco, code, _, _ in calibrated:
-        if code in edges:
-            continue
-        with ThreadPoolExecutor(WORKERS) as pool:
-            low = pool.submit(bench.edge, code, f_vco, (ROW_LOW_GHZ - SPAN_GHZ) * 1e9, ROW_LOW_GHZ * 1e9)
-            high = pool.submit(bench.edge, code, f_vco, (ROW_HIGH_GHZ + SPAN_GHZ) * 1e9,
-                               ROW_HIGH_GHZ * 1e9)
-            low_edge, _, low_span = low.result()
-            high_edge, _, high_span = high.result()
-        print(f"code {code} locks from {low_edge / 1e9:.4f} to {high_edge / 1e9:.4f} GHz",
+    starts = {}
+    for f_in, code in calibrated:
+        if not bench.locks(code, f_in):
+            raise MeasureError(f"calibrated code {code} does not lock at {f_in / 1e9:.3f} GHz")
+        starts.setdefault(code, f_in)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {(code, side): pool.submit(bench.edge, code, f_in, far, limit)
+                for code, f_in in starts.items()
+                for side, far, limit in (("low", ROW_LOW_HZ - SPAN_HZ, ROW_LOW_HZ),
+                                         ("high", ROW_HIGH_HZ + SPAN_HZ, ROW_HIGH_HZ))}
+        edges = {key: job.result() for key, job in jobs.items()}
+    for code in starts:
+        print(f"code {code} locks from {edges[code, 'low'] / 1e9:.4f} to {edges[code, 'high'] / 1e9:.4f} GHz",
               file=sys.stderr)
-        for name, at_span in (("lower", low_span), ("upper", high_span)):
-            if at_span:
-                print(f"the {name} edge of code {code} lies past the search span, "
-                      f"so the span end is printed", file=sys.stderr)
-        edges[code] = (low_edge, high_edge)
-    lows = [edges[code][0] for _, code, _, _ in calibrated]
-    highs = [edges[code][1] for _, code, _, _ in calibrated]
-
-    # OPERATING POINT AT THE TARGET
-    _, code, first, last = calibrated[OFFSETS_GHZ.index(0.0)]
-    state, time, values = bench.probe(code, TARGET_GHZ * 1e9)
-    if not state.locked:
-        raise MeasureError("calibrated code does not lock at the target")
-    window = time >= time[-1] - JUDGED * 2 / (TARGET_GHZ * 1e9)
-    out = values[2][window]
-    print(f"calibrated_code = {code}")
-    print(f"window_codes = {last - first + 1}")
+    lows = [edges[code, "low"] for _, code in calibrated]
+    highs = [edges[code, "high"] for _, code in calibrated]
     low, high = worst_edges(lows, highs)
+    low_code = calibrated[int(np.argmax(lows))][1]
+    high_code = calibrated[int(np.argmin(highs))][1]
+
+    # RESULTS
+    target = bench.probe(chosen, TARGET_HZ)
     print(f"lock_low_ghz = {low / 1e9:.4f}")
     print(f"lock_high_ghz = {high / 1e9:.4f}")
-    print(f"out_cm_v = {out.mean():.3f}")
-    print(f"out_swing_vpp = {out.max() - out.min():.3f}")
-    print(f"current_ma = {-values[3][window].mean() * 1e3:.3f}")
-    print(f"buf_current_ma = {-values[4][window].mean() * 1e3:.3f}")
-    print(f"{bench.count} transient runs", file=sys.stderr)
+    print(f"lock_low_swing_v = {bench.probe(low_code, low)['tank']:.4f}")
+    print(f"lock_high_swing_v = {bench.probe(high_code, high)['tank']:.4f}")
+    print(f"input_amp_v = {target['input']:.4f}")
+    print(f"injection_amp_v = {target['injection']:.4f}")
+    print(f"current_ma = {target['current'] * 1e3:.3f}")
+    print(f"buf_current_ma = {target['buffer'] * 1e3:.3f}")
+    print(f"{bench.runs} simulations", file=sys.stderr)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
     try:
         main()
     except (SimulationError, MeasureError) as error:
+        print(f"cpu_s = {cpu_seconds():.0f}")
         print(f"ilfd bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"cpu_s = {cpu_seconds():.0f}")

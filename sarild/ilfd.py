@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sarild.measure import MeasureError, crossings, frequency
+from sarild.measure import MeasureError, crossings, frequency, waveform
 
 
 @dataclass
@@ -12,24 +12,29 @@ class LockState:
     locked: bool
     period_ratio: float  # output period over input period
     drift_deg: float  # output phase drift against the input over the judged cycles
+    swing: float = float("nan")  # output peak to peak over the judged cycles
 
 
-def lock_state(time, output, reference, ratio=2, cycles=50, drift_limit=1.0, tolerance=1e-3):
+def lock_state(time, output, reference, ratio=2, cycles=50, drift_limit=1.0, tolerance=1e-3,
+               level=0.0, rails=None, rail_margin=0.1):
     """Judge the last CYCLES output cycles against the reference.
 
     Locked means the output period is RATIO input periods within TOLERANCE and
     the output phase, taken against the reference, drifts by less than
-    DRIFT_LIMIT degrees over those cycles. Both waveforms are differential and
-    cross zero. An output with too few cycles is unlocked. A reference with too
-    few cycles, or garbled arrays, raise MeasureError.
+    DRIFT_LIMIT degrees over those cycles. The output is read at LEVEL and the
+    reference, a differential wave, at zero. With RAILS = (low, high) the output
+    must also come within RAIL_MARGIN of the span of each rail in every judged
+    cycle. An output with too few cycles is unlocked. A reference with too few
+    cycles, or garbled arrays, raise MeasureError.
     """
-    time = np.asarray(time, dtype=float)
-    edges = crossings(time, output, 0.0)
+    time, output = waveform(time, output)
+    time, reference = waveform(time, reference)
+    edges = crossings(time, output, level)
     reference_edges = crossings(time, reference, 0.0)
     if reference_edges.size < 2 * ratio:
         raise MeasureError(f"reference has only {reference_edges.size} rising crossings")
     if edges.size < cycles + 1:
-        return LockState(False, float("nan"), float("nan"))
+        return LockState(False, float("nan"), float("nan"), float(np.ptp(output[-10:])))
 
     # JUDGED CYCLES
     edges = edges[-(cycles + 1):]
@@ -47,8 +52,21 @@ def lock_state(time, output, reference, ratio=2, cycles=50, drift_limit=1.0, tol
     slope = np.polyfit(index, np.degrees(phase), 1)[0]
     drift = abs(slope) * cycles
 
-    locked = abs(period_ratio / ratio - 1) < tolerance and drift < drift_limit
-    return LockState(bool(locked), float(period_ratio), float(drift))
+    # SWING
+    judged = (time >= edges[0]) & (time <= edges[-1])
+    swing = float(np.ptp(output[judged]))
+    full = True
+    if rails is not None:
+        low, high = rails
+        span = rail_margin * (high - low)
+        for start, stop in zip(edges[:-1], edges[1:]):
+            cycle = output[(time >= start) & (time <= stop)]
+            if cycle.size < 2 or cycle.min() > low + span or cycle.max() < high - span:
+                full = False
+                break
+
+    locked = abs(period_ratio / ratio - 1) < tolerance and drift < drift_limit and full
+    return LockState(bool(locked), float(period_ratio), float(drift), swing)
 
 
 def search_edge(is_locked, inside, far, limit, resolution, margin):
@@ -77,44 +95,106 @@ def search_edge(is_locked, inside, far, limit, resolution, margin):
     return inside, outside, False
 
 
-def find_window(is_locked, start, codes=16, pool=None):
-    """Search the DAC codes for the run of locking codes, as the calibration does.
+def count_of(f_out, ratio=2, count_hz=12.5e6):
+    """Calibration count for an output frequency: VCO-side frequency in units of one count."""
+    if not np.isfinite(f_out) or f_out <= 0:
+        raise MeasureError(f"output frequency {f_out!r} gives no count")
+    return int(np.floor(ratio * f_out / count_hz))
 
-    The search starts at START, moves outwards until a code locks, then walks
-    down and up until a code fails or the range ends (both walks at once when
-    an executor POOL is given). Returns (first, last, middle, results) with
-    middle the lower middle of the run, or None for the first three when no
-    code locks. RESULTS maps each code tried to its state.
+
+def calibrate_window(count, predicted, codes=16):
+    """Window search of the calibration logic over the DAC codes.
+
+    COUNT(code) gives the count read at a code, or None when the divider gives
+    no edges. A run grows upwards from PREDICTED and then downwards, holding
+    codes whose counts stay within 1 of each other. A run of fewer than three
+    codes sends the search through every code from 0, where the first run of
+    three or more is the window. Returns (first, last, middle, counts), with
+    None for the first three when no window exists.
     """
-    if not 0 <= start < codes:
-        raise ValueError(f"start code {start} outside 0..{codes - 1}")
-    results = {}
+    if not 0 <= predicted < codes:
+        raise ValueError(f"predicted code {predicted} outside 0..{codes - 1}")
+    counts = {}
 
-    def locks(code):
-        if code not in results:
-            results[code] = bool(is_locked(code))
-        return results[code]
+    def read(code):
+        if code not in counts:
+            counts[code] = count(code)
+        return counts[code]
 
-    # FIRST LOCKING CODE
-    order = [start]
-    for step in range(1, codes):
-        order += [code for code in (start - step, start + step) if 0 <= code < codes]
-    seed = next((code for code in order if locks(code)), None)
-    if seed is None:
-        return None, None, None, results
+    def fits(low, high, value):
+        return value is not None and max(high, value) - min(low, value) <= 1
 
-    # WALK OUT
-    def walk(step):
-        code = seed
-        while 0 <= code + step < codes and locks(code + step):
-            code += step
-        return code
+    # RUN FROM THE PREDICTED CODE
+    first = last = predicted
+    low = high = read(predicted)
+    if low is not None:
+        while last + 1 < codes and fits(low, high, read(last + 1)):
+            last += 1
+            low, high = min(low, counts[last]), max(high, counts[last])
+        while first > 0 and fits(low, high, read(first - 1)):
+            first -= 1
+            low, high = min(low, counts[first]), max(high, counts[first])
+        if last - first + 1 >= 3:
+            return first, last, (first + last) // 2, counts
 
-    if pool is None:
-        first, last = walk(-1), walk(1)
-    else:
-        first, last = pool.map(walk, (-1, 1))
-    return first, last, (first + last) // 2, results
+    # FULL PASS
+    first, low, high = None, None, None
+    for code in range(codes):
+        value = read(code)
+        if first is not None and fits(low, high, value):
+            low, high = min(low, value), max(high, value)
+            continue
+        if first is not None and code - first >= 3:
+            return first, code - 1, (first + code - 1) // 2, counts
+        first, low, high = (code, value, value) if value is not None else (None, None, None)
+    if first is not None and codes - first >= 3:
+        return first, codes - 1, (first + codes - 1) // 2, counts
+    return None, None, None, counts
+
+
+def nearest_band(frequency_of, target, codes=16):
+    """Band code whose frequency is nearest TARGET, for a bank that falls as the code rises.
+
+    Binary search for the first code at or below TARGET, then the nearer of it
+    and the code above the target. Returns (code, {code: frequency}).
+    """
+    seen = {}
+
+    def frequency(code):
+        if code not in seen:
+            seen[code] = float(frequency_of(code))
+            if not np.isfinite(seen[code]):
+                raise MeasureError(f"band {code} gives no frequency")
+        return seen[code]
+
+    low, high = 0, codes - 1
+    while low < high:
+        middle = (low + high) // 2
+        if frequency(middle) > target:
+            low = middle + 1
+        else:
+            high = middle
+    best = low
+    if low > 0 and abs(frequency(low - 1) - target) < abs(frequency(low) - target):
+        best = low - 1
+    return best, seen
+
+
+def tank_resistance(inductance, f_coil, quality, f):
+    """Parallel resistance at F of a coil whose series resistance gives QUALITY at F_COIL."""
+    if min(inductance, f_coil, quality, f) <= 0:
+        raise MeasureError("inductance, frequencies and Q must be positive")
+    series = 2 * np.pi * f_coil * inductance / quality
+    return (2 * np.pi * f * inductance) ** 2 / series
+
+
+def peak_amplitude(time, value, start):
+    """Half the peak-to-peak of VALUE after START."""
+    time, value = waveform(time, value)
+    tail = value[time >= start]
+    if tail.size < 3:
+        raise MeasureError(f"no samples after {start:g} s")
+    return float(tail.max() - tail.min()) / 2
 
 
 def free_frequency(time, output, start, minimum_swing):
@@ -171,3 +251,68 @@ def worst_edges(lows, highs):
     if not (np.all(np.isfinite(lows)) and np.all(np.isfinite(highs))) or np.any(lows >= highs):
         raise MeasureError("every lower edge must be finite and below its upper edge")
     return float(lows.max()), float(highs.min())
+
+
+def chirp_edge(time, output, level, f_start, rate, hold, window=5e-9, slip_limit=5e6):
+    """Input frequency at which a swept divider drops out of lock.
+
+    The input holds F_START until HOLD and then sweeps at RATE (Hz/s, negative
+    for a downward sweep). The output's rising crossings of LEVEL are compared
+    with half the input phase. A window of WINDOW seconds is locked when that
+    lag moves by less than SLIP_LIMIT cycles a second. The output must be locked
+    in the first window after HOLD / 2, and the input frequency at the end of
+    that locked stretch is returned, with True when the stretch reaches the end
+    of the sweep.
+    """
+    if rate == 0 or window <= 0 or hold <= 0:
+        raise MeasureError("the sweep needs a rate, a hold and a window")
+    edges = crossings(time, output, level)
+    edges = edges[edges >= hold / 2]
+    if edges.size < 10 or edges[-1] - edges[0] < 2 * window:
+        raise MeasureError(f"only {edges.size} output edges after {hold / 2:g} s")
+    swept = np.maximum(edges - hold, 0.0)
+    lag = (f_start * edges + 0.5 * rate * swept ** 2) / 2 - np.arange(edges.size)
+
+    starts = np.arange(edges[0], edges[-1] - window, window / 2)
+    stretch = 0
+    for start in starts:
+        inside = (edges >= start) & (edges < start + window)
+        if np.count_nonzero(inside) < 4:
+            break
+        if abs(np.polyfit(edges[inside], lag[inside], 1)[0]) >= slip_limit:
+            break
+        stretch += 1
+    if stretch == 0:
+        raise MeasureError(f"the output is not locked at {f_start / 1e9:.4f} GHz, where the sweep starts")
+    end = min(starts[stretch - 1] + window, time[-1])
+    return f_start + rate * max(end - hold, 0.0), stretch == starts.size
+
+
+def loop_gain(frequency, active, passive):
+    """Small-signal loop gain at the tank's resonance.
+
+    ACTIVE and PASSIVE are the differential admittances (siemens, complex)
+    across the tank over FREQUENCY, with and without the core. The resonance is
+    the first upward zero crossing of the active susceptance, and the gain is
+    the core's negative conductance over the passive loss there. Returns
+    (resonance, gain).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    active = np.asarray(active, dtype=complex)
+    passive = np.asarray(passive, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 3 or active.shape != frequency.shape \
+            or passive.shape != frequency.shape:
+        raise MeasureError("need equal admittance arrays over three or more frequencies")
+    if not (np.all(np.isfinite(active)) and np.all(np.isfinite(passive))):
+        raise MeasureError("admittance has non-finite values")
+    susceptance = active.imag
+    rising = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if rising.size == 0:
+        raise MeasureError("the tank has no resonance in the swept band")
+    i = rising[0]
+    resonance = frequency[i] - susceptance[i] * (frequency[i + 1] - frequency[i]) / (
+        susceptance[i + 1] - susceptance[i])
+    loss = np.interp(resonance, frequency, passive.real)
+    if loss <= 0:
+        raise MeasureError("the passive tank shows no loss")
+    return float(resonance), float(1 - np.interp(resonance, frequency, active.real) / loss)

@@ -8,12 +8,13 @@ Xcoil tp tn coil l=1.2n f=3.2e9 q=10
 
 * ILFD COILS
 * Centre-tapped tank coil, each half to ground, and the two widening coils
-* from the injection device's drain and source to the varactor control.
+* from the injection device's drain and source to the varactor control. The
+* 20 nH coils take twice the default substrate capacitance for their area.
 .subckt ilfd_coils ta tb td ts vtune
 Xtank_a ta 0 coil l=6.76n f=1.6e9 q=10
 Xtank_b tb 0 coil l=6.76n f=1.6e9 q=10
-Xwide_d td vtune coil l=20n f=1.6e9 q=10
-Xwide_s ts vtune coil l=20n f=1.6e9 q=10
+Xwide_d td vtune coil l=20n f=1.6e9 q=10 csub=60f
+Xwide_s ts vtune coil l=20n f=1.6e9 q=10 csub=60f
 .ends ilfd_coils
 
 .subckt sarild ref_in ratio_in4 ratio_in3 ratio_in2 ratio_in1 ratio_in0

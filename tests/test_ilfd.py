@@ -1,12 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from sarild.ilfd import (find_window, free_frequency, lock_state, search_edge, smallest_step,
-                         worst_edges)
+from sarild.ilfd import (calibrate_window, chirp_edge, count_of, free_frequency, lock_state, loop_gain,
+                         nearest_band, peak_amplitude, search_edge, smallest_step, tank_resistance, worst_edges)
 from sarild.measure import MeasureError
 from sarild.spice import SimulationError, read_wrdata
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 F_IN = 3.2e9
 
 
@@ -84,7 +86,43 @@ def test_garbled_file_fails():
     with pytest.raises(SimulationError):
         read_wrdata(CASES / "ilfd_garbled.txt", 2)
     with pytest.raises(SimulationError):
+        read_wrdata(CASES / "ilfd_truncated.txt", 7)
+    with pytest.raises(SimulationError):
         read_wrdata(CASES / "ilfd_absent.txt", 2)
+
+
+# LOCK AT THE CMOS OUTPUT
+def cmos(f_out, low=0.0, high=1.8, f_in=F_IN, stop=40e-9):
+    time = np.arange(0, stop, 1 / (50 * f_in))
+    reference = 0.35 * np.sin(2 * np.pi * f_in * time)
+    square = np.tanh(6 * np.sin(2 * np.pi * f_out * time + 0.7))
+    output = low + (high - low) * (square + 1) / 2
+    return time, output, reference
+
+
+def test_cmos_output_locked_rail_to_rail():
+    state = lock_state(*cmos(F_IN / 2), level=0.9, rails=(0.0, 1.8))
+    assert state.locked and state.swing == pytest.approx(1.8, rel=0.01)
+
+
+def test_cmos_output_short_of_the_rails_is_unlocked():
+    state = lock_state(*cmos(F_IN / 2, 0.5, 1.3), level=0.9, rails=(0.0, 1.8))
+    assert not state.locked
+    assert state.period_ratio == pytest.approx(2.0, abs=1e-4)
+    assert lock_state(*cmos(F_IN / 2, 0.5, 1.3), level=0.9).locked
+
+
+def test_cmos_output_at_the_input_frequency_is_unlocked():
+    assert not lock_state(*cmos(F_IN), level=0.9, rails=(0.0, 1.8)).locked
+    assert not lock_state(*cmos(F_IN / 4), cycles=30, level=0.9, rails=(0.0, 1.8)).locked
+
+
+def test_cmos_output_one_cycle_short_of_the_rails_is_unlocked():
+    time, output, reference = cmos(F_IN / 2)
+    late = time > time[-1] - 10 / F_IN
+    dip = late & (time < time[-1] - 8 / F_IN)
+    output[dip] = 0.9 + 0.5 * (output[dip] - 0.9)
+    assert not lock_state(time, output, reference, level=0.9, rails=(0.0, 1.8)).locked
 
 
 # EDGE SEARCH
@@ -141,33 +179,118 @@ def test_search_edge_bad_arguments():
         search_edge(lambda f: True, 3.2e9, 3.0e9, 3.1e9, 0, 25e6)
 
 
+# CALIBRATION COUNTS
+def test_count_of_known_answer():
+    # 1.596 GHz out is 3.192 GHz at the VCO, 255.36 counts of 12.5 MHz
+    assert count_of(1.596e9) == 255
+    assert count_of(1.596e9, ratio=1) == 127
+    assert count_of(1.6e9) == 256
+
+
+def test_count_of_bad_input():
+    for value in (float("nan"), 0.0, -1.6e9):
+        with pytest.raises(MeasureError):
+            count_of(value)
+
+
 # WINDOW
+def reader(table):
+    calls = []
+
+    def count(code):
+        calls.append(code)
+        return table[code]
+    return count, calls
+
+
 def test_window_from_predicted_code():
-    first, last, middle, tried = find_window(lambda code: 5 <= code <= 9, 7)
-    assert (first, last, middle) == (5, 9, 7)
-    assert sorted(tried) == [4, 5, 6, 7, 8, 9, 10]
+    table = [240, 244, 248, 251, 255, 256, 255, 256, 256, 259, 262, 265, 268, 271, 274, 277]
+    count, calls = reader(table)
+    first, last, middle, _ = calibrate_window(count, 6)
+    assert (first, last, middle) == (4, 8, 6)
+    assert calls == [6, 7, 8, 9, 5, 4, 3]
 
 
-def test_window_when_prediction_misses():
-    first, last, middle, _ = find_window(lambda code: 11 <= code <= 12, 8)
-    assert (first, last, middle) == (11, 12, 11)
-    first, last, middle, _ = find_window(lambda code: 0 <= code <= 3, 9)
-    assert (first, last, middle) == (0, 3, 1)
+def test_window_counts_within_one_of_each_other():
+    # 254 and 256 are both within 1 of 255 but not of each other
+    table = [240, 244, 248, 251, 254, 255, 256, 256, 259, 262, 265, 268, 271, 274, 277, 280]
+    first, last, middle, _ = calibrate_window(reader(table)[0], 5)
+    assert (first, last, middle) == (5, 7, 6)
+    first, last, middle, _ = calibrate_window(reader(table[::-1])[0], 10)
+    assert (first, last, middle) == (8, 10, 9)
 
 
-def test_window_with_both_walks_at_once():
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(2) as pool:
-        first, last, middle, tried = find_window(lambda code: 2 <= code <= 13, 6, pool=pool)
-    assert (first, last, middle) == (2, 13, 7)
-    assert sorted(tried) == list(range(1, 15))
+def test_window_by_full_pass():
+    # the predicted code is outside the window, so every code from 0 is read
+    table = [250, 255, 255, 256, 260, 264, 268, 272, 276, 280, 284, 288, 292, 296, 300, 304]
+    count, calls = reader(table)
+    first, last, middle, _ = calibrate_window(count, 9)
+    assert (first, last, middle) == (1, 3, 2)
+    assert 0 in calls
 
 
-def test_window_none():
-    first, last, middle, tried = find_window(lambda code: False, 3)
-    assert middle is None and len(tried) == 16
+def test_window_at_the_top_of_the_dac():
+    table = [200 + 4 * code for code in range(13)] + [255, 256, 256]
+    first, last, middle, _ = calibrate_window(reader(table)[0], 2)
+    assert (first, last, middle) == (13, 15, 14)
+
+
+def test_small_steps_read_as_a_window():
+    # unlocked codes half a count apart look like a locked run, which is why the
+    # DAC steps must be three counts or more; steps of one count never do
+    first, last, _, _ = calibrate_window(reader([250 + code // 2 for code in range(16)])[0], 5)
+    assert last - first + 1 >= 3
+    assert calibrate_window(reader(list(range(250, 266)))[0], 5)[2] is None
+
+
+def test_no_window():
+    table = [240 + 3 * code for code in range(16)]
+    first, last, middle, counts = calibrate_window(reader(table)[0], 5)
+    assert middle is None and len(counts) == 16
+    dead = [255, None, 255, 256, None, 255, None, 250, 245, 240, 235, 230, 225, 220, 215, 210]
+    assert calibrate_window(reader(dead)[0], 2)[2] is None
     with pytest.raises(ValueError):
-        find_window(lambda code: True, 16)
+        calibrate_window(reader(table)[0], 16)
+
+
+# VCO BAND
+def test_nearest_band_known_answer():
+    bank = [3.55e9 - 45e6 * code for code in range(16)]
+    assert nearest_band(lambda code: bank[code], 3.192e9)[0] == 8
+    assert nearest_band(lambda code: bank[code], 3.215e9)[0] == 7
+    assert nearest_band(lambda code: bank[code], 4.0e9)[0] == 0
+    assert nearest_band(lambda code: bank[code], 2.0e9)[0] == 15
+
+
+def test_nearest_band_reads_few_codes():
+    bank = [3.55e9 - 45e6 * code for code in range(16)]
+    _, seen = nearest_band(lambda code: bank[code], 3.192e9)
+    assert len(seen) <= 6
+
+
+def test_nearest_band_dead_band_fails():
+    with pytest.raises(MeasureError):
+        nearest_band(lambda code: float("nan"), 3.192e9)
+
+
+# SOURCE AND AMPLITUDE
+def test_tank_resistance_known_answer():
+    # 1.2 nH, Q of 10 at 3.2 GHz: 24.1 ohm of reactance, 2.41 ohm in series, 241 ohm across
+    assert tank_resistance(1.2e-9, 3.2e9, 10, 3.2e9) == pytest.approx(241.3, rel=1e-3)
+    assert tank_resistance(1.2e-9, 3.2e9, 20, 3.2e9) == pytest.approx(482.5, rel=1e-3)
+    with pytest.raises(MeasureError):
+        tank_resistance(1.2e-9, 3.2e9, 0, 3.2e9)
+
+
+def test_peak_amplitude_known_answer():
+    time = np.arange(0, 10e-9, 5e-12)
+    value = 0.9 + 0.25 * np.sin(2 * np.pi * 3.2e9 * time)
+    assert peak_amplitude(time, value, 2e-9) == pytest.approx(0.25, rel=1e-3)
+    assert peak_amplitude(time, 2 * value, 2e-9) == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(MeasureError):
+        peak_amplitude(time, value, 20e-9)
+    with pytest.raises(MeasureError):
+        peak_amplitude(time[:-1], value, 2e-9)
 
 
 # FREE-RUNNING FREQUENCY
@@ -234,3 +357,133 @@ def test_longest_live_run_skips_dead_codes():
     assert longest_live_run([nan, nan]) == slice(0, 0)
     with pytest.raises(MeasureError):
         longest_live_run([])
+
+
+# SWEPT LOCK EDGE
+def swept(f_start, rate, hold, f_leave, stop, f_free=1.62e9, step=1 / (50 * 3.4e9)):
+    """Output that follows half a swept input until the input passes F_LEAVE, then free-runs."""
+    time = np.arange(0, stop, step)
+    later = np.maximum(time - hold, 0.0)
+    f_in = f_start + rate * later
+    input_cycles = f_start * time + 0.5 * rate * later ** 2
+    leave = np.argmax((f_in - f_leave) * np.sign(rate) >= 0) if np.any((f_in - f_leave) * np.sign(rate) >= 0) \
+        else time.size
+    cycles = input_cycles / 2
+    if leave < time.size:
+        cycles[leave:] = cycles[leave] + f_free * (time[leave:] - time[leave])
+    return time, 0.9 + 0.9 * np.sin(2 * np.pi * cycles + 0.3)
+
+
+def test_chirp_edge_upward_known_answer():
+    rate, hold = 1.5e15, 25e-9
+    time, output = swept(3.192e9, rate, hold, 3.31e9, hold + 140e-9, f_free=1.70e9)
+    edge, at_end = chirp_edge(time, output, 0.9, 3.192e9, rate, hold)
+    assert not at_end
+    assert edge == pytest.approx(3.31e9, abs=15e6)
+
+
+def test_chirp_edge_downward_known_answer():
+    rate, hold = -1.5e15, 25e-9
+    time, output = swept(3.192e9, rate, hold, 3.08e9, hold + 140e-9, f_free=1.50e9)
+    edge, at_end = chirp_edge(time, output, 0.9, 3.192e9, rate, hold)
+    assert not at_end
+    assert edge == pytest.approx(3.08e9, abs=15e6)
+
+
+def test_chirp_edge_sign_and_factor_of_two():
+    # the same waveform read with the wrong sweep direction or twice the rate
+    # leaves lock at once, so it cannot give an edge
+    rate, hold = 1.5e15, 25e-9
+    time, output = swept(3.192e9, rate, hold, 3.31e9, hold + 140e-9, f_free=1.70e9)
+    wrong_sign = chirp_edge(time, output, 0.9, 3.192e9, -rate, hold)[0]
+    assert abs(wrong_sign - 3.31e9) > 50e6
+    double = chirp_edge(time, output, 0.9, 3.192e9, 2 * rate, hold)[0]
+    assert abs(double - 3.31e9) > 50e6
+
+
+def test_chirp_edge_reaches_the_sweep_end():
+    rate, hold = 1.5e15, 25e-9
+    time, output = swept(3.192e9, rate, hold, 9e9, hold + 140e-9)
+    edge, at_end = chirp_edge(time, output, 0.9, 3.192e9, rate, hold)
+    assert at_end and edge == pytest.approx(3.192e9 + rate * 140e-9, abs=10e6)
+
+
+def test_chirp_edge_unlocked_start_fails():
+    rate, hold = 1.5e15, 25e-9
+    time, output = swept(3.192e9, rate, hold, 3.0e9, hold + 140e-9, f_free=1.65e9)
+    with pytest.raises(MeasureError):
+        chirp_edge(time, output, 0.9, 3.192e9, rate, hold)
+
+
+def test_chirp_edge_bad_input():
+    rate, hold = 1.5e15, 25e-9
+    time, output = swept(3.192e9, rate, hold, 3.31e9, hold + 140e-9)
+    with pytest.raises(MeasureError):
+        chirp_edge(time[:2000], output[:2000], 0.9, 3.192e9, rate, hold)
+    with pytest.raises(MeasureError):
+        chirp_edge(time, output[:-3], 0.9, 3.192e9, rate, hold)
+    with pytest.raises(MeasureError):
+        chirp_edge(time, output, 0.9, 3.192e9, 0.0, hold)
+    with pytest.raises(MeasureError):
+        chirp_edge(time, np.full_like(time, 0.9), 0.9, 3.192e9, rate, hold)
+
+
+# LOOP GAIN
+def tank(frequency, conductance, capacitance=1.5e-12, inductance=6.6e-9):
+    omega = 2 * np.pi * frequency
+    return conductance + 1j * (omega * capacitance - 1 / (omega * inductance))
+
+
+def test_loop_gain_known_answer():
+    frequency = np.linspace(1.0e9, 2.4e9, 281)
+    resonance = 1 / (2 * np.pi * np.sqrt(1.5e-12 * 6.6e-9))
+    # 3 mS of loss, the core takes 6 mS away: a gain of 2
+    found, gain = loop_gain(frequency, tank(frequency, -3e-3), tank(frequency, 3e-3))
+    assert found == pytest.approx(resonance, rel=1e-3)
+    assert gain == pytest.approx(2.0, rel=1e-3)
+    assert loop_gain(frequency, tank(frequency, 1e-3), tank(frequency, 3e-3))[1] == pytest.approx(2 / 3, rel=1e-3)
+
+
+def test_loop_gain_swapped_runs():
+    frequency = np.linspace(1.0e9, 2.4e9, 281)
+    assert loop_gain(frequency, tank(frequency, 3e-3), tank(frequency, 1e-3))[1] == pytest.approx(-2.0, rel=1e-3)
+    with pytest.raises(MeasureError):
+        loop_gain(frequency, tank(frequency, 3e-3), tank(frequency, -3e-3))
+
+
+def test_loop_gain_bad_input():
+    frequency = np.linspace(1.0e9, 2.4e9, 281)
+    active, passive = tank(frequency, -3e-3), tank(frequency, 3e-3)
+    with pytest.raises(MeasureError):
+        loop_gain(frequency[:-1], active, passive)
+    with pytest.raises(MeasureError):
+        loop_gain(frequency, active, np.zeros_like(passive))
+    broken = active.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        loop_gain(frequency, broken, passive)
+    # no resonance inside the sweep
+    with pytest.raises(MeasureError):
+        loop_gain(frequency, tank(frequency, -3e-3, capacitance=0.1e-12), passive)
+
+
+# PASSIVE TANK FOR THE LOOP GAIN
+def test_passive_ilfd_drops_the_core():
+    from benches.ilfd import passive_ilfd
+    text = (Path(__file__).parent.parent / "spice" / "ilfd.spice").read_text()
+    passive = passive_ilfd("* other cells\n" + text + "\n.subckt ilfd_dac a b\n.ends ilfd_dac\n")
+    names = [line.split()[0].upper() for line in passive.splitlines() if line.split()]
+    assert names[0] == ".SUBCKT" and passive.split()[1] == "ilfd_passive"
+    assert not {"XM1", "XM2", "XM3", "XM4", "XMPT"} & set(names)
+    assert {"XMI", "XVA", "XVB", "XMR"} <= set(names)
+    assert names[-1] == ".ENDS" and "ilfd_dac" not in passive
+
+
+def test_passive_ilfd_missing_core_fails():
+    from benches.ilfd import passive_ilfd
+    text = (Path(__file__).parent.parent / "spice" / "ilfd.spice").read_text()
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("XM3 "))
+    with pytest.raises(MeasureError):
+        passive_ilfd(cut)
+    with pytest.raises(MeasureError):
+        passive_ilfd(text.replace(".subckt ilfd ", ".subckt other_cell "))

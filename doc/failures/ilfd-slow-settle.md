@@ -15,3 +15,5 @@ The free runs of the bench now hold vtune on a 100 pF capacitor, charged to the 
 We tried the same hold on the lock probes, released after 10 to 25 ns, to cut the 70 ns of settling. The release left a step of about 10 mV on vtune under injection, which decayed through the judged cycles. With a 10 ns hold the tt calibration at 3.222 GHz found codes 4 to 7 instead of 0 to 5 and chose code 5, and the bench reported lock edges of 3.118 and 3.294 GHz, although 150 ns runs without a hold locked code 5 at 3.111 and 3.311 GHz. The probes therefore still settle for 70 ns without a hold. That setting is conservative, because it judges some codes near the window edges as unlocked.
 
 In the chip the ILFD runs continuously, and the calibration settles for 16 reference cycles (160 ns, at least 4.5 time constants) after each DAC step, so the effect is limited to start-up and code changes. A DAC with four times the string current and no filter resistor cut the time constant from about 35 ns to 15 ns at ss_hot. It was not kept, because it costs 0.15 mA and does not remove the need for settling in the bench.
+
+The lock probes were later cut to 25 ns of settling with vtune held. At ss_hot that was too short for codes near a loop gain of 1, which pull in over 40 to 60 ns (see the note on the ss_hot lock range), so they now settle for 60 ns.
