@@ -1,24 +1,20 @@
-"""CML-to-CMOS converter driving the multi-modulus divider at one corner."""
+"""The ILFD drives CML2CMOS and the multi-modulus divider at one corner."""
 
 import numpy as np
 
+from benches.duty import VCO_HZ, dac_code, free_running, ilfd_source
 from sarild import mmd
 from sarild.measure import MeasureError, crossings
 from sarild.spice import corner, read_wrdata, run, workdir
 
-INPUT_HZ = 1.6e9
-INPUT_PERIOD = 1 / INPUT_HZ
-STEP = INPUT_PERIOD / 50
-AMPLITUDE = 0.4  # each side
-COMMON_MODE = 1.2
+STEP = 1 / VCO_HZ / 50
 SOURCE_OHMS = 50
-REFERENCE_CURRENT = 50e-6
 LOAD = "20f"  # PFD input and route
 TOLERANCE = 10e-12
 GUARD = 0.5e-9
 
 START_RATIO = 16
-PRELUDE = 30e-9
+PRELUDE = 80e-9  # the ILFD locks within about 50 ns
 CHANGE_AFTER_EDGE = 5e-9  # the falling edge of a locked reference
 BIT_EDGE = 50e-12
 STATIC = [12] * 3 + [15] * 3 + [16] * 3 + [17] * 3 + [20] * 3
@@ -44,44 +40,42 @@ def bit_sources(change_times, ratios):
     return "\n".join(lines)
 
 
-def divider_deck(stop, change_times, ratios):
+def divider_deck(code, injection_hz, stop, change_times, ratios):
     return f"""
+{ilfd_source(code, injection_hz)}
+* CONVERTER AND DIVIDER
 vddm vddm 0 {{vdd}}
 vddc vddc 0 {{vdd}}
-vsp sp 0 sin({COMMON_MODE} {AMPLITUDE} {INPUT_HZ})
-vsn sn 0 sin({COMMON_MODE} {-AMPLITUDE} {INPUT_HZ})
-rsp sp inp {SOURCE_OHMS}
-rsn sn inn {SOURCE_OHMS}
-iref vddc ib {REFERENCE_CURRENT}
-xconv inp inn to_dcc to_mmd ib vddc 0 cml2cmos
+xconv ilfd_p ilfd_n to_dcc to_mmd ib_cml vddc 0 cml2cmos
 cdcc to_dcc 0 20f
+cw_mmd to_mmd 0 15f
 {bit_sources(change_times, ratios)}
 xdiv to_mmd r4 r3 r2 r1 r0 out vddm 0 mmd
 cout out 0 {LOAD}
 .option method=trap
-.tran {STEP:.6e} {stop:.6e}
+.tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}
 .control
 run
-let vin = v(inp) - v(inn)
+let vin = v(ilfd_p) - v(ilfd_n)
 wrdata divider.txt v(out) v(to_mmd) vin i(vddm) i(vddc)
 .endc
 """
 
 
-def simulate(folder, name, stop, change_times, ratios):
-    run(divider_deck(stop, change_times, ratios), name, folder)
+def simulate(folder, name, code, injection_hz, stop, change_times, ratios):
+    run(divider_deck(code, injection_hz, stop, change_times, ratios), name, folder)
     return mmd.increasing(*read_wrdata(folder / "divider.txt", 5))
 
 
-def schedule(last_edge, sequence):
+def schedule(last_edge, sequence, period):
     """Change times, 5 ns after each expected edge, and the edge that ends the last period."""
     changes = []
     edge, ratio = last_edge, START_RATIO
     for following in sequence:
         changes.append(edge + CHANGE_AFTER_EDGE)
-        edge += ratio * INPUT_PERIOD
+        edge += ratio * period
         ratio = following
-    return np.array(changes), edge + ratio * INPUT_PERIOD
+    return np.array(changes), edge + ratio * period
 
 
 def mean_current(time, current, start, stop):
@@ -91,15 +85,26 @@ def mean_current(time, current, start, stop):
     return -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def divides(folder, frequency):
-    """True when ratio 12 holds over the last half of a short run at FREQUENCY."""
+def divides(folder, frequency, swing):
+    """True when ratio 12 holds over the last half of a short run at FREQUENCY.
+
+    CML2CMOS drives the divider, its input a sine of the ILFD's differential
+    peak SWING about the ILFD's output common mode.
+    """
     period = 1 / frequency
-    edge = period * 0.15
     stop = SPEED_PERIODS * SPEED_RATIO * period
     deck = f"""
 vddm vddm 0 {{vdd}}
-vin in 0 pulse(0 {{vdd}} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})
-xdiv in 0 {{vdd}} {{vdd}} 0 0 out vddm 0 mmd
+vdd vdd 0 {{vdd}}
+xbias vdd 0 vdd nc_vco nc_buf nc_ilfd ib_cml nc_cp bias
+vsp sp 0 sin({{vdd/2}} {swing / 2:.4f} {frequency:.6e})
+vsn sn 0 sin({{vdd/2}} {-swing / 2:.4f} {frequency:.6e})
+rsp sp inp {SOURCE_OHMS}
+rsn sn inn {SOURCE_OHMS}
+xconv inp inn to_dcc to_mmd ib_cml vdd 0 cml2cmos
+cdcc to_dcc 0 20f
+cw_mmd to_mmd 0 15f
+xdiv to_mmd 0 {{vdd}} {{vdd}} 0 0 out vddm 0 mmd
 cout out 0 {LOAD}
 .option method=trap
 .tran {period / 50:.4e} {stop:.4e}
@@ -119,24 +124,30 @@ wrdata speed.txt v(out)
 
 
 def main():
+    spot = corner()
     folder = workdir("mmd")
-    half = corner()["vdd"] / 2
+    half = spot["vdd"] / 2
+    code = dac_code(spot["name"])
+    print(f"ILFD DAC code {code} from benches/loop_presets.toml [{spot['name']}]")
+    free = free_running(folder, code)[0]
+    period = 1 / free
+    print(f"ilfd_free_ghz = {free / 1e9:.4f}")
 
     # EDGE PHASE AT THE START RATIO
-    time, values = simulate(folder, "prelude", PRELUDE, [], [START_RATIO])
+    time, values = simulate(folder, "prelude", code, 2 * free, PRELUDE, [], [START_RATIO])
     edges = crossings(time, values[0], half)
     if edges.size < 3:
         raise MeasureError("the divider gave fewer than three edges in the prelude")
-    start_errors, _ = mmd.ratio_errors(edges[-3:], [START_RATIO] * 2, INPUT_PERIOD, TOLERANCE)
+    start_errors, _ = mmd.ratio_errors(edges[-3:], [START_RATIO] * 2, period, TOLERANCE)
     if start_errors:
         raise MeasureError("the divider had not settled at the start ratio in the prelude")
     last_edge = edges[-1]
 
     # STATIC AND MASH-LIKE RATIOS
     sequence = STATIC + MASH_LIKE
-    changes, final_edge = schedule(last_edge, sequence)
+    changes, final_edge = schedule(last_edge, sequence, period)
     stop = final_edge + 2e-9
-    time, values = simulate(folder, "divider", stop, changes, [START_RATIO] + sequence)
+    time, values = simulate(folder, "divider", code, 2 * free, stop, changes, [START_RATIO] + sequence)
     out, to_mmd, vin, mmd_supply, conv_supply = values
     edges = crossings(time, out, half)
     edges = edges[edges > last_edge - GUARD]
@@ -144,10 +155,10 @@ def main():
     if edges.size != expected_count:
         print(f"divider gave {edges.size} edges after the prelude where {expected_count} were due")
     expected = mmd.ratio_at_edges(edges[:-1], changes, [START_RATIO] + sequence, GUARD)
-    errors, lengths = mmd.ratio_errors(edges, expected, INPUT_PERIOD, TOLERANCE)
+    errors, lengths = mmd.ratio_errors(edges, expected, period, TOLERANCE)
     errors += abs(expected_count - edges.size)
     for ratio, length in zip(expected, lengths):
-        if abs(length - ratio) * INPUT_PERIOD > TOLERANCE:
+        if abs(length - ratio) * period > TOLERANCE:
             print(f"period of ratio {ratio} measured {length:.3f} input cycles")
 
     # CURRENTS OVER THE STATIC 16 BLOCK
@@ -159,15 +170,18 @@ def main():
     # DELAYS
     window = time > last_edge
     clock_edges = crossings(time[window], to_mmd[window], half)
-    mmd_delay = mmd.edge_delay(clock_edges, edges[1:], INPUT_PERIOD)
+    mmd_delay = mmd.edge_delay(clock_edges, edges[1:], period)
     input_edges = crossings(time[window], vin[window], 0.0)
-    conv_delay = mmd.edge_delay(input_edges, clock_edges[1:], INPUT_PERIOD)
+    conv_delay = mmd.edge_delay(input_edges, clock_edges[1:], period)
 
     print(f"ratio_errors = {errors}")
     print(f"mmd_current_ma = {mmd_ma:.4f}")
     print(f"cml2cmos_current_ma = {conv_ma:.4f}")
+    swing = np.ptp(vin[window]) / 2
+    print(f"ilfd_swing_diff_peak_v = {swing:.3f}")
     print(f"mmd_delay_ps = {mmd_delay * 1e12:.1f}")
     print(f"cml2cmos_delay_ps = {conv_delay * 1e12:.1f}")
+    print(f"delay_ps = {(conv_delay + mmd_delay) * 1e12:.1f}")
 
     # SPEED, COARSE
     # Pass and fail are not monotonic in frequency. Once the mod path of the
@@ -176,16 +190,16 @@ def main():
     # working frequency and stops at the first failure before it bisects.
     low = None
     frequency = SPEED_START
-    while frequency <= SPEED_TOP and divides(folder, frequency):
+    while frequency <= SPEED_TOP and divides(folder, frequency, swing):
         low = frequency
         frequency += SPEED_STEP
     if low is None:
-        raise MeasureError(f"ratio {SPEED_RATIO} fails at {SPEED_START / 1e9:g} GHz from a square input")
+        raise MeasureError(f"ratio {SPEED_RATIO} fails at {SPEED_START / 1e9:g} GHz through CML2CMOS")
     if frequency <= SPEED_TOP:
         high = frequency
         for _ in range(SPEED_STEPS):
             middle = (low + high) / 2
-            if divides(folder, middle):
+            if divides(folder, middle, swing):
                 low = middle
             else:
                 high = middle

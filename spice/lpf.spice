@@ -22,10 +22,10 @@ XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF
 XPHB holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter
 XNHB holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter
 XPDT dtop holdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ 0.45 mA, drawn only in hold
-* The top resistor is 5% short, so the node sits at vdd/2 while the pump's 12.5 uA offset
+* The top resistor is 9% short, so the node sits at vdd/2 while the pump's 25 uA offset
 * sink flows through the hold path. That sink is (vdd/2)/R on the same poly, so the trim
 * follows vdd and the resistor corner.
-XRDT dtop half vss sky130_fd_pr__res_high_po_1p41 l=7.04  $ 1.9 kOhm
+XRDT dtop half vss sky130_fd_pr__res_high_po_1p41 l=6.68  $ 1.82 kOhm
 XRDB half dbot vss sky130_fd_pr__res_high_po_1p41 l=7.47  $ 2 kOhm
 XNDB dbot hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches the top switch drop
 

@@ -6,7 +6,7 @@ from sarild.pfdcp import (bisect_zero, charge, count_pulses, dead_zone, largest_
                           pulse_widths, running_mean, slope, worst_mismatch)
 
 
-def pump(offset, current=100e-6, leak=-12.5e-6, period=10e-9):
+def pump(offset, current=100e-6, leak=-25e-6, period=10e-9):
     return current * offset + leak * period
 
 
@@ -22,24 +22,24 @@ def pulse_train(widths, period=10e-9, points=2000):
 # BISECTION
 
 def test_bisection_finds_the_offset_that_cancels_the_leak():
-    root = bisect_zero(pump, -1e-9, 3e-9, 12)
-    assert root == pytest.approx(1.25e-9, abs=1e-12)
+    root = bisect_zero(pump, -1e-9, 4e-9, 12)
+    assert root == pytest.approx(2.5e-9, abs=1e-12)
 
 
 def test_bisection_catches_twice_the_current():
-    root = bisect_zero(lambda offset: pump(offset, current=200e-6), -1e-9, 3e-9, 12)
-    assert root == pytest.approx(0.625e-9, abs=1e-12)
-    assert abs(root - 1.25e-9) > 0.5e-9
+    root = bisect_zero(lambda offset: pump(offset, current=200e-6), -1e-9, 4e-9, 12)
+    assert root == pytest.approx(1.25e-9, abs=1e-12)
+    assert abs(root - 2.5e-9) > 0.5e-9
 
 
 def test_bisection_follows_the_sign_of_the_leak():
-    root = bisect_zero(lambda offset: pump(offset, leak=12.5e-6), -3e-9, 1e-9, 12)
-    assert root == pytest.approx(-1.25e-9, abs=1e-12)
+    root = bisect_zero(lambda offset: pump(offset, leak=25e-6), -4e-9, 1e-9, 12)
+    assert root == pytest.approx(-2.5e-9, abs=1e-12)
 
 
 def test_bisection_works_on_a_falling_function():
-    root = bisect_zero(lambda offset: -pump(offset), -1e-9, 3e-9, 12)
-    assert root == pytest.approx(1.25e-9, abs=1e-12)
+    root = bisect_zero(lambda offset: -pump(offset), -1e-9, 4e-9, 12)
+    assert root == pytest.approx(2.5e-9, abs=1e-12)
 
 
 def test_bisection_on_a_curve_uses_a_fixed_number_of_calls():
@@ -56,7 +56,7 @@ def test_bisection_on_a_curve_uses_a_fixed_number_of_calls():
 
 def test_bisection_without_a_sign_change_fails():
     with pytest.raises(MeasureError):
-        bisect_zero(pump, 2e-9, 3e-9, 8)
+        bisect_zero(pump, 3e-9, 4e-9, 8)
 
 
 def test_bisection_with_a_failed_point_fails():
@@ -115,6 +115,14 @@ def test_largest_excursion_keeps_the_sign_in_both_orders():
     value = np.array([0, 1, -3, 2, 0, 0, 0, 0, 0, 0, 0], dtype=float)
     assert largest_excursion(time, value, 0.0, 1.0, 0.0) == -3
     assert largest_excursion(time, -value, 0.0, 1.0, 0.0) == 3
+
+
+def test_largest_excursion_picks_the_larger_whichever_comes_first():
+    time = np.linspace(0.0, 1.0, 11)
+    first = np.array([0, 2, 0, -3, 0, 0, 0, 0, 0, 0, 0], dtype=float)
+    second = np.array([0, -3, 0, 2, 0, 0, 0, 0, 0, 0, 0], dtype=float)
+    assert largest_excursion(time, first, 0.0, 1.0, 0.0) == -3
+    assert largest_excursion(time, second, 0.0, 1.0, 0.0) == -3
 
 
 def test_largest_excursion_outside_the_window_fails():
