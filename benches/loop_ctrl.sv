@@ -35,7 +35,11 @@ module loop_ctrl (
   logic        ctrl_hold;
   logic        cal_done, cal_fail, lock, lol;
 
-  sarild_ctrl ctrl (
+  // No bias wait in these runs, and the manual codes skip the calibration.
+  sarild_ctrl #(
+    .BIAS_WAIT (1),
+    .VCO_WAIT  (1)
+  ) ctrl (
     .ref_clk   (ref_clk),
     .div_clk   (div_clk),
     .rst_n     (rst_n),
@@ -56,9 +60,12 @@ module loop_ctrl (
 
   // REGISTER WRITES
   // The bus changes on the falling edge, so every write is stable at the
-  // rising edge that takes it. ratio_frac goes last: the MASH accumulators
-  // stay at zero while the fraction is zero, so the sequence starts from the
-  // cleared state on the edge that loads it.
+  // rising edge that takes it. The manual bits go first, so that the
+  // sequencer sees them when its shortened waits end and skips the
+  // calibration. The MASH accumulators stay at zero while the fraction is
+  // zero, so the sequence starts from the cleared state on the edge that
+  // loads ratio_frac. The codes are written on the edge that releases hold,
+  // because no run reads them before then.
   logic [1:0] step;
   logic       setup_done;
 
@@ -75,10 +82,14 @@ module loop_ctrl (
         step   <= step + 2'd1;
         reg_we <= 1'b1;
         case (step)
-          2'd0: begin reg_addr <= 4'h0; reg_wdata <= 24'(ratio_int_word); end
-          2'd1: begin reg_addr <= 4'h5; reg_wdata <= 24'({dac_word[3:0], band_word[3:0]}); end
+          2'd0: begin reg_addr <= 4'h4; reg_wdata <= 24'h00000c; end
+          2'd1: begin reg_addr <= 4'h0; reg_wdata <= 24'(ratio_int_word); end
           2'd2: begin reg_addr <= 4'h1; reg_wdata <= 24'(ratio_frac_word); end
-          default: begin reg_we <= 1'b0; setup_done <= 1'b1; end
+          default: begin
+            reg_addr   <= 4'h5;
+            reg_wdata  <= 24'({dac_word[3:0], band_word[3:0]});
+            setup_done <= 1'b1;
+          end
         endcase
       end
     end

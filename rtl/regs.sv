@@ -30,10 +30,11 @@ module regs (
   localparam logic [3:0] ADDR_MANUAL       = 4'h5;
   localparam logic [3:0] ADDR_STATUS       = 4'h6;
 
+  // cal_start is not stored. A write of 1 gives a one-cycle start, and the
+  // bit reads back 0.
   logic [3:0] control;
 
   assign spread_en   = control[0];
-  assign cal_start   = control[1];
   assign manual_band = control[2];
   assign manual_dac  = control[3];
 
@@ -47,19 +48,23 @@ module regs (
       control      <= 4'd0;
       band_manual  <= 4'd8;
       dac_manual   <= 4'd8;
-    end else if (reg_we) begin
-      case (reg_addr)
-        ADDR_RATIO_INT:    ratio_int    <= reg_wdata[4:0];
-        ADDR_RATIO_FRAC:   ratio_frac   <= reg_wdata[19:0];
-        ADDR_SPREAD_DEPTH: spread_depth <= reg_wdata[16:0];
-        ADDR_SPREAD_STEP:  spread_step  <= reg_wdata[7:0];
-        ADDR_CONTROL:      control      <= reg_wdata[3:0];
-        ADDR_MANUAL: begin
-          band_manual <= reg_wdata[3:0];
-          dac_manual  <= reg_wdata[7:4];
-        end
-        default: ;
-      endcase
+      cal_start    <= 1'b0;
+    end else begin
+      cal_start <= reg_we && reg_addr == ADDR_CONTROL && reg_wdata[1];
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_RATIO_INT:    ratio_int    <= reg_wdata[4:0];
+          ADDR_RATIO_FRAC:   ratio_frac   <= reg_wdata[19:0];
+          ADDR_SPREAD_DEPTH: spread_depth <= reg_wdata[16:0];
+          ADDR_SPREAD_STEP:  spread_step  <= reg_wdata[7:0];
+          ADDR_CONTROL:      control      <= {reg_wdata[3:2], 1'b0, reg_wdata[0]};
+          ADDR_MANUAL: begin
+            band_manual <= reg_wdata[3:0];
+            dac_manual  <= reg_wdata[7:4];
+          end
+          default: ;
+        endcase
+      end
     end
   end
 

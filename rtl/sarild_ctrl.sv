@@ -1,7 +1,11 @@
-// Control logic of the clock generator: registers, MASH and divider word.
+// Control logic of the clock generator.
 `timescale 1ps/1ps
 
-module sarild_ctrl (
+module sarild_ctrl #(
+  parameter int BIAS_WAIT = 200,   // reference cycles before the VCO is enabled
+  parameter int VCO_WAIT  = 100,   // reference cycles before the calibration
+  parameter int LOCK_WAIT = 5000   // reference cycles from release to lock
+) (
   input  logic        ref_clk,
   input  logic        div_clk,
   input  logic        rst_n,
@@ -27,7 +31,6 @@ module sarild_ctrl (
   logic        spread_en, cal_start, manual_band, manual_dac;
   logic [3:0]  band_manual, dac_manual;
   logic [23:0] status;
-  logic signed [3:0] offset;
 
   // REGISTERS
   regs registers (
@@ -50,49 +53,145 @@ module sarild_ctrl (
     .dac_manual   (dac_manual)
   );
 
-  // SEQUENCER PLACEHOLDER
-  // Calibration, lock detection, spreading and the sequencer are not in this
-  // cut. Out of reset the VCO is enabled, hold is released on the first
-  // reference edge, the codes come from the manual registers and every flag
-  // reads 0.
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      hold   <= 1'b1;
-      vco_en <= 1'b0;
-    end else begin
-      hold   <= 1'b0;
-      vco_en <= 1'b1;
-    end
-  end
+  // SEQUENCER
+  logic cal_go, cal_single, calibrating, running, spreading, clear_flags;
+  logic cal_finished, cal_found, cal_near;
+  logic lost;
 
-  assign band     = band_manual;
-  assign dac      = dac_manual;
-  assign cal_done = 1'b0;
-  assign cal_fail = 1'b0;
-  assign lock     = 1'b0;
-  assign lol      = 1'b0;
+  sequencer #(
+    .BIAS_WAIT (BIAS_WAIT),
+    .VCO_WAIT  (VCO_WAIT),
+    .LOCK_WAIT (LOCK_WAIT)
+  ) sequence_control (
+    .clk         (ref_clk),
+    .rst_n       (rst_n),
+    .manual_band (manual_band),
+    .manual_dac  (manual_dac),
+    .cal_start   (cal_start),
+    .cal_done    (cal_finished),
+    .cal_found   (cal_found),
+    .cal_near    (cal_near),
+    .lock        (lock),
+    .lost        (lost),
+    .vco_en      (vco_en),
+    .hold        (hold),
+    .cal_go      (cal_go),
+    .cal_single  (cal_single),
+    .calibrating (calibrating),
+    .running     (running),
+    .spreading   (spreading),
+    .clear_flags (clear_flags),
+    .done_flag   (cal_done),
+    .fail_flag   (cal_fail)
+  );
 
-  assign status = {2'b00, lol, lock, cal_fail, cal_done, 10'd0, dac, band};
+  // AIM OF THE CALIBRATION
+  // The word less half the spread depth, which is also a 256-cycle count at
+  // a divide of 16 with 16 fraction bits.
+  logic [24:0] word_fixed, target;
+
+  assign word_fixed = {ratio_int, ratio_frac};
+  assign target     = (word_fixed > {9'd0, spread_depth[16:1]}) ? word_fixed - {9'd0, spread_depth[16:1]} : '0;
+
+  // DIVIDER COUNTER
+  logic        count_sample, cal_sample, lock_sample;
+  logic        count_ready, count_timed_out;
+  logic [11:0] count_value;
+
+  assign count_sample = cal_sample | lock_sample;
+
+  div_count counter (
+    .ref_clk   (ref_clk),
+    .div_clk   (div_clk),
+    .rst_n     (rst_n),
+    .sample    (count_sample),
+    .ready     (count_ready),
+    .timed_out (count_timed_out),
+    .value     (count_value)
+  );
+
+  // CALIBRATION
+  logic [3:0]  cal_band, cal_dac;
+  logic [11:0] cal_count;
+
+  cal calibration (
+    .clk        (ref_clk),
+    .rst_n      (rst_n),
+    .start      (cal_go),
+    .abort      (clear_flags),
+    .single     (cal_single),
+    .band_given (manual_band ? band_manual : cal_band),
+    .target     (target),
+    .sample     (cal_sample),
+    .ready      (count_ready),
+    .timed_out  (count_timed_out),
+    .value      (count_value),
+    .done       (cal_finished),
+    .found      (cal_found),
+    .near       (cal_near),
+    .band       (cal_band),
+    .dac        (cal_dac),
+    .last_count (cal_count)
+  );
+
+  assign band = manual_band ? band_manual : cal_band;
+  assign dac  = (manual_dac && !calibrating) ? dac_manual : cal_dac;
+
+  // LOCK DETECTION
+  lock_detect lock_detector (
+    .clk       (ref_clk),
+    .rst_n     (rst_n),
+    .enable    (running && !hold),
+    .clear_lol (clear_flags),
+    .sample    (lock_sample),
+    .ready     (count_ready),
+    .value     (count_value),
+    .lock      (lock),
+    .lol       (lol),
+    .lost      (lost)
+  );
+
+  // SPREAD
+  logic [16:0] spread_offset;
+
+  spread triangle (
+    .clk    (ref_clk),
+    .rst_n  (rst_n),
+    .enable (spread_en && spreading),
+    .depth  (spread_depth),
+    .step   (spread_step),
+    .offset (spread_offset)
+  );
 
   // MASH
+  // The spread offset is taken from the whole word, so it may borrow from
+  // ratio_int.
+  logic [24:0]       spread_word;
+  logic signed [3:0] offset;
+
+  assign spread_word = (word_fixed > {8'd0, spread_offset}) ? word_fixed - {8'd0, spread_offset} : '0;
+
   mash3 modulator (
     .clk    (ref_clk),
     .rst_n  (rst_n),
     .enable (1'b1),
     .clear  (hold),
-    .frac   (ratio_frac),
+    .frac   (spread_word[19:0]),
     .offset (offset)
   );
 
   // DIVIDER WORD
   // Loaded on the falling edge, half a reference cycle before the MMD samples
-  // it. The sum is clamped so that a bad ratio_int can never wrap the word.
+  // it, and clamped so that a bad ratio_int can never wrap it. The MMD stays
+  // at 16 while the calibration counts.
   logic signed [6:0] word;
 
-  assign word = $signed({2'b00, ratio_int}) + offset;
+  assign word = $signed({2'b00, spread_word[24:20]}) + offset;
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n)
+      ratio <= 5'd16;
+    else if (calibrating)
       ratio <= 5'd16;
     else if (word < 0)
       ratio <= 5'd0;
@@ -101,5 +200,11 @@ module sarild_ctrl (
     else
       ratio <= word[4:0];
   end
+
+  // STATUS
+  logic [9:0] count_field;
+
+  assign count_field = (cal_count > 12'd1023) ? 10'd1023 : cal_count[9:0];
+  assign status      = {2'b00, lol, lock, cal_fail, cal_done, count_field, dac, band};
 
 endmodule

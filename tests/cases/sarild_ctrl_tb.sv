@@ -1,4 +1,4 @@
-// Testbench that writes the registers of sarild_ctrl and prints its outputs.
+// Reset test of sarild_ctrl, with a manual start and its divider words.
 `timescale 1ps/1ps
 
 module sarild_ctrl_tb;
@@ -29,15 +29,13 @@ module sarild_ctrl_tb;
     reg_we    = 1'b0;
   endtask
 
+  // Binary, so that an unknown bit shows as x or z.
   task automatic show(input string label);
-    $display("%s %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", label, ratio, band, dac, hold,
-             vco_en, cal_done, cal_fail, lock, lol, reg_rdata);
+    $display("%s %b %b %b %b %b %b %b %b %b %b", label, reg_rdata, ratio, band, dac, hold, vco_en,
+             cal_done, cal_fail, lock, lol);
   endtask
 
   initial begin
-    if (!$value$plusargs("frac=%d", frac)) $fatal(1, "no +frac");
-    if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no +cycles");
-
     // RESET
     #100 rst_n = 1'b0;
     #1000 show("reset");
@@ -51,9 +49,22 @@ module sarild_ctrl_tb;
       #1 show($sformatf("read%0d", address));
     end
 
-    // SETUP
+    // AFTER THE BIAS WAIT
+    // The calibration has started here, with div_clk running.
+    repeat (400) @(negedge ref_clk);
+    reg_addr = 4'h6;
+    #1 show("started");
+    if ($test$plusargs("reset_only"))
+      $finish(0);
+
+    // MANUAL START
+    if (!$value$plusargs("frac=%d", frac)) $fatal(1, "no +frac");
+    if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no +cycles");
     write(4'h5, 24'h0000_b5);
     write(4'h0, 24'd15);
+    write(4'h4, 24'h00000e);
+    repeat (4) @(negedge ref_clk);
+    show("manual");
     write(4'h1, 24'(frac));
     reg_addr = 4'h1;
 

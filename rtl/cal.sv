@@ -1,0 +1,455 @@
+// Joint search of the VCO band and the ILFD DAC code by counting div_clk.
+`timescale 1ps/1ps
+
+module cal (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        abort,
+  input  logic        single,      // sweep the DAC at band_given only
+  input  logic [3:0]  band_given,
+  input  logic [24:0] target,      // aim, in 2^-16 of a 256-cycle count
+  output logic        sample,
+  input  logic        ready,
+  input  logic        timed_out,
+  input  logic [11:0] value,
+  output logic        done,
+  output logic        found,
+  output logic        near,        // window count within 2 of the aim
+  output logic [3:0]  band,
+  output logic [3:0]  dac,
+  output logic [11:0] last_count
+);
+
+  localparam int SETTLE = 16;
+  localparam int WINDOW = 256;
+
+  // COUNT ENGINE
+  // A count settles for SETTLE cycles, snapshots the divider counter, waits
+  // WINDOW (or twice WINDOW) cycles and snapshots it again.
+  typedef enum logic [1:0] {C_IDLE, C_SETTLE, C_WINDOW, C_WAIT} count_state_t;
+
+  count_state_t count_state;
+  logic         count_go, count_long;
+  logic         count_done, count_valid;
+  logic [11:0]  count_value, first_snapshot;
+  logic         have_first;
+  logic [9:0]   count_timer;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count_state    <= C_IDLE;
+      count_timer    <= '0;
+      first_snapshot <= '0;
+      have_first     <= 1'b0;
+      count_done     <= 1'b0;
+      count_valid    <= 1'b0;
+      count_value    <= '0;
+      sample         <= 1'b0;
+    end else begin
+      count_done <= 1'b0;
+      sample     <= 1'b0;
+      if (abort)
+        count_state <= C_IDLE;
+      else case (count_state)
+        C_IDLE:
+          if (count_go) begin
+            count_state <= C_SETTLE;
+            count_timer <= '0;
+          end
+        C_SETTLE:
+          if (count_timer == 10'(SETTLE - 1)) begin
+            count_state <= C_WINDOW;
+            count_timer <= '0;
+            have_first  <= 1'b0;
+            sample      <= 1'b1;
+          end else begin
+            count_timer <= count_timer + 10'd1;
+          end
+        C_WINDOW: begin
+          if (ready) begin
+            have_first     <= 1'b1;
+            first_snapshot <= value;
+          end
+          if (count_timer == (count_long ? 10'(2 * WINDOW - 1) : 10'(WINDOW - 1))) begin
+            if (have_first || ready) begin
+              count_state <= C_WAIT;
+              sample      <= 1'b1;
+            end else begin
+              count_state <= C_IDLE;
+              count_done  <= 1'b1;
+              count_valid <= 1'b0;
+            end
+          end else begin
+            count_timer <= count_timer + 10'd1;
+          end
+        end
+        C_WAIT:
+          if (ready) begin
+            count_state <= C_IDLE;
+            count_done  <= 1'b1;
+            count_valid <= 1'b1;
+            count_value <= value - first_snapshot;
+          end else if (timed_out) begin
+            count_state <= C_IDLE;
+            count_done  <= 1'b1;
+            count_valid <= 1'b0;
+          end
+        default: count_state <= C_IDLE;
+      endcase
+    end
+  end
+
+  // SEARCH STATE
+  typedef enum logic [3:0] {
+    S_IDLE, S_SWEEP, S_ISSUE, S_COUNT, S_STEP, S_CLOSE, S_SWEEP_END, S_NEXT, S_FINAL, S_BELOW_COUNT,
+    S_ABOVE_START, S_ABOVE_COUNT, S_CHOOSE, S_DONE
+  } state_t;
+  typedef enum logic [1:0] {SWEEP_UP, SWEEP_DOWN, SWEEP_FULL} sweep_t;
+  typedef enum logic [1:0] {MODE_SINGLE, MODE_TRIAL, MODE_EXTRA, MODE_SCAN} mode_t;
+
+  state_t      state;
+  sweep_t      sweep;
+  mode_t       mode;
+
+  logic [3:0]  kept_index, trial_index;  // frequency index, 15 - band
+  logic [1:0]  bit_index;
+  logic [3:0]  code, predicted;
+  logic        run_active, window_found;
+  logic [3:0]  run_low, run_high, middle;
+  logic [11:0] run_min, run_max;
+  logic        below_valid, above_valid;
+  logic [3:0]  below_band, below_dac, above_band, above_dac;
+  logic [11:0] below_count, above_count;
+  logic        below_count_valid, above_count_valid;
+
+  // RESULT OF ONE COUNT
+  logic [11:0] merged_min, merged_max;
+  logic        fits;
+  logic [4:0]  run_length;
+
+  assign merged_min = (count_value < run_min) ? count_value : run_min;
+  assign merged_max = (count_value > run_max) ? count_value : run_max;
+  assign fits       = run_active && count_valid && (merged_max - merged_min <= 12'd1);
+  assign run_length = {1'b0, run_high} - {1'b0, run_low} + 5'd1;
+  assign middle     = 4'((5'(run_low) + 5'(run_high)) >> 1);
+
+  // DISTANCES FROM THE AIM
+  // Window sums are twice a 256-cycle count and final counts cover 512
+  // cycles, so both are scaled by 2^15 to meet the aim.
+  logic [12:0]        window_sum;
+  logic signed [29:0] window_error, below_error, above_error;
+  logic [29:0]        below_distance, above_distance;
+  logic               at_or_below, window_near;
+
+  assign window_sum     = {1'b0, run_min} + {1'b0, run_max};
+  assign window_error   = $signed({2'b00, window_sum, 15'd0}) - $signed({5'd0, target});
+  assign below_error    = $signed({3'b000, below_count, 15'd0}) - $signed({5'd0, target});
+  assign above_error    = $signed({3'b000, above_count, 15'd0}) - $signed({5'd0, target});
+  assign below_distance = below_error[29] ? 30'(-below_error) : 30'(below_error);
+  assign above_distance = above_error[29] ? 30'(-above_error) : 30'(above_error);
+  assign at_or_below    = window_error <= 0;
+  assign window_near    = (window_error <= 30'sd131072) && (window_error >= -30'sd131072);  // 2 counts
+
+  // SEARCH
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state             <= S_IDLE;
+      sweep             <= SWEEP_UP;
+      mode              <= MODE_SINGLE;
+      kept_index        <= '0;
+      trial_index       <= '0;
+      bit_index         <= '0;
+      code              <= '0;
+      predicted         <= '0;
+      run_active        <= 1'b0;
+      window_found      <= 1'b0;
+      run_low           <= '0;
+      run_high          <= '0;
+      run_min           <= '0;
+      run_max           <= '0;
+      below_valid       <= 1'b0;
+      above_valid       <= 1'b0;
+      below_band        <= '0;
+      below_dac         <= '0;
+      above_band        <= '0;
+      above_dac         <= '0;
+      below_count       <= '0;
+      above_count       <= '0;
+      below_count_valid <= 1'b0;
+      above_count_valid <= 1'b0;
+      band              <= 4'd8;
+      dac               <= 4'd8;
+      count_go          <= 1'b0;
+      count_long        <= 1'b0;
+      done              <= 1'b0;
+      found             <= 1'b0;
+      near              <= 1'b0;
+      last_count        <= '0;
+    end else begin
+      count_go <= 1'b0;
+      done     <= 1'b0;
+      if (count_done && count_valid)
+        last_count <= count_value;
+
+      if (abort)
+        state <= S_IDLE;
+      else case (state)
+        S_IDLE:
+          if (start) begin
+            found       <= 1'b0;
+            near        <= 1'b0;
+            below_valid <= 1'b0;
+            above_valid <= 1'b0;
+            if (single) begin
+              mode        <= MODE_SINGLE;
+              trial_index <= ~band_given;
+            end else begin
+              mode        <= MODE_TRIAL;
+              kept_index  <= 4'd0;
+              trial_index <= 4'd8;
+              bit_index   <= 2'd3;
+            end
+            state <= S_SWEEP;
+          end
+
+        // The sweep starts at the code that the band predicts. The DAC map
+        // rises with its code while the bank falls with its own, so the
+        // prediction is the frequency index.
+        S_SWEEP: begin
+          band       <= ~trial_index;
+          predicted  <= trial_index;
+          code       <= trial_index;
+          sweep      <= SWEEP_UP;
+          run_active <= 1'b0;
+          state      <= S_ISSUE;
+        end
+
+        S_ISSUE: begin
+          dac        <= code;
+          count_go   <= 1'b1;
+          count_long <= 1'b0;
+          state      <= S_COUNT;
+        end
+
+        S_COUNT:
+          if (count_done)
+            state <= S_STEP;
+
+        // One code read. The first run grows upward from the predicted code
+        // and then downward, and a full pass from code 0 follows only when
+        // that run is no window.
+        S_STEP: begin
+          state <= S_ISSUE;
+          case (sweep)
+            SWEEP_UP:
+              if (!run_active && !count_valid) begin
+                sweep <= SWEEP_FULL;
+                code  <= 4'd0;
+              end else if (!run_active || fits) begin
+                run_active <= 1'b1;
+                run_high   <= code;
+                run_min    <= run_active ? merged_min : count_value;
+                run_max    <= run_active ? merged_max : count_value;
+                if (!run_active)
+                  run_low <= code;
+                if (code == 4'd15)
+                  state <= S_CLOSE;
+                else
+                  code <= code + 4'd1;
+              end else begin
+                state <= S_CLOSE;
+              end
+            SWEEP_DOWN:
+              if (fits) begin
+                run_low <= code;
+                run_min <= merged_min;
+                run_max <= merged_max;
+                if (code == 4'd0)
+                  state <= S_CLOSE;
+                else
+                  code <= code - 4'd1;
+              end else begin
+                state <= S_CLOSE;
+              end
+            default:
+              if (fits) begin
+                run_high <= code;
+                run_min  <= merged_min;
+                run_max  <= merged_max;
+                if (code == 4'd15)
+                  state <= S_CLOSE;
+                else
+                  code <= code + 4'd1;
+              end else if (run_active && run_length >= 5'd3) begin
+                window_found <= 1'b1;
+                state        <= S_SWEEP_END;
+              end else begin
+                run_active <= count_valid;
+                run_low    <= code;
+                run_high   <= code;
+                run_min    <= count_value;
+                run_max    <= count_value;
+                if (code == 4'd15) begin
+                  window_found <= 1'b0;
+                  state        <= S_SWEEP_END;
+                end else begin
+                  code <= code + 4'd1;
+                end
+              end
+          endcase
+        end
+
+        // A run closed by a code that does not fit, or by the end of the DAC.
+        S_CLOSE:
+          if (sweep == SWEEP_UP && predicted != 4'd0) begin
+            sweep <= SWEEP_DOWN;
+            code  <= predicted - 4'd1;
+            state <= S_ISSUE;
+          end else if (run_length >= 5'd3 || sweep == SWEEP_FULL) begin
+            window_found <= run_length >= 5'd3;
+            state        <= S_SWEEP_END;
+          end else begin
+            sweep      <= SWEEP_FULL;
+            code       <= 4'd0;
+            run_active <= 1'b0;
+            state      <= S_ISSUE;
+          end
+
+        S_SWEEP_END: begin
+          state <= S_NEXT;
+          if (window_found)
+            dac <= middle;
+          case (mode)
+            MODE_SINGLE: begin
+              found <= window_found;
+              near  <= window_found && window_near;
+              state <= S_DONE;
+            end
+            MODE_TRIAL:
+              if (!window_found) begin
+                mode        <= MODE_SCAN;
+                trial_index <= 4'd0;
+                below_valid <= 1'b0;
+                above_valid <= 1'b0;
+                state       <= S_SWEEP;
+              end else if (at_or_below) begin
+                kept_index  <= trial_index;
+                below_valid <= 1'b1;
+                below_band  <= ~trial_index;
+                below_dac   <= middle;
+              end else begin
+                above_valid <= 1'b1;
+                above_band  <= ~trial_index;
+                above_dac   <= middle;
+              end
+            default:
+              if (window_found && at_or_below) begin
+                below_valid <= 1'b1;
+                below_band  <= ~trial_index;
+                below_dac   <= middle;
+              end else if (window_found) begin
+                above_valid <= 1'b1;
+                above_band  <= ~trial_index;
+                above_dac   <= middle;
+              end
+          endcase
+        end
+
+        // NEXT TRIAL BAND
+        // A scan after a band with no window keeps the last band below the
+        // aim and stops at the first one above it.
+        S_NEXT:
+          case (mode)
+            MODE_TRIAL:
+              if (bit_index != 2'd0) begin
+                bit_index   <= bit_index - 2'd1;
+                trial_index <= kept_index | (4'd1 << (bit_index - 2'd1));
+                state       <= S_SWEEP;
+              end else if (!below_valid) begin
+                mode        <= MODE_EXTRA;
+                trial_index <= 4'd0;
+                state       <= S_SWEEP;
+              end else begin
+                state <= S_FINAL;
+              end
+            MODE_SCAN:
+              if (above_valid || trial_index == 4'd15) begin
+                state <= S_FINAL;
+              end else begin
+                trial_index <= trial_index + 4'd1;
+                state       <= S_SWEEP;
+              end
+            default:
+              state <= S_FINAL;
+          endcase
+
+        // FINAL COMPARISON
+        // The two bands across the aim are counted over 512 cycles, each at
+        // the middle of its own window, and the nearer is kept.
+        S_FINAL: begin
+          below_count_valid <= 1'b0;
+          above_count_valid <= 1'b0;
+          count_long        <= 1'b1;
+          if (below_valid) begin
+            band     <= below_band;
+            dac      <= below_dac;
+            count_go <= 1'b1;
+            state    <= S_BELOW_COUNT;
+          end else if (above_valid) begin
+            state <= S_ABOVE_START;
+          end else begin
+            found <= 1'b0;
+            state <= S_DONE;
+          end
+        end
+
+        S_BELOW_COUNT:
+          if (count_done) begin
+            below_count_valid <= count_valid;
+            below_count       <= count_value;
+            if (above_valid)
+              state <= S_ABOVE_START;
+            else
+              state <= S_CHOOSE;
+          end
+
+        S_ABOVE_START: begin
+          band     <= above_band;
+          dac      <= above_dac;
+          count_go <= 1'b1;
+          state    <= S_ABOVE_COUNT;
+        end
+
+        S_ABOVE_COUNT:
+          if (count_done) begin
+            above_count_valid <= count_valid;
+            above_count       <= count_value;
+            state             <= S_CHOOSE;
+          end
+
+        S_CHOOSE: begin
+          found <= 1'b1;
+          state <= S_DONE;
+          if (below_count_valid && (!above_count_valid || below_distance <= above_distance)) begin
+            band <= below_band;
+            dac  <= below_dac;
+          end else if (above_count_valid) begin
+            band <= above_band;
+            dac  <= above_dac;
+          end else begin
+            found <= 1'b0;
+          end
+        end
+
+        S_DONE: begin
+          done  <= 1'b1;
+          state <= S_IDLE;
+        end
+
+        default: state <= S_IDLE;
+      endcase
+    end
+  end
+
+endmodule

@@ -12,19 +12,65 @@ The registers of sarild_ctrl sit on a simple synchronous bus clocked by ref_clk.
 | 0x5 | band_manual, dac_manual | [3:0], [7:4] | 8, 8 | read, write |
 | 0x6 | status | [23:0] | none | read only |
 
-The control bits are spread_en [0], cal_start [1], manual band [2] and manual dac [3].
+| control bit | name | effect |
+|---|---|---|
+| 0 | spread_en | spreads the word while the loop is locked |
+| 1 | cal_start | a write of 1 restarts the sequence from the calibration; reads 0 |
+| 2 | manual band | band comes from band_manual |
+| 3 | manual dac | dac comes from dac_manual once the calibration has ended |
 
-The status word holds the band in use [3:0], the DAC code in use [7:4], the last calibration count [17:8], cal_done [18], cal_fail [19], lock [20] and lol [21].
+| status bits | field |
+|---|---|
+| [3:0] | band in use |
+| [7:4] | DAC code in use |
+| [17:8] | last calibration count, saturated at 1023 |
+| 18 | cal_done |
+| 19 | cal_fail |
+| 20 | lock |
+| 21 | lol |
+
+spread_depth is the peak deviation of the word in ratio_frac LSBs and spread_step is the change each reference cycle. The defaults give 0.50 % down-spread of a word of 16 (16.0 to 15.92) in a triangle of 3174 cycles, which is 31.5 kHz.
+
+## Start-up
+
+Reset holds vco_en low, hold high, ratio at 16 and the MASH cleared. The sequencer then works through these steps:
+
+1. It waits BIAS_WAIT reference cycles for the bias and sets vco_en.
+2. It waits VCO_WAIT cycles and starts the calibration, with hold high and the MMD at 16.
+3. At the end of the calibration it sets cal_done, applies the codes and releases hold on a falling edge of ref_clk.
+4. The MASH starts from its cleared state, and lock is declared from the div_clk count.
+5. With spread_en set, spreading starts once lock is declared.
+
+The calibration aims at the word less half of spread_depth (15.96 at the defaults). spread_depth sets the aim even while spread_en is clear, because spreading may be enabled after the calibration. Software that never spreads should write spread_depth to 0.
+
+With the tt plant typed in from the vco and ilfd benches, the logic bench (cal_tt case) ends the calibration 155 us after reset and declares lock at 168 us. These are model figures.
+
+| parameter of sarild_ctrl | default | meaning |
+|---|---|---|
+| BIAS_WAIT | 200 | reference cycles from reset to vco_en (2 us) |
+| VCO_WAIT | 100 | reference cycles from vco_en to the calibration (1 us) |
+| LOCK_WAIT | 5000 | reference cycles from release to lock before the sequencer gives up (50 us) |
+
+Testbenches may shorten the waits. The calibration's own windows are fixed.
+
+## Calibration
+
+The calibration runs a binary search over the 16 bands. At each trial band it sweeps the DAC from the code that the band predicts (15 - band, since the DAC map rises with its code and the bank falls with its own) and counts div_clk over 256 reference cycles after 16 cycles of settling. A window is a run of three or more codes whose counts lie within 1 of each other. The sweep grows the run through the predicted code upward and then downward, and passes over every code from 0 only when that run is no window. The window's count steers the search. After four trial bands the last band below the aim and the last one above it are counted again over 512 cycles at the middle of their windows, and the nearer is kept. If a trial band has no window, the bands are scanned from the lowest frequency (band 15) upward, and the scan stops at the first band above the aim.
+
+The counter runs on div_clk and is read through a handshake. A count that gets no answer within 512 cycles reads as no window, so a dead div_clk ends in cal_fail and never in a hang. With no window at any band the calibration ends with cal_fail set and hold high.
+
+## Lock and recovery
+
+The lock detector reads the free-running div_clk counter every 256 reference cycles and adds the count less 256 to a running total. Lock is declared when the total stays within 1 over four windows, and lost when it has moved by 3 since lock. lol is set at every loss and stays set until cal_start or reset.
+
+On a loss the sequencer asserts hold and sweeps the DAC again at the present band. If that sweep finds no window, or its count lies more than 2 from the aim, or lock does not follow release within LOCK_WAIT cycles, the whole calibration runs. cal_fail is set if the whole calibration finds no window, or if lock does not follow it within LOCK_WAIT cycles.
+
+## Manual codes
+
+With both manual bits set the calibration is skipped. hold is released after the two waits, the codes come from band_manual and dac_manual, and cal_done stays low. Lock and lol are still reported, but a loss starts no recovery. With the band bit alone, the calibration is a single DAC sweep at band_manual. With the DAC bit alone, the whole calibration runs and dac_manual replaces its DAC code at release.
+
+The sequencer reads the manual bits when the VCO wait ends, so they must be written before then to skip the calibration.
 
 ## Divider word
 
-The MASH steps on the rising edge of ref_clk with the fraction in ratio_frac. On the following falling edge the divider word is loaded as ratio = ratio_int + offset, where the offset lies in -3..+4. The word is clamped to 0..31, so a bad ratio_int can never wrap it. The MMD samples the word half a reference cycle later.
-
-## Present cut
-
-Calibration, lock detection, spreading and the sequencer are not in this cut. Out of reset the outputs are set as follows:
-
-- band and dac come from band_manual and dac_manual whatever the control bits say.
-- vco_en is asserted and hold is released on the first ref_clk edge after reset.
-- cal_done, cal_fail, lock and lol read 0, and the count field of status reads 0.
-- The MASH is cleared while hold is high.
+The MASH steps on the rising edge of ref_clk. Its input is the fraction of {ratio_int, ratio_frac} less the spread offset, and the borrow goes to the integer part. On the following falling edge the divider word is loaded as the integer part plus the MASH offset, which lies in -3..+4. The word is clamped to 0..31, so a bad ratio_int can never wrap it. The MMD samples the word half a reference cycle later. While the calibration counts the word is held at 16.
