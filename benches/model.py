@@ -1,0 +1,956 @@
+import resource
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from benches import ilfd as ilfd_bench
+from sarild import mash, mmd, model
+from sarild.ilfd import count_of, free_frequency, lock_state
+from sarild.measure import MeasureError, crossings, frequency, waveform
+from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdir
+
+PRESETS = ROOT / "benches" / "loop_presets.toml"
+RATIO_INT, RATIO_FRAC = 15, 0.96
+RATIO = 2 * (RATIO_INT + RATIO_FRAC)
+F_REF = 100e6
+KVCO_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
+MARGIN = 0.45                     # pump compliance at each rail
+VCO_STEP = 1 / (50 * 3.6e9)       # 50 steps a cycle at the top of the bank
+VCO_STOP = 12e-9
+VCO_SETTLE = 6e-9
+JITTER_STEP = 1 / (200 * 3.6e9)
+KICKS = 20
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 20e-12
+KICK_SPACING = 4.5e-9
+KICK_START = 8e-9
+BIAS_POINTS = 12
+DIVIDER_HZ = 1.6e9
+DIVIDER_STOP = 40e-9
+COUNT_HZ = 12.5e6                 # one calibration count at the VCO
+ROW_LOW_HZ, ROW_HIGH_HZ = 3.10e9, 3.30e9      # the ILFD rows' limits
+WORKERS = 2
+
+TOP = ROOT / "spice" / "sarild.spice"
+COIL_HENRY, COIL_Q, COIL_HZ = 1.2e-9, 10, 3.2e9   # the VCO tank coil of the top level
+SPREAD_DEPTH_LSB, SPREAD_STEP_LSB = 84111, 53    # register reset values
+SETTLE_CYCLES = 600
+MASH_CYCLES = 3000
+PLANNED_FILTER = (20e3, 100e-12, 2.2e-12, 10e3, 0.75e-12)
+
+
+def preset(name):
+    with open(PRESETS, "rb") as handle:
+        table = tomllib.load(handle)
+    if name not in table or "band" not in table[name] or "dac" not in table[name]:
+        raise MeasureError(f"{PRESETS.name} has no band and DAC code for {name}")
+    return int(table[name]["band"]), int(table[name]["dac"])
+
+
+def bits(code, prefix, names=None):
+    names = names or [f"{prefix}{bit}" for bit in range(4)]
+    return "\n".join(f"V{name} {name} 0 {{{(code >> bit) & 1}*vdd}}" for bit, name in enumerate(names))
+
+
+def folder_for(name):
+    path = workdir("model") / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+# BIAS BLOCK
+# Every block takes its reference from the bias block as built, so that the
+# references' own noise and their corner and temperature shifts reach it.
+DIODE_LOAD = """
+.subckt diode_load ib vss
+XD ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends diode_load
+"""
+BIAS_OUTPUTS = ("ib_vco", "ib_buf", "ib_ilfd", "ib_cml", "ib_cp")
+
+
+def bias_block(used):
+    """The bias block on vdd, with a diode load on each output that no block of the deck takes."""
+    lines = [DIODE_LOAD, "Ven en 0 {vdd}", "Xbias vdd 0 en " + " ".join(BIAS_OUTPUTS) + " bias"]
+    lines += [f"Xload_{name} {name} 0 diode_load" for name in BIAS_OUTPUTS if name not in used]
+    return "\n".join(lines)
+
+
+VCO_BIAS = bias_block(("ib_vco", "ib_buf"))
+
+
+# PUMP CURRENTS AND NOISE
+PUMP_DECK = DIODE_LOAD.replace("{", "{{").replace("}", "}}") + """
+Vddb vddb 0 {{vdd}}
+Vdd vdd 0 {{vdd}}
+Xbias vddb 0 vddb l_vco l_buf l_ilfd l_cml ib bias
+Xl1 l_vco 0 diode_load
+Xl2 l_buf 0 diode_load
+Xl3 l_ilfd 0 diode_load
+Xl4 l_cml 0 diode_load
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Xcp up upb dn dnb out ib vdd 0 cp
+Vsense out hold 0
+Vout hold 0 {level} ac 1
+Hsense sense 0 Vsense 1
+.control
+op
+let current = i(Vsense)
+echo "pump_current idle $&current"
+noise v(sense) Vout dec 4 1k 1g
+setplot noise1
+wrdata noise_idle.txt onoise_spectrum
+alter Vup dc={vdd}
+alter Vupb dc=0
+op
+let current = i(Vsense)
+echo "pump_current up $&current"
+noise v(sense) Vout dec 4 1k 1g
+setplot noise3
+wrdata noise_up.txt onoise_spectrum
+alter Vup dc=0
+alter Vupb dc={vdd}
+alter Vdn dc={vdd}
+alter Vdnb dc=0
+op
+let current = i(Vsense)
+echo "pump_current dn $&current"
+noise v(sense) Vout dec 4 1k 1g
+setplot noise5
+wrdata noise_dn.txt onoise_spectrum
+.endc
+"""
+
+
+def pump(vdd, level):
+    folder = folder_for("pump")
+    log = run(PUMP_DECK.format(vdd=vdd, level=level), "pump", folder)
+    currents = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["pump_current"] and len(words) == 3:
+            try:
+                currents[words[1]] = float(words[2])
+            except ValueError as error:
+                raise MeasureError(f"garbled pump line: {line}") from error
+    if set(currents) != {"idle", "up", "dn"}:
+        raise MeasureError(f"pump deck printed {sorted(currents)}, not idle, up and dn")
+    idle, up, down = currents["idle"], currents["up"], currents["dn"]
+
+    spectra = {}
+    for state in ("idle", "up", "dn"):
+        frequency, (density,) = read_wrdata(folder / f"noise_{state}.txt", 1)
+        spectra[state] = (frequency, density ** 2)
+    return {"i_offset": -idle, "icp_up": up - idle, "icp_dn": idle - down, "noise": spectra}
+
+
+# LOADED FILTER
+FILTER_DECK = """
+.include {top}
+Vvdd vdd 0 {{vdd}}
+Vhold hold 0 0
+Vhalf half 0 {{vdd/2}}
+Rbias in half 1g
+Iac 0 in dc 0 ac 1
+Xlpf in vctrl hold vdd 0 lpf
+Cw_vctrl vctrl 0 10f
+{bias}
+{band}
+Xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco
+Xtank tp tn vco_tank
+.control
+ac dec 10 1k 1g
+wrdata filter.txt v(in) v(vctrl)
+.endc
+"""
+
+
+def filter_response(r1, c1, c2, r3, c3, omega):
+    s = 1j * omega
+    branch1 = 1 / (r1 + 1 / (s * c1))
+    branch3 = 1 / (r3 + 1 / (s * c3))
+    z_in = 1 / (s * c2 + branch1 + branch3)
+    return z_in, 1 / (1 + s * r3 * c3)
+
+
+def fit_filter(frequency, v_in, v_ctrl):
+    """R1, C1, C2, R3, C3 of the loaded filter from the pump-node impedance and its transfer."""
+    omega = 2 * np.pi * np.asarray(frequency)
+    v_in, v_ctrl = np.asarray(v_in), np.asarray(v_ctrl)
+    if not (omega.size >= 20 and np.all(np.isfinite(v_in)) and np.all(np.abs(v_in) > 0)):
+        raise MeasureError("filter response is short or holds a zero")
+    measured = np.concatenate([np.log(v_in), np.log(v_ctrl / v_in)])
+
+    def residual(logs):
+        z_in, transfer = filter_response(*np.exp(logs), omega)
+        error = np.concatenate([np.log(z_in), np.log(transfer)]) - measured
+        return np.concatenate([error.real, np.angle(np.exp(1j * error.imag))])
+
+    fit = least_squares(residual, np.log(PLANNED_FILTER), x_scale=1.0, max_nfev=2000)
+    worst = np.max(np.abs(residual(fit.x)))
+    if not fit.success or worst > 0.1:
+        raise MeasureError(f"the filter does not fit a third-order network (worst residual {worst:.3f})")
+    return tuple(float(value) for value in np.exp(fit.x))
+
+
+def loaded_filter(vdd, band):
+    folder = folder_for("filter")
+    run(FILTER_DECK.format(top=TOP, bias=VCO_BIAS, band=bits(band, "band")), "filter", folder)
+    data = np.loadtxt(folder / "filter.txt", ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 6 or data.shape[0] < 20:
+        raise MeasureError(f"filter.txt holds {data.shape}, not an ac sweep of two nodes")
+    frequency = data[:, 0]
+    v_in = data[:, 1] + 1j * data[:, 2]
+    v_ctrl = data[:, 4] + 1j * data[:, 5]
+    return fit_filter(frequency, v_in, v_ctrl)
+
+
+# VCO BANK AND GAIN
+VCO_CORE = """
+.include {top}
+Vvdd vdd 0 {{vdd}}
+Vvctrl vctrl 0 {vctrl}
+{bias}
+{band}
+Xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco
+Xtank tp tn vco_tank
+Vbuf vddbuf 0 {{vdd}}
+Xbuf tp tn inj injn ib_buf vddbuf 0 vco_buf
+Cw_inj inj 0 10f
+Cw_injn injn 0 10f
+Cinj inj 0 {injection_load}
+Cdummy injn 0 {injection_load}
+"""
+INJECTION_LOAD = "30f"            # the ILFD injection gate and its dummy
+
+
+def vco_runs(vdd, band, runs):
+    """One transient a (band, vctrl) pair, all in one ngspice run; frequency and swing of each."""
+    folder = folder_for("vco")
+    lines = [VCO_CORE.format(top=TOP, bias=VCO_BIAS, vctrl=vdd / 2, band=bits(band, "band"),
+                             injection_load=INJECTION_LOAD),
+             "Ikick tp tn pulse(0 2m 10p 20p 20p 200p 1)",
+             ".option method=trap", ".control"]
+    for index, (code, vctrl) in enumerate(runs):
+        lines += [f"alter Vband{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(4)]
+        lines += [f"alter Vvctrl dc={vctrl}",
+                  f"tran {VCO_STEP:.4g} {VCO_STOP:.4g} 0 {VCO_STEP:.4g}",
+                  f"wrdata run{index}.txt v(tp)-v(tn) v(tp)+v(tn)"]
+    lines += [".endc"]
+    run("\n".join(lines), "vco", folder)
+    results = []
+    for index, (code, vctrl) in enumerate(runs):
+        time, (difference, total) = read_wrdata(folder / f"run{index}.txt", 2)
+        results.append(oscillation(time, difference, VCO_SETTLE)
+                       + drive_level(time, difference, total, VCO_SETTLE))
+    return results
+
+
+def oscillation(time, difference, settle):
+    edges = crossings(time, difference, 0.0)
+    edges = edges[edges >= settle]
+    late = np.abs(difference[time >= time[-1] - 2e-9]).max()
+    if edges.size < 10 or late < 0.1:
+        raise MeasureError(f"no steady oscillation ({edges.size} edges, {late:.3f} V late)")
+    return (edges.size - 1) / (edges[-1] - edges[0]), late
+
+
+def drive_level(time, difference, total, start):
+    """Single-ended amplitude and common mode of a differential swing after START.
+
+    The amplitude is a quarter of the difference's peak to peak, the common mode half the
+    mean of the sum.
+    """
+    time, difference = waveform(time, difference)
+    time, total = waveform(time, total)
+    late = time >= start
+    if np.count_nonzero(late) < 3:
+        raise MeasureError(f"no samples after {start:g} s for the drive level")
+    return float(np.ptp(difference[late]) / 4), float(np.mean(total[late]) / 2)
+
+
+# IMPULSE SENSITIVITY
+def kick_times(period):
+    """Kick starts about KICK_SPACING apart whose phases fill the cycle.
+
+    Each start moves on by a golden-ratio part of a period, so the phases spread evenly
+    even when the simulated period differs a little from PERIOD.
+    """
+    whole = np.floor(KICK_SPACING / period) * period
+    return KICK_START + np.arange(KICKS) * (whole + 0.6180339887 * period)
+
+
+def isf_run(vdd, band, vctrl, period):
+    folder = folder_for("isf")
+    starts = kick_times(period)
+    level = KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.6e} 0", f"{start + 1e-12:.6e} {level:.6g}",
+                   f"{start + KICK_WIDTH - 1e-12:.6e} {level:.6g}", f"{start + KICK_WIDTH:.6e} 0"]
+    stop = starts[-1] + KICK_SPACING + period
+    deck = "\n".join([
+        VCO_CORE.format(top=TOP, bias=VCO_BIAS, vctrl=vctrl, band=bits(band, "band"),
+                        injection_load=INJECTION_LOAD),
+        "Istart tp tn pulse(0 2m 10p 20p 20p 200p 1)",
+        f"Ikick tp tn pwl({' '.join(points)})",
+        ".option method=trap",
+        f".tran {JITTER_STEP:.4g} {stop:.4g} 0 {JITTER_STEP:.4g}",
+        ".control", "run", "wrdata isf.txt v(tp) v(tn) v(inj)-v(injn)", ".endc"])
+    run(deck, "isf", folder)
+    time, (plus, minus, buffered) = read_wrdata(folder / "isf.txt", 3)
+    return time, plus, minus, buffered, starts
+
+
+def phase_steps(time, difference, starts, width, settle=2e-9):
+    """Phase of each kick in the cycle (rad from the rising zero crossing) and the phase step (rad)."""
+    edges = crossings(time, difference, 0.0)
+    bounds = np.concatenate((starts, [time[-1]]))
+    phases, steps = [], []
+    for index, start in enumerate(starts):
+        before_low = bounds[index - 1] + settle if index else start - 4e-9
+        before = edges[(edges > before_low) & (edges < start)]
+        after = edges[(edges > start + settle) & (edges < bounds[index + 1])]
+        if before.size < 4 or after.size < 4:
+            raise MeasureError(f"kick {index}: too few cycles around it ({before.size}, {after.size})")
+        first = np.polyfit(np.arange(before.size), before, 1)
+        offset = np.searchsorted(edges, after[0]) - np.searchsorted(edges, before[0])
+        second = np.polyfit(np.arange(after.size) + offset, after, 1)
+        period = first[0]
+        centre = np.arange(offset, offset + after.size).mean()
+        shift = np.polyval(second, centre) - np.polyval(first, centre)
+        steps.append(-2 * np.pi * shift / period)
+        phases.append(2 * np.pi * (((start + width / 2) - before[-1]) / period % 1.0))
+    return np.array(phases), np.array(steps)
+
+
+def slew_at_crossings(time, value, level, start=0.0):
+    """Mean |dv/dt| at the rising and falling crossings of LEVEL after START."""
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    derivative = np.gradient(value, time)
+    slopes = []
+    for edge in ("rise", "fall"):
+        for at in crossings(time, value, level, edge):
+            slopes.append(abs(np.interp(at, time, derivative)))
+    if len(slopes) < 2:
+        raise MeasureError(f"{len(slopes)} crossings of {level:g} V, too few for a slew rate")
+    return float(np.mean(slopes))
+
+
+# DEVICE NOISE AT THE CYCLE'S BIAS POINTS
+def bias_points(time, plus, minus, start, stop, count=BIAS_POINTS):
+    """Tank voltages at COUNT even phases of the last whole cycle between START and STOP."""
+    keep = (time >= start) & (time <= stop)
+    edges = crossings(time[keep], (plus - minus)[keep], 0.0)
+    if edges.size < 2:
+        raise MeasureError("no whole cycle for the bias points")
+    first, last = edges[-2], edges[-1]
+    at = first + (last - first) * np.arange(count) / count
+    return (2 * np.pi * np.arange(count) / count, np.interp(at, time, plus), np.interp(at, time, minus))
+
+
+def vco_noise_run(vdd, band, vctrl, plus, minus):
+    """Differential short-circuit noise current into the tank at each bias point (A^2/Hz)."""
+    folder = folder_for("vco_noise")
+    # The coil is left out, because its series resistance shorted at low offsets would read
+    # as flicker. Its loss at the carrier is added from Q.
+    lines = ["Vvdd vdd 0 {vdd}", f"Vvctrl vctrl 0 {vctrl}", bias_block(("ib_vco",)), bits(band, "band"),
+             "Xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco",
+             "Vsp tp fp 0", "Vsn tn fn 0",
+             f"Vfp fp 0 {plus[0]} ac 1", f"Vfn fn 0 {minus[0]}",
+             "Hp sp 0 Vsp 0.5", "Hn sn 0 Vsn 0.5", ".control"]
+    for index, (high, low) in enumerate(zip(plus, minus)):
+        lines += [f"alter Vfp dc={high:.6f}", f"alter Vfn dc={low:.6f}",
+                  "noise v(sp,sn) Vfp dec 5 1k 10g",
+                  f"setplot noise{2 * index + 1}",
+                  f"wrdata point{index}.txt onoise_spectrum"]
+    lines += [".endc"]
+    run("\n".join(lines), "vco_noise", folder)
+    spectra = []
+    for index in range(len(plus)):
+        frequency, (density,) = read_wrdata(folder / f"point{index}.txt", 1)
+        spectra.append(density ** 2)
+    return frequency, np.array(spectra)
+
+
+# DIVIDER DELAY AND SLEW
+DIVIDER_DECK = """
+Vddm vddm 0 {{vdd}}
+Vddc vddc 0 {{vdd}}
+Vddd vddd 0 {{vdd}}
+Vsp sp 0 sin({cm} {amplitude} {f_in})
+Vsn sn 0 sin({cm} {minus} {f_in})
+Rsp sp inp 50
+Rsn sn inn 50
+Vvdd vdd 0 {{vdd}}
+{bias}
+Xconv inp inn to_dcc to_mmd ib_cml vddc 0 cml2cmos
+Cw_dcc to_dcc 0 15f
+Cw_mmd to_mmd 0 15f
+Xdcc to_dcc clk_out vddd 0 dcc
+Cload clk_out 0 100f
+Vr4 r4 0 {{1*vdd}}
+Vr3 r3 0 0
+Vr2 r2 0 0
+Vr1 r1 0 0
+Vr0 r0 0 0
+Xdiv to_mmd r4 r3 r2 r1 r0 div vddm 0 mmd
+Cw_div div 0 20f
+Cpfd div 0 5f
+.option method=trap
+.tran {step:.6e} {stop:.6e}
+.control
+run
+wrdata divider.txt v(inp)-v(inn) v(to_mmd) v(div)
+.endc
+"""
+
+
+def divider(vdd, amplitude, common_mode):
+    """Delay from the ILFD output crossing to div_clk (CML2CMOS and MMD), and the edge slews."""
+    folder = folder_for("divider")
+    period = 1 / DIVIDER_HZ
+    run(DIVIDER_DECK.format(bias=bias_block(("ib_cml",)), cm=common_mode, amplitude=amplitude,
+                            minus=-amplitude, f_in=DIVIDER_HZ,
+                            step=period / 50, stop=DIVIDER_STOP), "divider", folder)
+    time, (vin, to_mmd, div) = mmd.increasing(*read_wrdata(folder / "divider.txt", 3))
+    half = vdd / 2
+    late = time > DIVIDER_STOP / 2
+    div_edges = crossings(time[late], div[late], half)
+    if div_edges.size < 2:
+        raise MeasureError(f"the divider gave {div_edges.size} edges in the second half of the run")
+    lengths = np.diff(div_edges) * DIVIDER_HZ
+    if np.any(np.abs(lengths - 16) > 0.01):
+        raise MeasureError(f"div_clk periods of {lengths} input cycles, not 16")
+    clock_edges = crossings(time[late], to_mmd[late], half)
+    input_edges = crossings(time[late], vin[late], 0.0)
+    delay = (mmd.edge_delay(clock_edges, div_edges, period)
+             + mmd.edge_delay(input_edges, clock_edges[1:], period))
+    return {"delay": delay,
+            "slew_cml": slew_at_crossings(time, to_mmd, half, DIVIDER_STOP / 3),
+            "slew_div": slew_at_crossings(time, div, half, DIVIDER_STOP / 3)}
+
+
+# ILFD MAP AND COUNTS
+# The ILFD is driven as the ilfd bench drives it: the VCO buffer fed at the VCO's own
+# swing and common mode through half the tank's parallel resistance, the bias block as
+# built, and CML2CMOS as load. A count is read at the CML2CMOS output, and a code
+# counts locked when it gives the count of its input, as the calibration sees it.
+def ilfd_free_map(vdd, common, resistance):
+    folder = folder_for("ilfd_free")
+    run(ilfd_bench.free_deck(vdd, common, resistance), "ilfd_free", folder)
+    free = []
+    for code in range(16):
+        time, (difference,) = read_wrdata(folder / f"free{code:02d}.txt", 1)
+        try:
+            free.append(free_frequency(time, difference, ilfd_bench.FREE_NS * 1e-9 / 2, ilfd_bench.MIN_SWING))
+        except MeasureError:
+            free.append(float("nan"))
+    return np.array(free)
+
+
+def count_deck(vdd, probes, drive, settle=ilfd_bench.COUNT_SETTLE_NS * 1e-9, cycles=ilfd_bench.COUNTED):
+    """One run of each (code, input frequency) probe, SETTLE long before CYCLES output cycles."""
+    amplitude, common, resistance = drive
+    first = probes[0][1]
+    lines = [f".include {TOP}", ilfd_bench.SUPPLIES,
+             f"VSP sp 0 sin({common:.4f} {amplitude:.4f} {first:.6g})",
+             f"VSN sn 0 sin({common:.4f} {-amplitude:.4f} {first:.6g})",
+             f"RSP sp inp {resistance:.1f}", f"RSN sn inn {resistance:.1f}",
+             ilfd_bench.chain(probes[0][0]), ilfd_bench.KICK, ilfd_bench.HOLD,
+             ".option method=trap", ".control"]
+    for index, (code, f_in) in enumerate(probes):
+        step = 1 / (50 * f_in)
+        stop = settle + (cycles + 2) * 2 / f_in
+        lines += ilfd_bench.set_code(code, vdd)
+        lines += [f"alter @VSP[sin] = [ {common:.4f} {amplitude:.4f} {f_in:.6g} ]",
+                  f"alter @VSN[sin] = [ {common:.4f} {-amplitude:.4f} {f_in:.6g} ]",
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                  f"wrdata count{index:02d}.txt v(odcc) v(outp)-v(outn) v(sp)-v(sn)"]
+    return "\n".join(lines + [".endc"])
+
+
+def read_output(time, output, level, f_in, cycles):
+    """Frequency of the last CYCLES output cycles, or None when the output stops."""
+    time, output = waveform(time, output)
+    window = time >= time[-1] - cycles * 2 / f_in
+    try:
+        return frequency(time[window], output[window], level)
+    except MeasureError:
+        return None
+
+
+def counts_locked(f_out, f_in):
+    """Whether an output reads as the input halved, within half a calibration count.
+
+    The count's own bins are not used, because a row limit such as 3.30 GHz falls on a bin
+    edge, where a locked output reads either count.
+    """
+    return f_out is not None and abs(2 * f_out - f_in) < COUNT_HZ / 2
+
+
+def ilfd_counts(vdd, probes, drive, name):
+    """Count, whether it reads as locked, and output amplitude of each (code, frequency) probe."""
+    folder = folder_for(name)
+    run(count_deck(vdd, probes, drive), name, folder)
+    result = []
+    for index, (code, f_in) in enumerate(probes):
+        time, (output, difference, _) = read_wrdata(folder / f"count{index:02d}.txt", 3)
+        f_out = read_output(time, output, vdd / 2, f_in, ilfd_bench.COUNTED)
+        count = None if f_out is None else count_of(f_out, 2, COUNT_HZ)
+        late = time >= time[-1] - ilfd_bench.COUNTED * 2 / f_in
+        result.append((count, counts_locked(f_out, f_in), float(np.ptp(difference[late]) / 2)))
+    return result
+
+
+def ilfd_locks(vdd, probes, drive, name):
+    """The ilfd bench's lock judgement of each (code, frequency) probe, after its own settling."""
+    folder = folder_for(name)
+    run(count_deck(vdd, probes, drive, ilfd_bench.SETTLE_NS * 1e-9, ilfd_bench.JUDGED), name, folder)
+    states = []
+    for index in range(len(probes)):
+        time, (output, _, source) = read_wrdata(folder / f"count{index:02d}.txt", 3)
+        states.append(lock_state(time, output, source, ratio=2, cycles=ilfd_bench.JUDGED, level=vdd / 2,
+                                 rails=(0.0, vdd)))
+    return states
+
+
+def gaps(free, locked):
+    """Codes that tighten the window's bounds, one on each side of the locked codes.
+
+    Beyond the outermost locked code lies either a failing code, and then the live code
+    midway between them is returned where they are more than one code apart, or none,
+    and then the next live code outwards is returned.
+    """
+    live = [code for code in range(len(free)) if np.isfinite(free[code])]
+    between = []
+    for step in (1, -1):
+        held = [code for code in live if locked.get(code)]
+        if not held:
+            continue
+        edge = max(held) if step > 0 else min(held)
+        outside = [code for code in live if (code - edge) * step > 0]
+        failing = [code for code in outside if locked.get(code) is False]
+        if not failing:
+            if outside:
+                between.append(min(outside, key=lambda code: abs(code - edge)))
+            continue
+        beyond = min(failing) if step > 0 else max(failing)
+        inner = [code for code in outside if (beyond - code) * step > 0]
+        if inner:
+            between.append(inner[len(inner) // 2])
+    return sorted(set(between))
+
+
+def window_guess(free, f_in, below, above):
+    """Lowest and highest live code whose range, BELOW and ABOVE twice its free run, holds F_IN."""
+    inside = [code for code, value in enumerate(free)
+              if np.isfinite(value) and 2 * value - below <= f_in <= 2 * value + above]
+    if not inside:
+        raise MeasureError(f"no DAC code is expected to lock at {f_in / 1e9:.4f} GHz")
+    return min(inside), max(inside)
+
+
+def code_margins(free, observations):
+    """How far every code locks below and above twice its free-running frequency (Hz).
+
+    OBSERVATIONS holds (code, input frequency, counted locked) for live codes. On each
+    side a margin lies between the largest distance at which a code counted locked and
+    the smallest at which one did not. The middle of those bounds is taken, or the lower
+    bound when no code failed on that side. Returns (below, above).
+    """
+    margins = []
+    for side in (1, -1):
+        low, high = 0.0, np.inf
+        for code, f_in, counted in observations:
+            distance = side * (2 * free[code] - f_in)
+            if not np.isfinite(distance) or distance < 0:
+                continue
+            if counted:
+                low = max(low, distance)
+            else:
+                high = min(high, distance)
+        if low >= high:
+            raise MeasureError(f"DAC codes lock out of order: {observations}")
+        margins.append(float((low + high) / 2 if np.isfinite(high) else low))
+    return tuple(margins)
+
+
+# EDGE NOISE OF THE BUFFER, CONVERTER AND DIVIDER
+# Each stage sits at the bias point of its crossing: the CML stages with their inputs
+# balanced, the divider's output inverters held at their trip point through a large
+# inductor from their own output, with the input grounded for AC by a large capacitor.
+EDGE_NOISE_DECK = """
+Vddb vddb 0 {{vdd}}
+Vddc vddc 0 {{vdd}}
+Vddm vddm 0 {{vdd}}
+Vvdd vdd 0 {{vdd}}
+{bias}
+Vcm vcm 0 {cm} ac 1
+Xbuf vcm vcm inj injn ib_buf vddb 0 vco_buf
+Cinj inj 0 {injection_load}
+Cdummy injn 0 {injection_load}
+Vcmc vcmc 0 1.2
+Xconv vcmc vcmc to_dcc to_mmd ib_cml vddc 0 cml2cmos
+Cw_dcc to_dcc 0 15f
+Cw_mmd to_mmd 0 15f
+Cl_dcc to_dcc 0 {dcc_input}
+Cl_mmd to_mmd 0 {mmd_input}
+Xinv ia iy vddm 0 mmd_inv
+Linv iy ia 1k
+Cinv ia 0 1
+Cl_inv iy 0 5f
+Xdrive da dy vddm 0 mmd_drive
+Ldrive dy da 1k
+Cdrive da 0 1
+Cl_drive dy 0 25f
+.control
+noise v(inj,injn) Vcm dec 10 1k 20g
+setplot noise1
+wrdata buffer.txt onoise_spectrum
+noise v(to_mmd) Vcm dec 10 1k 20g
+setplot noise3
+wrdata converter.txt onoise_spectrum
+noise v(iy) Vcm dec 10 1k 20g
+setplot noise5
+wrdata inverter.txt onoise_spectrum
+noise v(dy) Vcm dec 10 1k 20g
+setplot noise7
+wrdata drive.txt onoise_spectrum
+.endc
+"""
+EDGE_STAGES = ("buffer", "converter", "inverter", "drive")
+
+
+def edge_noise(common_mode):
+    """rms output noise voltage of each stage at its crossing, over 1 kHz to 20 GHz."""
+    folder = folder_for("edge_noise")
+    run(EDGE_NOISE_DECK.format(bias=bias_block(("ib_buf", "ib_cml")), cm=common_mode,
+                               injection_load=INJECTION_LOAD, dcc_input="5f",
+                               mmd_input="5f"), "edge_noise", folder)
+    result = {}
+    for name in EDGE_STAGES:
+        frequency, (density,) = read_wrdata(folder / f"{name}.txt", 1)
+        result[name] = model.integrated_jitter(frequency, density ** 2, frequency[0], frequency[-1])
+    return result
+
+
+# FITTED LOOP
+def operating_point(vctrl, frequency, target):
+    """vctrl at which the preset band gives TARGET, and the local gain there (Hz/V)."""
+    order = np.argsort(vctrl)
+    vctrl, frequency = np.asarray(vctrl)[order], np.asarray(frequency)[order]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the preset band does not tune upward with vctrl")
+    if not frequency[0] <= target <= frequency[-1]:
+        at = vctrl[0] if target < frequency[0] else vctrl[-1]
+        print(f"the preset band does not reach {target / 1e9:.4f} GHz within "
+              f"{vctrl[0]:.2f} to {vctrl[-1]:.2f} V, so its end at {at:.2f} V is used", file=sys.stderr)
+    else:
+        at = float(np.interp(target, frequency, vctrl))
+    slopes = np.diff(frequency) / np.diff(vctrl)
+    middles = (vctrl[1:] + vctrl[:-1]) / 2
+    return at, float(np.interp(at, middles, slopes))
+
+
+def ilfd_plant_table(free, below, above, dead_locks):
+    """Free-running outputs and lock ranges at the VCO of every code, for the plant.
+
+    A code that does not oscillate gives no output when unlocked. It takes the range of
+    the nearest live code when DEAD_LOCKS says that a dead code counted locked, and no
+    range otherwise.
+    """
+    free = np.asarray(free, dtype=float)
+    live = np.nonzero(np.isfinite(free))[0]
+    if live.size == 0 or not (below > 0 and above > 0):
+        raise MeasureError("the plant needs a live code and positive lock margins")
+    outputs, lows, highs = [], [], []
+    for code, value in enumerate(free):
+        if np.isfinite(value):
+            centre = 2 * value
+            outputs.append(float(value))
+        else:
+            centre = 2 * free[live[np.argmin(np.abs(live - code))]] if dead_locks else None
+            outputs.append(1.0)
+        lows.append(float(centre - below) if centre else 1.0)
+        highs.append(float(centre + above) if centre else 1.0)
+    return outputs, lows, highs
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def spread_run(fit, operating_vctrl, vdd):
+    """Unlocked cycles and depth over one whole spread cycle, started in lock at the top."""
+    top = replace(fit, ratio=2 * (RATIO_INT + 1))
+    period = 2 * SPREAD_DEPTH_LSB // SPREAD_STEP_LSB + 2
+    cycles = SETTLE_CYCLES + period + 256
+    words = np.concatenate([np.full(SETTLE_CYCLES, RATIO_INT + 1.0),
+                            model.triangle_words(RATIO_INT + 1, SPREAD_DEPTH_LSB, SPREAD_STEP_LSB,
+                                                 cycles - SETTLE_CYCLES)])
+    point = model.lock_point(top)
+    errors, vctrl = model.simulate(top, point, cycles, words=2 * words)
+    reference = np.arange(cycles) / fit.f_ref
+    div_edges = errors + reference
+    spread = slice(SETTLE_CYCLES, SETTLE_CYCLES + period)
+    counts = model.window_counts(div_edges[SETTLE_CYCLES:], reference[SETTLE_CYCLES:])
+    unlocked = model.unlocked_cycles(counts)
+
+    # the pump leaves its compliance where vctrl runs outside the control range
+    level = operating_vctrl + vctrl[spread] - vctrl[SETTLE_CYCLES]
+    outside = int(np.count_nonzero((level < MARGIN) | (level > vdd - MARGIN)))
+    depth = model.spread_depth_pct(2 * words[spread], div_edges[spread])
+    return depth, unlocked + outside, float(level.min()), float(level.max())
+
+
+def mash_errors(fit):
+    """Detector errors with the MASH at 15.96, after the loop has settled."""
+    word = mash.fraction_word(RATIO_FRAC)
+    offsets = mash.offsets(word, SETTLE_CYCLES + MASH_CYCLES)
+    words = 2 * (RATIO_INT + offsets.astype(float))
+    errors, _ = model.simulate(fit, model.lock_point(fit), SETTLE_CYCLES + MASH_CYCLES, words=words)
+    return errors[SETTLE_CYCLES:], offsets, word
+
+
+def calibration(plant):
+    """calibrate() of the logic bench around PLANT; None with the reason when it cannot run."""
+    try:
+        from benches.logic import calibrate
+    except ImportError as error:
+        return None, f"the logic bench's calibrate() cannot be imported ({error})"
+    try:
+        return calibrate(plant, ratio_int=RATIO_INT, ratio_frac=RATIO_FRAC,
+                         folder=folder_for("calibration")), ""
+    except RuntimeError as error:
+        # the logic bench raises when a check of its run fails, which is a calibration that
+        # did not end in lock
+        if not str(error).startswith("calibration run failed"):
+            raise
+        print(error, file=sys.stderr)
+        return {"locked": 0, "band": "none", "dac": "none", "cycles": None}, ""
+
+
+def main():
+    spot = corner()
+    vdd = spot["vdd"]
+    temperature = spot["temp"] + 273.15
+    band, dac = preset(spot["name"])
+    target = RATIO * F_REF
+    print(f"model bench at {spot['name']}: {vdd} V, {spot['temp']} C; band {band} and DAC code {dac} "
+          f"from {PRESETS.name} [{spot['name']}]", file=sys.stderr)
+    failures = []
+
+    # VCO, PUMP AND FILTER
+    kvco_points = sorted({MARGIN, *KVCO_POINTS, round(vdd / 2, 4), round(vdd - MARGIN, 4)})
+    runs = [(code, round(vdd / 2, 4)) for code in range(16)]
+    runs += [(band, point) for point in kvco_points if point != round(vdd / 2, 4)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        bank = pool.submit(vco_runs, vdd, band, runs)
+        pump_result = pump(vdd, vdd / 2)
+        r1, c1, c2, r3, c3 = loaded_filter(vdd, band)
+        measured = bank.result()
+
+    band_hz = [measured[code][0] for code in range(16)]
+    tuning = {round(vdd / 2, 4): measured[band][0]}
+    tuning.update({point: result[0] for (code, point), result in zip(runs[16:], measured[16:])})
+    curve_v = np.array(sorted(tuning))
+    curve_f = np.array([tuning[point] for point in curve_v])
+    inside = (curve_v >= 0.6 - 1e-9) & (curve_v <= 1.2 + 1e-9)
+    kvco_mean = (curve_f[inside][-1] - curve_f[inside][0]) / (curve_v[inside][-1] - curve_v[inside][0])
+    operating_vctrl, kvco = operating_point(curve_v, curve_f, target)
+    local = np.diff(curve_f[inside]) / np.diff(curve_v[inside])
+    drive = (measured[band][2], measured[band][3], ilfd_bench.source_resistance())
+
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"kvco_mean_mhz_per_v = {kvco_mean / 1e6:.2f}")
+    print(f"kvco_local_min_mhz_per_v = {local.min() / 1e6:.2f}")
+    print(f"kvco_local_max_mhz_per_v = {local.max() / 1e6:.2f}")
+    print(f"operating_vctrl_v = {operating_vctrl:.4f}")
+    print(f"icp_up_ua = {pump_result['icp_up'] * 1e6:.2f}")
+    print(f"icp_dn_ua = {pump_result['icp_dn'] * 1e6:.2f}")
+    print(f"i_offset_ua = {pump_result['i_offset'] * 1e6:.2f}")
+    print(f"r1_kohm = {r1 / 1e3:.3f}")
+    print(f"c1_pf = {c1 * 1e12:.2f}")
+    print(f"c2_pf = {c2 * 1e12:.3f}")
+    print(f"r3_kohm = {r3 / 1e3:.3f}")
+    print(f"c3_pf = {c3 * 1e12:.3f}")
+    for code, value in enumerate(band_hz):
+        print(f"band{code:02d}_ghz = {value / 1e9:.4f}")
+    print(f"ilfd_drive_v = {drive[0]:.4f}")
+    print(f"ilfd_drive_common_v = {drive[1]:.4f}")
+    print(f"ilfd_source_ohm = {drive[2]:.1f}")
+    sys.stdout.flush()
+
+    # ISF AND ILFD MAP
+    period = 1 / np.interp(operating_vctrl, curve_v, curve_f)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        kicked = pool.submit(isf_run, vdd, band, operating_vctrl, period)
+        free = ilfd_free_map(vdd, drive[1], drive[2])
+        time, plus, minus, buffered, starts = kicked.result()
+    for code, value in enumerate(free):
+        if np.isfinite(value):
+            print(f"ilfd_free{code:02d}_ghz = {value / 1e9:.4f}")
+        else:
+            print(f"ILFD code {code} does not oscillate", file=sys.stderr)
+    sys.stdout.flush()
+    if not np.isfinite(free[dac]):
+        raise MeasureError(f"the preset DAC code {dac} does not oscillate")
+
+    # ILFD COUNTS, NOISE AT THE BIAS POINTS
+    # At 3.192 GHz the preset is counted with the two edges of the window it would give
+    # if it held just the rows, and one code beyond each. One more code on each side then
+    # narrows the bounds. The preset is judged at the rows' limits as the ilfd bench
+    # judges it, which takes longer than a count.
+    centre = 2 * free[dac]
+    first, last = window_guess(free, target, max(centre - ROW_LOW_HZ, 0.0), max(ROW_HIGH_HZ - centre, 0.0))
+    nearby = {dac} | {code for code in (first - 1, first, last, last + 1) if 0 <= code < 16}
+    probes = [(code, target) for code in sorted(nearby)]
+    bias_phase, bias_plus, bias_minus = bias_points(time, plus, minus, KICK_START - 3e-9, KICK_START)
+    common_mode = float(np.mean((plus + minus)[time < KICK_START]) / 2)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        counting = pool.submit(ilfd_counts, vdd, probes, drive, "ilfd_counts")
+        rows = ilfd_locks(vdd, [(dac, ROW_LOW_HZ), (dac, ROW_HIGH_HZ)], drive, "ilfd_rows")
+        noise_frequency, tank_noise = vco_noise_run(vdd, band, operating_vctrl, bias_plus, bias_minus)
+        stages = edge_noise(common_mode)
+        counts = dict(zip(sorted(nearby), counting.result()))
+        chain = pool.submit(divider, vdd, counts[dac][2], 1.2)
+        between = gaps(free, {code: result[1] for code, result in counts.items()})
+        if between:
+            counts.update(zip(between, ilfd_counts(vdd, [(code, target) for code in between], drive,
+                                                   "ilfd_counts_between")))
+        chain = chain.result()
+    print(f"delay_ps = {chain['delay'] * 1e12:.1f}")
+
+    for code in sorted(counts):
+        count, counted, amplitude = counts[code]
+        print(f"DAC code {code} at {target / 1e9:.4f} GHz: count {count}, "
+              f"{'locked' if counted else 'not locked'}, output {amplitude:.3f} V peak", file=sys.stderr)
+    for f_in, state in zip((ROW_LOW_HZ, ROW_HIGH_HZ), rows):
+        print(f"DAC code {dac} at {f_in / 1e9:.4f} GHz: locked {state.locked}, ratio {state.period_ratio:.5f}, "
+              f"drift {state.drift_deg:.2f} deg", file=sys.stderr)
+    observations = [(code, target, counts[code][1]) for code in sorted(counts) if np.isfinite(free[code])]
+    dead_locks = any(counts[code][1] for code in counts if not np.isfinite(free[code]))
+    below, above = code_margins(free, observations)
+    print(f"ilfd_row_low_locked = {int(rows[0].locked)}")
+    print(f"ilfd_row_high_locked = {int(rows[1].locked)}")
+    print(f"ilfd_margin_below_mhz = {below / 1e6:.1f}")
+    print(f"ilfd_margin_above_mhz = {above / 1e6:.1f}")
+    print(f"ilfd_lock_low_ghz = {(centre - below) / 1e9:.4f}")
+    print(f"ilfd_lock_high_ghz = {(centre + above) / 1e9:.4f}")
+    sys.stdout.flush()
+
+    # LOOP
+    fit = model.LoopFit(kvco=kvco, icp_up=pump_result["icp_up"], icp_dn=pump_result["icp_dn"],
+                        i_offset=pump_result["i_offset"], r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
+                        ratio=RATIO, delay=chain["delay"], f_ref=F_REF)
+    print(f"bandwidth_mhz = {model.bandwidth(fit) / 1e6:.3f}")
+    print(f"phase_margin_deg = {model.phase_margin(fit):.1f}")
+    print(f"lock_point_ps = {model.lock_point(fit) * 1e12:.1f}")
+    for name, gain in (("kvco_low", local.min()), ("kvco_high", local.max())):
+        other = replace(fit, kvco=gain)
+        print(f"at {name.replace('_', ' ')} {gain / 1e6:.1f} MHz/V: bandwidth {model.bandwidth(other) / 1e6:.3f} MHz, "
+              f"margin {model.phase_margin(other):.1f} deg", file=sys.stderr)
+
+    # JITTER, AN ESTIMATE FROM .NOISE, SLEW AND IMPULSE SENSITIVITY
+    grid = np.logspace(4, np.log10(50e6), 400)
+    phases, steps = phase_steps(time, plus - minus, starts, KICK_WIDTH)
+    order = np.argsort(phases)
+    sensitivity = np.interp(bias_phase, phases[order], steps[order] / KICK_CHARGE, period=2 * np.pi)
+    k_boltzmann = 1.380649e-23
+    coil_loss = 4 * k_boltzmann * temperature / (COIL_Q * 2 * np.pi * COIL_HZ * COIL_HENRY)
+    white = np.array([np.interp(np.log(COIL_HZ), np.log(noise_frequency), point) for point in tank_noise])
+    white = white + coil_loss
+    excess = np.array([np.interp(np.log(grid), np.log(noise_frequency), point) for point in tank_noise])
+    excess = np.maximum(excess - white[:, None] + coil_loss, 0)
+    vco_phase = model.oscillator_phase_psd(grid, sensitivity, white, excess)
+    f_vco = 1 / period
+    sigma = {"buffer": stages["buffer"] / slew_at_crossings(time, buffered, 0.0, KICK_START / 2),
+             "cml2cmos": stages["converter"] / chain["slew_cml"],
+             "mmd": np.hypot(stages["inverter"], stages["drive"]) / chain["slew_div"]}
+    f_out = f_vco / 2
+    pump_noise = model.pump_noise_at_pfd(fit, pump_result["noise"]["idle"][0],
+                                         pump_result["noise"]["idle"][1], pump_result["noise"]["up"][1],
+                                         pump_result["noise"]["dn"][1], grid)
+    r1_noise, r3_noise = model.resistor_noise_at_vctrl(fit, grid, temperature)
+    mash_psd_grid, mash_psd = model.sequence_psd(
+        mash.quantisation_phase(mash.offsets(mash.fraction_word(RATIO_FRAC), 1 << 17),
+                                mash.fraction_word(RATIO_FRAC), 1 / f_out)[1:], F_REF)
+    budget = model.jitter_budget(
+        fit, grid,
+        at_pfd={"reference": model.reference_time_psd(grid, F_REF), "pump": pump_noise,
+                "mmd": model.edge_jitter_psd(sigma["mmd"], F_REF, grid),
+                "mash": np.interp(grid, mash_psd_grid, mash_psd)},
+        at_vco={"vco": vco_phase / (2 * np.pi * f_vco) ** 2,
+                "buffer": model.edge_jitter_psd(sigma["buffer"], 2 * f_vco, grid),
+                "cml2cmos": model.edge_jitter_psd(sigma["cml2cmos"], 2 * f_out, grid)},
+        at_vctrl={"r1": r1_noise, "r3": r3_noise})
+    print(f"jitter_ps = {budget['total'] * 1e12:.3f}")
+    for name, value in budget.items():
+        if name != "total":
+            print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    print(f"vco_isf_rms_rad_per_fc = {np.sqrt(np.mean(sensitivity ** 2)) * 1e-15:.4f}")
+    print("jitter is an estimate: ngspice has no periodic noise, so device noise comes from .noise at "
+          "bias points, the VCO's from its impulse sensitivity, and the edges' from noise over slew; "
+          "the ILFD's own noise and the DCC are not included", file=sys.stderr)
+
+    # DETECTOR ERRORS WITH THE MASH
+    errors, _, _ = mash_errors(fit)
+    print(f"zero_cross_pct = {model.zero_cross_share(errors, model.lock_point(fit)) * 100:.2f}")
+    print(f"mash_error_min_ps = {errors.min() * 1e12:.1f}")
+    print(f"mash_error_max_ps = {errors.max() * 1e12:.1f}")
+
+    # SPREAD
+    depth, unlocked, low, high = spread_run(fit, operating_vctrl, vdd)
+    print(f"spread_depth_pct = {depth:.4f}")
+    print(f"spread_unlocked_cycles = {unlocked}")
+    print(f"spread_vctrl_low_v = {low:.3f}")
+    print(f"spread_vctrl_high_v = {high:.3f}")
+
+    # CALIBRATION AND COLD START
+    outputs, lows, highs = ilfd_plant_table(free, below, above, dead_locks)
+    plant = None
+    try:
+        from sarild.plant import Plant
+        plant = Plant(band_hz=band_hz, kvco=kvco, vctrl_low=MARGIN, vctrl_high=vdd - MARGIN, vdd=vdd,
+                      ilfd_free_hz=outputs, ilfd_lock_low_hz=lows, ilfd_lock_high_hz=highs, f_ref=F_REF,
+                      source=f"model bench at {spot['name']}: VCO bank, Kvco and the ILFD map measured in "
+                             f"this run; every code locks {below / 1e6:.0f} MHz below and {above / 1e6:.0f} MHz "
+                             f"above twice its free run, from the codes counted in this run")
+    except (ImportError, ValueError) as error:
+        failures.append(f"no plant for the calibration ({error})")
+    if plant is not None:
+        result, reason = calibration(plant)
+        if result is None:
+            failures.append(reason)
+        else:
+            print(f"cal_locked = {int(result['locked'])}")
+            print(f"cal_band = {result['band']}")
+            print(f"cal_dac = {result['dac']}")
+            print(f"calibration: cal_done {result.get('cal_done')}, cal_fail {result.get('cal_fail')}, "
+                  f"count {result.get('count')}, lock {result.get('lock')}", file=sys.stderr)
+            if result["locked"]:
+                print(f"cold_start_us = {result['cycles'] / F_REF * 1e6:.2f}")
+    if failures:
+        raise MeasureError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, ValueError) as error:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"cpu_s = {cpu_seconds():.1f}")

@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from sarild import mash
+from sarild.model import (LoopFit, bandwidth, closed_loop, edge_jitter_psd, integrated_jitter,
+                          jitter_budget, mash_time_psd, oscillator_phase_psd, phase_margin, sequence_psd,
+                          spread_depth_pct, triangle_words, unlocked_cycles, window_counts, worst,
+                          zero_cross_share)
+
+PLAN = LoopFit(kvco=100e6, icp_up=100e-6, icp_dn=100e-6, i_offset=12.5e-6, r1=20e3, c1=100e-12,
+               c2=2.2e-12, r3=10e3, c3=0.75e-12, ratio=32, delay=0.0)
+
+
+# INTEGRATION
+def test_tone_of_known_phase_modulation_integrates_to_its_rms():
+    rate = 100e6
+    time = np.arange(1 << 17) / rate
+    peak = 3e-12
+    tone = peak * np.sin(2 * np.pi * 1.37e6 * time)
+    f, psd = sequence_psd(tone, rate)
+    assert integrated_jitter(f, psd) == pytest.approx(peak / np.sqrt(2), rel=0.02)
+    assert integrated_jitter(f, psd, 2e6, 50e6) < 0.05 * peak
+
+
+def test_white_edge_jitter_integrates_to_its_share_of_the_band():
+    f = np.linspace(0, 50e6, 101)
+    psd = edge_jitter_psd(1e-12, 100e6, f)
+    assert integrated_jitter(f, psd, 0, 50e6) == pytest.approx(1e-12)
+    assert integrated_jitter(f, psd, 0, 12.5e6) == pytest.approx(0.5e-12)
+
+
+def test_garbled_spectrum_fails():
+    f = np.logspace(3, 9, 50)
+    with pytest.raises(ValueError):
+        integrated_jitter(f, np.full(50, np.nan))
+    with pytest.raises(ValueError):
+        integrated_jitter(f[:10], np.ones(10))
+    with pytest.raises(ValueError):
+        integrated_jitter(f[::-1], np.ones(50))
+    with pytest.raises(ValueError):
+        sequence_psd([1.0, 2.0], 1e6)
+
+
+def test_worst_pick_in_both_orders():
+    assert worst({"tt": 1.2, "ff_cold": 2.1}) == ("ff_cold", 2.1)
+    assert worst({"ff_cold": 2.1, "tt": 1.2}) == ("ff_cold", 2.1)
+    assert worst({"tt": 58.0, "ss_hot": 51.0}, larger_is_worse=False) == ("ss_hot", 51.0)
+    assert worst({"ss_hot": 51.0, "tt": 58.0}, larger_is_worse=False) == ("ss_hot", 51.0)
+    with pytest.raises(ValueError):
+        worst({})
+    with pytest.raises(ValueError):
+        worst({"tt": float("nan")})
+
+
+# LOOP
+def test_plan_loop_matches_the_architecture():
+    assert bandwidth(PLAN) == pytest.approx(0.92e6, rel=0.02)
+    assert phase_margin(PLAN) == pytest.approx(63, abs=1)
+    doubled = LoopFit(**{**PLAN.__dict__, "kvco": 200e6})
+    assert bandwidth(doubled) > 1.5 * bandwidth(PLAN)
+
+
+def test_closed_loop_passes_the_reference_and_rejects_the_vco_in_band():
+    low_pass, high_pass = closed_loop(PLAN, np.array([10e3, 40e6]))
+    assert abs(low_pass[0]) == pytest.approx(1, abs=0.01)
+    assert abs(high_pass[0]) < 0.01
+    assert abs(high_pass[1]) == pytest.approx(1, abs=0.05)
+
+
+def test_mash_sequence_matches_its_shaped_quantisation():
+    word = mash.fraction_word(0.96)
+    phase = mash.quantisation_phase(mash.offsets(word, 1 << 16), word, 625e-12)[1:]
+    f, psd = sequence_psd(phase, 100e6, 1 << 12)
+    band = (f > 5e6) & (f < 40e6)
+    ratio = psd[band] / mash_time_psd(f[band], 100e6, 625e-12)
+    assert np.median(ratio) == pytest.approx(1, rel=0.2)
+
+
+def test_vco_source_is_shaped_by_the_loop():
+    f = np.logspace(4, np.log10(50e6), 300)
+    white = oscillator_phase_psd(f, np.full(8, 1e13), np.full(8, 1e-22))
+    inside = jitter_budget(PLAN, f, at_vco={"vco": white / (2 * np.pi * 3.2e9) ** 2})
+    alone = integrated_jitter(f, white / (2 * np.pi * 3.2e9) ** 2)
+    assert inside["vco"] < 0.5 * alone
+    assert inside["total"] == pytest.approx(inside["vco"])
+
+
+# SPREAD AND LOCK DETECTION
+def test_triangle_spans_the_depth_at_31_5_khz():
+    words = triangle_words(16, 84111, 53, 3176)
+    assert words.max() == 16
+    assert 16 - words.min() == pytest.approx(84111 / 2 ** 20, abs=1e-9)
+    bottom = np.argmin(words)
+    assert 100e6 / (2 * bottom) == pytest.approx(31.5e3, rel=0.01)
+
+
+def test_spread_depth_of_a_known_ramp():
+    words = np.full(101, 32.0)
+    edges = np.cumsum(np.concatenate(([0.0], np.linspace(10e-9, 10.05e-9, 100))))
+    assert spread_depth_pct(words, edges) == pytest.approx(0.5 / 1.005, rel=1e-3)
+
+
+def test_lock_detector_holds_a_steady_count_and_drops_on_drift():
+    assert unlocked_cycles([256] * 12) == 0
+    assert unlocked_cycles([257, 256] * 6) == 256 * 7
+    assert unlocked_cycles([256] * 4 + [255] * 3 + [256] * 5) == 256 * 5
+    assert unlocked_cycles([256] * 8, locked=False) == 256 * 4
+
+
+def test_window_counts_of_a_slow_divider():
+    reference = np.arange(1025) * 10e-9
+    div_edges = np.arange(1100) * 10e-9 * 1.001
+    counts = window_counts(div_edges, reference)
+    assert list(counts[:2]) == [256, 255] or list(counts[:2]) == [256, 256]
+    assert counts.sum() == np.searchsorted(div_edges, reference[1024])
+
+
+def test_zero_cross_share_counts_the_far_side():
+    assert zero_cross_share([1e-9, -0.1e-9, 0.5e-9, 0.2e-9], 1e-9) == 0.25
+    assert zero_cross_share([-1e-9, 0.1e-9, -0.5e-9, 0.2e-9], -1e-9) == 0.5
+    with pytest.raises(ValueError):
+        zero_cross_share([], 1e-9)
