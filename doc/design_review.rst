@@ -3,8 +3,10 @@ Design review
 
 The plan was read before design work by reviewers who had no part in it, given only the requirements
 and the plan, each hunting one kind of fault: ordinary operation (O), limits, errors and mode changes
-(L), and budgets (B). A second reading of the plan added the cases R1 to R4. Each row names the test or
-run that covers it, or the part that will. A row marked "not built yet" stands in signoff/pending.
+(L), and budgets (B). A second reading of the plan added the cases R1 to R4. The first closed loop on
+transistors was then read by two more reviewers, one reading the circuits as a PLL designer and one
+reading the benches, measurements and tests, which gave T1 to T11. Each row names the test or run that
+covers it. A row whose fix is not met yet stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -20,90 +22,165 @@ run that covers it, or the part that will. A row marked "not built yet" stands i
        +5% the margin fell to 49.9 degrees, and at Kvco -30% and 1.71 V the crossover fell to 0.65 MHz.
      - high
      - Filter sized on the loaded network (R1 20 kohm, C1 100 pF, C2 2.2 pF, R3 10 kohm, C3 0.75 pF
-       with the varactors). Kvco held within +-10% by four offset-biased varactor segments.
-     - vco bench prints kvco_mhz_per_v and kvco_flatness_pct over 0.6 to 1.2 V. The bandwidth and
-       phase_margin rows need the model bench, not built yet (next issue).
+       with the varactors). Kvco held near 100 MHz/V by four offset-biased varactor segments.
+     - model bench: bandwidth_mhz and phase_margin_deg at every corner, from the filter's impedance
+       and the Kvco over 0.6 to 1.2 V measured in the same run; vco bench: kvco_flatness_pct.
    * - O2, B3
      - MASH 1-1-1 quantisation (625 ps quantum) passes up to 2.1 ps at the fast corner through the
        filter, against 0.4 ps first budgeted.
      - medium
      - Budget carries 1.8 ps for the MASH, the other sources share 1.0 ps.
-     - Jitter row with each source printed: model bench, not built yet.
+     - model bench: jitter_ps with each source printed (jitter_mash_ps and the others).
    * - O3, L2, B2
      - The search ends up to 58 MHz from target and down-spread adds 51 MHz of pull, beyond the
        varactor's reach at 1.71 V, so the pump leaves compliance at ss_hot.
      - high
      - Varactor tunes 3% within the pump's compliance (Kvco about 100 MHz/V). Search aims at the
        middle of the spread, then compares the final band with its neighbour over 512 cycles.
-     - vco bench: range and overlap measured only within 0.45 V to vdd - 0.45 V (vctrl_range_low_v,
-       vctrl_range_high_v). Calibration and spread_lock rows: model bench, not built yet.
+     - vco bench: range measured only within 0.45 V to vdd - 0.45 V; model bench: cal_locked and
+       spread_unlocked_cycles; logic bench: worst_offset case.
    * - O4, L1
      - A band where div_clk is 100.2 MHz reads 256, 257, 256, 257, so no run of equal counts forms.
        Where the varactor flattens, unlocked codes can step by under one count and read as a window.
      - high
      - Counts within +-1 belong to one window. DAC taps give every code a step of 3 counts or more.
-     - ilfd bench prints dac_step_mhz_min and dac_step_counts_min. The fractional count case is for the
-       logic bench, not built yet.
+     - logic bench: fractional_count case; ilfd bench: dac_step_mhz_min and dac_step_counts_min.
    * - O5, B5
      - Calibration took 184 us and lock detection 41 us against the 100 us cold-start stretch.
      - low
      - Sweeps start at the predicted code and stop once the window closes, with 16 settling cycles
        and 256-cycle lock windows (about 93 us).
-     - cold_start stretch row: model bench, not built yet.
+     - model bench: cold_start_us (stretch) from the RTL calibration run in Icarus.
    * - L3
      - The pump ran during calibration with hold only on vctrl, so the pump node sat at a rail and
        release stepped the VCO by 36 to 48 MHz.
      - high
      - hold resets the PFD and ties the pump node to a vdd/2 divider, so release leaves no step.
-     - pfdcp bench: hold_node_error_mv, pfd_pulses_in_hold and release_step_mv.
+     - pfdcp bench: hold_node_error_mv, pfd_pulses_in_hold and release_step_mv; logic bench: codes
+       change only while hold is high.
    * - L5
      - A slipped ILFD drives vctrl to a rail with only lol set, and a dead div_clk left the count
        handshake waiting for ever.
      - high
      - On lol the sequencer holds and repeats the DAC sweep (the whole calibration if that fails).
        Every count has a 512-cycle time-out that reads as no window.
-     - Logic bench cases for the ILFD slip and the dead div_clk, not built yet.
+     - logic bench: ilfd_slip and dead_divider cases.
    * - B4
      - The plan's CPU sum was 263 CPU-minutes, and the transistor loop 21 to 43 minutes a corner.
      - medium
      - The loop starts with 0.5 ns of phase error. Faults aim at short benches. The two-run form
        stands by for a corner over 30 minutes.
-     - loop bench prints settle_cpu_s and transistor_cpu_s at each corner, and the README records
-       them. The whole transistor loop costs about 3 CPU-seconds a simulated nanosecond, so the
-       bench uses the specification's two-run form.
+     - loop bench prints its CPU time at each corner, and the README records every bench's CPU time.
    * - R1
      - The lock detector compares each 256-cycle window on its own, so a frozen VCO at the spread's
-       low end reads 257.3 counts and never raises lol. A VCO stuck 20 MHz off, or a stopped VCO with
-       a free-running ILFD, also reads within 3 counts.
+       low end reads 257.3 counts and never raises lol.
      - high
-     - Lock detection must accumulate the div_clk minus ref_clk count across windows without
-       clearing it, declare lock when the total stays within 1 over four windows, and raise lol when
-       it moves by 3 since lock.
-     - Not built yet (lock detector and logic bench, next issue). The rule stands in signoff/pending.
+     - The detector accumulates div_clk minus 256 across windows without clearing, declares lock
+       when the total stays within 1 over four windows, and raises lol when it moves by 3 since lock.
+     - logic bench: frozen_vco case; the logic fault (a total cleared each window) must be caught.
    * - R2
-     - Calibration at -40 C and 1.71 V leaves about 10 MHz of control range for drift, while the
-       varactor threshold alone moves the VCO some 16 MHz over 165 C, so a chip that warms after
-       calibration loses lock. Every bench calibrates and runs at one temperature.
+     - Calibration at -40 C and 1.71 V leaves about 10 MHz of control range for drift, so a chip that
+       warms after calibration loses lock. Every bench calibrates and runs at one temperature.
      - high
-     - Budget the VCO drift at a fixed code and compensate it in the varactor segment biases, then
-       add a case that calibrates at each temperature extreme and holds lock at the other.
-     - vco bench prints drift_mhz at a fixed code and vctrl = vdd/2 between -40 and 125 C, and
-       drift_budget_mhz. The lower varactor taps now sit on two diode-connected nfets, so they
-       track the threshold, and the drift is inside its budget at every corner. The case that
-       calibrates at one extreme and holds lock at the other is listed in signoff/pending.
+     - Budget the VCO drift at a fixed code and hold it inside the reach from the calibrated vctrl.
+       The complementary core draws its tail from a reference that falls with temperature.
+     - vco bench: drift_mhz against drift_budget_mhz at every corner; logic bench: temperature cases
+       (calibrate at one extreme, hold lock at the other).
    * - R3
      - After a word change beyond the control range, lol repeats the DAC sweep at the same band,
        finds a window there and releases again, without end and without a flag.
      - high
      - After the sweep, compare its count with the target and run the whole calibration if they
-       differ by over 2 counts, or if lock does not follow release within 50 us. Set cal_fail if
-       that fails too.
-     - Not built yet (sequencer, next issue). The rule stands in signoff/pending.
+       differ by over 2 counts, or if lock does not follow release within 50 us.
+     - logic bench: new_ratio case.
    * - R4
-     - The ilfd bench calibrated at one input, where a code can sit centred by chance. The chip
-       calibrates to a held VCO up to about 22 MHz from target, with the window middle up to half a
-       DAC step off, so the range at the chip's code can miss 3.10 to 3.30 GHz.
+     - The ilfd bench calibrated at one input, where a code can sit centred by chance.
      - medium
      - The ilfd bench calibrates at the target and at target +-30 MHz, as the logic does, and prints
        the worst lock edges of the three.
      - ilfd bench: lock_low_ghz and lock_high_ghz are the worst of the three calibrations.
+   * - T1
+     - The settling run read its behavioural VCO, MMD delay and offset from committed tables and
+       halved ideally, so a moved VCO bank or a dead ILFD still read locked.
+     - high
+     - The loop bench fits the VCO with its buffer and ILFD load, the ILFD's lock at the preset code,
+       the CML2CMOS and MMD delay and the pump's currents in its own run. The preset table keeps
+       codes only. A failed ILFD probe fails the settling run.
+     - loop bench at every corner; tests/test_loop_bench.py: an edited VCO moves the fit;
+       tests/test_loopfit.py: ILFD probes that are 1.4% fast, dead or short of the rails fail.
+   * - T2
+     - The settling run judged lock about the mean of its own last 50 cycles, so a dead pump read
+       locked.
+     - high
+     - The lock point is predicted from the same run's pump currents, and the error must move from
+       0.5 ns away to within 20 ps of it.
+     - tests/test_lock.py: dead pump, steady drift, a lock point missed by 30 ps and a run started at
+       the lock point read unlocked; loop bench prints the predicted and measured lock points.
+   * - T3
+     - The ten cycles rounded each divider cycle to the nominal period, and a free-running ILFD 1.4%
+       fast passed with no loop action.
+     - high
+     - Each divider cycle must equal its word times the ILFD period measured in the same run within
+       0.1%, the ILFD edges two VCO cycles, the released slope below the held slope by half the
+       model's prediction, and vctrl must step as the error asks.
+     - tests/test_lock.py: a divider 1.4% fast, a divider one count short and an ILFD 1.4% fast read
+       wrong; loop bench at every corner.
+   * - T4
+     - The duty bench's settling check only printed, and a waveform cut between rows read as settled.
+     - medium
+     - The bench fails when the duty moves by more than 0.2 points between the last two windows, or
+       when the waveform ends before the stop time.
+     - tests/test_duty.py: a file cut between rows, a moving duty and a truncated waveform fail, and
+       swapped edges read as the inverse duty.
+   * - T5
+     - Rows met at tt stood pending as whole rows, so a regression at tt still passed CI.
+     - medium
+     - While a locked row is pending, signoff/sarild.toml holds it as a row of its own at each corner
+       where it is met.
+     - CI: ilfd_lock_low_met and ilfd_lock_high_met; lock_typical holds lock at tt.
+   * - T6
+     - The injection device's gate came from a PMOS follower one pfet Vgs above vtune, so at ss_hot it
+       sat at threshold and codes 0 to 10 did not oscillate.
+     - high
+     - The gate is biased from a diode-connected NMOS replica of the injection device whose source
+       sits at vtune, fed from the bias mirror, with its current returned by a matched sink.
+     - ilfd bench at every corner (free-running amplitude of every code) and at the crossings.
+   * - T7
+     - The DAC map sat high (code 2 of 15 at tt, no code at ff_cold) and its steps fell to 10 MHz.
+     - high
+     - Centre the map at tt and space the taps so that every step is 19 MHz (3 counts) or more at
+       every corner.
+     - ilfd bench prints calibrated_code and dac_step_mhz_min at every corner. The steps are not met
+       (doc/failures/ilfd-dac-steps.md) and stand in signoff/pending.
+   * - T8
+     - The VCO was an NMOS-only pair on two short pfet sources with half the swing, and the ilfd bench
+       drove the buffer with an ideal swing 1.2 to 1.5 times the real one.
+     - high
+     - Complementary cross-coupled pair under one long pfet tail, start shown at ss, 1.71 V, -40 C.
+       The ilfd bench measures the VCO's swing at its corner in the same run and drives the buffer
+       with it through the tank's impedance.
+     - vco bench at every corner and at the crossings; ilfd bench prints input_amp_v.
+   * - T9
+     - Bank steps were 1.6 to 2.4% against 1.4%, leaving too little reach for the spread and the
+       drift at ss_hot and ff_cold.
+     - high
+     - Sixteen codes of about 1.4%, drift budgeted from the measured tuning curve.
+     - vco bench: code_step_pct_min and _max, reach_up_mhz, reach_down_mhz and drift_budget_mhz;
+       model bench: cal_locked and spread_unlocked_cycles; logic bench: temperature cases.
+   * - T10
+     - A 12.5 uA offset sink gave 866 ps of static offset against MASH excursions of -1244 to +1231
+       ps, so 1 to 5% of cycles crossed zero and folded MASH noise into the band.
+     - medium
+     - The offset sink is a quarter of the dn sink, so the static offset is about 2 ns at every
+       corner.
+     - pfdcp bench: static_phase_offset_ps; model bench: the share of cycles that cross zero; spur
+       bench: reference_spur at every corner.
+   * - T11
+     - The ILFD was weak, its lock edges had no amplitude floor, and vtune, the widening coils' return,
+       rippled by 30 to 125 mV.
+     - high
+     - Lock is judged at the CML2CMOS output (exact halving, rail to rail). vtune is bypassed with
+       2.6 pF. A start-up loop gain of 2 at every code and corner was asked for.
+     - ilfd bench prints the free-running amplitude and loop gain of each code and the swing at each
+       lock edge. The loop gain of 2 is not met where the lock range is wide
+       (doc/failures/ilfd-start-margin-against-lock-range.md).

@@ -1,0 +1,88 @@
+# Crossings
+
+The signoff corners pair the slow process with heat and the fast process with cold. The specification's ranges (1.71 to 1.89 V, -40 to 125 C, and the PDK's resistor and capacitor corners) also allow the opposite pairings, and the passives can move against the transistors. Before the corners count as closed, each block's shortest bench is run once at four such crossings, which are defined in crossings/crossings.toml:
+
+| corner | process | vdd (V) | temp (C) | res and cap |
+|---|---|---|---|---|
+| ss_cold_low | ss | 1.71 | -40 | nominal |
+| ff_hot_low | ff | 1.71 | 125 | nominal |
+| ss_passives_low | ss | 1.80 | 27 | low |
+| ff_passives_high | ff | 1.80 | 27 | high |
+
+The configuration is kept out of signoff/, so CI does not run it.
+
+## Running
+
+`make crossings` runs every bench of crossings/crossings.toml at every corner, one run after another, with `signoff sim crossings/crossings.toml BENCH --corner CORNER`. BENCHES and CORNERS narrow the set (`make crossings BENCHES=ilfd`). Each signoff sim empties its bench's run folder, so the target copies every command.log to build/crossings/BENCH/CORNER/, next to signoff's own output and the run's CPU time, and prints a summary at the end.
+
+A run that prints figures and then fails is a result. It is recorded and the sweep goes on. The target fails only when a run stops before printing any figure. The ilfd bench starts three ngspice workers and the vco bench two, so we ran those with no other bench beside them. The vco runs were started after spice/vco.spice had been unchanged for 20 minutes, and the file did not change during them.
+
+Every figure below is from the schematic. The duty bench was run at one sample, without mismatch.
+
+## Limits
+
+The vco, ilfd and duty benches are read against the specification's rows:
+
+- vco: f_low_ghz at most 3.15, f_high_ghz at least 3.25, overlap_min_pct at least 0.25.
+- ilfd: lock_low_ghz at most 3.10, lock_high_ghz at least 3.30.
+- duty: duty_pct from 48 to 52.
+
+pfdcp and mmd have no row, so we read them against what the blocks are for:
+
+- pfdcp: static phase offset of 1.5 ns or more, beyond the MASH's largest excursion. No detector pulse in hold. The pump node in hold near vdd/2, which we read against the few millivolts of the signoff corners and the 39 mV that the failure note "Loop filter: pump node 39 mV low in hold" counted as a fault.
+- mmd: no period error over ratios 12 to 20 and a changing word.
+
+## Results
+
+lock_high_ghz = 3.325 is the end of the ilfd bench's search (25 MHz past the row), not an edge.
+
+| bench | crossing | key figures | verdict | run |
+|---|---|---|---|---|
+| vco | ss_cold_low | f_low 2.8542 GHz, f_high 3.5133 GHz, overlap 1.446 %, Kvco 120.8 MHz/V (flatness 28.5 %), cal_code 6 | pass | build/crossings/vco/ss_cold_low/command.log, 2026-12-21 |
+| vco | ff_hot_low | f_low 2.8402 GHz, f_high 3.5395 GHz, overlap 1.004 %, Kvco 100.5 MHz/V, cal_code 6 | pass | build/crossings/vco/ff_hot_low/command.log, 2026-12-21 |
+| vco | ss_passives_low | f_low 2.9559 GHz, f_high 3.5793 GHz, overlap 1.437 %, Kvco 102.6 MHz/V, drift 20.49 MHz against a budget of 20.76 | pass | build/crossings/vco/ss_passives_low/command.log, 2026-12-21 |
+| vco | ff_passives_high | f_low 2.7374 GHz, f_high 3.4625 GHz, overlap 1.168 %, Kvco 109.0 MHz/V, cal_code 4 | pass | build/crossings/vco/ff_passives_high/command.log, 2026-12-21 |
+| ilfd | ss_cold_low | no lock edges printed. 3 dead codes (0 to 2), loop gain 0.863 to 1.920, calibrated code 3. Code 2 locks at 3.1069 GHz and not at 3.1028 GHz | miss | build/crossings/ilfd/ss_cold_low/command.log, 2026-12-20 |
+| ilfd | ff_hot_low | lock_low 3.1524 GHz, lock_high 3.325 GHz, 6 dead codes (0 to 5), loop gain from 0.751, calibrated code 5, smallest DAC step 8.6 MHz (1.38 counts) | miss | build/crossings/ilfd/ff_hot_low/command.log, 2026-12-20 |
+| ilfd | ss_passives_low | no window at 3.162 GHz. Free-running 1655 to 1749 MHz over the DAC, smallest step 4.42 MHz (0.71 counts) | miss | build/crossings/ilfd/ss_passives_low/command.log, 2026-12-20 |
+| ilfd | ff_passives_high | lock_low 3.1117 GHz, lock_high 3.325 GHz, 10 dead codes (0 to 9), loop gain from 0.677, calibrated code 5 | miss | build/crossings/ilfd/ff_passives_high/command.log, 2026-12-20 |
+| pfdcp | ss_cold_low | up 90.49 uA, dn 97.92 uA (mismatch 8.29 %), offset 2622.5 ps, hold error 49.38 mV, 0 pulses in hold | miss | build/crossings/pfdcp/ss_cold_low/command.log, 2026-12-20 |
+| pfdcp | ff_hot_low | up 88.65 uA, dn 89.05 uA, offset 2483.1 ps, hold error 11.64 mV, 0 pulses in hold | pass | build/crossings/pfdcp/ff_hot_low/command.log, 2026-12-20 |
+| pfdcp | ss_passives_low | up 116.11 uA, dn 117.69 uA, offset 2441.1 ps, hold error 14.74 mV, 0 pulses in hold | pass | build/crossings/pfdcp/ss_passives_low/command.log, 2026-12-20 |
+| pfdcp | ff_passives_high | up 87.50 uA, dn 87.48 uA, offset 2446.2 ps, hold error 6.75 mV, 0 pulses in hold | pass | build/crossings/pfdcp/ff_passives_high/command.log, 2026-12-20 |
+| mmd | all four | no figure. The bench stops on a missing preset DAC code | bench stopped | build/crossings/mmd/CORNER/command.log, 2026-12-21 |
+| duty | all four | no figure. The bench stops on a missing preset DAC code | bench stopped | build/crossings/duty/CORNER/command.log, 2026-12-21 |
+
+The pump currents follow the resistor corner on purpose (ib_cp is set by a res_high_po branch), so 116 uA at low resistance and 87.5 uA at high resistance are expected.
+
+## Misses
+
+- ILFD at ss_cold_low. Codes 0 to 2 do not oscillate without injection (loop gain under 1). The calibration at 3.162 GHz picked code 1, one of them. It locked in the 60 ns probe, but not within the 25 ns hold at the start of its frequency sweep, and the bench stopped there ("the output is not locked at 3.1620 GHz, where the sweep starts"). The one edge it measured is also above the row, since code 2 locks at 3.1069 GHz and not at 3.1028 GHz.
+- ILFD at ff_hot_low. The lower edge is 3.1524 GHz against 3.10 GHz. Codes 0 to 5 are dead without injection, and the DAC steps fall to 8.6 MHz, under the 3 counts that the calibration needs.
+- ILFD at ss_passives_low. With the capacitors low, the free-running map (1655 to 1749 MHz) sits above the 1581 MHz that 3.162 GHz needs. Only codes 0 and 1 read near 252 counts there, so the calibration finds no run of three codes. Windows still form at 3.192 GHz (codes 0 to 3) and 3.222 GHz (codes 0 to 4).
+- ILFD at ff_passives_high. The lower edge is 3.1117 GHz against 3.10 GHz. Ten codes are dead without injection, and the lowest loop gain is 0.677.
+- Pump and filter at ss_cold_low. In hold the pump node sits 49.38 mV from vdd/2, beyond the 39 mV that was treated as a fault, and up and dn differ by 8.29 %. The static offset (2.62 ns) and the absence of pulses in hold still meet their rules. The log does not show the cause.
+
+Note that three of the four ILFD misses share one pattern. Where the core is weak (ss_cold_low, ff_hot_low and ff_passives_high), the lower codes stop oscillating on their own and the lower lock edge moves up. At ss_passives_low the core is strong (loop gain from 1.218) and the map is too high instead.
+
+## Benches that stopped
+
+The mmd and duty benches take the ILFD's DAC code from benches/loop_presets.toml, which holds codes for tt, ss_hot and ff_cold only. At every crossing both stop before any figure (mmd with a traceback ending in `MeasureError: benches/loop_presets.toml has no 4-bit DAC code for corner ss_cold_low`). They need a code for each crossing, named after the ilfd run that chose it.
+
+To see what the blocks would do, we ran both benches once more in a copy of the tree, with the calibrated codes of the ilfd runs above added to the copy's preset table (3, 5, 1 and 5, the last at ss_passives_low taken from the window at 3.192 GHz). The logs are in build/crossings/preset_copy/.
+
+- duty at ss_passives_low, code 1: duty_pct 50.84 (48.0 at the input), which meets the row at this one sample.
+- At ss_cold_low, ff_hot_low and ff_passives_high, both benches stopped because the ILFD at the calibrated code does not run without injection (0.062, 0.005 and 0.000 V differential peak). Both benches set their drive from the free-running ILFD.
+- mmd at ss_passives_low, code 1: the 80 ns prelude had not finished when signoff's 30-minute time-out ended the run.
+
+## CPU time
+
+CPU seconds of each run, from the shell's timer around signoff sim (ngspice included):
+
+| bench | ss_cold_low | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| vco | 156 | 177 | 186 | 166 |
+| ilfd | 819 | 871 | 326 | 1236 |
+| pfdcp | 116 | 119 | 123 | 122 |
+| mmd | 1 | 1 | 1 | 1 |
+| duty | 1 | 1 | 1 | 1 |
