@@ -128,7 +128,7 @@ def mash_phase(divs, after=RESET_END):
 
     The cycle lengths, in nominal periods of the divider's input, must run
     through the reset word 16 into the MASH words from the cleared state. That
-    names the word of each cycle, and a miscounted or missing edge raises. The
+    names the word of each cycle, and a miscounted or missing edge fails lock. The
     lengths themselves are checked against the measured ILFD period elsewhere.
     The phase is taken about the MASH's long-run mean, so the corrected error
     is the loop's own phase error. Returns (edges, words, phase, first MASH edge).
@@ -148,6 +148,12 @@ def mash_phase(divs, after=RESET_END):
         for skip in range(RESET_WORDS):
             if np.array_equal(lengths, expected[skip:skip + lengths.size]):
                 matches.append((bare, skip, expected))
+    # Clean edges that fit no word sequence are the divider's own fault, so
+    # they fail lock. A sequence that fits two ways is a run too short to tell.
+    if not matches:
+        raise LoopFailure(
+            f"divider cycle lengths {lengths[:16].tolist()} match the logic's words "
+            f"{words[:16].tolist()} no way, after reset words 16 and up to three bare words {RATIO_INT}")
     if len(matches) != 1:
         raise spice.SimulationError(
             f"divider cycle lengths {lengths[:16].tolist()} match the logic's words "
@@ -304,9 +310,10 @@ def plot(folder, corner, transistor, lock_point):
     plt.close(figure)
 
 
-def unlocked(reason, cpu):
+def unlocked(reason, cpu, settled=None):
     print(f"loop fails: {reason}")
-    print("settle_locked = 0")
+    if settled is None:
+        print("settle_locked = 0")
     for name, value in cpu.items():
         print(f"{name} = {value:.0f}")
     print("locked = 0")
@@ -372,21 +379,28 @@ def main():
         (time, vectors, reversals), cpu["transistor_cpu_s"] = ten_future.result()
 
         # A missed start is repeated once, with the reference moved by the miss.
-        missed = missed_start(time, vectors, vdd, release, params["lock_point"])
-        if missed is not None:
-            print(f"start missed by {missed * 1e12:.0f} ps, ten cycles repeated")
-            delay += missed
-            (time, vectors, reversals), again = timed(transistor_run, folder, image, preset, vco["v0"],
-                                                      delay, stop, release, "loop")
-            cpu["transistor_cpu_s"] += again
-        start_miss = start_error(time, vectors, vdd, release) - params["lock_point"] - STEP_ERROR
+        failure = None
+        try:
+            missed = missed_start(time, vectors, vdd, release, params["lock_point"])
+            if missed is not None:
+                print(f"start missed by {missed * 1e12:.0f} ps, ten cycles repeated")
+                delay += missed
+                (time, vectors, reversals), again = timed(transistor_run, folder, image, preset, vco["v0"],
+                                                          delay, stop, release, "loop")
+                cpu["transistor_cpu_s"] += again
+            start_miss = start_error(time, vectors, vdd, release) - params["lock_point"] - STEP_ERROR
+        except LoopFailure as error:
+            failure = error
 
     for name, value in settled.items():
         print(f"settle_{name} = {value}")
-    try:
-        figures, traces = ten_cycles(time, vectors, vdd, release, params, held_ilfd)
-    except LoopFailure as error:
-        unlocked(error, cpu)
+    if failure is None:
+        try:
+            figures, traces = ten_cycles(time, vectors, vdd, release, params, held_ilfd)
+        except LoopFailure as error:
+            failure = error
+    if failure is not None:
+        unlocked(failure, cpu, settled)
         return
     for name, value in figures.items():
         print(f"transistor_{name} = {value:.6g}")

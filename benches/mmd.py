@@ -1,24 +1,31 @@
-"""The ILFD drives CML2CMOS and the multi-modulus divider at one corner."""
+"""The ILFD drives CML2CMOS and the multi-modulus divider at one corner, with the ratio through kit buffers."""
 
 import numpy as np
 
-from benches.duty import VCO_HZ, dac_code, free_running, ilfd_source
-from sarild import mmd
+from benches.duty import dac_code, ilfd_source
+from benches.loop_behavioural import BRIDGE_EDGE, RATIO_FRAC, RATIO_INT, REF_PERIOD, TARGET_HZ
+from sarild import mash, mmd
 from sarild.measure import MeasureError, crossings
-from sarild.spice import corner, read_wrdata, run, workdir
+from sarild.spice import corner, kit_cells, read_wrdata, run, workdir
 
-STEP = 1 / VCO_HZ / 50
+INPUT_PERIOD = 2 / TARGET_HZ  # the ILFD halves the loop's VCO
+STEP = 1 / TARGET_HZ / 50
 SOURCE_OHMS = 50
 LOAD = "20f"  # PFD input and route
 TOLERANCE = 10e-12
 GUARD = 0.5e-9
+LOCK_TOLERANCE = 1e-3
 
 START_RATIO = 16
 PRELUDE = 80e-9  # the ILFD locks within about 50 ns
-CHANGE_AFTER_EDGE = 5e-9  # the falling edge of a locked reference
-BIT_EDGE = 50e-12
 STATIC = [12] * 3 + [15] * 3 + [16] * 3 + [17] * 3 + [20] * 3
 MASH_LIKE = [13, 20, 16, 14, 19, 15, 16, 12, 17, 20, 16]
+CHANGE_BEFORE_EDGE = 2e-9
+
+# The loop's words reach the divider on the falling edge of ref_clk, and in
+# lock div_clk follows ref_clk by the pump's static offset.
+LOCK_OFFSET = 2.4e-9
+MASH_WORDS = 20
 
 SPEED_RATIO = 12
 SPEED_START, SPEED_STEP, SPEED_TOP = 1.6e9, 0.4e9, 6.4e9
@@ -26,30 +33,46 @@ SPEED_STEPS = 2
 SPEED_PERIODS = 8
 
 
+def loop_words():
+    """The logic's words from its cleared MASH, a bare integer word first."""
+    return [RATIO_INT] + (RATIO_INT + mash.offsets(RATIO_FRAC, MASH_WORDS)).tolist()
+
+
 def bit_sources(change_times, ratios):
-    """PWL sources for ratio[4:0] that hold RATIOS[0] and step at each change time."""
+    """ratio[4:0] as the logic drives them: bridge ramps into one kit buf_2 a bit."""
     lines = []
     for bit in range(5):
         points = [(0.0, (ratios[0] >> bit) & 1)]
         for time, ratio in zip(change_times, ratios[1:]):
             level = (ratio >> bit) & 1
             if level != points[-1][1]:
-                points += [(time, points[-1][1]), (time + BIT_EDGE, level)]
+                points += [(time, points[-1][1]), (time + BRIDGE_EDGE, level)]
         text = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
-        lines.append(f"vr{bit} r{bit} 0 pwl({text})")
+        lines.append(f"vr{bit} ri{bit} 0 pwl({text})")
+        lines.append(f"xbuf{bit} ri{bit} 0 0 vddb vddb r{bit} sky130_fd_sc_hd__buf_2")
     return "\n".join(lines)
 
 
-def divider_deck(code, injection_hz, stop, change_times, ratios):
+def divider_deck(cells, code, stop, change_times, ratios):
     return f"""
-{ilfd_source(code, injection_hz)}
+.include {cells}
+{ilfd_source(code, TARGET_HZ)}
 * CONVERTER AND DIVIDER
 vddm vddm 0 {{vdd}}
 vddc vddc 0 {{vdd}}
+vddb vddb 0 {{vdd}}
 xconv ilfd_p ilfd_n to_dcc to_mmd ib_cml vddc 0 cml2cmos
 cdcc to_dcc 0 20f
 cw_mmd to_mmd 0 15f
 {bit_sources(change_times, ratios)}
+* START
+* The ILFD starts balanced, so CML2CMOS sits mid-rail at the operating
+* point. Every TSPC stage of the chain then conducts, and a cell whose p is
+* low closes an odd ring (next q = not q) that the operating point never
+* settles. A switch holds the divider's input low until 0.5 ns.
+vhold hold 0 pwl(0 1 0.5n 1 0.501n 0)
+shold to_mmd 0 hold 0 start_switch
+.model start_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)
 xdiv to_mmd r4 r3 r2 r1 r0 out vddm 0 mmd
 cout out 0 {LOAD}
 .option method=trap
@@ -62,19 +85,30 @@ wrdata divider.txt v(out) v(to_mmd) vin i(vddm) i(vddc)
 """
 
 
-def simulate(folder, name, code, injection_hz, stop, change_times, ratios):
-    run(divider_deck(code, injection_hz, stop, change_times, ratios), name, folder)
+def simulate(folder, name, code, stop, change_times, ratios):
+    cells = kit_cells(folder=folder)
+    run(divider_deck(cells, code, stop, change_times, ratios), name, folder)
     return mmd.increasing(*read_wrdata(folder / "divider.txt", 5))
 
 
-def schedule(last_edge, sequence, period):
-    """Change times, 5 ns after each expected edge, and the edge that ends the last period."""
+def schedule(last_edge, late, loop, period):
+    """Change times of the words LATE and then LOOP, and the edge that ends the last period.
+
+    Each word of LATE changes CHANGE_BEFORE_EDGE ahead of the edge that loads
+    it. The words of LOOP change every reference period, on the falling edges
+    of a reference that leads the divider by LOCK_OFFSET where LOOP starts.
+    """
     changes = []
     edge, ratio = last_edge, START_RATIO
-    for following in sequence:
-        changes.append(edge + CHANGE_AFTER_EDGE)
+    for word in late:
         edge += ratio * period
-        ratio = following
+        changes.append(edge - CHANGE_BEFORE_EDGE)
+        ratio = word
+    first = edge + ratio * period - LOCK_OFFSET - REF_PERIOD / 2
+    for index, word in enumerate(loop):
+        changes.append(first + index * REF_PERIOD)
+        edge += ratio * period
+        ratio = word
     return np.array(changes), edge + ratio * period
 
 
@@ -128,13 +162,14 @@ def main():
     folder = workdir("mmd")
     half = spot["vdd"] / 2
     code = dac_code(spot["name"])
-    print(f"ILFD DAC code {code} from benches/loop_presets.toml [{spot['name']}]")
-    free = free_running(folder, code)[0]
-    period = 1 / free
-    print(f"ilfd_free_ghz = {free / 1e9:.4f}")
+    period = INPUT_PERIOD
+    print(f"ILFD DAC code {code} from benches/loop_presets.toml [{spot['name']}], injected at {TARGET_HZ / 1e9:.3f} GHz")
 
     # EDGE PHASE AT THE START RATIO
-    time, values = simulate(folder, "prelude", code, 2 * free, PRELUDE, [], [START_RATIO])
+    time, values = simulate(folder, "prelude", code, PRELUDE, [], [START_RATIO])
+    clock_edges = crossings(time, values[1], half)
+    clock = mmd.clock_period(clock_edges[clock_edges > PRELUDE / 2], period, LOCK_TOLERANCE)
+    print(f"input_ghz = {1 / clock / 1e9:.4f}")
     edges = crossings(time, values[0], half)
     if edges.size < 3:
         raise MeasureError("the divider gave fewer than three edges in the prelude")
@@ -143,11 +178,13 @@ def main():
         raise MeasureError("the divider had not settled at the start ratio in the prelude")
     last_edge = edges[-1]
 
-    # STATIC AND MASH-LIKE RATIOS
-    sequence = STATIC + MASH_LIKE
-    changes, final_edge = schedule(last_edge, sequence, period)
+    # STATIC, MASH-LIKE AND LOOP WORDS
+    late = STATIC + MASH_LIKE
+    loop = loop_words()
+    sequence = late + loop
+    changes, final_edge = schedule(last_edge, late, loop, period)
     stop = final_edge + 2e-9
-    time, values = simulate(folder, "divider", code, 2 * free, stop, changes, [START_RATIO] + sequence)
+    time, values = simulate(folder, "divider", code, stop, changes, [START_RATIO] + sequence)
     out, to_mmd, vin, mmd_supply, conv_supply = values
     edges = crossings(time, out, half)
     edges = edges[edges > last_edge - GUARD]
@@ -160,10 +197,11 @@ def main():
     for ratio, length in zip(expected, lengths):
         if abs(length - ratio) * period > TOLERANCE:
             print(f"period of ratio {ratio} measured {length:.3f} input cycles")
+    after = mmd.changes_after_edges(edges, changes[len(late):])
 
     # CURRENTS OVER THE STATIC 16 BLOCK
-    block = [index for index, ratio in enumerate(expected) if ratio == 16]
-    start, stop_block = edges[block[0]], edges[block[-1] + 1]
+    first = 1 + STATIC.index(16)
+    start, stop_block = edges[first], edges[first + STATIC.count(16)]
     mmd_ma = mean_current(time, mmd_supply, start, stop_block) * 1e3
     conv_ma = mean_current(time, conv_supply, start, stop_block) * 1e3
 
@@ -175,6 +213,8 @@ def main():
     conv_delay = mmd.edge_delay(input_edges, clock_edges[1:], period)
 
     print(f"ratio_errors = {errors}")
+    print(f"loop_change_after_edge_min_ns = {after.min() * 1e9:.3f}")
+    print(f"loop_change_after_edge_max_ns = {after.max() * 1e9:.3f}")
     print(f"mmd_current_ma = {mmd_ma:.4f}")
     print(f"cml2cmos_current_ma = {conv_ma:.4f}")
     swing = np.ptp(vin[window]) / 2

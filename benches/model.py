@@ -403,6 +403,13 @@ Vr3 r3 0 0
 Vr2 r2 0 0
 Vr1 r1 0 0
 Vr0 r0 0 0
+* The sources start balanced, so CML2CMOS sits mid-rail at the operating
+* point, where every TSPC stage of the chain conducts and a cell with p low
+* closes an odd ring that never settles. A switch holds the input low
+* until 0.5 ns.
+Vhold hold 0 pwl(0 1 0.5n 1 0.501n 0)
+Shold to_mmd 0 hold 0 start_switch
+.model start_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)
 Xdiv to_mmd r4 r3 r2 r1 r0 div vddm 0 mmd
 Cw_div div 0 20f
 Cpfd div 0 5f

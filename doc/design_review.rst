@@ -137,7 +137,9 @@ covers it. A row whose fix is not met yet stands in signoff/pending with its rea
      - medium
      - While a locked row is pending, signoff/sarild.toml holds it as a row of its own at each corner
        where it is met.
-     - CI: ilfd_lock_low_met and ilfd_lock_high_met; lock_typical holds lock at tt.
+     - CI: ilfd_lock_low_met, ilfd_lock_high_met, lock_corners_met and model_agreement_met stood in
+       signoff/sarild.toml while their rows were pending at a corner, and each was dropped once its
+       row was met at tt, ss_hot and ff_cold; lock_typical holds lock at tt.
    * - T6
      - The injection device's gate came from a PMOS follower one pfet Vgs above vtune, so at ss_hot it
        sat at threshold and codes 0 to 10 did not oscillate.

@@ -75,3 +75,26 @@ def edge_delay(input_edges, output_edges, input_period):
     if np.ptp(delays) > input_period / 4:
         raise MeasureError(f"delays spread over {np.ptp(delays):g} s")
     return float(np.mean(delays))
+
+
+def changes_after_edges(edges, change_times):
+    """Time from the last of EDGES before each change to the change itself."""
+    edges = _edges(edges, 1)
+    change_times = np.asarray(change_times, dtype=float)
+    if change_times.ndim != 1 or change_times.size == 0 or not np.all(np.isfinite(change_times)):
+        raise MeasureError("need finite change times")
+    index = np.searchsorted(edges, change_times) - 1
+    if np.any(index < 0):
+        raise MeasureError("a ratio change comes before every edge")
+    return change_times - edges[index]
+
+
+def clock_period(edges, expected, tolerance):
+    """Mean period of EDGES, which must lie within the fraction TOLERANCE of EXPECTED."""
+    edges = _edges(edges, 3)
+    if not expected > 0 or not tolerance > 0:
+        raise MeasureError("expected period and tolerance must be positive")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    if abs(period / expected - 1) > tolerance:
+        raise MeasureError(f"clock period {period:g} s where {expected:g} s was due")
+    return float(period)

@@ -99,6 +99,21 @@ XMT4N sc clkb sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XMT4P sc clki sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback gate
 .ends mmd_dff
 
+* LATCH
+* Transparent while clk is low, so q follows d until the rising clock edge
+* and holds it while clk is high.
+.subckt mmd_latch clk d q vdd vss
+Xck1 clk clkb vdd vss mmd_inv
+Xck2 clkb clki vdd vss mmd_inv
+XMT1N d clkb ma vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input gate
+XMT1P d clki ma vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ input gate
+Xm1 ma mb vdd vss mmd_inv
+Xm2 mb mc vdd vss mmd_inv
+XMT2N mc clki ma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback gate
+XMT2P mc clkb ma vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback gate
+Xo mb q vdd vss mmd_inv
+.ends mmd_latch
+
 * 2/3 CELL
 * fo = q, next q = not (q or (mo and p)), next mo = q and modin.
 * mo is high for one input cycle per output cycle, and the cell swallows
@@ -146,9 +161,15 @@ Xa2 ratio2 en d2 vdd vss mmd_and2
 Xa3 ratio3 ratio4 d3 vdd vss mmd_and2
 
 * RATIO REGISTER
-* Loaded on the rising edge of mo1. The first cell decides one input cycle
-* later and the last cell about eight cycles later, all with the new word.
-Xr0 mo1 d0 p0 vdd vss mmd_dff
+* Every bit is taken at the rising edge of mo1. The first cell decides one
+* input cycle later and the last cell about eight cycles later, all with
+* the new word.
+* Bit 0 passes a latch that is open while mo1 is low, because a flip-flop
+* output settles too late for the first cell. At ss_hot p0 fell 260 ps after
+* mo1 and the cell's AOI stage could not recharge before the next input
+* edge, so a falling bit 0 still swallowed a cycle. The first cell reads p0
+* only while mo1 is high, when the latch holds.
+Xr0 mo1 d0 p0 vdd vss mmd_latch
 Xr1 mo1 d1 p1 vdd vss mmd_dff
 Xr2 mo1 d2 p2 vdd vss mmd_dff
 Xr3 mo1 d3 p3 vdd vss mmd_dff

@@ -37,9 +37,9 @@ def test_constant_delay_survives_the_correction():
     assert np.allclose((edges - phase) - (base - reference), 300e-12, atol=1e-15)
 
 
-def test_missing_edge_raises():
+def test_missing_edge_fails_lock():
     edges = np.delete(divider_edges(), 9)
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(behavioural.LoopFailure, match="no way"):
         loop.mash_phase(edges)
 
 
@@ -51,6 +51,62 @@ def test_short_run_that_matches_two_ways_raises():
 def test_dead_divider_reads_as_a_design_failure():
     with pytest.raises(behavioural.LoopFailure, match="does not run"):
         loop.mash_phase(np.array([1e-9, 2e-9]))
+
+
+def recorded_edges(name):
+    """Divider edges with the cycle lengths of a recorded run in tests/cases/."""
+    lengths = np.loadtxt(ROOT / "tests" / "cases" / name, dtype=int)
+    return 20e-9 + PERIOD * np.concatenate(([0], np.cumsum(lengths)))
+
+
+def test_divider_on_wrong_words_reads_as_a_lock_failure():
+    with pytest.raises(behavioural.LoopFailure) as failure:
+        loop.mash_phase(recorded_edges("mmd_ss_hot_loop_lengths.txt"))
+    message = str(failure.value)
+    assert "[16, 16, 16, 15, 15, 15, 19, 15, 17, 15, 17, 17]" in message
+    assert "[15, 15, 18, 15, 16, 15, 17, 16, 16, 15, 17, 15" in message
+
+
+def bench_without_simulation(monkeypatch, tmp_path, div_clk):
+    """loop.main() on a canned held run whose divider edges are DIV_CLK; the fits are stand-ins."""
+    stop = 200e-9
+    time = np.arange(0, stop, 5e-12)
+    refs = loop.NOMINAL_DELAY + loop.REF_PERIOD * np.arange(20)
+    _, ref_clk = square(refs[refs < stop], stop)
+    vectors = {"v(ref_clk)": ref_clk, "v(div_clk)": div_clk(time)}
+    for name in ("v(xchip.tp)", "v(xchip.tn)", "v(xchip.ilfd_p)", "v(xchip.ilfd_n)", "v(xchip.clk_mmd)"):
+        vectors[name] = np.zeros(time.size)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop, "compile_ctrl", lambda folder, top: tmp_path / "image.vvp")
+    monkeypatch.setattr(loop, "fit_vco", lambda folder, preset, vdd: {
+        "points": [0.9], "frequencies": [3.19e9], "v0": 0.9, "kvco": 110e6})
+    monkeypatch.setattr(loop, "transistor_run", lambda *args: (time, vectors, 0))
+    monkeypatch.setattr(loop, "probe_figures", lambda *args: {"held_hz": 3.19e9, "period_ratio": 2.0})
+    monkeypatch.setattr(loop, "preset_voltage", lambda params: 0.9)
+    monkeypatch.setattr(loop, "fit_pump", lambda folder, settling, vdd: {})
+    monkeypatch.setattr(loop, "fit_filter", lambda folder, preset, settling: {})
+    monkeypatch.setattr(loop, "assemble", lambda *args: {"lock_point": 2.4e-9})
+    monkeypatch.setattr(loop, "print_fits", lambda params: None)
+    loop.main()
+
+
+def test_bench_prints_locked_0_for_wrong_words(monkeypatch, tmp_path, capsys):
+    edges = recorded_edges("mmd_ss_hot_loop_lengths.txt")
+    bench_without_simulation(monkeypatch, tmp_path, lambda time: square(edges, time[-1] + 5e-12)[1])
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-1] == "locked = 0"
+    assert any("15, 15, 15, 19, 15, 17" in line and "no way" in line for line in printed)
+
+
+def test_bench_still_fails_on_a_garbled_divider_trace(monkeypatch, tmp_path):
+    edges = recorded_edges("mmd_ss_hot_loop_lengths.txt")
+
+    def garbled(time):
+        value = square(edges, time[-1] + 5e-12)[1]
+        return np.where(time > 90e-9, np.nan, value)
+
+    with pytest.raises(measure.MeasureError):
+        bench_without_simulation(monkeypatch, tmp_path, garbled)
 
 
 # PLACEMENT FROM THE HELD RUN

@@ -1,8 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from benches import mmd as bench
 from sarild.measure import MeasureError
-from sarild.mmd import edge_delay, increasing, ratio_at_edges, ratio_errors
+from sarild.mmd import (changes_after_edges, clock_period, edge_delay, increasing, ratio_at_edges,
+                        ratio_errors)
+
+ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 625e-12
 TOLERANCE = 10e-12
@@ -97,3 +103,76 @@ def test_repeated_times_are_dropped():
 def test_backward_time_fails():
     with pytest.raises(MeasureError):
         increasing([0.0, 2.0, 1.0], np.array([[0.0, 1.0, 2.0]]))
+
+
+# LOOP-TIMED WORDS
+
+def test_change_after_the_last_edge_before_it():
+    edges = np.array([0.0, 10e-9, 20e-9])
+    after = changes_after_edges(edges, [2.6e-9, 17e-9, 21e-9])
+    assert after == pytest.approx([2.6e-9, 7e-9, 1e-9])
+
+
+def test_change_before_every_edge_fails():
+    with pytest.raises(MeasureError):
+        changes_after_edges([5e-9, 15e-9], [2e-9])
+    with pytest.raises(MeasureError):
+        changes_after_edges([5e-9, 15e-9], [np.nan])
+
+
+def test_clock_period_known_answer_and_wrong_rates():
+    edges = 1e-9 + PERIOD * np.arange(40)
+    assert clock_period(edges, PERIOD, 1e-3) == pytest.approx(PERIOD)
+    with pytest.raises(MeasureError):
+        clock_period(1e-9 + 2 * PERIOD * np.arange(40), PERIOD, 1e-3)
+    with pytest.raises(MeasureError):
+        clock_period(1e-9 + 0.99 * PERIOD * np.arange(40), PERIOD, 1e-3)
+    with pytest.raises(MeasureError):
+        clock_period(edges[:2], PERIOD, 1e-3)
+
+
+def test_recorded_loop_lengths_fail_where_bit_0_falls():
+    lengths = np.loadtxt(ROOT / "tests" / "cases" / "mmd_ss_hot_loop_lengths.txt", dtype=int)
+    words = [16, 16, 16, 15] + bench.loop_words()[:lengths.size - 4]
+    count, measured = ratio_errors(edges_for(lengths), words, PERIOD, TOLERANCE)
+    wrong = np.nonzero(np.rint(measured) != words)[0]
+    falls = [index for index in range(1, len(words)) if words[index - 1] & 1 and not words[index] & 1]
+    assert count == 3
+    assert wrong.tolist() == falls == [6, 8, 11]
+
+
+def loop_schedule():
+    late = [12, 20, 16]
+    loop = bench.loop_words()
+    changes, final = bench.schedule(50e-9, late, loop, PERIOD)
+    ratios = [bench.START_RATIO] + late + loop
+    edges = 50e-9 + PERIOD * np.concatenate(([0], np.cumsum(ratios)))
+    return late, changes, final, ratios, edges
+
+
+def test_loop_words_follow_the_cleared_mash():
+    assert bench.loop_words()[:12] == [15, 15, 18, 15, 16, 15, 17, 16, 16, 15, 17, 15]
+
+
+def test_late_words_change_ahead_of_their_edge():
+    late, changes, final, ratios, edges = loop_schedule()
+    assert final == pytest.approx(edges[-1], abs=1e-15)
+    assert edges[1:len(late) + 1] - changes[:len(late)] == pytest.approx([bench.CHANGE_BEFORE_EDGE] * len(late))
+    assert list(ratio_at_edges(edges[:-1], changes, ratios, bench.GUARD)) == ratios
+
+
+def test_loop_words_change_on_reference_falling_edges():
+    late, changes, final, ratios, edges = loop_schedule()
+    loop_changes = changes[len(late):]
+    assert np.diff(loop_changes) == pytest.approx(bench.REF_PERIOD)
+    first_load = edges[len(late) + 1]
+    assert first_load - loop_changes[0] == pytest.approx(bench.LOCK_OFFSET + bench.REF_PERIOD / 2)
+    after = changes_after_edges(edges, loop_changes)
+    assert after.min() > 1.5e-9 and after.max() < 5e-9
+
+
+def test_every_ratio_bit_passes_a_kit_buffer():
+    text = bench.bit_sources([10e-9], [16, 15])
+    for bit in range(5):
+        assert f"xbuf{bit} ri{bit} 0 0 vddb vddb r{bit} sky130_fd_sc_hd__buf_2" in text
+    assert f"1.000000e-08 {{1*vdd}} {10e-9 + bench.BRIDGE_EDGE:.6e} {{0*vdd}}" in text

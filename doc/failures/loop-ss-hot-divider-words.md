@@ -22,3 +22,13 @@ that takes bit 0), and it was not traced further here. The MMD bench's recorded 
 error at ss_hot with a changing word, so the word timing of the two benches should be compared first.
 The loop bench has no fix for this, and the loop stays unjudged at ss_hot until the divider takes its
 words there.
+
+## Resolution
+
+The cause was the ratio register's bit 0, which at ss_hot reached the first 2/3 cell after it had
+evaluated. Bit 0 now passes a latch (see "MMD: a falling ratio bit 0 taken one cycle late at
+ss_hot"). The loop bench then locked at ss_hot: the ten cycles on transistors followed the logic's
+words with a largest deviation of 0.0035 % from word times the ILFD period, and step_error_pct was
+13.06 (loop bench, schematic, `signoff sim signoff/sarild.toml loop --corner ss_hot`, 2026-12-21).
+A divider whose clean edges fit no word sequence now fails lock with its figures printed, where it
+stopped the bench before.
