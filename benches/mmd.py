@@ -9,7 +9,7 @@ from sarild.measure import MeasureError, crossings
 from sarild.spice import corner, kit_cells, read_wrdata, run, workdir
 
 INPUT_PERIOD = 2 / TARGET_HZ  # the ILFD halves the loop's VCO
-STEP = 1 / TARGET_HZ / 50
+STEP = INPUT_PERIOD / 50  # 50 points a period of the divider input, as in the speed deck
 SOURCE_OHMS = 50
 LOAD = "20f"  # PFD input and route
 TOLERANCE = 10e-12
@@ -18,18 +18,18 @@ LOCK_TOLERANCE = 1e-3
 
 START_RATIO = 16
 PRELUDE = 80e-9  # the ILFD locks within about 50 ns
-STATIC = [12] * 3 + [15] * 3 + [16] * 3 + [17] * 3 + [20] * 3
+STATIC = [12, 15, 16, 16, 16, 17, 20]  # each end of the range; the 16s carry the current reading
 MASH_LIKE = [13, 20, 16, 14, 19, 15, 16, 12, 17, 20, 16]
 CHANGE_BEFORE_EDGE = 2e-9
 
 # The loop's words reach the divider on the falling edge of ref_clk, and in
 # lock div_clk follows ref_clk by the pump's static offset.
 LOCK_OFFSET = 2.4e-9
-MASH_WORDS = 20
+MASH_WORDS = 12  # the first twelve hold three falls of bit 0
 
 SPEED_RATIO = 12
-SPEED_START, SPEED_STEP, SPEED_TOP = 1.6e9, 0.4e9, 6.4e9
-SPEED_STEPS = 2
+SPEED_START, SPEED_STEP, SPEED_TOP = 1.6e9, 0.8e9, 6.4e9
+SPEED_STEPS = 3  # bisections, to 0.1 GHz
 SPEED_PERIODS = 8
 
 
@@ -138,7 +138,12 @@ rsn sn inn {SOURCE_OHMS}
 xconv inp inn to_dcc to_mmd ib_cml vdd 0 cml2cmos
 cdcc to_dcc 0 20f
 cw_mmd to_mmd 0 15f
-xdiv to_mmd 0 {{vdd}} {{vdd}} 0 0 out vddm 0 mmd
+* Ratio 12 on the supply and ground. The input is held low until 0.5 ns, as
+* in the divider deck, so that the operating point settles.
+vhold hold 0 pwl(0 1 0.5n 1 0.501n 0)
+shold to_mmd 0 hold 0 start_switch
+.model start_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)
+xdiv to_mmd 0 vddm vddm 0 0 out vddm 0 mmd
 cout out 0 {LOAD}
 .option method=trap
 .tran {period / 50:.4e} {stop:.4e}

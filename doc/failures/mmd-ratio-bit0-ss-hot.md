@@ -41,3 +41,13 @@ at ss_hot. With the flip-flop the same decks settled, since p0 there is a stored
 benches now hold the divider's input low through a switch until 0.5 ns. The loop's placing deck
 reached its operating point without it: at ss_hot in the loop bench, and at tt and ff_cold in runs
 by hand of that deck to 1 ns (9 and 16 CPU-seconds).
+
+## Bench fault found on the way: two ratio bits left floating
+
+The mmd bench's speed deck tied ratio bits 3 and 2 to a node written `{vdd}`. In an instance's node
+list ngspice reads that as a node name, not the supply parameter, so both bits floated (ngspice
+warned of a singular matrix at node {vdd}) and the speed figure was read at no defined ratio. The
+deck now ties them to the divider's supply, and the same input hold as the divider deck was added.
+Run by hand at ss_hot with the bits tied, ratio 12 divides at 1.6 and 2.0 GHz, gives no output edge
+at 2.1 and 2.4 GHz, and divides by 18 at 3.2 GHz, so the bench's mmd_max_input_ghz of 2.00 at ss_hot
+(mmd bench, schematic, 2026-12-21) is the divider's own limit, 25 % above its 1.596 GHz input.
