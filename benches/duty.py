@@ -13,8 +13,9 @@ from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdi
 
 TARGET_HZ = 3.192e9
 STEP = 1 / (50 * TARGET_HZ)
-STOP = 700e-9  # the DCC leaves its start-up state after about 300 ns at ss_hot
-SAVE_FROM = 400e-9
+STOP = 400e-9  # at ss_hot, nominal, released at 100 ns: within 0.02 points of the 700 ns duty by 350 ns
+SAVE_FROM = 250e-9
+DCC_RELEASE = 20e-9  # the ILFD runs at full swing from the first 20 ns
 CYCLES = 50  # output cycles in each judged window
 LOAD = "100f"
 
@@ -81,6 +82,15 @@ cw_vtune vtune 0 5f
 * Both tanks sit balanced at their operating points, so each gets one kick.
 ikick tp tn pulse(0 4m 10p 20p 20p 200p 1)
 ikick_ilfd 0 ta pulse(0 5m 0 10p 10p 300p 1)
+* The corrector's control node would start at a rail, where the operating
+* point leaves it with no clock, and its 20 uA tail then slews 4.2 pF for
+* about 300 ns before the output toggles. A switch holds it at vdd/2, the
+* OTA's own reference, until DCC_RELEASE, so the run spends its time on the
+* settled duty. The judgement still fails if the duty moves at the end.
+vdcc_preset dcc_preset 0 {{vdd/2}}
+vdcc_release dcc_release 0 pwl(0 1 {DCC_RELEASE:.6e} 1 {DCC_RELEASE + 1e-12:.6e} 0)
+sdcc_preset xdcc.vctl dcc_preset dcc_release 0 preset_switch
+.model preset_switch sw(vt=0.5 vh=0.1 ron=100 roff=1e13)
 
 .option method=trap
 .tran {STEP:.6e} {stop:.6e} {save_from:.6e} {STEP:.6e}

@@ -173,7 +173,7 @@ covers it. A row whose fix is not met yet stands in signoff/pending with its rea
      - A 12.5 uA offset sink gave 866 ps of static offset against MASH excursions of -1244 to +1231
        ps, so 1 to 5% of cycles crossed zero and folded MASH noise into the band.
      - medium
-     - The offset sink is a quarter of the dn sink, so the static offset is about 2 ns at every
+     - The offset sink is a quarter of the dn sink, so the static offset is about 2.4 ns at every
        corner.
      - pfdcp bench: static_phase_offset_ps; model bench: the share of cycles that cross zero; spur
        bench: reference_spur at every corner.
