@@ -75,6 +75,18 @@ To see what the blocks would do, we ran both benches once more in a copy of the 
 - At ss_cold_low, ff_hot_low and ff_passives_high, both benches stopped because the ILFD at the calibrated code does not run without injection (0.062, 0.005 and 0.000 V differential peak). Both benches set their drive from the free-running ILFD.
 - mmd at ss_passives_low, code 1: the 80 ns prelude had not finished when signoff's 30-minute time-out ended the run.
 
+### Since then
+
+benches/loop_presets.toml now holds a band and DAC code for each crossing, named after the vco and
+ilfd runs above, so neither bench stops for a missing code. The mmd bench has changed too: it now
+injects the ILFD at 3.192 GHz instead of at twice its free-running frequency, which needed the ILFD
+to start alone, drives the loop's own words, and its speed deck ties all ratio bits (see "MMD: a
+falling ratio bit 0 taken one cycle late at ss_hot"). The duty bench now starts the DCC's control
+node at vdd/2 and stops at 400 ns (see "CI over its 200 CPU-minutes"). Neither bench has run at the
+crossings since these changes. Two sweeps started on 2026-12-21 were stopped before they recorded a
+result: the first because the mmd bench changed under it, the second so that CI's CPU time could be
+read without it. Both benches stay in signoff/pending under crossings.
+
 ## CPU time
 
 CPU seconds of each run, from the shell's timer around signoff sim (ngspice included):

@@ -31,3 +31,13 @@ at ss_hot with the switch opened at 100 ns, the duty was within 0.02 points of t
 50.66 % by 350 ns. The ten samples at ss_hot then read 50.30 to 51.06 % (50.31 to 51.06 % with the
 700 ns run) at 145 to 173 CPU-seconds a sample (duty bench, schematic,
 `signoff sim signoff/sarild.toml duty --corner ss_hot --samples 10`, 2026-12-21).
+
+## Result
+
+`bash .ci/run` on a clean clone of commit 2068e59 (empty HOME, 8 cores, 2026-12-21, nothing else
+running) ended green in 45 minutes and 194.7 CPU-minutes, 5.3 under the limit. The margin is thin:
+the same benches at the same corner read 5 to 15 % apart over the three runs of this day (the ilfd
+bench at ss_hot 1021, 1096 and 1140 CPU-seconds; the vco bench at tt 208, 243 and 228), so the next
+bench added to CI needs time found elsewhere first. The next cuts in view are the ilfd bench's
+calibration probes, which read every code of a window 10 to 13 codes wide at each of three
+frequencies, and the model bench, which runs twice at each corner.
