@@ -82,10 +82,29 @@ ilfd runs above, so neither bench stops for a missing code. The mmd bench has ch
 injects the ILFD at 3.192 GHz instead of at twice its free-running frequency, which needed the ILFD
 to start alone, drives the loop's own words, and its speed deck ties all ratio bits (see "MMD: a
 falling ratio bit 0 taken one cycle late at ss_hot"). The duty bench now starts the DCC's control
-node at vdd/2 and stops at 400 ns (see "CI over its 200 CPU-minutes"). Neither bench has run at the
-crossings since these changes. Two sweeps started on 2026-12-21 were stopped before they recorded a
-result: the first because the mmd bench changed under it, the second so that CI's CPU time could be
-read without it. Both benches stay in signoff/pending under crossings.
+node at vdd/2 and stops at 400 ns (see "CI over its 200 CPU-minutes").
+
+`make crossings BENCHES=duty` and `make crossings BENCHES=mmd` then ran side by side on commit
+676858f (2026-12-21, 06:33 UTC on), one sample each, no mismatch:
+
+| bench | crossing | key figures | verdict | run |
+|---|---|---|---|---|
+| duty | ss_cold_low | band 6, DAC 3: VCO 3.1890 GHz, ILFD locked (ratio 2.00000, drift 0.013 deg, 0.370 V differential peak), duty 44.61 % in, 50.97 % out | pass | build/crossings/duty/ss_cold_low/command.log |
+| duty | ff_hot_low | band 6, DAC 5: VCO 3.1953 GHz, ILFD locked (0.771 V), duty 49.91 % in, 50.56 % out | pass | build/crossings/duty/ff_hot_low/command.log |
+| duty | ss_passives_low | band 9, DAC 1: VCO 3.1688 GHz, ILFD not locked (period ratio 1.95288, drift 424 deg); the bench fails on a duty that still moves (35.65 % then 30.72 %) | miss | build/crossings/duty/ss_passives_low/command.log |
+| duty | ff_passives_high | band 4, DAC 5: VCO 3.1953 GHz, ILFD locked (0.361 V), duty 48.54 % in, 50.70 % out | pass | build/crossings/duty/ff_passives_high/command.log |
+| mmd | ss_cold_low | DAC 3: no period error over ratios 12 to 20, jumps and the loop's words; delay 450.5 ps; ratio 12 divides up to 1.80 GHz | pass, with 12 % of speed margin | build/crossings/mmd/ss_cold_low/command.log |
+| mmd | ff_hot_low | DAC 5: no period error; delay 319.9 ps; ratio 12 divides up to 2.70 GHz | pass | build/crossings/mmd/ff_hot_low/command.log |
+| mmd | ss_passives_low | DAC 1: no figure. The ILFD did not lock to the 3.192 GHz injection (its output ran at 1.652 GHz), and the bench stops on that check | miss (ILFD) | build/crossings/mmd/ss_passives_low/command.log |
+| mmd | ff_passives_high | DAC 5: no period error; delay 346.9 ps; ratio 12 divides up to 2.90 GHz; the ILFD's swing is only 0.158 V differential peak | pass | build/crossings/mmd/ff_passives_high/command.log |
+
+The duty miss at ss_passives_low is the ILFD's: with the capacitors low its map sits above the
+1.596 GHz it must reach (the ilfd miss above), and DAC code 1 does not hold the VCO's 3.169 GHz. The
+MMD's speed margin is smallest at ss, 1.71 V, -40 C: ratio 12 stops dividing above 1.80 GHz, 12 %
+over its 1.596 GHz input, against 2.00 GHz at ss_hot (mmd bench, by hand, 2026-12-21). The mmd
+sweep ended with make's Error 1, as the target does when a run gives no figure (ss_passives_low).
+CPU seconds of these runs: duty 146, 148, 128 and 134; mmd 532, 1125, 54 and 432, in the order
+ss_cold_low, ff_hot_low, ss_passives_low, ff_passives_high.
 
 ## CPU time
 
