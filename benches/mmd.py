@@ -32,6 +32,15 @@ SPEED_START, SPEED_STEP, SPEED_TOP = 1.6e9, 0.8e9, 6.4e9
 SPEED_STEPS = 3  # bisections, to 0.1 GHz
 SPEED_PERIODS = 8
 
+# A divider input driven from balanced sources sits mid-rail at the operating
+# point. Every TSPC stage of the chain then conducts, and a cell whose p is low
+# closes an odd ring (next q = not q) that the operating point never settles,
+# so every deck that drives the divider holds its input low until 0.5 ns.
+DIVIDER_START = """* START
+vhold hold 0 pwl(0 1 0.5n 1 0.501n 0)
+shold to_mmd 0 hold 0 start_switch
+.model start_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)"""
+
 
 def loop_words():
     """The logic's words from its cleared MASH, a bare integer word first."""
@@ -65,14 +74,7 @@ xconv ilfd_p ilfd_n to_dcc to_mmd ib_cml vddc 0 cml2cmos
 cdcc to_dcc 0 20f
 cw_mmd to_mmd 0 15f
 {bit_sources(change_times, ratios)}
-* START
-* The ILFD starts balanced, so CML2CMOS sits mid-rail at the operating
-* point. Every TSPC stage of the chain then conducts, and a cell whose p is
-* low closes an odd ring (next q = not q) that the operating point never
-* settles. A switch holds the divider's input low until 0.5 ns.
-vhold hold 0 pwl(0 1 0.5n 1 0.501n 0)
-shold to_mmd 0 hold 0 start_switch
-.model start_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)
+{DIVIDER_START}
 xdiv to_mmd r4 r3 r2 r1 r0 out vddm 0 mmd
 cout out 0 {LOAD}
 .option method=trap
@@ -138,11 +140,8 @@ rsn sn inn {SOURCE_OHMS}
 xconv inp inn to_dcc to_mmd ib_cml vdd 0 cml2cmos
 cdcc to_dcc 0 20f
 cw_mmd to_mmd 0 15f
-* Ratio 12 on the supply and ground. The input is held low until 0.5 ns, as
-* in the divider deck, so that the operating point settles.
-vhold hold 0 pwl(0 1 0.5n 1 0.501n 0)
-shold to_mmd 0 hold 0 start_switch
-.model start_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)
+{DIVIDER_START}
+* Ratio 12 on the supply and ground.
 xdiv to_mmd 0 vddm vddm 0 0 out vddm 0 mmd
 cout out 0 {LOAD}
 .option method=trap

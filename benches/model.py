@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from benches import ilfd as ilfd_bench
+from benches.mmd import DIVIDER_START
 from sarild import mash, mmd, model
 from sarild.ilfd import count_of, free_frequency, lock_state
 from sarild.measure import MeasureError, crossings, frequency, waveform
@@ -403,13 +404,7 @@ Vr3 r3 0 0
 Vr2 r2 0 0
 Vr1 r1 0 0
 Vr0 r0 0 0
-* The sources start balanced, so CML2CMOS sits mid-rail at the operating
-* point, where every TSPC stage of the chain conducts and a cell with p low
-* closes an odd ring that never settles. A switch holds the input low
-* until 0.5 ns.
-Vhold hold 0 pwl(0 1 0.5n 1 0.501n 0)
-Shold to_mmd 0 hold 0 start_switch
-.model start_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e13)
+{start}
 Xdiv to_mmd r4 r3 r2 r1 r0 div vddm 0 mmd
 Cw_div div 0 20f
 Cpfd div 0 5f
@@ -426,8 +421,8 @@ def divider(vdd, amplitude, common_mode):
     """Delay from the ILFD output crossing to div_clk (CML2CMOS and MMD), and the edge slews."""
     folder = folder_for("divider")
     period = 1 / DIVIDER_HZ
-    run(DIVIDER_DECK.format(bias=bias_block(("ib_cml",)), cm=common_mode, amplitude=amplitude,
-                            minus=-amplitude, f_in=DIVIDER_HZ,
+    run(DIVIDER_DECK.format(bias=bias_block(("ib_cml",)), start=DIVIDER_START, cm=common_mode,
+                            amplitude=amplitude, minus=-amplitude, f_in=DIVIDER_HZ,
                             step=period / 50, stop=DIVIDER_STOP), "divider", folder)
     time, (vin, to_mmd, div) = mmd.increasing(*read_wrdata(folder / "divider.txt", 3))
     half = vdd / 2
