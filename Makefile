@@ -8,11 +8,11 @@ RTL := $(sort $(wildcard rtl/*.sv))
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build rtl test loop loop-behavioural loop-link loop-stand-in vco ilfd pfdcp mmd duty spur model logic crossings signoff clean
+.PHONY: all venv build rtl layout layout-plots extracted test loop loop-behavioural loop-link loop-stand-in vco ilfd pfdcp mmd duty spur model logic crossings signoff clean
 
 all: build
 
-build: venv rtl
+build: venv rtl layout extracted
 
 # PYTHON PACKAGES
 venv: $(VENV)/installed
@@ -39,12 +39,45 @@ build/rtl/sarild_ctrl_mapped.v: $(RTL)
 		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY) -dont_use *lpflow*; opt_clean; \
 		tee -q -o build/rtl/stat.txt stat -liberty $(LIBERTY); write_verilog -noattr $@"
 
+# LAYOUT
+# Each drawn block is a short Magic script that places the kit's generated
+# devices and draws their wires. Magic runs in build/layout, where it leaves
+# the GDS that signoff reads; no layout output is committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+# Magic writes one device a finger, which ngspice evaluates one by one, so the
+# benches simulate its netlist with fingers that are exactly alike written once
+# with m, the same circuit.
+EXTRACTED := $(patsubst build/layout/%.gds,build/extracted/merged/%.spice,$(LAYOUTS))
+
+extracted: $(EXTRACTED)
+
+build/extracted/merged/%.spice: build/layout/%.gds sarild/extracted.py | $(VENV)/installed
+	signoff extract -D merged= signoff/ilfd.toml $*
+	$(PYTHON) -m sarild.extracted build/extracted/$*.spice $@
+
+# The plots are committed; KLayout's Python module draws them from the GDS.
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout-plots: layout
+	for cell in $(patsubst build/layout/%.gds,%,$(LAYOUTS)); do \
+		$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds plots/$${cell}_layout.png || exit 1; \
+	done
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
+		|| { tail -n 20 $*.log; exit 1; }
+	@[ -s $@ ] || { echo "$< wrote no $@"; tail -n 20 build/layout/$*.log; exit 1; }
+
 # TESTS
 test: build
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
-vco ilfd pfdcp mmd duty spur model: venv
+vco ilfd pfdcp mmd duty spur model: venv extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic: build
@@ -61,7 +94,7 @@ CROSSINGS_NAMES = $(shell python3 -c 'import sys, tomllib; print(*(entry["name"]
 BENCHES ?= $(call CROSSINGS_NAMES,bench)
 CORNERS ?= $(call CROSSINGS_NAMES,corner)
 
-crossings: venv
+crossings: venv extracted
 	@mkdir -p build/crossings; crashed=0; lines=(); \
 	for bench in $(BENCHES); do \
 		for corner in $(CORNERS); do \
@@ -101,7 +134,7 @@ crossings: venv
 # exits non-zero on any row it could not measure, so the bench's own verdict
 # line in its log decides instead: without it the bench crashed.
 LOOP_RUN := build/signoff/sarild.sim.loop/spec/loop/$(CORNER)
-loop: venv
+loop: venv extracted
 	@mkdir -p build
 	signoff sim $(CONFIG) loop --corner $(CORNER) 2>&1 | tee build/loop_$(CORNER).log
 	@grep -Eq '^locked = [01]$$' $(LOOP_RUN)/command.log \

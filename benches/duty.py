@@ -13,8 +13,8 @@ from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdi
 
 TARGET_HZ = 3.192e9
 STEP = 1 / (50 * TARGET_HZ)
-STOP = 400e-9  # at ss_hot, nominal, released at 100 ns: within 0.02 points of the 700 ns duty by 350 ns
-SAVE_FROM = 250e-9
+STOP = 340e-9  # at ss_hot, nominal, released at 100 ns: within 0.02 points of the 700 ns duty by 350 ns
+SAVE_FROM = 190e-9
 DCC_RELEASE = 20e-9  # the ILFD runs at full swing from the first 20 ns
 CYCLES = 50  # output cycles in each judged window
 LOAD = "100f"

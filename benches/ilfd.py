@@ -10,8 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from benches.duty import preset
 from sarild.ilfd import (calibrate_window, chirp_edge, count_of, free_frequency, lock_state,
-                         longest_live_run, loop_gain, nearest_band, peak_amplitude, search_edge,
+                         longest_live_run, loop_gain, peak_amplitude, search_edge,
                          smallest_step, tank_resistance, worst_edges)
 from sarild.measure import MeasureError, frequency
 from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdir
@@ -36,12 +37,20 @@ ROW_LOW_HZ = 3.10e9
 ROW_HIGH_HZ = 3.30e9
 SPAN_HZ = 0.10e9  # sweeps end this far past each row limit
 SWEEP_RATE = 1.5e15  # Hz/s at the input, 1.5 MHz a nanosecond
-SWEEP_HOLD_NS = 25
+SWEEP_HOLD_NS = SETTLE_NS  # a sweep starts from the lock that a probe would judge
 RESOLUTION_HZ = 5e6
 MARGIN_HZ = 25e6
 
 # LOOP GAIN
-CORE = ("XM1", "XM2", "XM3", "XM4", "XMPT")  # removed for the passive tank
+# The core's pfets, removed for the passive tank, are found by gate and channel
+# nets, because an extracted netlist renames devices and splits their fingers.
+CORE = {
+    "XM1": ("vss", {"ta", "sa"}),
+    "XM2": ("vss", {"tb", "sb"}),
+    "XM3": ("tb", {"sa", "tp"}),
+    "XM4": ("ta", {"sb", "tp"}),
+    "XMPT": ("pbias", {"tp", "vdd"}),
+}
 AC_POINTS = 281
 AC_START_HZ, AC_STOP_HZ = 1.0e9, 2.4e9
 
@@ -63,15 +72,29 @@ def source_resistance():
     return tank_resistance(*vco_tank(), TARGET_HZ) / 2
 
 
+def core_device(line):
+    """Name in CORE of the pfet on LINE, or None."""
+    words = line.split()
+    model = next((index for index, word in enumerate(words) if "pfet_01v8" in word.lower()), None)
+    if model is None or model != 5 or not words[0].upper().startswith("X"):
+        return None
+    drain, gate, source = (word.lower() for word in words[1:4])
+    for name, (core_gate, channel) in CORE.items():
+        if gate == core_gate and {drain, source} == channel:
+            return name
+    return None
+
+
 def passive_ilfd(text):
     """The ilfd subcircuit of a netlist with its core removed, renamed ilfd_passive."""
     body = re.search(r"^\.subckt\s+ilfd\s.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
     if body is None:
         raise MeasureError("the netlist has no ilfd subcircuit")
+    lines = re.sub(r"\n\+", " ", body.group(0)).splitlines()
     kept, removed = [], set()
-    for line in body.group(0).splitlines():
-        name = line.split()[0].upper() if line.split() else ""
-        if name in CORE:
+    for line in lines:
+        name = core_device(line)
+        if name:
             removed.add(name)
             continue
         kept.append(line)
@@ -368,15 +391,12 @@ def main():
     bench = Bench(spot["vdd"])
     print(f"ilfd bench at corner {spot['name']}", file=sys.stderr)
 
-    # VCO AT ITS CALIBRATED BAND
-    bands = {}
-
-    def band_frequency(band):
-        bands[band] = bench.vco(band)
-        return bands[band][0]
-
-    band, _ = nearest_band(band_frequency, TARGET_HZ)
-    f_vco, swing, common = bands[band]
+    # VCO AT ITS PRESET BAND
+    # The swing and common mode that drive the buffer come from the band that
+    # the vco bench calibrates at this corner, kept in the loop presets.
+    band, _, made_by = preset(spot["name"])
+    print(f"VCO band {band} from the presets ({made_by})", file=sys.stderr)
+    f_vco, swing, common = bench.vco(band)
     bench.amplitude = swing / 2
     bench.common = common
     print(f"vco_band = {band}")

@@ -5,8 +5,9 @@ The plan was read before design work by reviewers who had no part in it, given o
 and the plan, each hunting one kind of fault: ordinary operation (O), limits, errors and mode changes
 (L), and budgets (B). A second reading of the plan added the cases R1 to R4. The first closed loop on
 transistors was then read by two more reviewers, one reading the circuits as a PLL designer and one
-reading the benches, measurements and tests, which gave T1 to T11. Each row names the test or run that
-covers it. A row whose fix is not met yet stands in signoff/pending with its reason.
+reading the benches, measurements and tests, which gave T1 to T11. The drawn ILFD and its DAC, with
+the extraction that the benches simulate, gave D1 to D7. Each row names the test or run that covers
+it. A row whose fix is not met yet stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -186,3 +187,75 @@ covers it. A row whose fix is not met yet stands in signoff/pending with its rea
      - ilfd bench prints the free-running amplitude and loop gain of each code and the swing at each
        lock edge. The loop gain of 2 is not met where the lock range is wide
        (doc/failures/ilfd-start-margin-against-lock-range.md).
+   * - D1
+     - Magic writes one device a finger, 296 in the ILFD. A lock probe of the drawn ILFD took 87 s
+       against 23.5 s on the schematic at tt, which would have put CI far over its CPU budget. A first
+       cure merged each device's fingers into one device of the schematic's form (w the sum, nf the
+       count), but that is another circuit: M1 carried 7 % more current and the varactor three times
+       the loss of Magic's fingers, and the tank swing read 0.426 against 0.507 V.
+     - high
+     - Fingers that are exactly alike (model, nets, w, l, junction areas and perimeters) are written
+       once with m, the same circuit, and the others stay apart (sarild/extracted.py, make
+       extracted); 37 devices for the ILFD's 296 fingers. M1's current and the varactor's capacitance
+       then equal Magic's fingers.
+     - tests/test_extracted.py; signoff's lvs and pex in both configurations hold the netlists to the
+       schematic and to Magic's capacitance.
+   * - D2
+     - The extraction lowered the free-running map by about 6 % (code 7 at tt from 1642 to 1544 MHz).
+       The window at 3.192 GHz spread over codes 0 to 13 and its middle code's lock ended at
+       3.241 GHz, under the 3.30 GHz row.
+     - high
+     - C1 and C2 cut from 0.7 to 0.3 pF with the 6.76 nH tank halves kept, because a shorter coil cost
+       the most start-up gain (doc/failures/ilfd-extracted-map-low.md). The extracted map at tt runs
+       from 1550 to 1780 MHz against the schematic's 1537 to 1750 MHz.
+     - ilfd bench on the drawn ILFD at every corner (ilfd_lock_low, ilfd_lock_high); ilfd_alone
+       (ilfd_drawn_lock_span).
+   * - D3
+     - On the drawn ILFD the lowest start-up gain is 0.945, 0.821 and 1.010 at tt, ss_hot and ff_cold
+       (schematic 0.95, 0.85, 0.98). At ss_hot codes 0 to 2 do not start alone (0 and 1 on the
+       schematic). A divider left at such a code stops without injection, and takes the MMD's clock
+       with it.
+     - medium
+     - The calibrated codes (5, 5 and 4) start alone at every corner. The lock detector reads a silent
+       div_clk as a loss of lock and the sequencer calibrates again (rtl/lock_detect.sv,
+       rtl/sequencer.sv), but no transistor run shows that recovery.
+     - ilfd bench: ilfd_gain_N and dead_codes at every corner. Pending as ilfd-start-gain.
+   * - D4
+     - Magic's capacitance reads high in two places: a varactor whose drain and source are one net gets
+       its node's diffusion twice (126 against 82 um2, about 60 fF on each tank node), and metal4 over
+       metal3 inside each MIM is counted as wiring on top of the MIM (about 4.5 % of it). C1 and C2
+       were cut against that extraction, so silicon would run some 2 % above the simulated map.
+     - low
+     - Kept as Magic reports them. The calibration windows start at code 0 at every corner, so a map
+       that runs higher moves the chosen code down within the DAC's reach; the rows are judged on
+       Magic's figures.
+     - doc/failures/ilfd-extracted-map-low.md; signoff pex (ilfd.wiring_fF).
+   * - D5
+     - The DAC's two end resistors drawn as two bars each passed LVS, but the kit's model adds a head
+       resistance for every bar, and code 15's tap rose by 24 mV at tt.
+     - medium
+     - One bar each (doc/failures/ilfd-dac-layout-split-end-resistors.md).
+     - DC sweep of the 16 codes on the extracted DAC against the schematic at the three corners, by
+       hand: within 0.02 mV.
+   * - D6
+     - A missing via on the injection device's gate leaves the ILFD free-running, and a short bench
+       could read it as a weak lock.
+     - medium
+     - LVS catches it: the planted fault ilfd_injection_gate_via in signoff/ilfd.toml.
+     - signoff/ilfd.toml faults.
+   * - D7
+     - The ilfd bench's sweeps started 25 ns after the kick, while its fixed probes settle for 60 ns.
+       On the drawn ILFD code 4 at tt had not pulled in when its sweep began, and the bench stopped.
+     - medium
+     - Sweeps hold for the probes' 60 ns before they move.
+     - ilfd bench at every corner.
+   * - D8
+     - ilfd_alone reads the lock span from sweeps, a hold range. At ss_hot on the first extracted form
+       its code held lock over 248 MHz while fixed-frequency probes acquired over only 128 MHz. It
+       also takes its DAC code from the loop presets, which a change of the ILFD leaves stale until
+       the ilfd bench is run again.
+     - medium
+     - The row asks how far the divider stays locked, so the span stays a hold range; the ilfd bench's
+       rows keep their edges confirmed by fixed-frequency probes. The presets name the ilfd bench run
+       that chose each code and were chosen again on the drawn ILFD.
+     - ilfd_alone at every corner; ilfd bench (calibrated_code) against benches/loop_presets.toml.

@@ -152,34 +152,6 @@ def calibrate_window(count, predicted, codes=16):
     return None, None, None, counts
 
 
-def nearest_band(frequency_of, target, codes=16):
-    """Band code whose frequency is nearest TARGET, for a bank that falls as the code rises.
-
-    Binary search for the first code at or below TARGET, then the nearer of it
-    and the code above the target. Returns (code, {code: frequency}).
-    """
-    seen = {}
-
-    def frequency(code):
-        if code not in seen:
-            seen[code] = float(frequency_of(code))
-            if not np.isfinite(seen[code]):
-                raise MeasureError(f"band {code} gives no frequency")
-        return seen[code]
-
-    low, high = 0, codes - 1
-    while low < high:
-        middle = (low + high) // 2
-        if frequency(middle) > target:
-            low = middle + 1
-        else:
-            high = middle
-    best = low
-    if low > 0 and abs(frequency(low - 1) - target) < abs(frequency(low) - target):
-        best = low - 1
-    return best, seen
-
-
 def tank_resistance(inductance, f_coil, quality, f):
     """Parallel resistance at F of a coil whose series resistance gives QUALITY at F_COIL."""
     if min(inductance, f_coil, quality, f) <= 0:
@@ -260,16 +232,16 @@ def chirp_edge(time, output, level, f_start, rate, hold, window=5e-9, slip_limit
     for a downward sweep). The output's rising crossings of LEVEL are compared
     with half the input phase. A window of WINDOW seconds is locked when that
     lag moves by less than SLIP_LIMIT cycles a second. The output must be locked
-    in the first window after HOLD / 2, and the input frequency at the end of
-    that locked stretch is returned, with True when the stretch reaches the end
-    of the sweep.
+    in the last window of the hold, and the input frequency at the end of that
+    locked stretch is returned, with True when the stretch reaches the end of
+    the sweep.
     """
-    if rate == 0 or window <= 0 or hold <= 0:
-        raise MeasureError("the sweep needs a rate, a hold and a window")
+    if rate == 0 or window <= 0 or hold <= window:
+        raise MeasureError("the sweep needs a rate, a window and a hold longer than the window")
     edges = crossings(time, output, level)
-    edges = edges[edges >= hold / 2]
+    edges = edges[edges >= hold - window]
     if edges.size < 10 or edges[-1] - edges[0] < 2 * window:
-        raise MeasureError(f"only {edges.size} output edges after {hold / 2:g} s")
+        raise MeasureError(f"only {edges.size} output edges after {hold - window:g} s")
     swept = np.maximum(edges - hold, 0.0)
     lag = (f_start * edges + 0.5 * rate * swept ** 2) / 2 - np.arange(edges.size)
 

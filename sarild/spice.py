@@ -80,6 +80,31 @@ def header_lines():
     return lines
 
 
+def schematic_lines(cells):
+    """Includes for the named blocks that signoff's netlist leaves out.
+
+    A configuration that lists only the drawn blocks gives its benches those
+    alone, so the blocks around them come from their schematics. By hand every
+    schematic is loaded already.
+    """
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return []
+    path = Path(netlist)
+    if not path.is_file():
+        raise SimulationError(f"netlist {path} not found")
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(), re.M | re.I)}
+    lines = []
+    for cell in cells:
+        if cell.lower() in defined:
+            continue
+        schematic = ROOT / "spice" / f"{cell}.spice"
+        if not schematic.is_file():
+            raise SimulationError(f"no schematic for {cell}")
+        lines.append(f".include {schematic}")
+    return lines
+
+
 def run(deck, name, folder, timeout=None, tolerate=()):
     """Write DECK (without its title line) to FOLDER/NAME.sp, run it, return the log.
 

@@ -27,10 +27,10 @@ XM4 sb ta tp tp sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.
 * COLPITTS PAIR
 XM1 ta vss sa sa sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18  $ wide, so sa stays low enough for M3
 XM2 tb vss sb sb sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-XC1A ta sa sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4  $ C1, 0.7 pF
-XC1B tb sb sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
-XC2A sa vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4  $ C2, 0.7 pF
-XC2B sb vss sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+XC1A ta sa sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ C1, 0.3 pF, cut from 0.7 pF to recentre the map after extraction
+XC1B tb sb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XC2A sa vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ C2, 0.3 pF
+XC2B sb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * VARACTORS AND INJECTION DEVICE
 XVA ta td ta vss sky130_fd_pr__nfet_01v8 w=280 l=0.3 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82  $ gate on td, inverted by vtune

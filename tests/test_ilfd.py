@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sarild.ilfd import (calibrate_window, chirp_edge, count_of, free_frequency, lock_state, loop_gain,
-                         nearest_band, peak_amplitude, search_edge, smallest_step, tank_resistance, worst_edges)
+                         peak_amplitude, search_edge, smallest_step, tank_resistance, worst_edges)
 from sarild.measure import MeasureError
 from sarild.spice import SimulationError, read_wrdata
 
@@ -253,26 +253,6 @@ def test_no_window():
         calibrate_window(reader(table)[0], 16)
 
 
-# VCO BAND
-def test_nearest_band_known_answer():
-    bank = [3.55e9 - 45e6 * code for code in range(16)]
-    assert nearest_band(lambda code: bank[code], 3.192e9)[0] == 8
-    assert nearest_band(lambda code: bank[code], 3.215e9)[0] == 7
-    assert nearest_band(lambda code: bank[code], 4.0e9)[0] == 0
-    assert nearest_band(lambda code: bank[code], 2.0e9)[0] == 15
-
-
-def test_nearest_band_reads_few_codes():
-    bank = [3.55e9 - 45e6 * code for code in range(16)]
-    _, seen = nearest_band(lambda code: bank[code], 3.192e9)
-    assert len(seen) <= 6
-
-
-def test_nearest_band_dead_band_fails():
-    with pytest.raises(MeasureError):
-        nearest_band(lambda code: float("nan"), 3.192e9)
-
-
 # SOURCE AND AMPLITUDE
 def test_tank_resistance_known_answer():
     # 1.2 nH, Q of 10 at 3.2 GHz: 24.1 ohm of reactance, 2.41 ohm in series, 241 ohm across
@@ -415,6 +395,25 @@ def test_chirp_edge_unlocked_start_fails():
         chirp_edge(time, output, 0.9, 3.192e9, rate, hold)
 
 
+def test_chirp_edge_judges_the_end_of_the_hold():
+    # the divider pulls in late in a 60 ns hold, as weak codes do at ss_hot:
+    # free-running at 1.55 GHz until 50 ns, then half the input
+    rate, hold, pulled = -1.5e15, 60e-9, 50e-9
+    step = 1 / (50 * 3.4e9)
+    time = np.arange(0, hold + 100e-9, step)
+    later = np.maximum(time - hold, 0.0)
+    follow = (3.192e9 * time + 0.5 * rate * later ** 2) / 2
+    free = 1.55e9 * time
+    cycles = np.where(time < pulled, free, follow - follow[np.argmax(time >= pulled)] + free[np.argmax(time >= pulled)])
+    output = 0.9 + 0.9 * np.sin(2 * np.pi * cycles)
+    edge, at_end = chirp_edge(time, output, 0.9, 3.192e9, rate, hold)
+    assert at_end and edge == pytest.approx(3.192e9 + rate * 100e-9, abs=10e6)
+    # still free-running when the sweep starts
+    late = np.where(time < hold + 10e-9, free, cycles)
+    with pytest.raises(MeasureError):
+        chirp_edge(time, 0.9 + 0.9 * np.sin(2 * np.pi * late), 0.9, 3.192e9, rate, hold)
+
+
 def test_chirp_edge_bad_input():
     rate, hold = 1.5e15, 25e-9
     time, output = swept(3.192e9, rate, hold, 3.31e9, hold + 140e-9)
@@ -487,3 +486,31 @@ def test_passive_ilfd_missing_core_fails():
         passive_ilfd(cut)
     with pytest.raises(MeasureError):
         passive_ilfd(text.replace(".subckt ilfd ", ".subckt other_cell "))
+
+
+def test_passive_ilfd_finds_renamed_split_fingers():
+    from benches.ilfd import passive_ilfd
+    text = (Path(__file__).parent.parent / "spice" / "ilfd.spice").read_text()
+    extracted = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in {"XM1", "XM2", "XM3", "XM4", "XMPT"}:
+            drain, gate, source, body = words[1:5]
+            extracted.append(f"X{len(extracted)} {source} {gate} {drain} {body} {words[5]}\n+ w=5 l=0.15")
+            extracted.append(f"X{len(extracted)} {drain} {gate} {source} {body} {words[5]} w=5 l=0.15")
+        elif words and words[0].startswith("X") and words[0] != "XMI":
+            extracted.append(f"X{len(extracted)} " + " ".join(words[1:]))
+        else:
+            extracted.append(line)
+    passive = passive_ilfd("\n".join(extracted))
+    assert not [line for line in passive.splitlines() if line.endswith("pfet_01v8 w=5 l=0.15")]
+    assert passive.count("sky130_fd_pr__pfet_01v8") == text.count("sky130_fd_pr__pfet_01v8") - 5
+
+
+def test_passive_ilfd_keeps_a_pfet_with_a_swapped_gate():
+    from benches.ilfd import passive_ilfd
+    text = (Path(__file__).parent.parent / "spice" / "ilfd.spice").read_text()
+    # XM3's gate moved to the other tank node is no longer the core's switch
+    moved = text.replace("XM3 sa tb tp tp", "XM3 sa ta tp tp")
+    with pytest.raises(MeasureError):
+        passive_ilfd(moved)

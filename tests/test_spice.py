@@ -33,3 +33,27 @@ def test_missing_truncated_or_garbled_fails(tmp_path):
     text.write_text("Title: test\nValues:\n 0 0.0\n")
     with pytest.raises(SimulationError):
         read_raw(text, ["v(a)"])
+
+
+# SCHEMATICS AROUND A DRAWN BLOCK
+def test_schematic_lines_leave_out_the_netlist_cells(tmp_path, monkeypatch):
+    from sarild.spice import ROOT, schematic_lines
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* drawn\n.subckt ilfd a b\n.ends\n.SUBCKT ilfd_dac c\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert schematic_lines(["ilfd", "bias", "ilfd_dac", "vco_buf"]) == [
+        f".include {ROOT / 'spice' / 'bias.spice'}", f".include {ROOT / 'spice' / 'vco_buf.spice'}"]
+
+
+def test_schematic_lines_by_hand_and_failures(tmp_path, monkeypatch):
+    from sarild.spice import SimulationError, schematic_lines
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert schematic_lines(["bias"]) == []
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(SimulationError):
+        schematic_lines(["bias"])
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ilfd a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(SimulationError):
+        schematic_lines(["nocell"])

@@ -185,14 +185,15 @@ unknown output after reset.
 
 ## Faults
 
-Three planted faults, each a patch applied by signoff to a copy (tests/faults/), must make their row
-fail:
+Four planted faults, each a patch applied by signoff to a copy (tests/faults/), must make their row
+or check fail:
 
 | fault | what it changes | row that must fail |
 |---|---|---|
 | lpf_r1_tenth | the filter's R1 drawn at a tenth of its length, so its zero moves up tenfold | phase_margin (model bench, every corner) |
 | spur_c2_tenth | the filter's C2 drawn at a tenth of its side (22 fF for 2.2 pF) | reference_spur (spur bench, every corner) |
 | lock_total_cleared | the lock detector judges each 256-cycle window alone instead of accumulating the count | logic_failures (logic bench: the frozen VCO case) |
+| ilfd_injection_gate_via | the ILFD layout script leaves out the via stack from the injection device's gate riser to the metal3 tab of XCI's bottom plate | lvs of signoff/ilfd.toml (the gate floats off ig) |
 
 In the CI run named above all three were caught: lock_total_cleared gave logic_failures 1 (the
 frozen VCO case), spur_c2_tenth gave -43.66 to -37.64 dBc with ff_cold over the limit, and
