@@ -18,24 +18,27 @@ ref_clk -> PFD -> CP -> LPF -- vctrl --> VCO 3.2G -> VCO_BUF -> ILFD /2 -> CML2C
 
 ## Status
 
-Issue 6 brought every block to tt, ss_hot and ff_cold and closed the loop on transistors at all
-three. The last CI run (`bash .ci/run` on a clean clone of commit 2068e59, empty HOME, 8 cores,
-2026-12-21) ended with `SIGNOFF OPEN sarild (not signed off)`: 19 of its 23 spec items passed and
-the three planted faults were caught. The four open items are power and the three rows of the
-logic's flow, which a later issue builds. The two stretch rows count as passed items although
-cold_start misses at every corner and jitter_stretch at ff_cold. signoff/pending lists them with everything else not built or not met:
-the power bench, the logic's flow, the ILFD layout and its fault, the datasheet, three block
-figures that stand after three or more recorded attempts (ILFD DAC steps, ILFD start-up gain,
-Kvco flatness), and the misses at the crossings.
+Every block runs at tt, ss_hot and ff_cold and the loop locks on transistors at all three. The ILFD
+and its DAC are drawn in Magic, and every bench simulates their extracted netlists. The last CI run
+(`bash .ci/run` on a clean clone of commit 091ff6c, empty HOME, 8 cores, 2026-12-21) ended with
+`SIGNOFF PASS ilfd` for the drawn blocks alone and `SIGNOFF OPEN sarild (not signed off)` for the
+whole IP: 19 of its 23 spec items passed and the three planted faults were caught, and the
+layout fault was caught in signoff/ilfd.toml. The four open items are power and the three rows of
+the logic's flow. The two stretch rows count as passed items although cold_start misses at every
+corner and jitter_stretch at ff_cold. signoff/pending lists them with everything else not built or
+not met: the power bench, the logic's flow, the datasheet, three block figures that stand after
+three or more recorded attempts (ILFD DAC steps, ILFD start-up gain, Kvco flatness), and the misses
+at the crossings.
 
-Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; this design is not.
+Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; the whole IP is not.
 
 ## Results
 
-Every figure below comes from the CI run named above, at the corner of its column, from the
-schematic (junction areas and estimated wire loads, no layout yet). "model" marks a row that the
-phase-domain model gives from block measurements made on the schematic in the same run; the others
-are read from transistor simulations. Each bench's log is build/signoff/sarild/spec/BENCH/CORNER/command.log
+Every figure below comes from the CI run named above, at the corner of its column. The ILFD and
+its DAC are simulated as extracted from their layouts (capacitance only, see Layout), every other
+block from its schematic with junction areas and estimated wire loads. "model" marks a row that the
+phase-domain model gives from block measurements made in the same run; the others are read from
+transistor simulations. Each bench's log is build/signoff/sarild/spec/BENCH/CORNER/command.log
 (duty: ss_hot_sample_N).
 
 | row (limit) | tt | ss_hot | ff_cold | bench, kind |
@@ -43,8 +46,9 @@ are read from transistor simulations. Each bench's log is build/signoff/sarild/s
 | vco_range_low (at most 3.15 GHz) | 2.8536 | 2.7194 | 2.9385 | vco, transistors |
 | vco_range_high (at least 3.25 GHz) | 3.5273 | 3.4455 | 3.5706 | vco, transistors |
 | vco_code_overlap (at least 0.25 %) | 1.273 | 0.933 | 1.529 | vco, transistors |
-| ilfd_lock_low (at most 3.10 GHz) | 3.075 (search floor) | 3.075 (search floor) | 3.075 (search floor) | ilfd, transistors |
-| ilfd_lock_high (at least 3.30 GHz) | 3.325 (search ceiling) | 3.3123 | 3.325 (search ceiling) | ilfd, transistors |
+| ilfd_lock_low (at most 3.10 GHz) | 3.075 (search floor) | 3.0860 | 3.075 (search floor) | ilfd, transistors, drawn ILFD |
+| ilfd_lock_high (at least 3.30 GHz) | 3.325 (search ceiling) | 3.3167 | 3.325 (search ceiling) | ilfd, transistors, drawn ILFD |
+| ilfd_drawn_lock_span (at least 200 MHz, signoff/ilfd.toml) | 354.1 | 308.3 | 400.0 (sweep reach) | ilfd_alone, drawn ILFD and DAC |
 | bandwidth (0.7 to 1.4 MHz) | 0.951 | 0.934 | 1.081 | model |
 | phase_margin (at least 50 deg) | 57.3 | 54.3 | 59.5 | model |
 | jitter (at most 2.5 ps rms, estimate) | 1.420 | 1.285 | 1.815 | model |
@@ -52,12 +56,12 @@ are read from transistor simulations. Each bench's log is build/signoff/sarild/s
 | reference_spur (at most -40 dBc) | -59.84 | -63.59 | -53.79 | spur, transistors |
 | spread_depth (0.45 to 0.55 %) | 0.5041 | 0.5043 | 0.5036 | model |
 | spread_lock (at most 0 cycles) | 0 | 0 | 0 | model |
-| calibration (at least 1) | 1 (band 7, DAC 4) | 1 (band 4, DAC 5) | 1 (band 8, DAC 4) | model, RTL in Icarus |
-| cold_start (at most 100 us, stretch) | 151.37, missed | 168.38, missed | 125.93, missed | model, RTL in Icarus |
-| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.30 to 51.06 | | duty, transistors |
+| calibration (at least 1) | 1 (band 7, DAC 4) | 1 (band 4, DAC 4) | 1 (band 8, DAC 4) | model, RTL in Icarus |
+| cold_start (at most 100 us, stretch) | 137.21, missed | 168.15, missed | 125.90, missed | model, RTL in Icarus |
+| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.17 to 50.89 | | duty, transistors |
 | lock_typical (at least 1, tt) | 1 | | | loop, transistors |
 | lock_corners (at least 1) | 1 | 1 | 1 | loop, transistors |
-| model_agreement (at most 20 %) | 10.83 | 13.06 | 8.69 | loop, transistors against model |
+| model_agreement (at most 20 %) | 10.78 | 13.04 | 8.78 | loop, transistors against model |
 | logic_failures (at most 0) | 0 | | | logic, RTL |
 | logic_cases (at least 8) | 16 | | | logic, RTL |
 | logic_reset_unknowns (at most 0) | 0 | | | logic, RTL |
@@ -65,28 +69,28 @@ are read from transistor simulations. Each bench's log is build/signoff/sarild/s
 | flow_setup_slack, flow_hold_slack, flow_route_violations | not built | | | pending |
 
 The ilfd bench stops its edge search 25 MHz past each row limit, so 3.075 and 3.325 GHz mean that
-the calibrated codes still locked there; only ss_hot's upper edge was found inside the search.
+the calibrated codes still locked there; only ss_hot's edges were found inside the search.
 The stretch rows (jitter_stretch, cold_start) are printed by signoff as missed and do not fail it.
-Most of the cold start is the calibration: in the logic bench's calibrating cases it ends 138 to
-164 us after reset and lock follows about 13 us later. The joint search reads every code of a window,
-and the windows are 11 to 13 codes wide at 3.192 GHz (ilfd bench).
+Most of the cold start is the calibration, which reads every code of a window, and the windows are
+10 to 12 codes wide at 3.192 GHz (ilfd bench). The model and logic benches read the ILFD's counts
+from the drawn ILFD in the same run.
 
 ### The loop bench at each corner
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| preset band, DAC code | 6, 5 | 4, 6 | 8, 5 |
-| fitted VCO at mid-rail (GHz), Kvco (MHz/V) | 3.1838, 111.2 | 3.1865, 112.8 | 3.1832, 106.4 |
-| fitted pump up / down / offset (uA) | 99.75 / 100.03 / 25.03 | 79.10 / 79.39 / 19.89 | 125.47 / 125.71 / 31.45 |
-| fitted CML2CMOS and MMD delay (ps) | 335.0 | 420.6 | 277.3 |
-| lock point, predicted / measured (ps) | 2419.8 / 2425.2 | 2444.8 / 2455.3 | 2442.0 / 2447.3 |
+| preset band, DAC code | 6, 5 | 4, 5 | 8, 4 |
+| fitted VCO at mid-rail (GHz), Kvco (MHz/V) | 3.1838, 111.3 | 3.1865, 112.7 | 3.1832, 106.4 |
+| fitted pump gain (uA) | 99.74 | 79.10 | 125.46 |
+| fitted CML2CMOS and MMD delay (ps) | 341.7 | 423.5 | 279.7 |
+| lock point, predicted / measured (ps) | 2419.6 / 2424.9 | 2444.6 / 2455.1 | 2441.8 / 2447.0 |
 | settling run: locked, settle time (us) | 1, 0.722 | 1, 0.721 | 1, 0.832 |
-| settling run: error from lock point, drift over the last 50 cycles (ps) | 8.73, 5.21 | 13.66, 4.28 | 9.64, 5.73 |
-| ten cycles: largest deviation from word times ILFD period (%) | 0.0027 | 0.0035 | 0.0042 |
-| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0077 | 0.0191 | 0.0041 |
-| ten cycles: held / released / model slope (ps a cycle) | 19.8 / 7.6 / -18.5 | 13.8 / 1.9 / -14.8 | 24.5 / 6.6 / -21.5 |
-| ten cycles: vctrl step (mV) | +69.0 | +71.9 | +88.0 |
-| step_error_pct, settling run / ten cycles | 8.91 / 10.83 | 13.06 / 5.46 | 8.69 / 8.50 |
+| settling run: error from lock point, drift over the last 50 cycles (ps) | 8.99, 4.73 | 13.38, 4.01 | 9.08, 5.75 |
+| ten cycles: largest deviation from word times ILFD period (%) | 0.0032 | 0.0032 | 0.0042 |
+| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0057 | 0.0139 | 0.0042 |
+| ten cycles: held / released / model slope (ps a cycle) | 19.8 / 7.5 / -18.5 | 14.0 / 2.5 / -14.3 | 24.5 / 6.7 / -21.5 |
+| ten cycles: vctrl step (mV) | +68.9 | +65.2 | +87.7 |
+| step_error_pct, settling run / ten cycles | 8.82 / 10.78 | 13.04 / 5.62 | 8.78 / 8.67 |
 | locked | 1 | 1 | 1 |
 
 `plots/lock_tt.png` (the ten cycles on transistors) and `plots/settle_tt.png` (the settling run
@@ -97,21 +101,70 @@ writes them again and copies them to plots/.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| VCO calibrated code, Kvco (MHz/V), flatness 0.6 to 1.2 V (%) | 6, 105.9, 8.47 | 4, 106.1, 10.50 | 8, 103.0, 16.96 | vco bench, CI run |
-| VCO drift at a fixed code, -40 to 125 C (MHz), budget | +6.96, 23.72 | -17.34, 32.88 | +25.58, 30.77 | vco bench, CI run |
+| VCO calibrated code, Kvco (MHz/V), flatness 0.6 to 1.2 V (%) | 6, 105.9, 8.48 | 4, 106.1, 10.50 | 8, 103.0, 16.96 | vco bench, CI run |
+| VCO drift at a fixed code, -40 to 125 C (MHz), budget | +7.04, 23.63 | -17.26, 32.99 | +25.66, 30.67 | vco bench, CI run |
 | VCO differential peak swing (V), core current (mA) | 1.009, 3.74 | 0.749, 2.69 | 1.190, 4.83 | vco bench, CI run |
-| ILFD calibrated code, smallest DAC step (MHz), lowest start-up gain | 5, 6.35, 0.95 | 6, 5.44, 0.85 | 5, 3.79, 0.98 | ilfd bench, CI run |
-| ILFD and VCO buffer current (mA) | 2.13, 1.97 | 2.60, 1.60 | 1.70, 2.05 | ilfd bench, CI run |
-| pump static phase offset (ps), spur bench | 2410 | 2423 | 2444 | spur bench, CI run |
+| ILFD calibrated code, smallest DAC step (MHz), lowest start-up gain, codes that do not start alone | 5, 4.63, 0.945, none | 5, 6.17, 0.821, 0 to 2 | 4, 4.33, 1.010, none | ilfd bench, CI run, drawn ILFD |
+| ILFD and VCO buffer current (mA) | 2.13, 1.97 | 2.60, 1.60 | 1.70, 2.05 | ilfd bench, CI run, drawn ILFD |
+| pump static phase offset (ps), spur bench | 2409 | 2423 | 2444 | spur bench, CI run |
 | pump up / down / offset current (uA) | 99.74 / 100.06 / 25.04 | 79.11 / 79.36 / 19.86 | 125.47 / 125.73 / 31.46 | pfdcp bench, by hand |
 | static phase offset (ps), PFD reset pulse (ps), pump node error in hold (mV) | 2432, 250, 1.48 | 2417, 345, 3.15 | 2450, 195, 0.47 | pfdcp bench, by hand |
 | jitter by source (ps rms): VCO, MASH, pump, R1, R3, MMD, reference | 0.93, 0.93, 0.50, 0.12, 0.10, 0.05, 0.04 | 0.81, 0.76, 0.60, 0.17, 0.13, 0.08, 0.04 | 1.00, 1.44, 0.47, 0.10, 0.08, 0.03, 0.04 | model bench, CI run (estimate) |
 | MMD period errors over ratios 12 to 20, jumps and the loop's words | 0 | 0 | 0 | mmd bench, by hand |
 | MMD plus CML2CMOS delay (ps), highest input for ratio 12 (GHz) | 334.4, 2.50 | 418.8, 2.00 | 275.6, 3.20 | mmd bench, by hand |
-| duty at the DCC input, after the DCC (%) | | 47.91 to 50.20, 50.30 to 51.06 | | duty bench, CI run, 10 samples |
+| duty at the DCC input, after the DCC (%) | | 48.14 to 49.81, 50.17 to 50.89 | | duty bench, CI run, 10 samples |
 
 The mmd and pfdcp benches carry no row, so signoff leaves them out of CI; they ran by hand with
-`make mmd CORNER=...` and `make pfdcp CORNER=...` on this design (2026-12-21).
+`make mmd CORNER=...` and `make pfdcp CORNER=...` (2026-12-21). The pfdcp figures hold for this
+design, whose pump and detector did not change. The mmd bench drives its divider from the ILFD, and
+its figures were read on the schematic ILFD before the layout; it has not been run on the drawn one.
+
+## Layout
+
+The ILFD and its DAC are the drawn blocks. Each is a short Magic script (layout/ilfd.tcl,
+layout/ilfd_dac.tcl) that places the PDK's generated devices at fixed coordinates and draws their
+wires; `make layout` writes the GDS under build/layout. The ILFD's differential halves mirror about
+the cell's centre line, the injection device sits on that line between its varactors, and the tank
+(ta, tb) and widening-coil (td, ts) ports are metal5 at the top edge, where the off-cell coils
+attach. The coils stay pi models in spice/sarild.spice. The wires between blocks keep their
+estimated loads until a floorplan is drawn.
+
+`make extracted` runs Magic's extraction through `signoff extract` and writes the netlist that the
+benches simulate. Magic writes one device a finger, 296 in the ILFD, which made a lock probe 3.7
+times slower than the schematic; fingers that are exactly alike are written once with m, which is the
+same circuit (sarild/extracted.py, design review D1). signoff/ilfd.toml judges both cells alone, and
+signoff/sarild.toml simulates them in every bench.
+
+| cell | size (um) | area (um2) | LVS | DRC | wiring capacitance (fF) |
+|---|---|---|---|---|---|
+| ilfd | 150.00 x 150.00 | 22500 | 38 devices and 11 ports match | no violation | 1037.5 |
+| ilfd_dac | 31.70 x 64.43 | 2042.4 | 85 devices and 7 ports match | no violation | 306.3 |
+
+DRC is the PDK's KLayout deck and Magic's full rules, antennas aside. `plots/ilfd_layout.png` and
+`plots/ilfd_dac_layout.png` are drawn from the GDS by `make layout-plots` (layout/plot.py, KLayout's
+Python module).
+
+The extraction lowered the ILFD's free-running map by about 6 % (code 7 at tt from 1642 to 1544
+MHz), so C1 and C2 were cut from 0.7 to 0.3 pF (doc/failures/ilfd-extracted-map-low.md). The lock
+edges of the calibrated codes, schematic (CI run of commit 2068e59) against drawn (the CI run named
+above), in GHz:
+
+| corner | calibrated code, schematic / drawn | ilfd_lock_low, schematic / drawn | ilfd_lock_high, schematic / drawn | swept edges of the code calibrated at 3.192 GHz, schematic / drawn |
+|---|---|---|---|---|
+| tt | 5 / 5 | 3.075 / 3.075 | 3.325 / 3.325 | 3.0191 to 3.3986 (end) / 3.0452 to 3.3988 (end) |
+| ss_hot | 6 / 5 | 3.075 / 3.0860 | 3.3123 / 3.3167 | 3.0265 to 3.3350 / 3.0564 to 3.3651 |
+| ff_cold | 5 / 4 | 3.075 / 3.075 | 3.325 / 3.325 | 3.0042 (end) to 3.3986 (end) / 3.0042 (end) to 3.3986 (end) |
+
+With the drawn ILFD the swept lower edges moved up by 26 MHz at tt and 30 MHz at ss_hot, and the
+upper edge at ss_hot by 30 MHz; the row figures moved by 11 MHz (ss_hot, low) and 4 MHz (ss_hot,
+high), and all stay met.
+
+The ilfd bench stops its edge search 25 MHz past each row limit (3.075 and 3.325 GHz). The swept
+edges are where a sweep at 1.5 MHz a nanosecond leaves lock, and "end" marks a sweep that held lock to
+its end. The drawn divider alone (ilfd_alone, at the DAC code of the loop presets, driven through the
+VCO buffer at the VCO's swing and loaded by CML2CMOS) holds lock over 354.1, 308.3 and 400.0 MHz at tt, ss_hot and
+ff_cold (400 MHz is the reach of both sweeps), against the 200 MHz of the ilfd_drawn_lock_span row. That span is a hold range, read from two
+sweeps out of 3.2 GHz (design review D8).
 
 ## The closed loop
 
@@ -195,10 +248,10 @@ or check fail:
 | lock_total_cleared | the lock detector judges each 256-cycle window alone instead of accumulating the count | logic_failures (logic bench: the frozen VCO case) |
 | ilfd_injection_gate_via | the ILFD layout script leaves out the via stack from the injection device's gate riser to the metal3 tab of XCI's bottom plate | lvs of signoff/ilfd.toml (the gate floats off ig) |
 
-In the CI run named above all three were caught: lock_total_cleared gave logic_failures 1 (the
-frozen VCO case), spur_c2_tenth gave -43.66 to -37.64 dBc with ff_cold over the limit, and
-lpf_r1_tenth gave a phase margin of 18.2 to 23.8 degrees, under 50 at every corner. The fourth fault
-of the plan, a slip in the ILFD layout, comes with the layout.
+In the CI run named above all four were caught: lock_total_cleared gave logic_failures 1 (the
+frozen VCO case), spur_c2_tenth gave -43.67 to -37.64 dBc with ff_cold over the limit, lpf_r1_tenth
+gave a phase margin of 18.2 to 23.8 degrees, under 50 at every corner, and ilfd_injection_gate_via
+failed LVS of the ILFD with the injection device's gate on a net of its own, apart from ig.
 
 ## Crossings
 
@@ -211,32 +264,37 @@ signoff/pending.
 
 CPU seconds of each bench at each corner in the CI run named above (user plus system of its
 ngspice and Icarus runs, as each bench prints it; the loop bench's figure is its total_cpu_s). The
-whole of CI took 194.7 CPU-minutes (user plus system of `bash .ci/run`, from /usr/bin/time) and 45
-minutes of wall time on 8 cores, against the 200 CPU-minutes that keep it inside 120 minutes on two
-cores. The margin is 5.3 CPU-minutes, and the same benches have read 5 to 15 % slower or faster from
-one run to the next on this machine (doc/failures/ci-cpu-budget.md).
+whole of CI took 290.9 CPU-minutes (user plus system of `bash .ci/run`, from /usr/bin/time) and 65
+minutes of wall time on 8 cores, 91 over the 200 CPU-minutes that keep it inside 120 minutes on two
+cores. The extracted ILFD and DAC cost about a third more in every deck that holds them, and a fully
+loaded machine reads some 25 % higher on the same work; doc/failures/ci-cpu-budget.md gives the
+split and the next cuts, and signoff/pending lists the overrun (ci-cpu-budget).
 
 | bench | tt | ss_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|
-| vco | 228 | 219 | 251 | 11.6 |
-| ilfd | 865 | 1140 | 866 | 47.9 |
-| spur | 78 | 71 | 94 | 4.0 |
-| model | 343 | 337 | 365 | 17.4 |
-| loop | 948 | 1489 | 1186 | 60.4 |
-| duty (ss_hot only, 10 mismatch samples) | | 152 to 175 a sample, 1654 in all | | 27.6 |
-| logic (no corner) | 31 | | | 0.5 |
-| fault lpf_r1_tenth (model bench again) | 377 | 362 | 336 | 17.9 |
-| fault spur_c2_tenth (spur bench again) | 75 | 63 | 97 | 3.9 |
+| vco | 382 | 364 | 436 | 19.7 |
+| ilfd | 1409 | 1932 | 1548 | 81.5 |
+| spur | 170 | 155 | 116 | 7.4 |
+| model | 624 | 608 | 550 | 29.7 |
+| loop | 1180 | 1983 | 1484 | 77.5 |
+| duty (ss_hot only, 10 mismatch samples) | | 169 to 211 a sample, 1871 in all | | 31.2 |
+| logic (no corner) | 22 | | | 0.4 |
+| ilfd_alone (signoff/ilfd.toml) | 214 | 208 | 220 | 10.7 |
+| fault lpf_r1_tenth (model bench again) | 466 | 438 | 463 | 22.8 |
+| fault spur_c2_tenth (spur bench again) | 115 | 105 | 122 | 5.7 |
 | fault lock_total_cleared (logic bench again) | 27 | | | 0.5 |
-| tests (pytest, 405 cases) | 92 s of wall time | | | not read apart |
+| layout: build, DRC, LVS and extraction of both configurations, fault ilfd_injection_gate_via | | | | about 1 |
+| tests (pytest, 412 cases) | about 90 s of wall time | | | not read apart |
 
 The mmd and pfdcp benches are not part of CI. By hand on 2026-12-21 the mmd bench took 538, 382 and
-533 CPU-seconds at tt, ss_hot and ff_cold, and the pfdcp bench 126, 138 and 136.
+533 CPU-seconds at tt, ss_hot and ff_cold on the schematic ILFD, and the pfdcp bench 126, 138 and
+136.
 
 ## Tools
 
 The project needs `signoff`, the sign-off tool of these machines, together with ngspice 45 (with
-d_cosim and Icarus), Icarus Verilog, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
+d_cosim and Icarus), Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout and the sky130A
+PDK under `$PDK_ROOT`.
 signoff judges every figure against the specification's limits. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`, which CI prints.
@@ -249,8 +307,10 @@ make loop      # the main job: the loop bench at tt, its figures and plots/lock_
 make test      # builds the RTL and passes the tests
 ```
 
-`bash .ci/run` is what CI runs: the set-up, the tests, then `signoff run` on every configuration in
-signoff/, then the pending list. `make vco`, `make ilfd`, `make pfdcp`, `make mmd`, `make duty`,
+`bash .ci/run` is what CI runs: the set-up, the build (RTL, layouts and their extraction), the
+tests, then `signoff run` on every configuration in signoff/ (sarild.toml for the whole IP,
+ilfd.toml for the drawn blocks alone), then the pending list. `make layout` and `make extracted`
+build the drawn blocks, and `make layout-plots` draws their plots. `make vco`, `make ilfd`, `make pfdcp`, `make mmd`, `make duty`,
 `make spur` and `make model` run one bench at one corner (`CORNER=ss_hot`); `make logic` runs the
 logic bench; `make loop-behavioural` runs the fast loop with behavioural VCO, ILFD and MMD.
 
@@ -258,7 +318,7 @@ logic bench; `make loop-behavioural` runs the fast loop with behavioural VCO, IL
 
 | file | contents |
 |---|---|
-| doc/design_review.rst | every finding of the design review (O, L, B, R and T1 to T11) with its fix and its test or run |
+| doc/design_review.rst | every finding of the design review (O, L, B, R, T1 to T11 and D1 to D8) with its fix and its test or run |
 | doc/failures/ | a short note for each design failure met, with its cause and fix |
 | doc/crossings.md | the blocks at the crossings of the specification's ranges |
 | doc/registers.md | the control registers |
@@ -269,11 +329,12 @@ logic bench; `make loop-behavioural` runs the fast loop with behavioural VCO, IL
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits on the kit's devices, and sarild.spice, the level above |
+| layout/ | the Magic scripts of the drawn blocks and the script that plots them |
 | models/ | the coil pi model and the behavioural blocks of the settling run |
 | rtl/ | the control logic in SystemVerilog |
 | benches/ | the command benches that signoff runs, and the loop presets |
-| sarild/ | the deck runner, the measurements, the MASH reference model, the plants and the phase-domain model |
-| signoff/ | the configuration, the locked limits and the pending list |
+| sarild/ | the deck runner, the measurements, the extracted netlists' finger merge, the MASH reference model, the plants and the phase-domain model |
+| signoff/ | the configurations (the whole IP, the drawn blocks), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | the tests, their cases and the planted faults |
 | doc/ | the design review table, the registers, the crossings and the failure notes |

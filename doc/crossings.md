@@ -117,3 +117,10 @@ CPU seconds of each run, from the shell's timer around signoff sim (ngspice incl
 | pfdcp | 116 | 119 | 123 | 122 |
 | mmd | 1 | 1 | 1 | 1 |
 | duty | 1 | 1 | 1 | 1 |
+
+## Drawn ILFD
+
+Every run above used the schematic ILFD with 0.7 pF for C1 and C2. The ILFD and its DAC have since
+been drawn, C1 and C2 cut to 0.3 pF against the extraction, and crossings/crossings.toml now gives
+both their extracted netlists, but the crossings have not been run again on them, and the crossing
+presets in benches/loop_presets.toml still come from the schematic runs.

@@ -41,3 +41,60 @@ bench at ss_hot 1021, 1096 and 1140 CPU-seconds; the vco bench at tt 208, 243 an
 bench added to CI needs time found elsewhere first. The next cuts in view are the ilfd bench's
 calibration probes, which read every code of a window 10 to 13 codes wide at each of three
 frequencies, and the model bench, which runs twice at each corner.
+
+## The drawn ILFD
+
+The drawn ILFD added the ilfd_alone bench (about 4 CPU-minutes a corner), the layout checks of both
+configurations and the extracted netlists to a CI that had 5.3 CPU-minutes to spare. Magic's netlist
+with one device a finger made a lock probe 3.7 times slower than the schematic (87 against 23.5 s at
+tt), so the benches simulate it with like fingers written once with m (design review D1). Time was
+also taken out where a bench measured more than its figures need:
+
+- The ilfd bench runs the VCO at the preset band of its corner instead of searching four bands for
+  the one nearest 3.192 GHz; the swing and common mode that drive the buffer are all it takes from
+  the VCO.
+- The duty bench stops at 340 ns instead of 400 ns, 320 ns after the corrector is released; with the
+  release at 100 ns the duty had been within 0.02 points of the 700 ns run 250 ns later. A nominal
+  run at ss_hot on the drawn ILFD read 50.67 % (build/signoff/ext_duty, by hand).
+- ilfd_alone's sweeps reach 200 MHz either side of 3.2 GHz, which is all that the 200 MHz row can
+  use.
+
+One cut was tried and taken back: reading a calibration count over 20 output cycles instead of 30
+moved the ss_hot window at 3.192 GHz from codes 0 to 7 to codes 5 to 8, because codes that pull in
+slowly had not settled. The count keeps its 30 cycles.
+
+## Result with the drawn ILFD: over the budget
+
+`bash .ci/run` on a clean clone of commit 091ff6c (empty HOME, 8 cores, 2026-12-21; beside it ran six
+short timing runs of three ILFD probes and one pfdcp bench, some 6 CPU-minutes that the figure
+below does not include) ended green in 64 min 54 s, but took 290.9
+CPU-minutes, 91 over the 200. By bench (CPU-seconds, tt / ss_hot / ff_cold):
+
+| bench | this run | run of 2068e59 |
+|---|---|---|
+| vco | 382 / 364 / 436 | 228 / 219 / 251 |
+| ilfd | 1409 / 1932 / 1548 | 865 / 1140 / 866 |
+| spur | 170 / 155 / 116 | 78 / 71 / 94 |
+| model | 624 / 608 / 550 | 343 / 337 / 365 |
+| loop | 1180 / 1983 / 1484 | 948 / 1489 / 1186 |
+| duty, ten samples at ss_hot | 1871 | 1654 |
+| ilfd_alone (new) | 214 / 208 / 220 | |
+| fault lpf_r1_tenth (model bench) | 466 / 438 / 463 | 377 / 362 / 336 |
+
+The extracted ILFD and DAC cost about 37 % more per deck where the divider chain dominates: three
+count probes at tt took 45.8 CPU-seconds on the extracted netlists against 33.5 on the schematic,
+run by hand one after the other on a quiet machine, and 41.1 with the DAC's schematic in place of its
+extraction. The wiring capacitors cost nothing measurable (42.5 against 44.2 without them); the
+extra devices do, 37 in the ILFD against 31 and 98 in the DAC against 68, because fingers whose
+junctions differ cannot share one m. The ilfd bench's sweeps also hold 60 ns instead of 25 ns. That
+accounts for about a third more, not the 60 to 120 % that some benches show. The same model bench
+took 438 to 466 CPU-seconds in the fault reruns, when little else ran, against 550 to 624 beside
+the other benches, so a fully loaded machine also reads some 25 % higher on the same work.
+
+## Next cuts
+
+- Run fewer benches at once and measure whether the loaded machine's extra CPU time goes away; on
+  the two-core machine of the budget the benches cannot all run at once anyway.
+- Read each calibration's counts in one ngspice session, as the model bench's count deck does,
+  instead of one session a probe (about 30 a corner in the ilfd bench).
+- Give the DAC's tree devices fingers that Magic extracts alike, so that they share one m.
