@@ -284,7 +284,7 @@ split and the next cuts, and signoff/pending lists the overrun (ci-cpu-budget).
 | fault spur_c2_tenth (spur bench again) | 115 | 105 | 122 | 5.7 |
 | fault lock_total_cleared (logic bench again) | 27 | | | 0.5 |
 | layout: build, DRC, LVS and extraction of both configurations, fault ilfd_injection_gate_via | | | | about 1 |
-| tests (pytest, 412 cases) | about 90 s of wall time | | | not read apart |
+| tests (pytest, 414 cases) | 89 s of wall time | | | not read apart |
 
 The mmd and pfdcp benches are not part of CI. By hand on 2026-12-21 the mmd bench took 538, 382 and
 533 CPU-seconds at tt, ss_hot and ff_cold on the schematic ILFD, and the pfdcp bench 126, 138 and
