@@ -38,13 +38,14 @@ Every figure below comes from the CI run named above, at the corner of its colum
 its DAC are simulated as extracted from their layouts (capacitance only, see Layout), every other
 block from its schematic with junction areas and estimated wire loads. "model" marks a row that the
 phase-domain model gives from block measurements made in the same run; the others are read from
-transistor simulations. Each bench's log is build/signoff/sarild/spec/BENCH/CORNER/command.log
+transistor simulations. signoff's own table (build/signoff/sarild/spec/values.csv) marks these rows
+"schematic" because most blocks in each bench are; the ILFD and DAC in them are the extracted ones. Each bench's log is build/signoff/sarild/spec/BENCH/CORNER/command.log
 (duty: ss_hot_sample_N).
 
 | row (limit) | tt | ss_hot | ff_cold | bench, kind |
 |---|---|---|---|---|
-| vco_range_low (at most 3.15 GHz) | 2.8536 | 2.7194 | 2.9385 | vco, transistors |
-| vco_range_high (at least 3.25 GHz) | 3.5273 | 3.4455 | 3.5706 | vco, transistors |
+| vco_range_low (at most 3.15 GHz) | 2.8537 | 2.7195 | 2.9385 | vco, transistors |
+| vco_range_high (at least 3.25 GHz) | 3.5274 | 3.4456 | 3.5707 | vco, transistors |
 | vco_code_overlap (at least 0.25 %) | 1.273 | 0.933 | 1.529 | vco, transistors |
 | ilfd_lock_low (at most 3.10 GHz) | 3.075 (search floor) | 3.0860 | 3.075 (search floor) | ilfd, transistors, drawn ILFD |
 | ilfd_lock_high (at least 3.30 GHz) | 3.325 (search ceiling) | 3.3167 | 3.325 (search ceiling) | ilfd, transistors, drawn ILFD |
@@ -53,7 +54,7 @@ transistor simulations. Each bench's log is build/signoff/sarild/spec/BENCH/CORN
 | phase_margin (at least 50 deg) | 57.3 | 54.3 | 59.5 | model |
 | jitter (at most 2.5 ps rms, estimate) | 1.420 | 1.285 | 1.815 | model |
 | jitter_stretch (at most 1.8 ps rms, stretch) | 1.420 | 1.285 | 1.815, missed | model |
-| reference_spur (at most -40 dBc) | -59.84 | -63.59 | -53.79 | spur, transistors |
+| reference_spur (at most -40 dBc) | -59.85 | -63.60 | -53.81 | spur, transistors |
 | spread_depth (0.45 to 0.55 %) | 0.5041 | 0.5043 | 0.5036 | model |
 | spread_lock (at most 0 cycles) | 0 | 0 | 0 | model |
 | calibration (at least 1) | 1 (band 7, DAC 4) | 1 (band 4, DAC 4) | 1 (band 8, DAC 4) | model, RTL in Icarus |
