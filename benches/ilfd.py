@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches.duty import preset
+from sarild.extracted import joined_lines
 from sarild.ilfd import (calibrate_window, chirp_edge, count_of, free_frequency, lock_state,
                          longest_live_run, loop_gain, peak_amplitude, search_edge,
                          smallest_step, tank_resistance, worst_edges)
@@ -75,8 +76,7 @@ def source_resistance():
 def core_device(line):
     """Name in CORE of the pfet on LINE, or None."""
     words = line.split()
-    model = next((index for index, word in enumerate(words) if "pfet_01v8" in word.lower()), None)
-    if model is None or model != 5 or not words[0].upper().startswith("X"):
+    if len(words) < 6 or "pfet_01v8" not in words[5].lower() or not words[0].upper().startswith("X"):
         return None
     drain, gate, source = (word.lower() for word in words[1:4])
     for name, (core_gate, channel) in CORE.items():
@@ -90,9 +90,8 @@ def passive_ilfd(text):
     body = re.search(r"^\.subckt\s+ilfd\s.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
     if body is None:
         raise MeasureError("the netlist has no ilfd subcircuit")
-    lines = re.sub(r"\n\+", " ", body.group(0)).splitlines()
     kept, removed = [], set()
-    for line in lines:
+    for line in joined_lines(body.group(0)):
         name = core_device(line)
         if name:
             removed.add(name)
