@@ -91,6 +91,9 @@ accounts for about a third more, not the 60 to 120 % that some benches show. The
 took 438 to 466 CPU-seconds in the fault reruns, when little else ran, against 550 to 624 beside
 the other benches, so a fully loaded machine also reads some 25 % higher on the same work.
 
+A second run on a clean clone of commit 366c522 (empty HOME, 8 cores, nothing else running) gave
+the same figures in 58 min 08 s and 271.5 CPU-minutes, still 71.5 over the budget.
+
 ## Next cuts
 
 - Run fewer benches at once and measure whether the loaded machine's extra CPU time goes away; on
