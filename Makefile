@@ -8,11 +8,11 @@ RTL := $(sort $(wildcard rtl/*.sv))
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build rtl layout layout-plots extracted test loop loop-behavioural loop-link loop-stand-in vco ilfd pfdcp mmd duty spur model logic crossings signoff clean
+.PHONY: all venv build rtl layout layout-plots extracted plots flow test loop loop-behavioural loop-link loop-stand-in vco ilfd pfdcp mmd duty dcc-range spur model power logic crossings signoff clean
 
 all: build
 
-build: venv rtl layout extracted
+build: venv rtl flow layout extracted
 
 # PYTHON PACKAGES
 venv: $(VENV)/installed
@@ -38,6 +38,17 @@ build/rtl/sarild_ctrl_mapped.v: $(RTL)
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $(RTL); synth -top sarild_ctrl -flatten; \
 		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY) -dont_use *lpflow*; opt_clean; \
 		tee -q -o build/rtl/stat.txt stat -liberty $(LIBERTY); write_verilog -noattr $@"
+
+# FLOW
+# The kit's stock OpenROAD flow takes sarild_ctrl to a routed layout in
+# build/flow, from scratch whenever the RTL or the flow's own files change.
+FLOW_FINAL := build/flow/results/sky130hd/sarild_ctrl/base/6_final.odb
+
+flow: $(FLOW_FINAL)
+
+$(FLOW_FINAL): $(RTL) $(wildcard flow/*)
+	rm -rf build/flow
+	flow/run.sh
 
 # LAYOUT
 # Each drawn block is a short Magic script that places the kit's generated
@@ -72,6 +83,19 @@ build/layout/%.gds: layout/%.tcl
 		|| { tail -n 20 $*.log; exit 1; }
 	@[ -s $@ ] || { echo "$< wrote no $@"; tail -n 20 build/layout/$*.log; exit 1; }
 
+# DATASHEET PLOTS
+# Drawn from the logs of the vco and model benches, by default those of the CI
+# run. {bench} stands for the bench's name. After signoff sim at one corner:
+#   make plots PLOT_RUNS='build/signoff/sarild.sim.{bench}/spec/{bench}' PLOT_CORNERS=tt
+# Logs copied out of their run folders need PLOT_MADE_BY for the footers.
+PLOT_RUNS ?= build/signoff/sarild/spec/{bench}
+PLOT_CORNERS ?=
+PLOT_MADE_BY ?=
+
+plots: venv
+	$(PYTHON) plots/draw.py --runs '$(PLOT_RUNS)' $(if $(PLOT_CORNERS),--corners $(PLOT_CORNERS)) \
+		$(if $(PLOT_MADE_BY),--made-by '$(PLOT_MADE_BY)')
+
 # TESTS
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -79,6 +103,13 @@ test: build
 # BENCHES AT ONE CORNER
 vco ilfd pfdcp mmd duty spur model: venv extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+dcc-range: venv extracted
+	signoff sim $(CONFIG) dcc_range --corner $(CORNER)
+
+# The power row is judged at tt only, on the flow's routed netlist.
+power: venv extracted flow
+	signoff sim $(CONFIG) power --corner tt
 
 logic: build
 	signoff sim $(CONFIG) logic

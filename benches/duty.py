@@ -6,7 +6,7 @@ import tomllib
 
 import numpy as np
 
-from sarild.duty import halving, steady_duty
+from sarild.duty import cycle_duties, halving, settling, steady_duty
 from sarild.measure import MeasureError, frequency
 from sarild.mmd import increasing
 from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdir
@@ -14,10 +14,12 @@ from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdi
 TARGET_HZ = 3.192e9
 STEP = 1 / (50 * TARGET_HZ)
 STOP = 340e-9  # at ss_hot, nominal, released at 100 ns: within 0.02 points of the 700 ns duty by 350 ns
-SAVE_FROM = 190e-9
+SAVE_FROM = 0.0  # the settling figures read the output from the start
 DCC_RELEASE = 20e-9  # the ILFD runs at full swing from the first 20 ns
 CYCLES = 50  # output cycles in each judged window
 LOAD = "100f"
+BAND = (0.48, 0.52)
+NEAR_FINAL = 0.005  # settling band either side of the final duty
 
 # The VCO is held at mid-rail, where the calibration leaves it at its preset
 # band, and must run within this distance of the target.
@@ -93,10 +95,11 @@ sdcc_preset xdcc.vctl dcc_preset dcc_release 0 preset_switch
 .model preset_switch sw(vt=0.5 vh=0.1 ron=100 roff=1e13)
 
 .option method=trap
+.save v(tp) v(tn) v(ilfd_p) v(ilfd_n) v(clk_dcc) v(clk_out) i(vddd) v(xdcc.vctl)
 .tran {STEP:.6e} {stop:.6e} {save_from:.6e} {STEP:.6e}
 .control
 run
-wrdata {waves} v(tp)-v(tn) v(ilfd_p)-v(ilfd_n) v(clk_dcc) v(clk_out) i(vddd)
+wrdata {waves} v(tp)-v(tn) v(ilfd_p)-v(ilfd_n) v(clk_dcc) v(clk_out) i(vddd) v(xdcc.vctl)
 .endc
 """
 
@@ -178,7 +181,7 @@ def main():
     print(f"vctrl_v = {vdd / 2:.4f}")
 
     run(deck(band, dac, STOP, SAVE_FROM, "duty.txt"), "duty", folder)
-    time, (vco, ilfd, middle, out, supply) = increasing(*read_wrdata(folder / "duty.txt", 5))
+    time, (vco, ilfd, middle, out, supply, control) = increasing(*read_wrdata(folder / "duty.txt", 6))
 
     # CHAIN IN THE JUDGED WINDOW
     judged = time >= STOP - CYCLES / (TARGET_HZ / 2)
@@ -189,13 +192,23 @@ def main():
     print(f"ilfd_period_ratio = {state.period_ratio:.5f}")
     print(f"ilfd_drift_deg = {state.drift_deg:.3f}")
 
+    # SETTLING INTO THE BAND
+    print(f"DCC control node held at vdd/2 until {DCC_RELEASE * 1e9:.0f} ns; settling read from the start of the run")
+    starts, duties = cycle_duties(time, out, vdd / 2)
+    report_settling("dcc_settle_ns", settling(starts, duties, *BAND, CYCLES))
+
     # DUTY
     duty_in = steady_duty(time, middle, vdd / 2, CYCLES, STOP)
     duty_out = steady_duty(time, out, vdd / 2, CYCLES, STOP)
-    current = -np.trapezoid(supply, time) / (time[-1] - time[0])
+    current = -np.trapezoid(supply[judged], time[judged]) / (time[judged][-1] - time[judged][0])
     print(f"duty_in_pct = {duty_in * 100:.2f}")
     print(f"duty_pct = {duty_out * 100:.2f}")
     print(f"dcc_current_ma = {current * 1e3:.4f}")
+
+    # SETTLING TO THE FINAL DUTY
+    near = settling(starts, duties, duty_out - NEAR_FINAL, duty_out + NEAR_FINAL, CYCLES)
+    report_settling("dcc_settle_half_pct_ns", near)
+    print(f"dcc_ctrl_v = {np.mean(control[judged]):.4f}")
 
     if abs(f_vco - TARGET_HZ) > TUNE_TOLERANCE_HZ:
         raise MeasureError(f"the VCO runs at {f_vco / 1e9:.4f} GHz, more than {TUNE_TOLERANCE_HZ / 1e6:.0f} MHz "
@@ -203,6 +216,15 @@ def main():
     if not state.locked:
         raise MeasureError(f"the ILFD is not locked at half the VCO over the judged window (period ratio "
                            f"{state.period_ratio:.5f}, drift {state.drift_deg:.2f} degrees)")
+
+
+def report_settling(name, result):
+    if result.settled:
+        print(f"{name} = {result.time * 1e9:.1f}")
+        if result.first_cycle:
+            print(f"{name} is the start of the first whole output cycle, inside the band from there on")
+    else:
+        print(f"{name} not settled: {result.reason}")
 
 
 def cpu_seconds():

@@ -106,10 +106,10 @@ def release_edge(ref_delay):
     """Mid-swing time of the first reference rise that sees hold low.
 
     The wrapper writes one register on each falling edge after reset and
-    releases hold on the next falling edge.
+    releases hold once the last write has reached the divider word.
     """
-    falls = ref_delay + REF_PERIOD / 2 + REF_EDGE / 2 + REF_PERIOD * np.arange(SETUP_WRITES + 3)
-    return falls[falls > RESET_END][SETUP_WRITES] + REF_PERIOD / 2
+    falls = ref_delay + REF_PERIOD / 2 + REF_EDGE / 2 + REF_PERIOD * np.arange(SETUP_WRITES + mash.CTRL_LATENCY + 3)
+    return falls[falls > RESET_END][SETUP_WRITES + mash.CTRL_LATENCY] + REF_PERIOD / 2
 
 
 def common_lines(image, plusargs, ref_delay=REF_DELAY):

@@ -95,8 +95,20 @@ module loop_ctrl (
     end
   end
 
-  // Hold stays asserted until the setup is written.
-  assign hold = ctrl_hold | ~setup_done;
+  // Hold stays asserted until the setup is written and has reached the
+  // divider word, WORD_LATENCY cycles later (CTRL_LATENCY in sarild/mash.py).
+  localparam int WORD_LATENCY = 3;
+
+  logic [1:0] settled;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      settled <= 2'd0;
+    else if (setup_done && settled != 2'(WORD_LATENCY))
+      settled <= settled + 2'd1;
+  end
+
+  assign hold = ctrl_hold | ~setup_done | (settled != 2'(WORD_LATENCY));
 
 endmodule
 

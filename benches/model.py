@@ -1,8 +1,11 @@
+import json
+import os
 import resource
+import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -43,6 +46,7 @@ SPREAD_DEPTH_LSB, SPREAD_STEP_LSB = 84111, 53    # register reset values
 SETTLE_CYCLES = 600
 MASH_CYCLES = 3000
 PLANNED_FILTER = (20e3, 100e-12, 2.2e-12, 10e3, 0.75e-12)
+CARRIER_HZ = RATIO * F_REF / 2    # the locked output, where phase noise is given
 
 
 def preset(name):
@@ -714,7 +718,54 @@ def spread_run(fit, operating_vctrl, vdd):
     level = operating_vctrl + vctrl[spread] - vctrl[SETTLE_CYCLES]
     outside = int(np.count_nonzero((level < MARGIN) | (level > vdd - MARGIN)))
     depth = model.spread_depth_pct(2 * words[spread], div_edges[spread])
-    return depth, unlocked + outside, float(level.min()), float(level.max())
+    return depth, unlocked + outside, float(level.min()), float(level.max()), (words, div_edges)
+
+
+def spread_lines(words, div_edges, f_ref=F_REF):
+    """Figure lines of the profile of the spread run, its rate and its shape error."""
+    profile = model.spread_profile(words, div_edges, SETTLE_CYCLES, 2 * SPREAD_DEPTH_LSB / SPREAD_STEP_LSB,
+                                   RATIO_INT + 1, f_ref)
+    lines = []
+    for index, (at, loop, programmed) in enumerate(zip(profile["time"], profile["loop_ppm"],
+                                                       profile["programmed_ppm"])):
+        lines += [f"spread_t_{index:02d}_us = {at * 1e6:.3f}",
+                  f"spread_model_{index:02d}_ppm = {loop:.1f}",
+                  f"spread_programmed_{index:02d}_ppm = {programmed:.1f}"]
+    lines += [f"spread_rate_khz = {1e-3 / profile['loop_period']:.3f}",
+              f"spread_programmed_rate_khz = {1e-3 / profile['programmed_period']:.3f}",
+              f"spread_shape_error_ppm = {profile['shape_error_ppm']:.1f}"]
+    return lines
+
+
+def print_extra(name, make):
+    """Print the figure lines that MAKE returns.
+
+    These figures are for the datasheet and judge nothing, so a failure to make them is
+    reported on stderr and leaves the bench's own rows and exit status alone.
+    """
+    try:
+        lines = make()
+    except (MeasureError, ValueError) as error:
+        print(f"{name} not printed: {error}", file=sys.stderr)
+        return
+    print("\n".join(lines))
+
+
+def phase_noise_lines(psd, grid, carrier=CARRIER_HZ):
+    """Figure lines of each source's output phase noise and of their sum at model.OFFSETS_HZ.
+
+    PSD maps each source to its output time-error PSD on GRID. The last line is the jitter
+    integrated back from the printed total, which should come close to jitter_ps.
+    """
+    total = np.sum(list(psd.values()), axis=0)
+    lines = [f"pn_carrier_ghz = {carrier / 1e9:.4f}"]
+    for name, values in [*psd.items(), ("total", total)]:
+        levels = np.round(model.phase_noise_dbc(grid, values, carrier), 2)
+        lines += [f"pn_{name}_{model.offset_label(offset)}_dbc = {level:.2f}"
+                  for offset, level in zip(model.OFFSETS_HZ, levels)]
+    back = model.phase_noise_jitter(model.OFFSETS_HZ, levels, carrier)
+    lines.append(f"pn_total_integrated_ps = {back * 1e12:.3f}")
+    return lines
 
 
 def mash_errors(fit):
@@ -726,18 +777,135 @@ def mash_errors(fit):
     return errors[SETTLE_CYCLES:], offsets, word
 
 
+# TIMED CALIBRATION
+# The logic bench's calibrate case runs here as its calibrate() runs it, under a monitor
+# that notes when each step of the start-up ends, so that the cold start can be split into
+# its parts. The monitor only waits on edges and drives nothing.
+START_UP = ("release", "vco_en", "calibrating", "cal_done", "hold_low", "lock")
+LOCK_WINDOWS = 4                  # agreeing 256-cycle windows before lock, rtl/lock_detect.sv
+
+
+def start_up_parts(times, counts, snapshots, windows=LOCK_WINDOWS):
+    """Parts of the cold start (us) and the counts read by the calibration.
+
+    TIMES holds the time (ns) of each START_UP event, COUNTS the end of each calibration
+    count and SNAPSHOTS each snapshot of the lock detector. Lock detection is taken from the
+    snapshot that opened the WINDOWS agreeing windows before lock, and settling from cal_done
+    to that snapshot. The parts add up to the time from the release of rst_n to lock, two
+    reference cycles more than cold_start_us, which the logic bench counts from two cycles
+    after the release.
+    """
+    missing = [name for name in START_UP if name not in times]
+    if missing:
+        raise MeasureError(f"the start-up monitor saw no {', '.join(missing)}")
+    at = [float(times[name]) for name in START_UP]
+    if not all(np.isfinite(at)) or np.any(np.diff(at) < 0):
+        raise MeasureError(f"start-up events out of order: {dict(zip(START_UP, at))}")
+    release, vco_en, calibrating, cal_done, hold_low, lock = at
+    before = [float(time) for time in snapshots if hold_low <= time < lock]
+    if len(before) < windows + 1:
+        raise MeasureError(f"{len(before)} lock detector snapshots between hold going low and lock, "
+                           f"fewer than {windows + 1}")
+    opening = before[-(windows + 1)]
+    read = sum(1 for time in counts if calibrating < time <= cal_done)
+    if read == 0:
+        raise MeasureError("the calibration read no count")
+    parts = {"bias": vco_en - release, "vco": calibrating - vco_en, "cal": cal_done - calibrating,
+             "settle": opening - cal_done, "lock": lock - opening}
+    return {name: value / 1e3 for name, value in parts.items()}, read
+
+
+def start_up_lines(record):
+    parts, read = start_up_parts(record["times"], record["counts"], record["snapshots"])
+    return [*(f"cold_start_{name}_us = {value:.2f}" for name, value in parts.items()),
+            f"cal_codes_read = {read}"]
+
+
+async def watch_start_up(dut, times):
+    from cocotb.simtime import get_sim_time
+    from cocotb.triggers import FallingEdge, RisingEdge
+    await FallingEdge(dut.rst_n)
+    steps = [("release", RisingEdge(dut.rst_n)), ("vco_en", RisingEdge(dut.vco_en)),
+             ("calibrating", RisingEdge(dut.dut.calibrating)), ("cal_done", RisingEdge(dut.cal_done)),
+             ("hold_low", FallingEdge(dut.hold)), ("lock", RisingEdge(dut.lock))]
+    for name, edge in steps:
+        await edge
+        times[name] = get_sim_time(unit="ns")
+
+
+async def watch_pulses(signal, times):
+    from cocotb.simtime import get_sim_time
+    from cocotb.triggers import RisingEdge
+    while True:
+        await RisingEdge(signal)
+        times.append(get_sim_time(unit="ns"))
+
+
+try:
+    import cocotb
+
+    @cocotb.test()
+    async def timed_calibrate(dut):
+        from benches import logic
+        case = json.loads(Path(os.environ["SARILD_LOGIC_CASE"]).read_text())
+        times, counts, snapshots = {}, [], []
+        cocotb.start_soon(watch_start_up(dut, times))
+        cocotb.start_soon(watch_pulses(dut.dut.calibration.count_done, counts))
+        cocotb.start_soon(watch_pulses(dut.dut.lock_sample, snapshots))
+        try:
+            run = await logic.KINDS[case["kind"]](dut, case)
+            result = {"checks": run.checks, "figures": run.figures,
+                      "start_up": {"times": times, "counts": counts, "snapshots": snapshots}}
+        except Exception as error:
+            result = {"checks": [[f"case raised {type(error).__name__}: {error}", False]], "figures": {}}
+        Path(os.environ["SARILD_LOGIC_RESULT"]).write_text(json.dumps(result, indent=1))
+except ImportError:
+    pass
+
+
+def timed_calibrate_run(plant, folder, limit_us=400):
+    """The logic bench's calibrate() with the start-up monitor; its figures and the monitor's record."""
+    from benches import logic
+    runner = logic.build(folder)
+    case = {"kind": "calibrate", "plant_table": asdict(plant), "ratio_int": RATIO_INT,
+            "ratio_frac": mash.fraction_word(RATIO_FRAC), "limit_us": limit_us}
+    place = folder / "calibrate"
+    if place.exists():
+        shutil.rmtree(place)
+    place.mkdir(parents=True)
+    (place / "case.json").write_text(json.dumps(case))
+    result_path = place / "result.json"
+    # cocotb rewrites the asserts of every module imported under its hook, scipy included,
+    # which costs seconds of CPU a run, and this test module has none.
+    environment = {"SARILD_LOGIC_CASE": str(place / "case.json"), "SARILD_LOGIC_RESULT": str(result_path),
+                   "SARILD_LOGIC_WORDS": str(place / "words.txt"), "COCOTB_REWRITE_ASSERTION_FILES": "",
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    try:
+        runner.test(test_module="benches.model", hdl_toplevel=logic.TOP, build_dir=folder / "sim_build",
+                    test_dir=place, extra_env=environment, plusargs=[f"+words={place / 'words.txt'}"],
+                    log_file=place / "sim.log", results_xml=str(place / "results.xml"))
+        result = json.loads(result_path.read_text()) if result_path.is_file() else \
+            {"checks": [["no result written (see sim.log)", False]], "figures": {}}
+    except Exception as error:
+        result = {"checks": [[f"simulator failed: {error}", False]], "figures": {}}
+    failed = [text for text, passed in result["checks"] if not passed] or \
+        ([] if result["checks"] else ["the case made no check"])
+    if failed:
+        raise RuntimeError(f"calibration run failed: {'; '.join(failed)}")
+    figures = {key: result["figures"][key] for key in
+               ("cal_done", "cal_fail", "band", "dac", "count", "lock", "locked", "cycles")}
+    return figures, result["start_up"]
+
+
 def calibration(plant):
-    """calibrate() of the logic bench around PLANT; None with the reason when it cannot run."""
+    """The logic bench's calibration run around PLANT; None with the reason when it cannot run."""
     try:
-        from benches.logic import calibrate
+        figures, start_up = timed_calibrate_run(plant, folder_for("calibration"))
+        return {**figures, "start_up": start_up}, ""
     except ImportError as error:
-        return None, f"the logic bench's calibrate() cannot be imported ({error})"
-    try:
-        return calibrate(plant, ratio_int=RATIO_INT, ratio_frac=RATIO_FRAC,
-                         folder=folder_for("calibration")), ""
+        return None, f"the logic bench cannot be imported ({error})"
     except RuntimeError as error:
-        # the logic bench raises when a check of its run fails, which is a calibration that
-        # did not end in lock
+        # a failed check of the run is a calibration that did not end in lock
         if not str(error).startswith("calibration run failed"):
             raise
         print(error, file=sys.stderr)
@@ -889,19 +1057,20 @@ def main():
     mash_psd_grid, mash_psd = model.sequence_psd(
         mash.quantisation_phase(mash.offsets(mash.fraction_word(RATIO_FRAC), 1 << 17),
                                 mash.fraction_word(RATIO_FRAC), 1 / f_out)[1:], F_REF)
-    budget = model.jitter_budget(
-        fit, grid,
-        at_pfd={"reference": model.reference_time_psd(grid, F_REF), "pump": pump_noise,
-                "mmd": model.edge_jitter_psd(sigma["mmd"], F_REF, grid),
-                "mash": np.interp(grid, mash_psd_grid, mash_psd)},
-        at_vco={"vco": vco_phase / (2 * np.pi * f_vco) ** 2,
-                "buffer": model.edge_jitter_psd(sigma["buffer"], 2 * f_vco, grid),
-                "cml2cmos": model.edge_jitter_psd(sigma["cml2cmos"], 2 * f_out, grid)},
-        at_vctrl={"r1": r1_noise, "r3": r3_noise})
+    sources = {
+        "at_pfd": {"reference": model.reference_time_psd(grid, F_REF), "pump": pump_noise,
+                   "mmd": model.edge_jitter_psd(sigma["mmd"], F_REF, grid),
+                   "mash": np.interp(grid, mash_psd_grid, mash_psd)},
+        "at_vco": {"vco": vco_phase / (2 * np.pi * f_vco) ** 2,
+                   "buffer": model.edge_jitter_psd(sigma["buffer"], 2 * f_vco, grid),
+                   "cml2cmos": model.edge_jitter_psd(sigma["cml2cmos"], 2 * f_out, grid)},
+        "at_vctrl": {"r1": r1_noise, "r3": r3_noise}}
+    budget = model.jitter_budget(fit, grid, **sources)
     print(f"jitter_ps = {budget['total'] * 1e12:.3f}")
     for name, value in budget.items():
         if name != "total":
             print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    print_extra("phase noise", lambda: phase_noise_lines(model.output_psd(fit, grid, **sources), grid))
     print(f"vco_isf_rms_rad_per_fc = {np.sqrt(np.mean(sensitivity ** 2)) * 1e-15:.4f}")
     print("jitter is an estimate: ngspice has no periodic noise, so device noise comes from .noise at "
           "bias points, the VCO's from its impulse sensitivity, and the edges' from noise over slew; "
@@ -914,11 +1083,12 @@ def main():
     print(f"mash_error_max_ps = {errors.max() * 1e12:.1f}")
 
     # SPREAD
-    depth, unlocked, low, high = spread_run(fit, operating_vctrl, vdd)
+    depth, unlocked, low, high, (words, div_edges) = spread_run(fit, operating_vctrl, vdd)
     print(f"spread_depth_pct = {depth:.4f}")
     print(f"spread_unlocked_cycles = {unlocked}")
     print(f"spread_vctrl_low_v = {low:.3f}")
     print(f"spread_vctrl_high_v = {high:.3f}")
+    print_extra("spread profile", lambda: spread_lines(words, div_edges))
 
     # CALIBRATION AND COLD START
     outputs, lows, highs = ilfd_plant_table(free, below, above, dead_locks)
@@ -944,6 +1114,7 @@ def main():
                   f"count {result.get('count')}, lock {result.get('lock')}", file=sys.stderr)
             if result["locked"]:
                 print(f"cold_start_us = {result['cycles'] / F_REF * 1e6:.2f}")
+                print_extra("cold start parts", lambda: start_up_lines(result["start_up"]))
     if failures:
         raise MeasureError("; ".join(failures))
 

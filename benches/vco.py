@@ -140,6 +140,22 @@ def table(found, codes, points, temp):
     return np.array(rows)
 
 
+def print_curves(found, runs, printed):
+    """Print the tuning point of each run of RUNS that measured.
+
+    PRINTED holds how many points of each code have been printed, so that later runs
+    of a code go on numbering from there.
+    """
+    for run in runs:
+        result = found[run]
+        if isinstance(result, Exception):
+            continue
+        code, point = run[0], run[1]
+        first = printed.get(code, 0)
+        print("\n".join(tuning.curve_figures(code, [(point, result[0])], first)))
+        printed[code] = first + 1
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -167,6 +183,8 @@ def main():
         result = found[(code, middle, temp)]
         if not isinstance(result, Exception):
             print(f"band_mhz_{code:02d} = {result[0] / 1e6:.1f}")
+    printed = {}
+    print_curves(found, runs, printed)
     bands = table(found, codes, ends, temp)
 
     f_low, f_high = tuning.bank_span(ends, bands, low, high)
@@ -186,6 +204,7 @@ def main():
     points = sorted({*ends, *SWEEP})
     runs = [(cal_code, point, temp) for point in points if point not in ends]
     found.update(simulate_all({f"sweep{index}": part for index, part in enumerate(split(runs))}, vdd, base))
+    print_curves(found, runs, printed)
     curves = table(found, [cal_code], points, temp)
     _, setting = tuning.setting_for(points, curves, TARGET_HZ, low, high)
     gain, flatness = tuning.kvco(points, curves[0], KVCO_LOW, KVCO_HIGH)
@@ -211,6 +230,7 @@ def main():
     # Runs at the corner's temperature, then cold and hot, at the calibrated code and vctrl.
     runs = [(cal_code, round(setting, 4), at) for at in dict.fromkeys((temp, COLD, HOT))]
     found.update(simulate_all({"drift": runs}, vdd, base))
+    print_curves(found, runs[:1], printed)
     failed = [found[run] for run in runs if isinstance(found[run], Exception)]
     if failed:
         raise failed[0]

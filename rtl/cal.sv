@@ -103,7 +103,7 @@ module cal (
   // SEARCH STATE
   typedef enum logic [3:0] {
     S_IDLE, S_SWEEP, S_ISSUE, S_COUNT, S_STEP, S_CLOSE, S_SWEEP_END, S_NEXT, S_FINAL, S_BELOW_COUNT,
-    S_ABOVE_START, S_ABOVE_COUNT, S_CHOOSE, S_DONE
+    S_ABOVE_START, S_ABOVE_COUNT, S_WEIGH, S_CHOOSE, S_DONE
   } state_t;
   typedef enum logic [1:0] {SWEEP_UP, SWEEP_DOWN, SWEEP_FULL} sweep_t;
   typedef enum logic [1:0] {MODE_SINGLE, MODE_TRIAL, MODE_EXTRA, MODE_SCAN} mode_t;
@@ -124,32 +124,60 @@ module cal (
   logic        below_count_valid, above_count_valid;
 
   // RESULT OF ONE COUNT
-  logic [11:0] merged_min, merged_max;
+  // The merged bounds and the fit are registered every cycle. A count's
+  // value lands with count_done, one cycle before S_STEP reads them, and the
+  // run only changes in S_STEP, S_SWEEP and S_CLOSE, at least two cycles
+  // before the next count ends.
+  logic [11:0] merged_min, merged_max, next_min, next_max;
   logic        fits;
   logic [4:0]  run_length;
 
-  assign merged_min = (count_value < run_min) ? count_value : run_min;
-  assign merged_max = (count_value > run_max) ? count_value : run_max;
-  assign fits       = run_active && count_valid && (merged_max - merged_min <= 12'd1);
+  assign next_min   = (count_value < run_min) ? count_value : run_min;
+  assign next_max   = (count_value > run_max) ? count_value : run_max;
   assign run_length = {1'b0, run_high} - {1'b0, run_low} + 5'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      merged_min <= '0;
+      merged_max <= '0;
+      fits       <= 1'b0;
+    end else begin
+      merged_min <= next_min;
+      merged_max <= next_max;
+      fits       <= run_active && count_valid && (next_max - next_min <= 12'd1);
+    end
+  end
   assign middle     = 4'((5'(run_low) + 5'(run_high)) >> 1);
 
   // DISTANCES FROM THE AIM
   // Window sums are twice a 256-cycle count and final counts cover 512
-  // cycles, so both are scaled by 2^15 to meet the aim.
+  // cycles, so both are scaled by 2^15 to meet the aim. The flags and
+  // distances are registered to keep each cycle to one wide add at the slow
+  // corner. The run's bounds are still at least one cycle before
+  // S_SWEEP_END, and S_WEIGH gives the final counts their cycle.
   logic [12:0]        window_sum;
   logic signed [29:0] window_error, below_error, above_error;
   logic [29:0]        below_distance, above_distance;
   logic               at_or_below, window_near;
 
-  assign window_sum     = {1'b0, run_min} + {1'b0, run_max};
-  assign window_error   = $signed({2'b00, window_sum, 15'd0}) - $signed({5'd0, target});
-  assign below_error    = $signed({3'b000, below_count, 15'd0}) - $signed({5'd0, target});
-  assign above_error    = $signed({3'b000, above_count, 15'd0}) - $signed({5'd0, target});
-  assign below_distance = below_error[29] ? 30'(-below_error) : 30'(below_error);
-  assign above_distance = above_error[29] ? 30'(-above_error) : 30'(above_error);
-  assign at_or_below    = window_error <= 0;
-  assign window_near    = (window_error <= 30'sd131072) && (window_error >= -30'sd131072);  // 2 counts
+  assign window_sum   = {1'b0, run_min} + {1'b0, run_max};
+  assign window_error = $signed({2'b00, window_sum, 15'd0}) - $signed({5'd0, target});
+  assign below_error  = $signed({3'b000, below_count, 15'd0}) - $signed({5'd0, target});
+  assign above_error  = $signed({3'b000, above_count, 15'd0}) - $signed({5'd0, target});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      at_or_below    <= 1'b0;
+      window_near    <= 1'b0;
+      below_distance <= '0;
+      above_distance <= '0;
+    end else begin
+      at_or_below    <= window_error <= 0;
+      window_near    <= (window_error <= 30'sd131072) && (window_error >= -30'sd131072);  // 2 counts
+      below_distance <= below_error[29] ? 30'(-below_error) : 30'(below_error);
+      above_distance <= above_error[29] ? 30'(-above_error) : 30'(above_error);
+    end
+  end
 
   // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin
@@ -411,7 +439,7 @@ module cal (
             if (above_valid)
               state <= S_ABOVE_START;
             else
-              state <= S_CHOOSE;
+              state <= S_WEIGH;
           end
 
         S_ABOVE_START: begin
@@ -425,8 +453,11 @@ module cal (
           if (count_done) begin
             above_count_valid <= count_valid;
             above_count       <= count_value;
-            state             <= S_CHOOSE;
+            state             <= S_WEIGH;
           end
+
+        S_WEIGH:
+          state <= S_CHOOSE;
 
         S_CHOOSE: begin
           found <= 1'b1;

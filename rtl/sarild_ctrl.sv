@@ -87,11 +87,19 @@ module sarild_ctrl #(
 
   // AIM OF THE CALIBRATION
   // The word less half the spread depth, which is also a 256-cycle count at
-  // a divide of 16 with 16 fraction bits.
+  // a divide of 16 with 16 fraction bits. It is registered so that its
+  // subtraction and the calibration's distances share no cycle. It moves
+  // only with a register write, and the calibration starts long after reset.
   logic [24:0] word_fixed, target;
 
   assign word_fixed = {ratio_int, ratio_frac};
-  assign target     = (word_fixed > {9'd0, spread_depth[16:1]}) ? word_fixed - {9'd0, spread_depth[16:1]} : '0;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      target <= '0;
+    else
+      target <= (word_fixed > {9'd0, spread_depth[16:1]}) ? word_fixed - {9'd0, spread_depth[16:1]} : '0;
+  end
 
   // DIVIDER COUNTER
   logic        count_sample, cal_sample, lock_sample;
@@ -138,10 +146,13 @@ module sarild_ctrl #(
   assign dac  = (manual_dac && !calibrating) ? dac_manual : cal_dac;
 
   // LOCK DETECTION
+  // The rising-edge logic reads running, which hold follows half a cycle
+  // later, so it sees the same level at every rising edge. The hold register
+  // then drives only its port, which has half a cycle to reach the pump.
   lock_detect lock_detector (
     .clk       (ref_clk),
     .rst_n     (rst_n),
-    .enable    (running && !hold),
+    .enable    (running),
     .clear_lol (clear_flags),
     .sample    (lock_sample),
     .ready     (count_ready),
@@ -165,20 +176,39 @@ module sarild_ctrl #(
 
   // MASH
   // The spread offset is taken from the whole word, so it may borrow from
-  // ratio_int.
+  // ratio_int. The modulator's offset comes two cycles after its fraction,
+  // and the whole part is delayed to match.
   logic [24:0]       spread_word;
+  logic [4:0]        whole, whole_d;
   logic signed [3:0] offset;
 
-  assign spread_word = (word_fixed > {8'd0, spread_offset}) ? word_fixed - {8'd0, spread_offset} : '0;
+  // Registered, so that the subtraction and the first accumulator take a
+  // cycle each. It resets to the reset word 16.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      spread_word <= {5'd16, 20'd0};
+    else
+      spread_word <= (word_fixed > {8'd0, spread_offset}) ? word_fixed - {8'd0, spread_offset} : '0;
+  end
 
   mash3 modulator (
     .clk    (ref_clk),
     .rst_n  (rst_n),
     .enable (1'b1),
-    .clear  (hold),
+    .clear  (!running),
     .frac   (spread_word[19:0]),
     .offset (offset)
   );
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      whole_d <= 5'd16;
+      whole   <= 5'd16;
+    end else begin
+      whole_d <= spread_word[24:20];
+      whole   <= whole_d;
+    end
+  end
 
   // DIVIDER WORD
   // Loaded on the falling edge, half a reference cycle before the MMD samples
@@ -186,7 +216,7 @@ module sarild_ctrl #(
   // at 16 while the calibration counts.
   logic signed [6:0] word;
 
-  assign word = $signed({2'b00, spread_word[24:20]}) + offset;
+  assign word = $signed({2'b00, whole}) + offset;
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n)

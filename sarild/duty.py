@@ -1,5 +1,7 @@
 """Duty cycle of a settled clock."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from sarild.ilfd import lock_state
@@ -59,3 +61,94 @@ def halving(time, output, source, cycles, drift_limit=1.0, tolerance=1e-3):
     """
     return lock_state(time, output, source, ratio=2, cycles=cycles, drift_limit=drift_limit,
                       tolerance=tolerance, level=0.0)
+
+
+# SETTLING
+
+def cycle_duties(time, value, level):
+    """Start time and duty cycle of every whole cycle, rising crossing to rising crossing.
+
+    A start-up glitch splits a cycle in two, and both read far from any band.
+    """
+    time, value = waveform(time, value)
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if rises.size < 2:
+        raise MeasureError(f"only {rises.size} rising crossings, no whole cycle")
+    duties = np.empty(rises.size - 1)
+    for index, (first, last) in enumerate(zip(rises[:-1], rises[1:])):
+        inside = falls[(falls > first) & (falls < last)]
+        if inside.size != 1:
+            raise MeasureError("a cycle without exactly one falling crossing")
+        duties[index] = (inside[0] - first) / (last - first)
+    return rises[:-1], duties
+
+
+@dataclass
+class Settling:
+    time: float  # start of the first cycle of the run that stays inside, nan when not settled
+    reason: str = ""
+    first_cycle: bool = False  # inside from the first whole cycle on
+
+    @property
+    def settled(self):
+        return not self.reason
+
+
+def settling(starts, duties, low, high, cycles):
+    """When the per-cycle duty enters the band LOW to HIGH and stays there to the end.
+
+    At least CYCLES cycles must lie inside at the end, otherwise the run is
+    too short to show it and the result says why.
+    """
+    starts = np.asarray(starts, dtype=float)
+    duties = np.asarray(duties, dtype=float)
+    if starts.ndim != 1 or starts.shape != duties.shape or starts.size == 0:
+        raise MeasureError("cycle starts and duties must be equal 1-D arrays of one or more cycles")
+    if not np.all(np.isfinite(starts)) or np.any(np.diff(starts) <= 0):
+        raise MeasureError("cycle starts must be finite and increasing")
+    if not low < high or cycles < 1:
+        raise MeasureError("the band must have low below high, and cycles must be at least 1")
+    outside = np.nonzero(~((duties >= low) & (duties <= high)))[0]
+    first = outside[-1] + 1 if outside.size else 0
+    inside = starts.size - first
+    band = f"{low * 100:.2f} to {high * 100:.2f} %"
+    if inside == 0:
+        return Settling(np.nan, f"the last cycle is outside {band}")
+    if inside < cycles:
+        return Settling(np.nan, f"inside {band} for only the last {inside} cycles, {cycles} needed")
+    return Settling(float(starts[first]), first_cycle=bool(first == 0))
+
+
+# CORRECTION RANGE
+
+def correction_range(points, low, high, centre=0.5):
+    """Lowest and highest input duty of the unbroken run of passing points around CENTRE.
+
+    POINTS holds (input duty, output duty) pairs in any order, the output None
+    where it could not be measured, which counts as outside LOW to HIGH. The
+    point nearest CENTRE must pass. Returns the two input duties and whether
+    each is the end of the sweep.
+    """
+    if not points:
+        raise MeasureError("no sweep points")
+    inputs = np.array([entry[0] for entry in points], dtype=float)
+    if not np.all(np.isfinite(inputs)):
+        raise MeasureError("an input duty is not finite")
+    if np.unique(inputs).size != inputs.size:
+        raise MeasureError("two sweep points have the same input duty")
+    order = np.argsort(inputs)
+    inputs = inputs[order]
+    outputs = [points[index][1] for index in order]
+    passing = np.array([output is not None and np.isfinite(output) and low <= output <= high
+                        for output in outputs])
+    middle = int(np.argmin(np.abs(inputs - centre)))
+    if not passing[middle]:
+        raise MeasureError(f"the point nearest {centre * 100:.0f} % (input {inputs[middle] * 100:.2f} %) "
+                           f"is outside {low * 100:.0f} to {high * 100:.0f} %")
+    bottom = top = middle
+    while bottom > 0 and passing[bottom - 1]:
+        bottom -= 1
+    while top < inputs.size - 1 and passing[top + 1]:
+        top += 1
+    return float(inputs[bottom]), float(inputs[top]), bottom == 0, top == inputs.size - 1

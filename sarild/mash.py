@@ -3,6 +3,11 @@ import numpy as np
 WIDTH = 20
 MODULUS = 1 << WIDTH
 
+# Reference cycles from a register write in sarild_ctrl to its effect on the
+# divider word: the registered spread word, then the two pipeline stages of
+# mash3 for the fraction and two matching registers for the whole part.
+CTRL_LATENCY = 3
+
 
 class Mash3:
     """Register state of the MASH 1-1-1, stepped once a reference cycle."""

@@ -515,7 +515,10 @@ def unlocked_cycles(counts, target=256, window=256, lock_within=1, lock_windows=
 def spread_depth_pct(words, div_edges):
     """Peak-to-peak of the VCO frequency over the run, in percent of its top."""
     periods = np.diff(np.asarray(div_edges, dtype=float))
-    frequency = np.asarray(words, dtype=float)[1:len(periods) + 1] / periods
+    words = np.asarray(words, dtype=float)
+    if words.size < periods.size:
+        raise ValueError(f"{periods.size} divider periods and only {words.size} words")
+    frequency = words[:periods.size] / periods
     return float((frequency.max() - frequency.min()) / frequency.max() * 100)
 
 
@@ -525,3 +528,127 @@ def zero_cross_share(errors, point):
     if errors.size == 0 or point == 0:
         raise ValueError("need errors and a lock point away from zero")
     return float(np.mean(np.sign(errors) != np.sign(point)))
+
+
+# PHASE NOISE AT THE OUTPUT
+OFFSETS_HZ = (10e3, 20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
+
+
+def offset_label(f):
+    """Short name of an offset frequency, such as 20khz or 5mhz."""
+    for scale, unit in ((1e6, "mhz"), (1e3, "khz"), (1.0, "hz")):
+        if f >= scale and float(f / scale).is_integer():
+            return f"{int(f / scale)}{unit}"
+    raise ValueError(f"offset {f!r} Hz has no short name")
+
+
+def offset_bands(offsets):
+    """Edges of the band of each offset: the geometric means of neighbours, and the two ends."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)) \
+            or np.any(offsets <= 0) or np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets must be two or more positive, increasing frequencies")
+    return np.concatenate(([offsets[0]], np.sqrt(offsets[1:] * offsets[:-1]), [offsets[-1]]))
+
+
+def phase_noise_dbc(f, psd, carrier, offsets=OFFSETS_HZ):
+    """Single-sideband phase noise (dBc/Hz) at OFFSETS of a carrier at CARRIER.
+
+    PSD is the one-sided time-error PSD (s^2/Hz) on F. Each level is the mean over the band
+    of its offset (offset_bands), so that a few levels a decade still add up to the jitter
+    of a spectrum with narrow features, such as the MASH's.
+    """
+    edges = offset_bands(offsets)
+    power = np.array([integrated_jitter(f, psd, low, high) ** 2 for low, high in zip(edges[:-1], edges[1:])])
+    if not np.all(power > 0):
+        raise ValueError("the PSD must be positive in every band for a level in dBc/Hz")
+    return 10 * np.log10((2 * np.pi * carrier) ** 2 * power / np.diff(edges) / 2)
+
+
+def phase_noise_jitter(offsets, dbc, carrier):
+    """rms time jitter (s) of the band levels DBC at OFFSETS (phase_noise_dbc), first to last offset."""
+    level = np.asarray(dbc, dtype=float)
+    edges = offset_bands(offsets)
+    if level.shape != (edges.size - 1,) or not np.all(np.isfinite(level)):
+        raise ValueError("there must be one finite level for each offset")
+    psd = 2 * 10 ** (level / 10) / (2 * np.pi * carrier) ** 2
+    return float(np.sqrt(np.sum(psd * np.diff(edges))))
+
+
+# SPREAD PROFILE
+def mean_frequency(words, div_edges, span):
+    """Mean divider-input frequency over the SPAN divider periods from each edge on (Hz).
+
+    Divider period k, from edge k to edge k + 1, holds words[k] input cycles. The last
+    entry starts SPAN edges before the last edge.
+    """
+    words = np.asarray(words, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    span = int(span)
+    if span < 1 or div_edges.size <= span or words.size < div_edges.size - 1:
+        raise ValueError(f"{div_edges.size} edges and {words.size} words, too few for spans of {span}")
+    if np.any(np.diff(div_edges) <= 0):
+        raise ValueError("divider edges do not increase")
+    counted = np.concatenate(([0.0], np.cumsum(words[:div_edges.size - 1])))
+    return (counted[span:] - counted[:-span]) / (div_edges[span:] - div_edges[:-span])
+
+
+def triangle_period(time, level):
+    """Period of a down-going triangle from its falling and rising ramps.
+
+    A line is fitted to the later part of each ramp, from half the swing to a tenth short of
+    its end, because a loop rings for a while after each corner. The period is the time
+    between the falling line leaving the top level and the rising line reaching it again,
+    so a delay of the whole profile drops out.
+    """
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if time.shape != level.shape or time.ndim != 1 or time.size < 8:
+        raise ValueError("time and level must be equal 1-D arrays of eight or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(level)) and np.all(np.diff(time) > 0)):
+        raise ValueError("the profile must be finite on increasing times")
+    bottom_at = int(np.argmin(level))
+    top, bottom = level[:bottom_at + 1].max(), level[bottom_at]
+    swing = top - bottom
+    if not swing > 0:
+        raise ValueError("the profile does not fall")
+    index = np.arange(level.size)
+    falling = (index < bottom_at) & (level > bottom + 0.1 * swing) & (level < bottom + 0.5 * swing)
+    rising = ((index > bottom_at) & (index <= bottom_at + np.argmax(level[bottom_at:]))
+              & (level > top - 0.5 * swing) & (level < top - 0.1 * swing))
+    if np.count_nonzero(falling) < 3 or np.count_nonzero(rising) < 3:
+        raise ValueError("the profile holds no whole falling and rising ramp")
+    fall = np.polyfit(time[falling], level[falling], 1)
+    rise = np.polyfit(time[rising], level[rising], 1)
+    if not (fall[0] < 0 < rise[0]):
+        raise ValueError("the ramps do not fall and then rise")
+    return float((top - rise[1]) / rise[0] - (top - fall[1]) / fall[0])
+
+
+def spread_profile(words, div_edges, start, period, top, f_ref, points=32, span=8):
+    """The loop's and the programmed frequency offset over one spread period, in ppm of TOP.
+
+    WORDS are the divider words of each cycle and TOP the unspread word. Both profiles are
+    means over SPAN cycles, the loop's from its divider edges (s) and the programmed one from
+    the words alone. POINTS samples are taken at even steps over PERIOD cycles from cycle
+    START. Returns the times of the samples from START (s), both profiles there, the largest
+    difference between them over the period (ppm) and the period of each profile (s).
+    """
+    words = np.asarray(words, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    loop = (mean_frequency(words, div_edges, span) / (top * f_ref) - 1) * 1e6
+    counted = np.concatenate(([0.0], np.cumsum(words[:div_edges.size - 1])))
+    programmed = ((counted[span:] - counted[:-span]) / (span * top) - 1) * 1e6
+    centres = np.arange(loop.size) + span / 2
+    whole = (centres >= start) & (centres <= start + period)
+    if start < span or np.count_nonzero(whole) < period:
+        raise ValueError(f"the run does not hold the period of {period} cycles from cycle {start}")
+    index = start - span // 2 + np.round(np.arange(points) * period / points).astype(int)
+    late = centres >= start - period / 8
+    times = centres[late] / f_ref
+    return {"time": (centres[index] - start) / f_ref,
+            "loop_ppm": loop[index],
+            "programmed_ppm": programmed[index],
+            "shape_error_ppm": float(np.max(np.abs(loop[whole] - programmed[whole]))),
+            "loop_period": triangle_period(times, loop[late]),
+            "programmed_period": triangle_period(times, programmed[late])}

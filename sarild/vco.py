@@ -205,3 +205,18 @@ def sensor_moved(cold, hot, minimum):
         raise MeasureError("temperature sensor reading is not finite")
     if cold - hot < minimum:
         raise MeasureError(f"temperature did not change (sensor {cold:.4f} V cold, {hot:.4f} V hot)")
+
+
+def curve_figures(code, points, first=0):
+    """Figure lines of one code's measured (vctrl, Hz) points, numbered on from FIRST.
+
+    Each point gives tune_cCC_pP_v and tune_cCC_pP_ghz, so the curves can be drawn from
+    the log alone.
+    """
+    lines = []
+    for index, (vctrl, frequency) in enumerate(points, first):
+        if not (np.isfinite(vctrl) and np.isfinite(frequency) and frequency > 0):
+            raise MeasureError(f"code {code}: point ({vctrl!r} V, {frequency!r} Hz) is not a tuning point")
+        lines += [f"tune_c{code:02d}_p{index}_v = {vctrl:.4f}",
+                  f"tune_c{code:02d}_p{index}_ghz = {frequency / 1e9:.5f}"]
+    return lines

@@ -5,8 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches.dcc_range import brackets
+from benches.dcc_range import deck as range_deck
 from benches.duty import deck, preset
-from sarild.duty import halving, settled_duty, steady_duty, window_duties
+from sarild.duty import (correction_range, cycle_duties, halving, settled_duty, settling, steady_duty,
+                         window_duties)
 from sarild.measure import MeasureError
 from sarild.spice import SimulationError, read_wrdata
 
@@ -212,3 +215,201 @@ def test_halving_of_a_garbled_waveform_fails():
     source[len(source) // 2] = np.nan
     with pytest.raises(MeasureError):
         halving(time, output, source, 50)
+
+
+# SETTLING
+
+def settling_clock(duty_of, cycles=400, frequency_hz=1.6e9, points=100, edge=0.05):
+    """A trapezoid clock whose duty in each cycle is DUTY_OF(start time of the cycle)."""
+    time = np.linspace(0.0, cycles / frequency_hz, cycles * points + 1)
+    count = np.floor(time * frequency_hz + edge)
+    phase = (time * frequency_hz + edge) % 1.0 - edge
+    duty = duty_of(count / frequency_hz)
+    shape = np.minimum(phase / edge + 0.5, (duty - phase) / edge + 0.5)
+    return time, 1.8 * np.clip(shape, 0.0, 1.0)
+
+
+def exponential(start, final=0.5, tau=20e-9):
+    return lambda time: final + (start - final) * np.exp(-time / tau)
+
+
+def test_cycle_duties_of_a_steady_clock():
+    # the clock starts on a rising crossing, which is not counted
+    time, value = clock(0.47)
+    starts, duties = cycle_duties(time, value, 0.9)
+    assert duties.size == 78
+    assert np.allclose(duties, 0.47, atol=1e-3)
+    assert np.diff(starts) == pytest.approx(1 / 1.6e9, rel=1e-3)
+
+
+def test_a_glitch_splits_a_cycle_outside_the_band():
+    time, value = clock(0.5)
+    glitch = (time > 10.2 / 1.6e9) & (time < 10.25 / 1.6e9)
+    value[glitch] = 0.0
+    starts, duties = cycle_duties(time, value, 0.9)
+    assert duties.size == 79
+    assert duties[9] > 0.7 and duties[10] < 0.4
+    result = settling(starts, duties, 0.48, 0.52, 20)
+    assert result.time == pytest.approx(11 / 1.6e9, abs=0.1 / 1.6e9)
+
+
+def test_exponential_settle_from_above_and_below():
+    # 6 points off with a 20 ns time constant: 2 points at 20 ln 3 ns, 0.5 at 20 ln 12 ns
+    period = 1 / 1.6e9
+    for start in (0.56, 0.44):
+        time, value = settling_clock(exponential(start))
+        starts, duties = cycle_duties(time, value, 0.9)
+        band = settling(starts, duties, 0.48, 0.52, 50)
+        near = settling(starts, duties, 0.495, 0.505, 50)
+        assert band.settled and near.settled and not band.first_cycle
+        assert band.time == pytest.approx(20e-9 * np.log(3), abs=1.5 * period)
+        assert near.time == pytest.approx(20e-9 * np.log(12), abs=1.5 * period)
+
+
+def test_inverted_clock_settles_at_the_same_time():
+    time, value = settling_clock(exponential(0.56))
+    starts, duties = cycle_duties(time, 1.8 - value, 0.9)
+    assert np.nanmean(duties[-50:]) == pytest.approx(0.5, abs=1e-3)
+    result = settling(starts, duties, 0.48, 0.52, 50)
+    assert result.time == pytest.approx(20e-9 * np.log(3), abs=2 / 1.6e9)
+
+
+def test_a_clock_inside_from_the_start():
+    time, value = settling_clock(exponential(0.51))
+    starts, duties = cycle_duties(time, value, 0.9)
+    result = settling(starts, duties, 0.48, 0.52, 50)
+    assert result.settled and result.first_cycle
+    assert result.time == starts[0]
+
+
+def test_a_duty_that_never_settles():
+    wobble = lambda time: 0.5 + 0.03 * np.sign(np.sin(2 * np.pi * time / 40e-9))
+    time, value = settling_clock(wobble)
+    starts, duties = cycle_duties(time, value, 0.9)
+    result = settling(starts, duties, 0.48, 0.52, 50)
+    assert not result.settled and np.isnan(result.time)
+    assert "only the last" in result.reason or "last cycle" in result.reason
+
+
+def test_a_duty_settled_outside_the_band():
+    time, value = settling_clock(exponential(0.50, final=0.55))
+    starts, duties = cycle_duties(time, value, 0.9)
+    result = settling(starts, duties, 0.48, 0.52, 50)
+    assert not result.settled
+    assert "last cycle" in result.reason
+
+
+def test_a_waveform_cut_before_it_shows_the_settle():
+    # 0.5 points are reached at about 50 ns, so 110 cycles (69 ns) hold only about 30 inside
+    time, value = settling_clock(exponential(0.56), cycles=110)
+    starts, duties = cycle_duties(time, value, 0.9)
+    assert settling(starts, duties, 0.48, 0.52, 50).settled
+    result = settling(starts, duties, 0.495, 0.505, 50)
+    assert not result.settled
+    assert "50 needed" in result.reason
+
+
+def test_settling_of_a_short_file_is_not_shown():
+    time, (value, _) = read_wrdata(CASES / "duty_cut_between_rows.txt", 2)
+    starts, duties = cycle_duties(time, value, 0.9)
+    assert not settling(starts, duties, 0.48, 0.52, 50).settled
+
+
+def test_settling_of_garbled_inputs_fails():
+    time, value = settling_clock(exponential(0.56))
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        cycle_duties(time, value, 0.9)
+    with pytest.raises(MeasureError):
+        cycle_duties(time[:300], np.full(300, 1.8), 0.9)
+    with pytest.raises(MeasureError):
+        settling([1.0, 2.0], [0.5], 0.48, 0.52, 1)
+    with pytest.raises(MeasureError):
+        settling([2.0, 1.0], [0.5, 0.5], 0.48, 0.52, 1)
+    with pytest.raises(MeasureError):
+        settling([1.0, 2.0], [0.5, 0.5], 0.52, 0.48, 1)
+
+
+# CORRECTION RANGE
+
+SWEEP = [(0.30, 0.41), (0.35, 0.47), (0.40, 0.485), (0.46, 0.495), (0.50, 0.50),
+         (0.54, 0.506), (0.60, 0.515), (0.65, 0.53), (0.70, None)]
+
+
+def test_range_of_a_known_sweep():
+    assert correction_range(SWEEP, 0.48, 0.52) == (0.40, 0.60, False, False)
+
+
+def test_range_in_any_order():
+    assert correction_range(SWEEP[::-1], 0.48, 0.52) == (0.40, 0.60, False, False)
+    shuffled = [SWEEP[index] for index in (4, 8, 0, 6, 2, 7, 1, 5, 3)]
+    assert correction_range(shuffled, 0.48, 0.52) == (0.40, 0.60, False, False)
+
+
+def test_range_stops_at_the_first_failing_point():
+    # a passing point beyond a failing one is not part of the range
+    sweep = SWEEP[:6] + [(0.60, 0.53), (0.65, 0.51)]
+    assert correction_range(sweep, 0.48, 0.52) == (0.40, 0.54, False, False)
+
+
+def test_range_that_reaches_the_sweep_ends():
+    sweep = [(0.45, 0.49), (0.50, 0.50), (0.55, 0.51)]
+    assert correction_range(sweep, 0.48, 0.52) == (0.45, 0.55, True, True)
+
+
+def test_range_without_a_passing_centre_fails():
+    with pytest.raises(MeasureError):
+        correction_range([(0.45, 0.49), (0.50, 0.53), (0.55, 0.51)], 0.48, 0.52)
+    with pytest.raises(MeasureError):
+        correction_range([(0.45, 0.49), (0.50, None), (0.55, 0.51)], 0.48, 0.52)
+
+
+def test_range_of_garbled_sweeps_fails():
+    with pytest.raises(MeasureError):
+        correction_range([], 0.48, 0.52)
+    with pytest.raises(MeasureError):
+        correction_range([(np.nan, 0.5), (0.5, 0.5)], 0.48, 0.52)
+    with pytest.raises(MeasureError):
+        correction_range([(0.5, 0.5), (0.5, 0.49)], 0.48, 0.52)
+
+
+# RANGE DECK
+
+def test_range_deck_sets_the_source_high_time():
+    text = range_deck("kit_cells.spice", 0.40, 1e-6, "range.txt")
+    words = re.search(r"^vsource source 0 pulse\((.*)\)$", text, re.M).group(1).split()
+    edge, width, period = float(words[3]), float(words[5]), float(words[6])
+    assert period == pytest.approx(1 / 1.596e9, rel=1e-4)
+    assert (width + edge) / period == pytest.approx(0.40, abs=1e-4)
+
+
+def test_range_deck_without_room_for_the_edges_fails():
+    for duty in (0.0, 0.02, 0.99):
+        with pytest.raises(MeasureError):
+            range_deck("kit_cells.spice", duty, 1e-6, "range.txt")
+
+
+def test_range_deck_places_every_cell_of_its_bench():
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "sarild.toml").read_text())
+    cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "dcc_range")
+    text = range_deck("kit_cells.spice", 0.5, 1e-6, "range.txt")
+    placed = set(re.findall(r"^x\w+ .* (\w+)$", text, re.M))
+    assert set(cells) <= placed
+    assert "sky130_fd_sc_hd__buf_4" in placed and "cload clk_out 0 100f" in text
+
+
+def sweep_results(sweep):
+    return [{"label": str(index), "source": entry[0] - 0.08, "in": entry[0], "out": entry[1]}
+            for index, entry in enumerate(sweep)]
+
+
+def test_edge_brackets_in_any_order():
+    for sweep in (SWEEP, SWEEP[::-1]):
+        pairs = brackets(sweep_results(sweep))
+        assert [(lower["in"], upper["in"]) for lower, upper in (pairs["low"], pairs["high"])] == \
+            [(0.35, 0.40), (0.60, 0.65)]
+
+
+def test_no_bracket_at_the_end_of_the_sweep():
+    pairs = brackets(sweep_results([(0.45, 0.49), (0.50, 0.50), (0.55, 0.53)]))
+    assert list(pairs) == ["high"]

@@ -100,6 +100,14 @@ def test_spread_depth_of_a_known_ramp():
     assert spread_depth_pct(words, edges) == pytest.approx(0.5 / 1.005, rel=1e-3)
 
 
+def test_spread_depth_pairs_each_word_with_its_own_period():
+    words = np.array([32.0, 33.0] * 50)
+    edges = np.concatenate(([0.0], np.cumsum(words * 0.3125e-9)))
+    assert spread_depth_pct(words, edges) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        spread_depth_pct(words[:50], edges)
+
+
 def test_lock_detector_holds_a_steady_count_and_drops_on_drift():
     assert unlocked_cycles([256] * 12) == 0
     assert unlocked_cycles([257, 256] * 6) == 256 * 7

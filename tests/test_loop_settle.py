@@ -18,9 +18,9 @@ PARAMS = {"vco": {"f0": 3.1897e9, "v0": 0.8384, "kvco": 118.3e6, "load": 0.868e-
 
 # RELEASE AND PLACEMENT
 
-def test_release_is_the_rise_after_the_fourth_fall_past_reset():
-    assert loop.release_edge(1e-9) == pytest.approx(51.05e-9)
-    assert loop.release_edge(1.6e-9) == pytest.approx(51.65e-9)
+def test_release_is_the_rise_after_the_setup_and_the_word_latency():
+    assert loop.release_edge(1e-9) == pytest.approx(81.05e-9)
+    assert loop.release_edge(1.6e-9) == pytest.approx(81.65e-9)
 
 
 def test_first_divider_edge_lands_on_a_vco_edge():
@@ -29,7 +29,8 @@ def test_first_divider_edge_lands_on_a_vco_edge():
     release = loop.release_edge(delay)
     assert loop.REF_DELAY <= delay < loop.REF_DELAY + period
     edge = release + wait + period / 2
-    assert ((edge - period / 2) / period) % 1 == pytest.approx(0, abs=1e-6)
+    cycles = (edge - period / 2) / period
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
     arrival = edge + PARAMS["mmd"]["delay"] + loop.BRIDGE_EDGE / 2 + loop.COSIM_DELAY
     assert arrival - release == pytest.approx(planned)
 

@@ -9,6 +9,7 @@ from sarild import mash
 
 ROOT = Path(__file__).resolve().parent.parent
 CYCLES = 4000
+LATENCY = 2  # pipelined chain in rtl/mash3.sv
 FRACTIONS = [0, mash.fraction_word(0.96), 349_525, 1]
 
 
@@ -42,7 +43,8 @@ def simulate(image, frac, cycles=CYCLES):
 @pytest.mark.parametrize("frac", FRACTIONS)
 def test_rtl_matches_model(testbench, frac):
     rtl = read_offsets(simulate(testbench, frac), CYCLES)
-    assert np.array_equal(rtl, mash.offsets(frac, CYCLES))
+    assert not rtl[:LATENCY].any()
+    assert np.array_equal(rtl[LATENCY:], mash.offsets(frac, CYCLES - LATENCY))
 
 
 @pytest.mark.parametrize("frac", FRACTIONS)
@@ -91,3 +93,4 @@ def test_fraction_out_of_range_fails():
         mash.offsets(mash.MODULUS, 10)
     with pytest.raises(ValueError):
         mash.fraction_word(1.0)
+

@@ -1,4 +1,5 @@
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -244,3 +245,230 @@ def test_vco_noise_deck_takes_its_reference_from_the_bias_block(monkeypatch, tmp
     assert any(line.startswith("Xvco ") and " ib_vco " in line for line in lines)
     assert not any(line[:1].upper() == "I" for line in lines)
     assert "Xload_ib_vco" not in decks[0] and "Xload_ib_cp" in decks[0]
+
+
+# PHASE NOISE FOR THE DATASHEET
+def test_flat_psd_integrates_back_to_its_rms():
+    from sarild.model import OFFSETS_HZ, integrated_jitter, phase_noise_dbc, phase_noise_jitter
+
+    grid = np.logspace(4, np.log10(50e6), 400)
+    psd = np.full(grid.size, 1e-30)
+    levels = phase_noise_dbc(grid, psd, 1.6e9)
+    assert levels == pytest.approx(np.full(len(OFFSETS_HZ), 10 * np.log10((2 * np.pi * 1.6e9) ** 2 * 1e-30 / 2)))
+    rms = np.sqrt(1e-30 * (50e6 - 10e3))
+    assert phase_noise_jitter(OFFSETS_HZ, levels, 1.6e9) == pytest.approx(rms, rel=1e-6)
+    assert integrated_jitter(grid, psd) == pytest.approx(rms, rel=1e-6)
+
+    # a carrier twice as high reads 6 dB more for the same time error
+    assert phase_noise_dbc(grid, psd, 3.2e9) - levels == pytest.approx(np.full(levels.size, 6.0206), abs=1e-3)
+
+
+def test_falling_psd_integrates_back_to_its_rms():
+    from sarild.model import OFFSETS_HZ, phase_noise_dbc, phase_noise_jitter
+
+    grid = np.logspace(4, np.log10(50e6), 400)
+    psd = 1e-26 * (1e4 / grid) ** 2
+    levels = phase_noise_dbc(grid, psd, 1.6e9)
+
+    # the mean of c / f^2 over a band from a to b is c / (a b)
+    for index, (low, high) in enumerate([(10e3, np.sqrt(2e8)), (np.sqrt(5e9), np.sqrt(2e10))]):
+        mean = 1e-26 * 1e8 / (low * high)
+        assert levels[3 * index] == pytest.approx(10 * np.log10((2 * np.pi * 1.6e9) ** 2 * mean / 2), abs=1e-3)
+    rms = np.sqrt(1e-26 * 1e8 * (1 / 10e3 - 1 / 50e6))
+    assert phase_noise_jitter(OFFSETS_HZ, levels, 1.6e9) == pytest.approx(rms, rel=1e-3)
+
+
+def test_narrow_spectrum_integrates_back_to_its_rms():
+    from sarild.model import OFFSETS_HZ, integrated_jitter, phase_noise_dbc, phase_noise_jitter
+
+    # a tone between two printed offsets over a floor 60 dB down
+    grid = np.logspace(4, np.log10(50e6), 4000)
+    psd = 1e-32 + 1e-26 * np.exp(-0.5 * ((grid - 33e6) / 0.3e6) ** 2)
+    levels = np.round(phase_noise_dbc(grid, psd, 1.6e9), 2)
+    assert phase_noise_jitter(OFFSETS_HZ, levels, 1.6e9) == pytest.approx(integrated_jitter(grid, psd), rel=0.002)
+
+
+def test_printed_loop_noise_integrates_to_the_budget():
+    from benches.model import phase_noise_lines
+    from sarild.model import edge_jitter_psd, jitter_budget, oscillator_phase_psd, output_psd, reference_time_psd
+
+    grid = np.logspace(4, np.log10(50e6), 400)
+    vco = oscillator_phase_psd(grid, np.full(4, 1e14), np.full(4, 1e-22)) / (2 * np.pi * PLAN.f_vco) ** 2
+    sources = {"at_pfd": {"reference": reference_time_psd(grid, 100e6), "mmd": edge_jitter_psd(1e-12, 100e6, grid)},
+               "at_vco": {"vco": vco}}
+    budget = jitter_budget(PLAN, grid, **sources)
+    lines = phase_noise_lines(output_psd(PLAN, grid, **sources), grid)
+    figures = dict(line.split(" = ") for line in lines)
+    assert len(lines) == 1 + 4 * 12 + 1
+    assert float(figures["pn_carrier_ghz"]) == pytest.approx(1.596)
+    assert float(figures["pn_total_integrated_ps"]) == pytest.approx(budget["total"] * 1e12, rel=0.001)
+
+    # the total is the sum of the sources at each offset, and the VCO dominates it here
+    for offset in ("10khz", "1mhz", "50mhz"):
+        parts = [10 ** (float(figures[f"pn_{name}_{offset}_dbc"]) / 10) for name in ("reference", "mmd", "vco")]
+        assert 10 * np.log10(sum(parts)) == pytest.approx(float(figures[f"pn_total_{offset}_dbc"]), abs=0.01)
+    assert float(figures["pn_vco_1mhz_dbc"]) > float(figures["pn_mmd_1mhz_dbc"]) + 10
+
+
+def test_garbled_phase_noise_fails():
+    from sarild.model import offset_label, phase_noise_dbc, phase_noise_jitter
+
+    grid = np.logspace(4, np.log10(50e6), 40)
+    with pytest.raises(ValueError):
+        phase_noise_dbc(grid, np.zeros(40), 1.6e9)
+    with pytest.raises(ValueError):
+        phase_noise_dbc(grid[:20], np.ones(20), 1.6e9)
+    with pytest.raises(ValueError):
+        phase_noise_jitter([10e3, 20e3, 50e3], [-100.0, float("nan"), -110.0], 1.6e9)
+    with pytest.raises(ValueError):
+        phase_noise_jitter([10e3, 20e3, 50e3], [-100.0, -110.0], 1.6e9)
+    with pytest.raises(ValueError):
+        phase_noise_jitter([20e3, 10e3, 50e3], [-100.0, -105.0, -110.0], 1.6e9)
+    assert [offset_label(f) for f in (10e3, 200e3, 5e6)] == ["10khz", "200khz", "5mhz"]
+    with pytest.raises(ValueError):
+        offset_label(2.5)
+
+
+# SPREAD PROFILE
+def triangle_edges(lag=0, settle=600, tail=256):
+    """Words of the register default triangle from its top, and divider edges of a VCO that follows
+    the words LAG cycles late. One period is 3174 cycles."""
+    from sarild.model import triangle_words
+
+    cycles = settle + 3174 + tail
+    words = np.concatenate([np.full(settle, 16.0), triangle_words(16, 84111, 53, cycles - settle)])
+    followed = np.concatenate([np.full(lag, 16.0), words[:cycles - lag]])
+    div_edges = np.concatenate(([0.0], np.cumsum(words[:-1] / followed[:-1]))) * 10e-9
+    return words, div_edges
+
+
+def test_spread_profile_of_a_triangle_followed_exactly():
+    from sarild.model import spread_profile
+
+    words, div_edges = triangle_edges()
+    profile = spread_profile(words, div_edges, 600, 3174, 16.0, 100e6)
+    assert profile["time"][1] == pytest.approx(99 * 10e-9)
+    assert profile["time"][16] == pytest.approx(1587 * 10e-9)
+    assert profile["programmed_ppm"][16] == pytest.approx(-84111 / 2 ** 20 / 16 * 1e6, rel=0.01)
+    assert profile["loop_ppm"] == pytest.approx(profile["programmed_ppm"], abs=1e-3)
+    assert profile["shape_error_ppm"] < 1e-3
+    assert 1 / profile["loop_period"] == pytest.approx(100e6 / 3174, rel=1e-3)
+    assert 1 / profile["programmed_period"] == pytest.approx(100e6 / 3174, rel=1e-3)
+
+
+def test_spread_profile_of_a_late_triangle():
+    from sarild.model import spread_profile
+
+    words, div_edges = triangle_edges(lag=20)
+    profile = spread_profile(words, div_edges, 600, 3174, 16.0, 100e6)
+    slope = 53 / 2 ** 20 / 16 * 1e6
+    assert profile["shape_error_ppm"] == pytest.approx(20 * slope, rel=0.05)
+    assert profile["loop_ppm"][4] - profile["programmed_ppm"][4] == pytest.approx(20 * slope, rel=0.05)
+    assert profile["loop_ppm"][20] - profile["programmed_ppm"][20] == pytest.approx(-20 * slope, rel=0.05)
+    assert 1 / profile["loop_period"] == pytest.approx(100e6 / 3174, rel=1e-3)
+
+
+def test_spread_lines_name_every_point():
+    from benches.model import spread_lines
+
+    words, div_edges = triangle_edges()
+    lines = spread_lines(words, div_edges)
+    figures = dict(line.split(" = ") for line in lines)
+    assert len(lines) == 32 * 3 + 3
+    assert float(figures["spread_t_31_us"]) == pytest.approx(round(31 * 3174 / 32) * 10e-3, abs=1e-3)
+    assert float(figures["spread_rate_khz"]) == pytest.approx(31.506, abs=0.01)
+    assert float(figures["spread_model_16_ppm"]) == pytest.approx(-5010, abs=10)
+    assert figures["spread_model_16_ppm"] == figures["spread_programmed_16_ppm"]
+
+
+def test_triangle_period_known_answer_and_garbled():
+    from sarild.model import triangle_period
+
+    time = np.arange(4000) * 10e-9
+    phase = (time - 2e-6) % 31.74e-6
+    level = -np.minimum(phase, 31.74e-6 - phase) / 15.87e-6 * 5000
+    level[time < 2e-6] = 0
+    assert triangle_period(time, level) == pytest.approx(31.74e-6, rel=1e-4)
+    assert triangle_period(time, level + 7) == pytest.approx(31.74e-6, rel=1e-4)
+    with pytest.raises(ValueError):
+        triangle_period(time, -level)
+    with pytest.raises(ValueError):
+        triangle_period(time[:2000], level[:2000])
+    with pytest.raises(ValueError):
+        triangle_period(time, np.where(time > 20e-6, np.nan, level))
+
+
+def test_spread_profile_short_run_fails():
+    from sarild.model import spread_profile
+
+    words, div_edges = triangle_edges(tail=0)
+    with pytest.raises(ValueError):
+        spread_profile(words[:2000], div_edges[:2000], 600, 3174, 16.0, 100e6)
+    with pytest.raises(ValueError):
+        spread_profile(words, div_edges[::-1], 600, 3174, 16.0, 100e6)
+
+
+# COLD START PARTS
+START_TIMES = {"release": 127.0, "vco_en": 2125.0, "calibrating": 3135.0, "cal_done": 155625.0,
+               "hold_low": 155630.0, "lock": 168495.0}
+SNAPSHOTS = [1000.0, 158185.0, 160745.0, 163305.0, 165865.0, 168425.0, 170985.0]
+
+
+def test_start_up_parts_known_answer():
+    from benches.model import start_up_parts
+
+    counts = [3135.0 + 2900 * index for index in range(1, 53)] + [170000.0]
+    parts, read = start_up_parts(START_TIMES, counts, SNAPSHOTS)
+    assert read == 52
+    assert parts == pytest.approx({"bias": 1.998, "vco": 1.010, "cal": 152.49, "settle": 2.56, "lock": 10.31})
+    assert sum(parts.values()) == pytest.approx((168495.0 - 127.0) / 1e3)
+
+    # a loop that needs two more windows to agree moves them from lock detection to settling
+    late = {**START_TIMES, "lock": 168495.0 + 5120}
+    parts, _ = start_up_parts(late, counts, SNAPSHOTS + [173545.0, 176105.0])
+    assert parts["settle"] == pytest.approx(2.56 + 5.12)
+    assert parts["lock"] == pytest.approx(10.31)
+
+
+def test_start_up_parts_missing_or_out_of_order_fail():
+    from benches.model import start_up_parts
+    from sarild.measure import MeasureError
+
+    counts = [50000.0]
+    with pytest.raises(MeasureError):
+        start_up_parts({name: at for name, at in START_TIMES.items() if name != "cal_done"}, counts, SNAPSHOTS)
+    with pytest.raises(MeasureError):
+        start_up_parts({**START_TIMES, "vco_en": 4000.0}, counts, SNAPSHOTS)
+    with pytest.raises(MeasureError):
+        start_up_parts(START_TIMES, counts, SNAPSHOTS[:4])
+    with pytest.raises(MeasureError):
+        start_up_parts(START_TIMES, [], SNAPSHOTS)
+
+
+def test_extra_figures_that_fail_are_reported_and_leave_the_bench_alone(capsys):
+    from benches.model import print_extra, spread_lines
+
+    words, div_edges = triangle_edges(tail=0)
+    print_extra("spread profile", lambda: spread_lines(words[:2000], div_edges[:2000]))
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith("spread profile not printed: ")
+    print_extra("two lines", lambda: ["a = 1", "b = 2"])
+    assert capsys.readouterr().out == "a = 1\nb = 2\n"
+
+
+def test_timed_calibration_of_the_tt_plant(tmp_path):
+    from benches.model import start_up_parts, timed_calibrate_run
+    from sarild.plant import Plant
+
+    plant = Plant.load(Path(__file__).parent / "cases" / "logic_plant_tt.toml")
+    figures, record = timed_calibrate_run(plant, tmp_path)
+    assert figures["locked"] == 1
+    parts, read = start_up_parts(record["times"], record["counts"], record["snapshots"])
+
+    # BIAS_WAIT and VCO_WAIT of the harness, 200 and 100 reference cycles, and four windows
+    assert parts["bias"] == pytest.approx(2.0, abs=0.01)
+    assert parts["vco"] == pytest.approx(1.0, abs=0.02)
+    assert parts["lock"] == pytest.approx(4 * 2.56, abs=0.1)
+    assert parts["cal"] > 20 * 2.72 and read >= 20
+    assert sum(parts.values()) == pytest.approx(figures["cycles"] / 100 + 0.02, abs=0.01)

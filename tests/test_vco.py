@@ -402,3 +402,31 @@ def test_deck_loads_buffer_with_the_ilfd():
     assert "Xilfd inj ilfd_p ilfd_n vtune ta tb td ts ib_ilfd aux 0 ilfd" in text
     assert "Xcml2cmos ilfd_p ilfd_n" in text
     assert "Coutp" not in text
+
+
+# TUNING POINTS IN THE LOG
+
+def test_curve_figures_known_answer():
+    lines = vco.curve_figures(3, [(0.45, 3.1234567e9), (1.35, 3.3e9)], first=2)
+    assert lines == ["tune_c03_p2_v = 0.4500", "tune_c03_p2_ghz = 3.12346",
+                     "tune_c03_p3_v = 1.3500", "tune_c03_p3_ghz = 3.30000"]
+
+
+@pytest.mark.parametrize("point", [(float("nan"), 3e9), (0.9, 0.0), (0.9, float("inf"))])
+def test_curve_figures_bad_point_fails(point):
+    with pytest.raises(MeasureError):
+        vco.curve_figures(0, [point])
+
+
+def test_bench_prints_every_measured_point_once(capsys):
+    from benches import vco as bench
+    found = {(0, 0.45, 27): (3.3e9, 0.8, 3e-3, 0.5), (0, 1.35, 27): MeasureError("dead"),
+             (1, 0.45, 27): (3.2e9, 0.8, 3e-3, 0.5), (0, 0.9, 27): (3.35e9, 0.8, 3e-3, 0.5)}
+    printed = {}
+    bench.print_curves(found, [(0, 0.45, 27), (0, 1.35, 27), (1, 0.45, 27)], printed)
+    bench.print_curves(found, [(0, 0.9, 27)], printed)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["tune_c00_p0_v = 0.4500", "tune_c00_p0_ghz = 3.30000",
+                     "tune_c01_p0_v = 0.4500", "tune_c01_p0_ghz = 3.20000",
+                     "tune_c00_p1_v = 0.9000", "tune_c00_p1_ghz = 3.35000"]
+    assert printed == {0: 2, 1: 1}
