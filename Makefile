@@ -97,7 +97,8 @@ plots: venv
 		$(if $(PLOT_MADE_BY),--made-by '$(PLOT_MADE_BY)')
 
 # TESTS
-test: build
+# The tests need no routed logic, so CI runs the flow beside them.
+test: venv rtl layout extracted
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER

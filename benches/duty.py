@@ -13,7 +13,7 @@ from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdi
 
 TARGET_HZ = 3.192e9
 STEP = 1 / (50 * TARGET_HZ)
-STOP = 340e-9  # at ss_hot, nominal, released at 100 ns: within 0.02 points of the 700 ns duty by 350 ns
+STOP = 270e-9  # the ten ss_hot samples of the CI run of 397c8cc read within 0.06 points of their 340 ns duty
 SAVE_FROM = 0.0  # the settling figures read the output from the start
 DCC_RELEASE = 20e-9  # the ILFD runs at full swing from the first 20 ns
 CYCLES = 50  # output cycles in each judged window

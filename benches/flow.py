@@ -1,4 +1,5 @@
 import argparse
+import fcntl
 import json
 import math
 import os
@@ -20,6 +21,19 @@ CORNERS = ("slow", "fast")
 # figures are the single-corner ones, and a larger gap means that it read
 # other results than the flow wrote.
 TOLERANCE_NS = 0.25
+
+
+# CI runs the flow beside the sign-off and holds this lock until it ends.
+LOCK = ROOT / "build" / "flow.lock"
+
+
+def wait_for_flow(lock=LOCK):
+    """Return once no flow holds LOCK, at once when there is no lock file."""
+    if not lock.exists():
+        return
+    with open(lock) as handle:
+        fcntl.flock(handle, fcntl.LOCK_SH)
+        fcntl.flock(handle, fcntl.LOCK_UN)
 
 
 # PARSERS
@@ -310,6 +324,7 @@ def main():
         sys.exit(1)
     folder = Path(os.environ.get("SIGNOFF_DIR", args.work / "sta"))
     folder.mkdir(parents=True, exist_ok=True)
+    wait_for_flow()
     try:
         figures, setup_corner, hold_corner = measure(args.work, folder)
     except (ValueError, OSError, subprocess.TimeoutExpired, json.JSONDecodeError) as error:

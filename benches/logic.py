@@ -596,7 +596,7 @@ def build(folder):
     return runner
 
 
-def run_case(runner, folder, name, case):
+def run_case(runner, folder, name, case, test_module="benches.logic", extra_env=None):
     """Run one case in its own simulator; returns its result, or a failed one when it could not run."""
     place = Path(folder) / name
     if place.exists():
@@ -606,9 +606,10 @@ def run_case(runner, folder, name, case):
     result_path = place / "result.json"
     environment = {"SARILD_LOGIC_CASE": str(place / "case.json"), "SARILD_LOGIC_RESULT": str(result_path),
                    "SARILD_LOGIC_WORDS": str(place / "words.txt"),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
+                   **(extra_env or {})}
     try:
-        runner.test(test_module="benches.logic", hdl_toplevel=TOP, build_dir=Path(folder) / "sim_build",
+        runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=Path(folder) / "sim_build",
                     test_dir=place, extra_env=environment, plusargs=[f"+words={place / 'words.txt'}"],
                     log_file=place / "sim.log", results_xml=str(place / "results.xml"))
     except Exception as error:

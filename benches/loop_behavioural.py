@@ -21,6 +21,8 @@ RESET_END = 12.05e-9    # rst_n crosses mid-swing
 SETUP_WRITES = 3        # register writes before the wrapper releases hold
 BRIDGE_EDGE = 50e-12    # dac_bridge ramp on the logic outputs
 COSIM_DELAY = 1e-12
+VCO_BRIDGE_EDGE = 10e-12
+VCO_BRIDGE_DELAY = VCO_BRIDGE_EDGE / 2 + 1e-12   # half the ramp and the input bridge, off the MMD delay
 RATIO_INT = 15
 RATIO_FRAC = mash.fraction_word(0.96)
 N_FRAC = RATIO_INT + RATIO_FRAC / mash.MODULUS
@@ -31,6 +33,7 @@ PLACE_TOLERANCE = 20e-12
 LIMIT = 20e-12
 WINDOW = 50
 REVERSAL = r"time reversal .* in Icarus"
+COINCIDENCE = 2e-12      # a VCO edge this close to a reference edge is named in a miscount
 CLOCK_LOAD = 100e-15
 
 # FIT RUNS
@@ -83,6 +86,10 @@ ikick_ilfd xchip.ta xchip.tb pulse(0 2m 10p 20p 20p 400p 1)
 RATIO_BITS = [f"ratio{bit}" for bit in range(4, -1, -1)]
 OUTPUTS = RATIO_BITS + [f"band{bit}" for bit in range(3, -1, -1)] \
     + [f"dac{bit}" for bit in range(3, -1, -1)] + ["hold_d", "vco_en_d"]
+
+
+class LostEdge(spice.SimulationError):
+    """A miscounted divider cycle with a VCO edge on a reference edge."""
 
 
 class LoopFailure(Exception):
@@ -580,7 +587,7 @@ def loop_deck(image, params, ref_delay, wait, stop, transistors, max_step):
     vco, pump = params["vco"], params["pump"]
     preset = preset_voltage(params)
     plusargs = {"ratio_int": RATIO_INT, "ratio_frac": RATIO_FRAC,
-                "mmd_delay_ps": round(params["mmd"]["delay"] * 1e12),
+                "mmd_delay_ps": round((params["mmd"]["delay"] - VCO_BRIDGE_DELAY) * 1e12),
                 "start_ps": round(wait * 1e12)}
     pfd = block("pfd", "behavioural_pfd", transistors)
     cp = block("cp", "behavioural_cp", transistors)
@@ -601,8 +608,13 @@ def loop_deck(image, params, ref_delay, wait, stop, transistors, max_step):
 .option method=trap
 
 * LOGIC AND DIVIDER
-abridge [ref rst_n] [ref_d rst_d] logic_in
-actl [ref_d vco_d rst_d] [{' '.join(OUTPUTS)} div_d] null ctl
+* d_cosim drops the inputs left in its queue when an earlier one in the same
+* step makes output, and only an analog crossing comes back when the step is
+* run again. The VCO therefore reaches the divider through a pair of bridges.
+abridge [ref rst_n vco_a] [ref_d rst_d vco_in] logic_in
+avco [vco_d] [vco_a] vco_out
+.model vco_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={VCO_BRIDGE_EDGE} t_fall={VCO_BRIDGE_EDGE})
+actl [ref_d vco_in rst_d] [{' '.join(OUTPUTS)} div_d] null ctl
 aout [hold_d div_d] [hold div] logic_out
 
 * LOOP
@@ -626,7 +638,7 @@ spreset pump preset hold 0 preset_switch
 .tran 1n {stop:.6e} 0 {max_step:.4e}
 .control
 run
-eprvcd ref_d div_d hold_d {' '.join(RATIO_BITS)} > settle.vcd
+eprvcd ref_d div_d hold_d vco_d {' '.join(RATIO_BITS)} > settle.vcd
 meas tran div_last when v(div)={vdd / 2:.4f} rise=last
 meas tran ref_last when v(ref)={vdd / 2:.4f} rise=last
 let last_gap = div_last - ref_last
@@ -685,6 +697,21 @@ def cosim_reversals(log):
     return sizes
 
 
+def miscount(changes, events, cycle, jump):
+    """The error for a divider cycle that miscounted; LostEdge when a VCO edge in it met a reference edge."""
+    message = f"corrected error jumps {jump * 1e12:.0f} ps (edge miscounted)"
+    vco = lock.rising_edges(changes, "vco_d")
+    inside = vco[(vco > events[cycle]) & (vco <= events[cycle + 1])]
+    references = changes["ref_d"][0]
+    if inside.size and references.size:
+        gaps = np.abs(inside[:, None] - references[None, :]).min(axis=1)
+        if gaps.min() < COINCIDENCE:
+            at = inside[gaps.argmin()]
+            return LostEdge(f"{message} in the divider cycle from {events[cycle] * 1e9:.3f} ns, whose VCO edge "
+                            f"at {at * 1e9:.3f} ns met a reference edge in d_cosim")
+    return spice.SimulationError(message)
+
+
 def analyse(folder, log, params, ref_delay, planned, stop, corner):
     # EDGES AT THE PFD
     # A divider edge reaches mid-swing half a bridge ramp after its event.
@@ -715,9 +742,9 @@ def analyse(folder, log, params, ref_delay, planned, stop, corner):
         raise spice.SimulationError(f"loop: divider starts at MASH step {step} after {skip} cycles")
     offsets = mash_words(ratios.size)
     corrected = lock.corrected_errors(errors, offsets, RATIO_FRAC, OUTPUT_PERIOD)
-    jump = np.abs(np.diff(corrected)).max()
-    if jump > 0.5 * OUTPUT_PERIOD:
-        raise spice.SimulationError(f"corrected error jumps {jump * 1e12:.0f} ps (edge miscounted)")
+    steps = np.abs(np.diff(corrected))
+    if steps.max() > 0.5 * OUTPUT_PERIOD:
+        raise miscount(changes, events, int(steps.argmax()), steps.max())
 
     # JUDGEMENT
     # Lock is judged about the lock point that this run's pump measurement

@@ -1,7 +1,6 @@
 import json
 import os
 import resource
-import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -869,27 +868,11 @@ def timed_calibrate_run(plant, folder, limit_us=400):
     runner = logic.build(folder)
     case = {"kind": "calibrate", "plant_table": asdict(plant), "ratio_int": RATIO_INT,
             "ratio_frac": mash.fraction_word(RATIO_FRAC), "limit_us": limit_us}
-    place = folder / "calibrate"
-    if place.exists():
-        shutil.rmtree(place)
-    place.mkdir(parents=True)
-    (place / "case.json").write_text(json.dumps(case))
-    result_path = place / "result.json"
     # cocotb rewrites the asserts of every module imported under its hook, scipy included,
     # which costs seconds of CPU a run, and this test module has none.
-    environment = {"SARILD_LOGIC_CASE": str(place / "case.json"), "SARILD_LOGIC_RESULT": str(result_path),
-                   "SARILD_LOGIC_WORDS": str(place / "words.txt"), "COCOTB_REWRITE_ASSERTION_FILES": "",
-                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
-    try:
-        runner.test(test_module="benches.model", hdl_toplevel=logic.TOP, build_dir=folder / "sim_build",
-                    test_dir=place, extra_env=environment, plusargs=[f"+words={place / 'words.txt'}"],
-                    log_file=place / "sim.log", results_xml=str(place / "results.xml"))
-        result = json.loads(result_path.read_text()) if result_path.is_file() else \
-            {"checks": [["no result written (see sim.log)", False]], "figures": {}}
-    except Exception as error:
-        result = {"checks": [[f"simulator failed: {error}", False]], "figures": {}}
-    failed = [text for text, passed in result["checks"] if not passed] or \
-        ([] if result["checks"] else ["the case made no check"])
+    result = logic.run_case(runner, folder, "calibrate", case, test_module="benches.model",
+                            extra_env={"COCOTB_REWRITE_ASSERTION_FILES": ""})
+    failed = [text for text, passed in result["checks"] if not passed]
     if failed:
         raise RuntimeError(f"calibration run failed: {'; '.join(failed)}")
     figures = {key: result["figures"][key] for key in

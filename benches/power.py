@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import loop
+from benches.flow import wait_for_flow
 from benches.loop_behavioural import REVERSAL, compile_ctrl, cosim_reversals, run_chip
 from sarild import devices, gates, lock, measure, power, spice
 
@@ -413,6 +414,7 @@ def main():
     preset = loop.presets(spot["name"])
     folder = spice.workdir("power")
     netlist_path = options.netlist.resolve()
+    wait_for_flow()
     if not netlist_path.is_file():
         print(f"power bench failed: no netlist at {netlist_path} (make flow writes the routed one)",
               file=sys.stderr)

@@ -9,6 +9,10 @@ export FLOW_DIR="$root/flow"
 export NUM_CORES="${NUM_CORES:-$(nproc)}"
 export TMPDIR=/tmp
 
+# OpenMP threads that wait by spinning burn a core each on a loaded machine.
+# The placement is the same either way.
+export OMP_WAIT_POLICY="${OMP_WAIT_POLICY:-PASSIVE}"
+
 # The finish step leaves scratch files in the working folder, so make runs
 # from inside build/flow.
 mkdir -p "$work"

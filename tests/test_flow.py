@@ -1,3 +1,5 @@
+import subprocess
+import threading
 from pathlib import Path
 
 import pytest
@@ -125,3 +127,25 @@ def test_loads_of_drivers():
     assert loads == {"reg_wdata[20]": 0, "clkload0/X": 0, "calibration/_1765_/Y": 3}
     with pytest.raises(ValueError):
         flow.loads_of_drivers("driver clkload0/X loads none\n")
+
+
+# FLOW LOCK
+def test_no_lock_file_does_not_wait(tmp_path):
+    flow.wait_for_flow(tmp_path / "flow.lock")
+
+
+def test_wait_lasts_until_the_flow_ends(tmp_path):
+    lock = tmp_path / "flow.lock"
+    holder = subprocess.Popen(["flock", str(lock), "cat"], stdin=subprocess.PIPE)
+    try:
+        while subprocess.run(["flock", "-n", str(lock), "true"]).returncode == 0:
+            assert holder.poll() is None
+        waiter = threading.Thread(target=flow.wait_for_flow, args=(lock,))
+        waiter.start()
+        waiter.join(0.5)
+        assert waiter.is_alive()
+    finally:
+        holder.stdin.close()
+        holder.wait()
+    waiter.join(10)
+    assert not waiter.is_alive()

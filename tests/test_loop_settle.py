@@ -181,3 +181,36 @@ def test_other_failures_are_not_run_again(monkeypatch):
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
         loop.run_chip(f"{loop.DIRECT_OP}\nv1 a 0 1", "chip", ".")
     assert len(decks) == 1
+
+
+# MISCOUNTED DIVIDER CYCLES
+def miscount_changes(vco_edges, reference_edges):
+    def square(edges):
+        times = np.sort(np.concatenate([edges, edges + 0.3e-9]))
+        values = np.array(["1", "0"] * len(edges))
+        return times, values
+    vco = square(np.asarray(vco_edges))
+    ref_times = np.asarray(reference_edges)
+    return {"vco_d": vco, "ref_d": (ref_times, np.array(["1", "0"] * (len(ref_times) // 2)))}
+
+
+def test_vco_edge_on_a_reference_edge_is_a_lost_edge():
+    vco = 1e-9 + 0.625e-9 * np.arange(40)
+    changes = miscount_changes(vco, [vco[20] - 1e-12, 20e-9])
+    error = loop.miscount(changes, np.array([1e-9, 11e-9, 21e-9]), 1, 626e-12)
+    assert isinstance(error, loop.LostEdge)
+    assert "13.500 ns" in str(error)
+
+
+def test_edges_apart_are_a_plain_miscount():
+    vco = 1e-9 + 0.625e-9 * np.arange(40)
+    changes = miscount_changes(vco, [vco[20] - 5e-12, 20e-9])
+    error = loop.miscount(changes, np.array([1e-9, 11e-9, 21e-9]), 1, 626e-12)
+    assert type(error) is spice.SimulationError
+
+
+def test_coincidence_outside_the_cycle_is_a_plain_miscount():
+    vco = 1e-9 + 0.625e-9 * np.arange(40)
+    changes = miscount_changes(vco, [vco[5], 20e-9])
+    error = loop.miscount(changes, np.array([1e-9, 11e-9, 21e-9]), 1, 626e-12)
+    assert type(error) is spice.SimulationError
