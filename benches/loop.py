@@ -22,7 +22,9 @@ REF_EDGE = 100e-12          # 0-100% ramp of the reference source
 SOURCE_OHMS = 50
 BRIDGE_EDGE = 50e-12        # dac_bridge ramp into the ratio buffers
 STEP = 6.25e-12             # 50 steps a VCO cycle
-PRE_STOP = 190e-9           # held run, past the last released cycle
+# The held run must outlast the ten released cycles. Release came at 90.4 to 96.8 ns
+# once the word latency held the loop three cycles longer (CI run of 8e612ee).
+PRE_STOP = 225e-9
 NOMINAL_DELAY = 2e-9        # reference delay of the held run
 CYCLES = 10
 RESET_END = 12.5e-9         # the logic's reset ends at 12.1 ns
@@ -372,6 +374,9 @@ def main():
 
         # SETTLING RUN AND TEN CYCLES ON TRANSISTORS
         stop = release + (CYCLES + 1) * REF_PERIOD
+        if stop > PRE_STOP - REF_PERIOD:
+            raise spice.SimulationError(f"release at {release * 1e9:.1f} ns leaves the held run too short "
+                                        f"for {CYCLES} cycles")
         settle_future = pool.submit(timed, settle, params, spot["name"], folder / "settle")
         ten_future = pool.submit(timed, transistor_run, folder, image, preset, vco["v0"], delay, stop,
                                  release, "loop")
