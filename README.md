@@ -19,18 +19,43 @@ ref_clk -> PFD -> CP -> LPF -- vctrl --> VCO 3.2G -> VCO_BUF -> ILFD /2 -> CML2C
 ## Status
 
 Every block runs at tt, ss_hot and ff_cold and the loop locks on transistors at all three. The ILFD
-and its DAC are drawn in Magic, and every bench simulates their extracted netlists. The last CI run
-(`bash .ci/run` on a clean clone of commit 091ff6c, empty HOME, 8 cores, 2026-12-21) ended with
-`SIGNOFF PASS ilfd` for the drawn blocks alone and `SIGNOFF OPEN sarild (not signed off)` for the
-whole IP: 19 of its 23 spec items passed and the three planted faults were caught, and the
-layout fault was caught in signoff/ilfd.toml. The four open items are power and the three rows of
-the logic's flow. The two stretch rows count as passed items although cold_start misses at every
-corner and jitter_stretch at ff_cold. signoff/pending lists them with everything else not built or
-not met: the power bench, the logic's flow, the datasheet, three block figures that stand after
-three or more recorded attempts (ILFD DAC steps, ILFD start-up gain, Kvco flatness), and the misses
-at the crossings.
+and its DAC are drawn in Magic, and every bench simulates their extracted netlists. The control
+logic goes through the kit's stock OpenROAD flow, and the power bench runs its routed netlist on
+the kit's transistors. The last CI run (`bash .ci/run` on a clean clone of commit ec77836, empty
+HOME, 8 cores, 2026-12-22) ended with `SIGNOFF PASS ilfd` for the drawn blocks alone and
+`SIGNOFF PASS sarild` for the whole IP: all 23 of its spec items passed, its three planted faults
+were caught, and the layout fault was caught in signoff/ilfd.toml. The two stretch rows are printed
+as missed and gate nothing: cold_start misses at every corner and jitter_stretch at ff_cold.
+signoff/pending lists everything not met: three block figures that stand after three or more
+recorded attempts (ILFD DAC steps, ILFD start-up gain, Kvco flatness), the misses at the
+crossings and CI's CPU time. doc/datasheet.md is the datasheet, and the release check below gives
+what `signoff run --release` leaves open.
 
-Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; the whole IP is not.
+Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
+
+## Release check
+
+`signoff run --release` ran once outside CI, in the clean clone of ec77836 right after its CI run,
+on 2026-12-22: signoff/sarild.toml ended with `SIGNOFF PASS sarild` (23 of 23 spec items, 3 of 3
+faults, 35 minutes 46 s of wall time and 184.5 CPU-minutes) and signoff/ilfd.toml with `SIGNOFF
+PASS ilfd` (6 checks passed). Every row's value in its values.csv was the same as in the CI run's. Its notes left open only
+the two stretch rows, which gate nothing:
+
+- jitter_stretch: 1.815 ps rms at ff_cold against 1.8 (model estimate); the MASH's noise is the
+  source to cut (Stretch rows, below).
+- cold_start: 137.22, 168.16 and 125.91 us at tt, ss_hot and ff_cold against 100 (model with the
+  RTL); the calibration's counts set it.
+
+The project's own open items in signoff/pending, none of them a row of the specification's limits,
+stand as before:
+
+| item | state | why it is still open |
+|---|---|---|
+| ilfd-dac-steps | 4.6, 6.2 and 4.3 MHz against a 19 MHz budget | the usable vtune span covers 140 to 290 MHz of map; three recorded attempts (doc/failures/ilfd-dac-steps.md) |
+| ilfd-start-gain | lowest 0.95, 0.82 and 1.01 against a budget of 2 | wide lock appears only where the gain is 1.0 to 1.2; six recorded attempts (doc/failures/ilfd-start-margin-against-lock-range.md, doc/failures/ilfd-extracted-map-low.md) |
+| vco-kvco-flatness | 8.5, 10.5 and 17.0 % against 10 % | the swing follows the flat tail reference; the attempts in doc/failures/vco-kvco-roll-off.md and doc/failures/vco-kvco-swing.md |
+| crossings | ILFD misses at the four crossings, MMD at ratio 12 at ss, 1.71 V, -40 C | run on the schematic ILFD and not repeated on the drawn one (doc/crossings.md) |
+| ci-cpu-budget | 225.4 CPU-minutes against 200 | the extracted ILFD in the ilfd and loop benches at every corner; next cuts in doc/failures/ci-cpu-budget.md |
 
 ## Results
 
@@ -47,51 +72,64 @@ transistor simulations. signoff's own table (build/signoff/sarild/spec/values.cs
 | vco_range_low (at most 3.15 GHz) | 2.8537 | 2.7195 | 2.9385 | vco, transistors |
 | vco_range_high (at least 3.25 GHz) | 3.5274 | 3.4456 | 3.5707 | vco, transistors |
 | vco_code_overlap (at least 0.25 %) | 1.273 | 0.933 | 1.529 | vco, transistors |
-| ilfd_lock_low (at most 3.10 GHz) | 3.075 (search floor) | 3.0860 | 3.075 (search floor) | ilfd, transistors, drawn ILFD |
-| ilfd_lock_high (at least 3.30 GHz) | 3.325 (search ceiling) | 3.3167 | 3.325 (search ceiling) | ilfd, transistors, drawn ILFD |
+| ilfd_lock_low (at most 3.10 GHz) | 3.0750 | 3.0860 | 3.0750 | ilfd, transistors, drawn ILFD |
+| ilfd_lock_high (at least 3.30 GHz) | 3.3250 | 3.3167 | 3.3250 | ilfd, transistors, drawn ILFD |
 | ilfd_drawn_lock_span (at least 200 MHz, signoff/ilfd.toml) | 354.1 | 308.3 | 400.0 (sweep reach) | ilfd_alone, drawn ILFD and DAC |
 | bandwidth (0.7 to 1.4 MHz) | 0.951 | 0.934 | 1.081 | model |
 | phase_margin (at least 50 deg) | 57.3 | 54.3 | 59.5 | model |
 | jitter (at most 2.5 ps rms, estimate) | 1.420 | 1.285 | 1.815 | model |
 | jitter_stretch (at most 1.8 ps rms, stretch) | 1.420 | 1.285 | 1.815, missed | model |
 | reference_spur (at most -40 dBc) | -59.85 | -63.60 | -53.81 | spur, transistors |
-| spread_depth (0.45 to 0.55 %) | 0.5041 | 0.5043 | 0.5036 | model |
+| spread_depth (0.45 to 0.55 %) | 0.5044 | 0.5046 | 0.5039 | model |
 | spread_lock (at most 0 cycles) | 0 | 0 | 0 | model |
 | calibration (at least 1) | 1 (band 7, DAC 4) | 1 (band 4, DAC 4) | 1 (band 8, DAC 4) | model, RTL in Icarus |
-| cold_start (at most 100 us, stretch) | 137.21, missed | 168.15, missed | 125.90, missed | model, RTL in Icarus |
-| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.17 to 50.89 | | duty, transistors |
+| cold_start (at most 100 us, stretch) | 137.22, missed | 168.16, missed | 125.91, missed | model, RTL in Icarus |
+| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.18 to 50.92 | | duty, transistors |
+| power (at most 32 mW, tt) | 22.5115 | | | power, transistors with the routed logic |
 | lock_typical (at least 1, tt) | 1 | | | loop, transistors |
 | lock_corners (at least 1) | 1 | 1 | 1 | loop, transistors |
-| model_agreement (at most 20 %) | 10.78 | 13.04 | 8.78 | loop, transistors against model |
+| model_agreement (at most 20 %) | 10.62 | 13.33 | 8.72 | loop, transistors against model |
 | logic_failures (at most 0) | 0 | | | logic, RTL |
 | logic_cases (at least 8) | 16 | | | logic, RTL |
 | logic_reset_unknowns (at most 0) | 0 | | | logic, RTL |
-| power (at most 32 mW, tt) | not built | | | pending |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | not built | | | pending |
+| flow_setup_slack (at least 0 ns) | 0.3448 | | | flow, routed logic, worst of slow and fast |
+| flow_hold_slack (at least 0 ns) | 0.2964 | | | flow, routed logic, worst of slow and fast |
+| flow_route_violations (at most 0) | 0 | | | flow, detailed route |
 
 The ilfd bench stops its edge search 25 MHz past each row limit, so 3.075 and 3.325 GHz mean that
-the calibrated codes still locked there; only ss_hot's edges were found inside the search.
-The stretch rows (jitter_stretch, cold_start) are printed by signoff as missed and do not fail it.
-Most of the cold start is the calibration, which reads every code of a window, and the windows are
-10 to 12 codes wide at 3.192 GHz (ilfd bench). The model and logic benches read the ILFD's counts
-from the drawn ILFD in the same run.
+the calibrated codes still locked there.
+
+### Stretch rows
+
+Both stretch rows are printed from the model at every corner and do not fail signoff.
+
+- jitter_stretch misses at ff_cold (1.815 ps against 1.8). The source to cut is
+  the MASH's quantisation noise (1.437 ps rms at ff_cold, against the VCO's
+  0.996 and the pump's 0.468). At ff_cold the pump current and the
+  bandwidth are at their highest, so the MASH's noise, which rises at 40 dB a decade in phase, is
+  least filtered. A further filter pole above the bandwidth, or a pump current that does not rise at
+  the fast corner, is the change to make; neither has been tried, and tt and ss_hot meet the row.
+- cold_start misses at every corner (137.22, 168.16 and 125.91 us). The calibration sets it
+  (121.36 us of the 137.22 at tt): it reads 41 counts of about 3 us each, because each
+  trial band sweeps a DAC window that is 10 to 12 codes wide at 3.192 GHz. Bias start-up, the VCO
+  wait, settling and lock detection add about 16 us at tt. The 100 us goal needs about 28
+  counts or fewer. The datasheet gives every part.
 
 ### The loop bench at each corner
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| preset band, DAC code | 6, 5 | 4, 5 | 8, 4 |
-| fitted VCO at mid-rail (GHz), Kvco (MHz/V) | 3.1838, 111.3 | 3.1865, 112.7 | 3.1832, 106.4 |
-| fitted pump gain (uA) | 99.74 | 79.10 | 125.46 |
-| fitted CML2CMOS and MMD delay (ps) | 341.7 | 423.5 | 279.7 |
-| lock point, predicted / measured (ps) | 2419.6 / 2424.9 | 2444.6 / 2455.1 | 2441.8 / 2447.0 |
-| settling run: locked, settle time (us) | 1, 0.722 | 1, 0.721 | 1, 0.832 |
-| settling run: error from lock point, drift over the last 50 cycles (ps) | 8.99, 4.73 | 13.38, 4.01 | 9.08, 5.75 |
-| ten cycles: largest deviation from word times ILFD period (%) | 0.0032 | 0.0032 | 0.0042 |
-| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0057 | 0.0139 | 0.0042 |
-| ten cycles: held / released / model slope (ps a cycle) | 19.8 / 7.5 / -18.5 | 14.0 / 2.5 / -14.3 | 24.5 / 6.7 / -21.5 |
-| ten cycles: vctrl step (mV) | +68.9 | +65.2 | +87.7 |
-| step_error_pct, settling run / ten cycles | 8.82 / 10.78 | 13.04 / 5.62 | 8.78 / 8.67 |
+| fitted VCO at mid-rail (GHz), Kvco (MHz/V) | 3.18311, 111.256 | 3.18592, 112.727 | 3.18287, 106.397 |
+| fitted pump gain (uA) | 99.7419 | 79.0944 | 125.46 |
+| fitted CML2CMOS and MMD delay (ps) | 341.777 | 423.536 | 279.743 |
+| lock point, predicted / measured (ps) | 2420.8 / 2425.5 | 2446.7 / 2457.8 | 2442.3 / 2447.1 |
+| settling run: locked, settle time (us) | 1, 0.781 | 1, 0.751 | 1, 0.862 |
+| settling run: error from lock point, drift over the last 50 cycles (ps) | 8.13, 4.7 | 14.24, 3.83 | 9.47, 5.65 |
+| ten cycles: largest deviation from word times ILFD period (%) | 0.0037 | 0.0033 | 0.0043 |
+| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0046 | 0.0124 | 0.0040 |
+| ten cycles: held / released / model slope (ps a cycle) | 23.0 / 10.6 / -18.5 | 15.9 / 4.3 / -14.3 | 26.3 / 8.5 / -21.5 |
+| ten cycles: vctrl step (mV) | 71.2 | 67.2 | 90.5 |
+| step_error_pct, settling run / ten cycles | 8.67 / 10.62 | 13.33 / 5.54 | 8.61 / 8.72 |
 | locked | 1 | 1 | 1 |
 
 `plots/lock_tt.png` (the ten cycles on transistors) and `plots/settle_tt.png` (the settling run
@@ -102,18 +140,18 @@ writes them again and copies them to plots/.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| VCO calibrated code, Kvco (MHz/V), flatness 0.6 to 1.2 V (%) | 6, 105.9, 8.48 | 4, 106.1, 10.50 | 8, 103.0, 16.96 | vco bench, CI run |
-| VCO drift at a fixed code, -40 to 125 C (MHz), budget | +7.04, 23.63 | -17.26, 32.99 | +25.66, 30.67 | vco bench, CI run |
-| VCO differential peak swing (V), core current (mA) | 1.009, 3.74 | 0.749, 2.69 | 1.190, 4.83 | vco bench, CI run |
-| ILFD calibrated code, smallest DAC step (MHz), lowest start-up gain, codes that do not start alone | 5, 4.63, 0.945, none | 5, 6.17, 0.821, 0 to 2 | 4, 4.33, 1.010, none | ilfd bench, CI run, drawn ILFD |
-| ILFD and VCO buffer current (mA) | 2.13, 1.97 | 2.60, 1.60 | 1.70, 2.05 | ilfd bench, CI run, drawn ILFD |
-| pump static phase offset (ps), spur bench | 2409 | 2423 | 2444 | spur bench, CI run |
+| VCO calibrated code, Kvco (MHz/V), flatness 0.6 to 1.2 V (%) | 6, 105.9, 8.48 | 4, 106.1, 10.50 | 8, 103.0, 16.96 | vco bench, CI run above |
+| VCO drift at a fixed code, -40 to 125 C (MHz), budget | +7.04, 23.63 | -17.26, 32.99 | +25.66, 30.67 | vco bench, CI run above |
+| VCO differential peak swing (V), core current (mA) | 1.009, 3.74 | 0.749, 2.69 | 1.190, 4.83 | vco bench, CI run above |
+| ILFD calibrated code, smallest DAC step (MHz), lowest start-up gain, codes that do not start alone | 5, 4.63, 0.945, none | 5, 6.17, 0.821, 0 to 2 | 4, 4.33, 1.010, none | ilfd bench, CI run above, drawn ILFD |
+| ILFD and VCO buffer current (mA) | 2.13, 1.97 | 2.60, 1.60 | 1.70, 2.05 | ilfd bench, CI run above, drawn ILFD |
+| pump static phase offset (ps), spur bench | 2409 | 2423 | 2444 | spur bench, CI run above |
 | pump up / down / offset current (uA) | 99.74 / 100.06 / 25.04 | 79.11 / 79.36 / 19.86 | 125.47 / 125.73 / 31.46 | pfdcp bench, by hand |
 | static phase offset (ps), PFD reset pulse (ps), pump node error in hold (mV) | 2432, 250, 1.48 | 2417, 345, 3.15 | 2450, 195, 0.47 | pfdcp bench, by hand |
-| jitter by source (ps rms): VCO, MASH, pump, R1, R3, MMD, reference | 0.93, 0.93, 0.50, 0.12, 0.10, 0.05, 0.04 | 0.81, 0.76, 0.60, 0.17, 0.13, 0.08, 0.04 | 1.00, 1.44, 0.47, 0.10, 0.08, 0.03, 0.04 | model bench, CI run (estimate) |
+| jitter by source (ps rms): VCO, MASH, pump, R1, R3, MMD, reference | 0.932, 0.932, 0.502, 0.124, 0.096, 0.048, 0.039 | 0.813, 0.762, 0.597, 0.166, 0.133, 0.077, 0.039 | 0.996, 1.437, 0.468, 0.101, 0.077, 0.034, 0.041 | model bench, CI run above (estimate) |
 | MMD period errors over ratios 12 to 20, jumps and the loop's words | 0 | 0 | 0 | mmd bench, by hand |
 | MMD plus CML2CMOS delay (ps), highest input for ratio 12 (GHz) | 334.4, 2.50 | 418.8, 2.00 | 275.6, 3.20 | mmd bench, by hand |
-| duty at the DCC input, after the DCC (%) | | 48.14 to 49.81, 50.17 to 50.89 | | duty bench, CI run, 10 samples |
+| duty at the DCC input, after the DCC (%) | | 48.14 to 49.81, 50.18 to 50.92 | | duty bench, CI run above, 10 samples |
 
 The mmd and pfdcp benches carry no row, so signoff leaves them out of CI; they ran by hand with
 `make mmd CORNER=...` and `make pfdcp CORNER=...` (2026-12-21). The pfdcp figures hold for this
@@ -188,9 +226,13 @@ at its corner and in its own run:
 2. **The settling run.** The transistor PFD, pump, filter and bias around a behavioural VCO, ILFD
    and MMD built from those fits. Lock is judged against the predicted lock point once the 0.5 ns
    step has been removed: the error per reference cycle, less the MASH's own quantisation phase,
-   must stay within 20 ps of the lock point over the last 50 cycles with no drift.
-3. **A held run on transistors** that places the reference, probes the ILFD (exact halving, drift,
-   the CML2CMOS swing) and records the held error slope.
+   must stay within 20 ps of the lock point over the last 50 cycles with no drift. The behavioural
+   VCO reaches the MMD in Icarus through a dac and adc bridge pair, because d_cosim can drop a
+   digital input that shares an analog step with an input that changes its outputs
+   (doc/failures/loop-cosim-lost-edge.md).
+3. **A held run on transistors** (225 ns) that places the reference, probes the ILFD (exact halving,
+   drift, the CML2CMOS swing) and records the held error slope. Release comes 90 to 97 ns into the
+   run, after the setup writes and the logic's three-cycle word latency.
 4. **Ten reference cycles on transistors**, released with the 0.5 ns error. Each divider cycle must
    equal its word times the ILFD period measured in the same run (within 0.1 %), the ILFD edges must
    be exactly two VCO cycles, the error slope must fall below the held slope by at least half of what
@@ -227,7 +269,40 @@ joint band and DAC calibration with the +-1-count window rule and the 512-cycle 
 accumulated-count lock detector (lock_detect), the sequencer with recovery from a wrong band
 (sequencer), the 31.5 kHz triangle at 0.5 % down (spread) and the registers (regs, described in
 doc/registers.md). The ratio is registered on the falling edge of ref_clk. `make rtl` maps it to
-sky130_fd_sc_hd with Yosys and prints the cell count (3043 cells).
+sky130_fd_sc_hd with Yosys and prints the cell count.
+
+The logic is pipelined for the slow corner of the flow. The MASH's accumulators each add the
+registered sum of the stage before, the spread word ahead of it is registered, and the whole part
+of the word follows through two registers, so every register write reaches the divider word three
+reference cycles later as one delay of the whole word (CTRL_LATENCY in sarild/mash.py), and the
+offsets are those of sarild/mash.py bit for bit. The calibration's target, its window flags, its
+distances and its merged run bounds are registered, and one state (S_WEIGH) gives the final counts
+their cycle. doc/flow.md lists each change with the path it split.
+
+### Flow
+
+flow/run.sh runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on
+sarild_ctrl at 100 MHz with flow/config.mk and flow/constraint.sdc: slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) corners, a 5 % derate, hold and setup margins, routed to the final step.
+`make flow` writes it under build/flow, and `make build` includes it. The flow bench
+(benches/flow.py, no corner) runs OpenSTA on the routed netlist and its SPEF once a corner, checks
+the figures against the flow's own within 0.25 ns, and prints the worst slack of each kind and the
+detailed router's violation count. CI starts the flow beside the tests and
+the drawn blocks' sign-off; the flow holds build/flow.lock while it runs, and the flow and power
+benches wait for it.
+
+In the CI run named above the routed logic had 4841 cells (without fill and tap cells)
+in 46138.0000 um2 of cells on a core of 97278.3000 um2, no detailed-route violation, and
+worst slacks of:
+
+| corner | setup (ns) | hold (ns) |
+|---|---|---|
+| slow (ss, 1.60 V, 100 C) | 0.3448 | 0.4131 |
+| fast (ff, 1.95 V, -40 C) | 1.9818 | 0.2964 |
+
+doc/flow.md gives the settings and the changes to the logic that the slow corner needed.
+
+### Logic bench
 
 The logic bench (`benches/logic.py`) is cocotb around the model, with its cases in tests/cases/:
 calibration at each corner's fitted values (typed in with the runs that made them), a band at the
@@ -265,37 +340,41 @@ signoff/pending.
 
 CPU seconds of each bench at each corner in the CI run named above (user plus system of its
 ngspice and Icarus runs, as each bench prints it; the loop bench's figure is its total_cpu_s). The
-whole of CI took 290.9 CPU-minutes (user plus system of `bash .ci/run`, from /usr/bin/time) and 65
-minutes of wall time on 8 cores, 91 over the 200 CPU-minutes that keep it inside 120 minutes on two
-cores. The extracted ILFD and DAC cost about a third more in every deck that holds them, and a fully
-loaded machine reads some 25 % higher on the same work; doc/failures/ci-cpu-budget.md gives the
-split and the next cuts, and signoff/pending lists the overrun (ci-cpu-budget).
+whole of CI took 225.4 CPU-minutes (user plus system of `bash .ci/run`, from /usr/bin/time)
+and 43 minutes of wall time on 8 cores, against the 200 CPU-minutes that keep it inside 120 minutes
+on two cores. The figures depend on the machine and its load as much as on the decks: CI of
+8e612ee and ec77836 on the machine of an earlier session read two to three times as much for the
+same benches (ilfd 2315 to 3817 CPU-seconds a corner, model about 1000, duty about 336 a sample,
+the flow 61.7 CPU-minutes). doc/failures/ci-cpu-budget.md
+gives the split and the next cuts, and signoff/pending lists the overrun (ci-cpu-budget).
 
 | bench | tt | ss_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|
-| vco | 382 | 364 | 436 | 19.7 |
-| ilfd | 1409 | 1932 | 1548 | 81.5 |
-| spur | 170 | 155 | 116 | 7.4 |
-| model | 624 | 608 | 550 | 29.7 |
-| loop | 1180 | 1983 | 1484 | 77.5 |
-| duty (ss_hot only, 10 mismatch samples) | | 169 to 211 a sample, 1871 in all | | 31.2 |
-| logic (no corner) | 22 | | | 0.4 |
-| ilfd_alone (signoff/ilfd.toml) | 214 | 208 | 220 | 10.7 |
-| fault lpf_r1_tenth (model bench again) | 466 | 438 | 463 | 22.8 |
-| fault spur_c2_tenth (spur bench again) | 115 | 105 | 122 | 5.7 |
-| fault lock_total_cleared (logic bench again) | 27 | | | 0.5 |
-| layout: build, DRC, LVS and extraction of both configurations, fault ilfd_injection_gate_via | | | | about 1 |
-| tests (pytest, 414 cases) | 89 s of wall time | | | not read apart |
+| vco | 234 | 216 | 255 | 11.8 |
+| ilfd | 881 | 1274 | 988 | 52.4 |
+| spur | 82 | 78 | 96 | 4.3 |
+| model | 343 | 321 | 334 | 16.6 |
+| loop (total_cpu_s) | 848 | 1168 | 1009 | 50.4 |
+| duty (ss_hot only, 10 mismatch samples) | | 100 to 121 a sample, 1079 in all | | 18.0 |
+| power (tt only) | 687 |  |  | 11.5 |
+| logic (no corner) | 24 |  |  | 0.4 |
+| flow bench (no corner; reads the flow's reports and reruns OpenSTA) | 4 |  |  | 0.1 |
+| ilfd_alone (signoff/ilfd.toml) | 176 | 178 | 186 | 9.0 |
+| fault lpf_r1_tenth (model bench again) | 303 | 282 | 278 | 14.4 |
+| fault spur_c2_tenth (spur bench again) | 75 | 65 | 72 | 3.5 |
+| fault lock_total_cleared (logic bench again) | 28 |  |  | 0.5 |
+| the logic's OpenROAD flow (make flow, every step's user plus system time from its log) | | | | 28.8 |
+| sum of the rows above | | | | 221.6 |
 
-The mmd and pfdcp benches are not part of CI. By hand on 2026-12-21 the mmd bench took 538, 382 and
-533 CPU-seconds at tt, ss_hot and ff_cold on the schematic ILFD, and the pfdcp bench 126, 138 and
-136.
+The mmd, pfdcp and dcc_range benches are not part of CI. By hand on 2026-12-21 the mmd bench took
+538, 382 and 533 CPU-seconds at tt, ss_hot and ff_cold on the schematic ILFD, the pfdcp bench 126,
+138 and 136, and the dcc_range bench 1950, 1942 and 2073.
 
 ## Tools
 
 The project needs `signoff`, the sign-off tool of these machines, together with ngspice 45 (with
-d_cosim and Icarus), Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout and the sky130A
-PDK under `$PDK_ROOT`.
+d_cosim and Icarus), Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with
+OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`.
 signoff judges every figure against the specification's limits. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`, which CI prints.
@@ -309,16 +388,25 @@ make test      # builds the RTL and passes the tests
 ```
 
 `bash .ci/run` is what CI runs: the set-up, the build (RTL, layouts and their extraction), the
-tests, then `signoff run` on every configuration in signoff/ (sarild.toml for the whole IP,
-ilfd.toml for the drawn blocks alone), then the pending list. `make layout` and `make extracted`
-build the drawn blocks, and `make layout-plots` draws their plots. `make vco`, `make ilfd`, `make pfdcp`, `make mmd`, `make duty`,
-`make spur` and `make model` run one bench at one corner (`CORNER=ss_hot`); `make logic` runs the
-logic bench; `make loop-behavioural` runs the fast loop with behavioural VCO, ILFD and MMD.
+logic's flow in the background, the tests, then `signoff run` on every configuration in signoff/
+(ilfd.toml for the drawn blocks alone, sarild.toml for the whole IP, whose flow and power benches
+wait for the flow), then the pending list. `make flow` runs the
+logic's flow, `make layout` and `make extracted` build the drawn blocks, and `make layout-plots`
+draws their plots. `make vco`, `make ilfd`, `make pfdcp`, `make mmd`, `make spur` and `make model`
+run one bench at one corner (`CORNER=ss_hot`), and `make duty` runs the duty bench's ten mismatch
+samples at that corner. `make power` runs the power bench at tt and `make dcc-range` the DCC's
+correction range (outside CI, doc/dcc.md). `make logic` runs the logic bench and `make
+loop-behavioural` the fast loop with behavioural VCO, ILFD and MMD. `make plots` draws the
+datasheet's plots from the benches' logs of the last CI run (plots/draw.py).
 
 ## Documents
 
 | file | contents |
 |---|---|
+| doc/datasheet.md | the datasheet: pins, registers, operating conditions and results at every corner |
+| doc/flow.md | the logic's OpenROAD flow, its constraints and results |
+| doc/power.md | the power bench and the power of each block |
+| doc/dcc.md | the duty-cycle corrector's range, settling and duty |
 | doc/design_review.rst | every finding of the design review (O, L, B, R, T1 to T11 and D1 to D8) with its fix and its test or run |
 | doc/failures/ | a short note for each design failure met, with its cause and fix |
 | doc/crossings.md | the blocks at the crossings of the specification's ranges |
@@ -333,10 +421,11 @@ logic bench; `make loop-behavioural` runs the fast loop with behavioural VCO, IL
 | layout/ | the Magic scripts of the drawn blocks and the script that plots them |
 | models/ | the coil pi model and the behavioural blocks of the settling run |
 | rtl/ | the control logic in SystemVerilog |
+| flow/ | the script, configuration and constraints of the logic's OpenROAD flow |
 | benches/ | the command benches that signoff runs, and the loop presets |
-| sarild/ | the deck runner, the measurements, the extracted netlists' finger merge, the MASH reference model, the plants and the phase-domain model |
+| sarild/ | the deck runner, the measurements, the extracted netlists' finger merge, the MASH reference model, the plants, the phase-domain model, and the routed netlist's conversion to kit cells for the power bench |
 | signoff/ | the configurations (the whole IP, the drawn blocks), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | the tests, their cases and the planted faults |
-| doc/ | the design review table, the registers, the crossings and the failure notes |
-| plots/ | plots from the benches, each named in the text with its run |
+| doc/ | the datasheet, the design review table, the registers, the flow, power, DCC and crossings notes, and the failure notes |
+| plots/ | plots from the benches, each named in the text with its run, and plots/draw.py, which draws the datasheet's plots |

@@ -1,10 +1,10 @@
 # Logic flow
 
-The control logic (rtl/*.sv, top sarild_ctrl) goes from RTL to a routed layout through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, platform sky130hd) by one script, flow/run.sh. `make flow` runs it, and `make build` includes it after the RTL. The flow's own Makefile does every step. We give it flow/config.mk and flow/constraint.sdc, and nothing under $FLOW_HOME is written.
+The control logic (rtl/*.sv, top sarild_ctrl) goes from RTL to a routed layout through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, platform sky130hd) by one script, flow/run.sh. `make flow` runs it, and `make build` includes it after the RTL. CI starts it beside the tests and the sign-off of the drawn blocks, under build/flow.lock, and the flow and power benches wait until that lock is released. The flow's own Makefile does every step. We give it flow/config.mk and flow/constraint.sdc, and nothing under $FLOW_HOME is written.
 
 | file | contents |
 |---|---|
-| flow/run.sh | sets PDK_ROOT, FLOW_HOME, NUM_CORES (nproc unless set) and TMPDIR=/tmp, and runs the flow's `finish` target from build/flow |
+| flow/run.sh | sets PDK_ROOT, FLOW_HOME, NUM_CORES (nproc unless set), TMPDIR=/tmp and OMP_WAIT_POLICY=PASSIVE, and runs the flow's `finish` target from build/flow |
 | flow/config.mk | design, synthesis, corners, repair margins, seed |
 | flow/constraint.sdc | clocks, derate, port delays, the clock crossings |
 

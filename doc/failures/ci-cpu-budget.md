@@ -101,3 +101,45 @@ the same figures in 58 min 08 s and 271.5 CPU-minutes, still 71.5 over the budge
 - Read each calibration's counts in one ngspice session, as the model bench's count deck does,
   instead of one session a probe (about 30 a corner in the ilfd bench).
 - Give the DAC's tree devices fingers that Magic extracts alike, so that they share one m.
+
+## CI of 397c8cc: the ilfd bench out of time
+
+The landing CI of commit 397c8cc, which added the logic's flow and the power bench, failed after
+7025 s (117 minutes). The ilfd bench had not finished after signoff's 30 minutes at any corner, so
+ilfd_lock_low and ilfd_lock_high had no value, and the loop bench failed at ss_hot on a VCO edge
+that d_cosim lost (doc/failures/loop-cosim-lost-edge.md). A clean clone of the same commit run
+here, while a release check ran beside it, showed the same time-outs: the ilfd bench's three
+workers a corner had shared eight cores with up to eight other benches for 30 minutes, with its
+calibration probes taking a minute each against about 20 s on a quiet machine. The flow had also
+run for 18 minutes before any sign-off started, and it spent 47 of its 63 CPU-minutes in detailed
+routing.
+
+Changes, none of which alters a circuit or a judgement:
+
+- The ilfd bench has 60 minutes a corner (minutes = 60).
+- CI starts the flow in the background right after the layouts, under build/flow.lock, and runs
+  the tests and both sign-offs beside it. The flow and power benches wait for the lock.
+- The flow sets OMP_WAIT_POLICY=PASSIVE. Global placement alone on a copy of the flow's inputs took
+  29 CPU-seconds instead of 49 with the same placement (the two databases compared equal); the
+  detailed router's time did not change (33.9 CPU-minutes against 32.7).
+- The duty bench stops at 270 ns instead of 340 ns (doc/dcc.md).
+
+The CI of ec77836 (the commit after these changes, with the loop bench's repairs) on a clean clone
+with an empty HOME ended green on 2026-12-22 in 43 minutes of wall time and 225.4 CPU-minutes
+(/usr/bin/time of `bash .ci/run`), still 25.4 over the budget. The README's CPU table gives every
+bench. The largest parts are the ilfd bench (52.4 CPU-minutes), the loop bench (50.4), the flow
+(28.8), the duty bench (18.0), the model bench (16.6) and the fault that reruns the model bench
+(14.4). The same commit's CI on the machine of an earlier session, cut off by its shutdown, and the
+CI of 8e612ee there read two to three times as much for the same benches, so the budget depends on
+the machine as much as on the decks.
+
+Next cuts, in the order of what they save:
+
+- The ilfd bench: one ngspice session for each calibration's counts instead of one a probe, and
+  the edge search started from the ilfd_alone bench's span instead of from the row limits.
+- The loop bench: the held run (322 to 453 CPU-seconds a corner) and the ten-cycle run each
+  simulate the 90 to 97 ns before release, most of it the register writes and the logic's
+  three-cycle word latency; a shorter setup before release would shorten both.
+- The fault lpf_r1_tenth reruns the whole model bench; only its phase margin is read, which the
+  model gives from the fits without the calibration and the spread runs.
+- The duty bench's ten samples stop at 270 ns while the DCC settles by about 104 ns.
