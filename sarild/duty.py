@@ -38,15 +38,31 @@ def window_duties(time, value, level, cycles, windows=2):
     return np.array(result)
 
 
+LAST_EDGE_PERIODS = 1.5  # a clock that still runs has both edges inside the last 1.5 periods
+
+
 def steady_duty(time, value, level, cycles, stop, tolerance=0.002):
     """Duty cycle over the last CYCLES cycles of a run that must reach STOP and have settled.
 
-    The duty of the last window may differ from the window before it by at
-    most TOLERANCE (a fraction, so 0.002 is 0.2 points).
+    The clock must still run at the end: its last rising and falling edges
+    lie within LAST_EDGE_PERIODS periods of the waveform's end, the period
+    being the mean of the last CYCLES cycles. The duty of the last window
+    may differ from the window before it by at most TOLERANCE (a fraction,
+    so 0.002 is 0.2 points).
     """
     time, value = waveform(time, value)
     if time[-1] < stop - 1e-3 * (stop - time[0]):
         raise MeasureError(f"waveform ends at {time[-1]:g} s, before the stop time {stop:g} s")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if rises.size < cycles + 1 or falls.size == 0:
+        raise MeasureError(f"only {rises.size} rising and {falls.size} falling crossings, "
+                           f"{cycles + 1} rising needed")
+    period = (rises[-1] - rises[-cycles - 1]) / cycles
+    for kind, last in (("rising", rises[-1]), ("falling", falls[-1])):
+        if time[-1] - last > LAST_EDGE_PERIODS * period:
+            raise MeasureError(f"the last {kind} edge is at {last:g} s, {(time[-1] - last) / period:.1f} "
+                               f"periods before the end at {time[-1]:g} s: the clock has stopped")
     earlier, last = window_duties(time, value, level, cycles, 2)
     if abs(last - earlier) > tolerance:
         raise MeasureError(f"duty still moves: {earlier * 100:.2f} % then {last * 100:.2f} % "

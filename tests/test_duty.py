@@ -95,6 +95,30 @@ def test_a_moving_duty_fails():
         steady_duty(time[::-1] * -1 + time[-1], value[::-1], 0.9, 50, time[-1])
 
 
+def stopped_clock(duty, stop_early_s, cycles=520, frequency_hz=1.6e9, points=100):
+    """A clock that stops toggling STOP_EARLY_S before the end and stays low."""
+    time, value = clock(duty, cycles=cycles, frequency_hz=frequency_hz, points=points)
+    stopped = time > time[-1] - stop_early_s
+    first = np.argmax(stopped)
+    low_from = first + np.argmax(value[first:] < 0.9)  # wait for the high phase under way to end
+    value[low_from:] = 0.0
+    return time, value
+
+
+def test_a_clock_that_stops_40_ns_early_fails():
+    # 520 cycles at 1.6 GHz is 325 ns: the 50-cycle windows before the stop are steady.
+    time, value = stopped_clock(0.50, 40e-9)
+    with pytest.raises(MeasureError, match="stopped"):
+        steady_duty(time, value, 0.9, 50, time[-1])
+    with pytest.raises(MeasureError, match="stopped"):
+        steady_duty(time, 1.8 - value, 0.9, 50, time[-1])
+
+
+def test_a_clock_that_runs_to_the_end_passes_the_edge_check():
+    time, value = clock(0.50, cycles=520)
+    assert steady_duty(time, value, 0.9, 50, time[-1]) == pytest.approx(0.50, abs=1e-3)
+
+
 def test_the_windows_keep_their_order():
     early_time, early = clock(0.46, cycles=60)
     late_time, late = clock(0.50, cycles=60)
