@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.loop_behavioural import (N_FRAC, RATIO_BITS, RATIO_FRAC, RATIO_INT, REVERSAL,
-                                      DIRECT_OP, STEP_ERROR, TANK_START, LoopFailure, assemble,
+                                      DIRECT_OP, STEP_ERROR, TANK_START, TARGET_HZ, LoopFailure, assemble,
                                       compile_ctrl, cosim_reversals, fit_filter, fit_pump, fit_vco,
                                       loop_fit, preset_voltage, print_fits, probe_figures, run_chip,
                                       settle)
@@ -27,6 +27,14 @@ STEP = 6.25e-12             # 50 steps a VCO cycle
 PRE_STOP = 225e-9
 NOMINAL_DELAY = 2e-9        # reference delay of the held run
 CYCLES = 10
+# The held and released runs start at the vctrl that puts the probe run's VCO
+# on 3.192 GHz over the ten cycles' window. What is left of the held drift
+# comes from the fit and from the VCO still settling: the step from the
+# probe's vctrl is taken with the fitted Kvco, which the local slope departs
+# from by up to about 10 % over the 50 to 90 mV step (0.5 to 0.9 MHz), and the
+# pump node moves by 0.5 to 3 mV in hold (about 0.3 MHz). 5 ps a cycle is 1.6
+# MHz, 0.05 % of the VCO; today's start at the probe's vctrl drifted 16 to 26.
+HELD_DRIFT = 5e-12
 RESET_END = 12.5e-9         # the logic's reset ends at 12.1 ns
 RESET_WORDS = 8             # reset words 16 seen at most before the MASH starts
 MASH_MEAN_CYCLES = 20000
@@ -180,7 +188,7 @@ def edges_of(time, vectors, vdd):
 
 
 def placement(time, vectors, vdd, lock_point):
-    """Reference delay and release time from the held run.
+    """Reference delay and release time from a held run.
 
     The held loop does not move the divider edges. The reference is put
     STEP_ERROR ahead of the lock point of the first divider edge after
@@ -272,6 +280,7 @@ def ten_cycles(time, vectors, vdd, release, params, held_ilfd):
     model_slope = float(np.polyfit(np.arange(CYCLES), modelled, 1)[0])
     held_slope = lock.held_slope(held + REF_PERIOD * np.arange(CYCLES), REF_PERIOD)
     correction_ok, released = lock.correction(corrected, held_slope, model_slope)
+    held_ok = lock.held_drift_ok(held_slope, HELD_DRIFT)
     before = vctrl[(time > release - REF_PERIOD) & (time <= release)].mean()
     last = vctrl[(time > times[-1]) & (time <= times[-1] + REF_PERIOD)].mean()
     step = float(last - before)
@@ -281,7 +290,8 @@ def ten_cycles(time, vectors, vdd, release, params, held_ilfd):
     figures = {"cycles": int(times.size), "count_ok": int(count_ok), "divider_deviation_pct": deviation * 100,
                "ilfd_ok": int(ilfd_ok), "ilfd_wander_vco_cycles": wander,
                "initial_error_ps": corrected[0] * 1e12, "final_error_ps": corrected[-1] * 1e12,
-               "held_slope_ps": held_slope * 1e12, "released_slope_ps": released * 1e12,
+               "held_slope_ps": held_slope * 1e12, "held_drift_ok": int(held_ok),
+               "released_slope_ps": released * 1e12,
                "model_slope_ps": model_slope * 1e12, "correction_ok": int(correction_ok),
                "vctrl_step_mv": step * 1e3, "vctrl_ok": int(vctrl_ok), "step_error_pct": agreement}
     if not count_ok:
@@ -344,12 +354,12 @@ def main():
             return
         for point, frequency in zip(vco["points"], vco["frequencies"]):
             print(f"VCO at vctrl {point:.3f} V: {frequency / 1e9:.5f} GHz")
-        (time, vectors, _), cpu["place_cpu_s"] = timed(transistor_run, folder, image, preset, vco["v0"],
-                                                       NOMINAL_DELAY, PRE_STOP, PRE_STOP, "loop_place")
+        (time, vectors, _), cpu["probe_cpu_s"] = timed(transistor_run, folder, image, preset, vco["v0"],
+                                                       NOMINAL_DELAY, PRE_STOP, PRE_STOP, "loop_probe")
         traces = [vectors[name] for name in ("v(xchip.tp)", "v(xchip.tn)", "v(xchip.ilfd_p)",
                                               "v(xchip.ilfd_n)", "v(xchip.clk_mmd)", "v(div_clk)")]
         try:
-            probe = probe_figures(time, traces, vdd, "held run")
+            probe = probe_figures(time, traces, vdd, "probe run")
         except LoopFailure as error:
             unlocked(error, cpu)
             return
@@ -364,6 +374,26 @@ def main():
         params = assemble(vco, pump, probe, loop_filter)
         print_fits(params)
         print(f"fit_ilfd_period_ratio = {probe['period_ratio']:.6f}")
+        # START IN LOCK
+        # The VCO's frequency still falls for some 200 ns after the runs start,
+        # so the held and released runs start at the vctrl that puts the probe
+        # run's VCO on the target over the window of the ten cycles.
+        try:
+            _, window = placement(time, vectors, vdd, params["lock_point"])
+            vco_rises = measure.crossings(time, vectors["v(xchip.tp)"] - vectors["v(xchip.tn)"], 0.0, "rise")
+            window_hz = lock.window_frequency(vco_rises, window, window + CYCLES * REF_PERIOD)
+        except LoopFailure as error:
+            unlocked(error, cpu)
+            return
+        start_v = vco["v0"] + (TARGET_HZ - window_hz) / vco["kvco"]
+        print(f"probe_window_vco_ghz = {window_hz / 1e9:.6f}")
+        print(f"transistor_start_vctrl_v = {start_v:.6f}")
+
+        settle_future = pool.submit(timed, settle, params, spot["name"], folder / "settle")
+
+        # HELD RUN
+        (time, vectors, _), cpu["place_cpu_s"] = timed(transistor_run, folder, image, preset, start_v,
+                                                       NOMINAL_DELAY, PRE_STOP, PRE_STOP, "loop_place")
         try:
             delay, release = placement(time, vectors, vdd, params["lock_point"])
         except LoopFailure as error:
@@ -372,13 +402,16 @@ def main():
         held_ilfd = measure.crossings(time, vectors["v(xchip.ilfd_p)"] - vectors["v(xchip.ilfd_n)"], 0.0)
         print(f"reference delay {delay * 1e9:.3f} ns, release at {release * 1e9:.3f} ns")
 
-        # SETTLING RUN AND TEN CYCLES ON TRANSISTORS
+        # TEN CYCLES ON TRANSISTORS
+        # They start after the held run, because the divider chain's start-up
+        # at the new vctrl can put the first MASH word on another cycle than
+        # in the probe run (2.5 ns earlier at ss_hot), so only the held run
+        # places the reference.
         stop = release + (CYCLES + 1) * REF_PERIOD
         if stop > PRE_STOP - REF_PERIOD:
             raise spice.SimulationError(f"release at {release * 1e9:.1f} ns leaves the held run too short "
                                         f"for {CYCLES} cycles")
-        settle_future = pool.submit(timed, settle, params, spot["name"], folder / "settle")
-        ten_future = pool.submit(timed, transistor_run, folder, image, preset, vco["v0"], delay, stop,
+        ten_future = pool.submit(timed, transistor_run, folder, image, preset, start_v, delay, stop,
                                  release, "loop")
         settled, cpu["settle_cpu_s"] = settle_future.result()
         (time, vectors, reversals), cpu["transistor_cpu_s"] = ten_future.result()
@@ -390,7 +423,7 @@ def main():
             if missed is not None:
                 print(f"start missed by {missed * 1e12:.0f} ps, ten cycles repeated")
                 delay += missed
-                (time, vectors, reversals), again = timed(transistor_run, folder, image, preset, vco["v0"],
+                (time, vectors, reversals), again = timed(transistor_run, folder, image, preset, start_v,
                                                           delay, stop, release, "loop")
                 cpu["transistor_cpu_s"] += again
             start_miss = start_error(time, vectors, vdd, release) - params["lock_point"] - STEP_ERROR
@@ -420,7 +453,7 @@ def main():
     for name, value in cpu.items():
         print(f"{name} = {value:.0f}")
     checks = [settled["locked"], figures["count_ok"], figures["ilfd_ok"], figures["correction_ok"],
-              figures["vctrl_ok"]]
+              figures["vctrl_ok"], figures["held_drift_ok"]]
     print(f"locked = {int(all(checks))}")
 
 

@@ -259,3 +259,94 @@ it. A row whose fix is not met yet stands in signoff/pending with its reason.
        rows keep their edges confirmed by fixed-frequency probes. The presets name the ilfd bench run
        that chose each code and were chosen again on the drawn ILFD.
      - ilfd_alone at every corner; ilfd bench (calibrated_code) against benches/loop_presets.toml.
+
+Third review
+------------
+
+The landed design, with the ILFD and its DAC drawn and extracted, was read by three more reviewers
+(circuits, benches and measurements, logic), with CI run once on a clean clone beside them; a
+further reviewer then corrected five of their first fixes (P1 to P5). The rows below give each
+finding's state. Those still open stand in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1, P5
+     - model_agreement is a share of the 0.5 ns step, while the model moves only about 165 ps over
+       the ten cycles, so a loop correcting at half the model's rate reads about 17 % and passes.
+     - high
+     - Open (pending: review-e1). The locked row stays; the project's own row, a share of the
+       model's movement for the nominal step with the start within 50 ps, is not built yet.
+     - pytest (half, equal and 1.3 times the model's rate) and the loop bench at every corner, to
+       be built.
+   * - E2
+     - The model bench falls back to the top of the sweep when the band cannot reach 3.192 GHz,
+       measures the pump and filter at vdd/2, types the coil, loads the buffer with 30 fF and
+       reports a crashed calibration as cal_locked = 0.
+     - medium
+     - Open (pending: review-e2).
+     - pytest: an unreachable target and a crashed calibration run each fail the bench, to be built.
+   * - E3
+     - The jitter estimate leaves out the ILFD's and the DCC's own noise.
+     - medium
+     - Open (pending: review-e3); the datasheet says that both are left out.
+     - model bench: jitter_ilfd_ps and jitter_dcc_ps, to be built.
+   * - E4
+     - The duty measurement checked only that the time axis reached the stop time, so a clock that
+       stopped 40 ns early still gave a steady duty.
+     - medium
+     - Done. steady_duty (sarild/duty.py) requires the last rising and falling edges within 1.5
+       periods of the waveform's end, the period taken over the last window.
+     - pytest: tests/test_duty.py, a clock that stops 40 ns early fails, either polarity; the duty
+       bench at ss_hot (ten samples) passed with unchanged figures.
+   * - E5, E6, E7
+     - The word's integer part and the MASH belong to different cycles; the calibration's aim
+       follows the registers while it runs; the lock-wait branches have no case, a dead divider
+       passes, a stale count can be taken as an answer, and a full DAC pass keeps the first run.
+     - medium
+     - Open (pending: review-e5-e7).
+     - logic bench: the cases named in the finding, to be built.
+   * - E8, P1, P2, P4
+     - The ILFD misses at the four crossings; its start-up gain, DAC span, replica headroom and the
+       buffer's injection amplitude do not hold there.
+     - high
+     - Open (pending: crossings, ilfd-start-gain, ilfd-dac-steps), for the issue after this one.
+     - ilfd bench at every corner and the four crossings on the drawn ILFD, to be built.
+   * - E9
+     - Kvco flatness is 28.5 % at ss, 1.71 V, -40 C, and no bench measures pushing.
+     - medium
+     - Open (pending: review-e9).
+     - model bench at ss_cold_low, vco bench pushing, to be built.
+   * - E10
+     - The 20 nH widening coils carry only 60 fF to the substrate in their pi model.
+     - medium
+     - Open (pending: review-e10).
+     - ilfd bench with the coil sized from a stated geometry, to be built.
+   * - E11, P3
+     - The ilfd bench starts each lock probe with a 1.5 pC kick; from rest at ss_hot the divider
+       locks only from about 3.112 GHz.
+     - high
+     - Open (pending: review-e11).
+     - ilfd bench with probes from a thermal-level seed at two phases, to be built.
+   * - E12
+     - The held and released transistor runs started at the VCO fit's reference voltage, and the
+       held divider drifted 16 to 26 ps a cycle (CI run of ec77836).
+     - high
+     - Done. A probe run at the fit's voltage gives the VCO's frequency over the ten cycles'
+       window; the held and released runs start at the vctrl that puts it on 3.192 GHz. The held
+       drift is printed (transistor_held_slope_ps) and lock fails above 5 ps a cycle
+       (benches/loop.py, HELD_DRIFT, with its reasons).
+     - pytest: tests/test_lock.py (the drifts of the old start fail, a missing figure fails); loop
+       bench at every corner: held slopes of -0.12, -0.13 and -1.54 ps a
+       cycle at tt, ss_hot and ff_cold and lock at each (signoff sim, 2026-12-22).
+   * - E13
+     - CI took 58 minutes and 267 CPU-minutes on 8 cores.
+     - high
+     - Open (pending: ci-cpu-budget): 43 minutes and 225.4 CPU-minutes in the CI run of ec77836.
+     - CI wall time and CPU-minutes in the README.

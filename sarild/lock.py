@@ -217,6 +217,26 @@ def held_slope(edges, period):
     return float(np.polyfit(cycles, edges - period * cycles, 1)[0])
 
 
+def held_drift_ok(slope, limit):
+    """True when the held divider drifts by at most LIMIT a cycle either way.
+
+    SLOPE is held_slope's figure. A held loop that drifts more did not start
+    in lock, and its correction would be judged beneath its own drift.
+    """
+    if not (np.isfinite(slope) and np.isfinite(limit)) or limit <= 0:
+        raise LockError("the held slope must be finite and the limit finite and positive")
+    return bool(abs(slope) <= limit)
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency of the rising EDGES of a clock between START and STOP, from whole cycles."""
+    edges = _edges(edges, "clock")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise LockError(f"only {inside.size} clock edges between {start:g} and {stop:g} s")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
 def divider_cycles(div_edges, words, ilfd_edges, tolerance=1e-3):
     """Each divider cycle against its word times the ILFD period measured over that cycle.
 

@@ -372,3 +372,41 @@ def test_step_error_known_answer():
     assert lock.step_error_pct(modelled, measured, 0.5e-9) == pytest.approx(10.0)
     with pytest.raises(lock.LockError):
         lock.step_error_pct(measured, modelled[:2], 0.5e-9)
+
+
+# START IN LOCK (third review E12)
+
+def test_a_held_drift_within_the_bound_passes():
+    assert lock.held_drift_ok(1e-12, 5e-12)
+    assert lock.held_drift_ok(-4.9e-12, 5e-12)
+
+
+def test_the_drift_of_a_start_at_the_reference_voltage_fails():
+    # The CI run of ec77836 started the held runs at the VCO fit's reference
+    # voltage and drifted 23.0, 15.9 and 26.3 ps a cycle at tt, ss_hot and ff_cold.
+    for slope in (23.0e-12, 15.9e-12, 26.3e-12, -6e-12):
+        assert not lock.held_drift_ok(slope, 5e-12)
+
+
+def test_a_held_drift_judgement_without_a_figure_fails():
+    with pytest.raises(lock.LockError):
+        lock.held_drift_ok(float("nan"), 5e-12)
+    with pytest.raises(lock.LockError):
+        lock.held_drift_ok(1e-12, 0.0)
+
+
+def test_window_frequency_of_a_steady_clock():
+    edges = np.arange(400) / 3.192e9
+    assert lock.window_frequency(edges, 20e-9, 60e-9) == pytest.approx(3.192e9, rel=1e-9)
+
+
+def test_window_frequency_reads_only_its_window():
+    slow = np.arange(200) / 3.180e9
+    fast = slow[-1] + np.arange(1, 200) / 3.200e9
+    edges = np.concatenate((slow, fast))
+    assert lock.window_frequency(edges, fast[0], fast[-1]) == pytest.approx(3.200e9, rel=1e-9)
+
+
+def test_window_frequency_with_too_few_edges_fails():
+    with pytest.raises(lock.LockError):
+        lock.window_frequency(np.arange(400) / 3.192e9, 200e-9, 200.5e-9)

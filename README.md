@@ -230,21 +230,29 @@ at its corner and in its own run:
    VCO reaches the MMD in Icarus through a dac and adc bridge pair, because d_cosim can drop a
    digital input that shares an analog step with an input that changes its outputs
    (doc/failures/loop-cosim-lost-edge.md).
-3. **A held run on transistors** (225 ns) that places the reference, probes the ILFD (exact halving,
-   drift, the CML2CMOS swing) and records the held error slope. Release comes 90 to 97 ns into the
-   run, after the setup writes and the logic's three-cycle word latency.
-4. **Ten reference cycles on transistors**, released with the 0.5 ns error. Each divider cycle must
-   equal its word times the ILFD period measured in the same run (within 0.1 %), the ILFD edges must
-   be exactly two VCO cycles, the error slope must fall below the held slope by at least half of what
-   the model predicts, and vctrl must step the way the error asks.
+3. **A probe run on transistors** (225 ns, held) at the vctrl where the fitted tuning points reach
+   3.192 GHz. It probes the ILFD (exact halving, drift, the CML2CMOS swing), gives the held VCO
+   frequency and the divider delay, and reads the VCO's mean frequency over the window that the ten
+   cycles will take. The tuning points are read 4 to 9 ns after the VCO starts, and the VCO's
+   frequency then falls by some 8 MHz over the next 200 ns (doc/failures/loop-held-start-off-lock.md),
+   so the held and released runs below start at the vctrl that puts the probe's VCO on 3.192 GHz
+   over that window (third review, E12).
+4. **A held run on transistors** (225 ns) from that vctrl, which places the reference and gives the
+   held error slope. Release comes 90 to 97 ns into the run, after the setup writes and the logic's
+   three-cycle word latency. The held divider must drift by at most 5 ps a cycle (1.6 MHz, 0.05 %
+   of the VCO), or lock fails; benches/loop.py gives the reasons for the bound.
+5. **Ten reference cycles on transistors** from the same vctrl, released with the 0.5 ns error.
+   Each divider cycle must equal its word times the ILFD period measured in the same run (within
+   0.1 %), the ILFD edges must be exactly two VCO cycles, the error slope must fall below the held
+   slope by at least half of what the model predicts, and vctrl must step the way the error asks.
 
-`locked` is 1 only when both runs hold. The same bench runs the phase-domain model from the same
+`locked` is 1 only when the settling run and the ten cycles hold. The same bench runs the phase-domain model from the same
 start with its own fit and prints `step_error_pct`, the largest difference between the transistor
 and model phase errors as a share of the 0.5 ns step, over the settling run and over the ten
 transistor cycles (the model_agreement row). tests/test_lock.py and tests/test_loop_bench.py hold
 the cases where the judgement must fail: a dead pump (flat error), a steady drift with no
-correction, a divider 1.4 % fast, a divider whose cycles fit no word sequence, and a truncated or
-garbled trace.
+correction, a divider 1.4 % fast, a divider whose cycles fit no word sequence, a held divider
+that drifts as the runs of ec77836 did (16 to 26 ps a cycle), and a truncated or garbled trace.
 
 `make loop` runs the bench at tt (CORNER=ss_hot for another corner), prints its figures and copies
 `plots/lock_tt.png` and `plots/settle_tt.png`. It ends with exit 0 whenever the bench printed its
