@@ -348,5 +348,6 @@ finding's state. Those still open stand in signoff/pending under the key named.
    * - E13
      - CI took 58 minutes and 267 CPU-minutes on 8 cores.
      - high
-     - Open (pending: ci-cpu-budget): 43 minutes and 225.4 CPU-minutes in the CI run of ec77836.
+     - Open (pending: ci-cpu-budget): 54 minutes and 269.0 CPU-minutes in the CI run of 46af583
+       (43 and 225.4 in that of ec77836, before the probe run of E12).
      - CI wall time and CPU-minutes in the README.

@@ -21,7 +21,7 @@ ref_clk -> PFD -> CP -> LPF -- vctrl --> VCO 3.2G -> VCO_BUF -> ILFD /2 -> CML2C
 Every block runs at tt, ss_hot and ff_cold and the loop locks on transistors at all three. The ILFD
 and its DAC are drawn in Magic, and every bench simulates their extracted netlists. The control
 logic goes through the kit's stock OpenROAD flow, and the power bench runs its routed netlist on
-the kit's transistors. The last CI run (`bash .ci/run` on a clean clone of commit ec77836, empty
+the kit's transistors. The last CI run (`bash .ci/run` on a clean clone of commit 46af583, empty
 HOME, 8 cores, 2026-12-22) ended with `SIGNOFF PASS ilfd` for the drawn blocks alone and
 `SIGNOFF PASS sarild` for the whole IP: all 23 of its spec items passed, its three planted faults
 were caught, and the layout fault was caught in signoff/ilfd.toml. The two stretch rows are printed
@@ -35,11 +35,14 @@ Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
 
 ## Release check
 
-`signoff run --release` ran once outside CI, in the clean clone of ec77836 right after its CI run,
-on 2026-12-22: signoff/sarild.toml ended with `SIGNOFF PASS sarild` (23 of 23 spec items, 3 of 3
-faults, 35 minutes 46 s of wall time and 184.5 CPU-minutes) and signoff/ilfd.toml with `SIGNOFF
-PASS ilfd` (6 checks passed). Every row's value in its values.csv was the same as in the CI run's. Its notes left open only
-the two stretch rows, which gate nothing:
+`signoff run --release` ran once outside CI, in the clean clone of ec77836 (the commit before the
+loop bench's start in lock, third review E12) right after its CI run, on 2026-12-22:
+signoff/sarild.toml ended with `SIGNOFF PASS sarild` (23 of 23 spec items, 3 of 3 faults, 35
+minutes 46 s of wall time and 184.5 CPU-minutes) and signoff/ilfd.toml with `SIGNOFF PASS ilfd` (6
+checks passed). Every row's value in its values.csv was the same as in that commit's CI run. The CI
+run of 46af583 named above differs from it only in the loop bench's figures (model_agreement 12.37
+and 10.42 % at tt and ff_cold instead of 10.62 and 8.72), and the release check was not run again
+on it. The release check's notes left open only the two stretch rows, which gate nothing:
 
 - jitter_stretch: 1.815 ps rms at ff_cold against 1.8 (model estimate); the MASH's noise is the
   source to cut (Stretch rows, below).
@@ -55,7 +58,7 @@ stand as before:
 | ilfd-start-gain | lowest 0.95, 0.82 and 1.01 against a budget of 2 | wide lock appears only where the gain is 1.0 to 1.2; six recorded attempts (doc/failures/ilfd-start-margin-against-lock-range.md, doc/failures/ilfd-extracted-map-low.md) |
 | vco-kvco-flatness | 8.5, 10.5 and 17.0 % against 10 % | the swing follows the flat tail reference; the attempts in doc/failures/vco-kvco-roll-off.md and doc/failures/vco-kvco-swing.md |
 | crossings | ILFD misses at the four crossings, MMD at ratio 12 at ss, 1.71 V, -40 C | run on the schematic ILFD and not repeated on the drawn one (doc/crossings.md) |
-| ci-cpu-budget | 225.4 CPU-minutes against 200 | the extracted ILFD in the ilfd and loop benches at every corner; next cuts in doc/failures/ci-cpu-budget.md |
+| ci-cpu-budget | 269.0 CPU-minutes against 200 | the extracted ILFD in the ilfd and loop benches at every corner; next cuts in doc/failures/ci-cpu-budget.md |
 
 ## Results
 
@@ -88,7 +91,7 @@ transistor simulations. signoff's own table (build/signoff/sarild/spec/values.cs
 | power (at most 32 mW, tt) | 22.5115 | | | power, transistors with the routed logic |
 | lock_typical (at least 1, tt) | 1 | | | loop, transistors |
 | lock_corners (at least 1) | 1 | 1 | 1 | loop, transistors |
-| model_agreement (at most 20 %) | 10.62 | 13.33 | 8.72 | loop, transistors against model |
+| model_agreement (at most 20 %) | 12.37 | 13.33 | 10.42 | loop, transistors against model |
 | logic_failures (at most 0) | 0 | | | logic, RTL |
 | logic_cases (at least 8) | 16 | | | logic, RTL |
 | logic_reset_unknowns (at most 0) | 0 | | | logic, RTL |
@@ -125,11 +128,12 @@ Both stretch rows are printed from the model at every corner and do not fail sig
 | lock point, predicted / measured (ps) | 2420.8 / 2425.5 | 2446.7 / 2457.8 | 2442.3 / 2447.1 |
 | settling run: locked, settle time (us) | 1, 0.781 | 1, 0.751 | 1, 0.862 |
 | settling run: error from lock point, drift over the last 50 cycles (ps) | 8.13, 4.7 | 14.24, 3.83 | 9.47, 5.65 |
-| ten cycles: largest deviation from word times ILFD period (%) | 0.0037 | 0.0033 | 0.0043 |
-| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0046 | 0.0124 | 0.0040 |
-| ten cycles: held / released / model slope (ps a cycle) | 23.0 / 10.6 / -18.5 | 15.9 / 4.3 / -14.3 | 26.3 / 8.5 / -21.5 |
-| ten cycles: vctrl step (mV) | 71.2 | 67.2 | 90.5 |
-| step_error_pct, settling run / ten cycles | 8.67 / 10.62 | 13.33 / 5.54 | 8.61 / 8.72 |
+| probe run: VCO over the ten cycles' window (GHz); start vctrl of the held and released runs (V) | 3.184769; 0.8269 | 3.187006; 0.9262 | 3.183681; 0.8894 |
+| ten cycles: largest deviation from word times ILFD period (%) | 0.0038 | 0.0038 | 0.0037 |
+| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0045 | 0.0117 | 0.0037 |
+| ten cycles: held (at most 5 either way) / released / model slope (ps a cycle) | -0.12 / -11.6 / -18.5 | -0.13 / -10.8 / -14.8 | -1.54 / -17.5 / -21.5 |
+| ten cycles: vctrl step (mV) | 57.6 | 58.8 | 67.7 |
+| step_error_pct, settling run / ten cycles | 8.67 / 12.37 | 13.33 / 7.48 | 8.61 / 10.42 |
 | locked | 1 | 1 | 1 |
 
 `plots/lock_tt.png` (the ten cycles on transistors) and `plots/settle_tt.png` (the settling run
@@ -348,8 +352,8 @@ signoff/pending.
 
 CPU seconds of each bench at each corner in the CI run named above (user plus system of its
 ngspice and Icarus runs, as each bench prints it; the loop bench's figure is its total_cpu_s). The
-whole of CI took 225.4 CPU-minutes (user plus system of `bash .ci/run`, from /usr/bin/time)
-and 43 minutes of wall time on 8 cores, against the 200 CPU-minutes that keep it inside 120 minutes
+whole of CI took 269.0 CPU-minutes (user plus system of `bash .ci/run`, from /usr/bin/time)
+and 54 minutes of wall time on 8 cores, against the 200 CPU-minutes that keep it inside 120 minutes
 on two cores. The figures depend on the machine and its load as much as on the decks: CI of
 8e612ee and ec77836 on the machine of an earlier session read two to three times as much for the
 same benches (ilfd 2315 to 3817 CPU-seconds a corner, model about 1000, duty about 336 a sample,
@@ -358,21 +362,21 @@ gives the split and the next cuts, and signoff/pending lists the overrun (ci-cpu
 
 | bench | tt | ss_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|
-| vco | 234 | 216 | 255 | 11.8 |
-| ilfd | 881 | 1274 | 988 | 52.4 |
-| spur | 82 | 78 | 96 | 4.3 |
-| model | 343 | 321 | 334 | 16.6 |
-| loop (total_cpu_s) | 848 | 1168 | 1009 | 50.4 |
-| duty (ss_hot only, 10 mismatch samples) | | 100 to 121 a sample, 1079 in all | | 18.0 |
-| power (tt only) | 687 |  |  | 11.5 |
-| logic (no corner) | 24 |  |  | 0.4 |
+| vco | 314 | 299 | 368 | 16.4 |
+| ilfd | 1029 | 1450 | 1092 | 59.5 |
+| spur | 98 | 82 | 75 | 4.2 |
+| model | 416 | 403 | 339 | 19.3 |
+| loop (total_cpu_s) | 1183 | 1726 | 1506 | 73.6 |
+| duty (ss_hot only, 10 mismatch samples) | | 98 to 122 a sample, 1112 in all | | 18.5 |
+| power (tt only) | 751 |  |  | 12.5 |
+| logic (no corner) | 27 |  |  | 0.5 |
 | flow bench (no corner; reads the flow's reports and reruns OpenSTA) | 4 |  |  | 0.1 |
-| ilfd_alone (signoff/ilfd.toml) | 176 | 178 | 186 | 9.0 |
-| fault lpf_r1_tenth (model bench again) | 303 | 282 | 278 | 14.4 |
-| fault spur_c2_tenth (spur bench again) | 75 | 65 | 72 | 3.5 |
-| fault lock_total_cleared (logic bench again) | 28 |  |  | 0.5 |
-| the logic's OpenROAD flow (make flow, every step's user plus system time from its log) | | | | 28.8 |
-| sum of the rows above | | | | 221.6 |
+| ilfd_alone (signoff/ilfd.toml) | 177 | 168 | 181 | 8.8 |
+| fault lpf_r1_tenth (model bench again) | 294 | 274 | 257 | 13.8 |
+| fault spur_c2_tenth (spur bench again) | 64 | 60 | 70 | 3.3 |
+| fault lock_total_cleared (logic bench again) | 23 |  |  | 0.4 |
+| the logic's OpenROAD flow (make flow, every step's user plus system time from its log) | | | | 34.3 |
+| sum of the rows above | | | | 265.1 |
 
 The mmd, pfdcp and dcc_range benches are not part of CI. By hand on 2026-12-21 the mmd bench took
 538, 382 and 533 CPU-seconds at tt, ss_hot and ff_cold on the schematic ILFD, the pfdcp bench 126,

@@ -75,7 +75,7 @@ the opposite pairings, which are not all met.
 
 ## Results
 
-Unless a row names another run, every figure below comes from the CI run of commit ec77836 (`bash
+Unless a row names another run, every figure below comes from the CI run of commit 46af583 (`bash
 .ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-22), read from its logs in
 build/signoff/sarild/spec/BENCH/CORNER/command.log. The ILFD and its DAC are simulated as extracted
 from their layouts, every other block from its schematic with junction areas and estimated wire
@@ -98,7 +98,7 @@ loads.
 | cold start, reset to lock (stretch, at most 100) | 137.22 | 168.16 | 125.91 | us | model, RTL in Icarus |
 | output duty cycle, ten mismatch samples (48 to 52) | | 50.18 to 50.92 | | % | duty bench, transistors |
 | closed loop on transistors locks (1) | 1 | 1 | 1 | | loop bench |
-| transistor loop against the model (at most 20) | 10.62 | 13.33 | 8.72 | % of the step | loop bench |
+| transistor loop against the model (at most 20) | 12.37 | 13.33 | 10.42 | % of the step | loop bench |
 | supply power with spreading on (at most 32) | 22.5115 | | | mW | power bench, transistors |
 | logic: failed checks, cases, unknowns after reset | 0, 16, 0 | | | | logic bench, RTL |
 | routed logic: worst setup, hold slack (at least 0), route violations | 0.3448, 0.2964, 0 | | | ns | flow bench |
@@ -269,10 +269,10 @@ whole IP and for the drawn ILFD and DAC (README, Release check).
 
 | plot | what it shows | run |
 |---|---|---|
-| plots/vco_tuning.png | every band code against vctrl at each corner | vco bench at each corner, CI run of ec77836 |
-| plots/lock_tt.png, plots/settle_tt.png | the ten transistor cycles and the settling run against the model | loop bench at tt, CI run of ec77836 |
-| plots/phase_noise_tt.png | output phase noise by source at tt, model | model bench at tt, CI run of ec77836 |
-| plots/spread_profile_tt.png | output frequency over one triangle, model against the programmed words | model bench at tt, CI run of ec77836 |
+| plots/vco_tuning.png | every band code against vctrl at each corner | vco bench at each corner, CI run of 46af583 |
+| plots/lock_tt.png, plots/settle_tt.png | the ten transistor cycles and the settling run against the model | loop bench at tt, CI run of 46af583 |
+| plots/phase_noise_tt.png | output phase noise by source at tt, model | model bench at tt, CI run of 46af583 |
+| plots/spread_profile_tt.png | output frequency over one triangle, model against the programmed words | model bench at tt, CI run of 46af583 |
 | plots/ilfd_layout.png, plots/ilfd_dac_layout.png | the drawn ILFD and its DAC | `make layout-plots` |
 
 `make plots` draws the first three kinds from the benches' printed figures (plots/draw.py).

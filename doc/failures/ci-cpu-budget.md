@@ -143,3 +143,10 @@ Next cuts, in the order of what they save:
 - The fault lpf_r1_tenth reruns the whole model bench; only its phase margin is read, which the
   model gives from the fits without the calibration and the spread runs.
 - The duty bench's ten samples stop at 270 ns while the DCC settles by about 104 ns.
+
+The CI of 46af583, which starts the loop bench's transistor runs in lock (third review E12) with a
+probe run before the held run, ended green on the same machine in 54 minutes and 269.0
+CPU-minutes. The loop bench took 73.6 CPU-minutes against 50.4, and the ss_hot corner's probe,
+held and ten-cycle runs, one after the other, set the wall time. Most other benches read more
+CPU-seconds than in the run of ec77836 on the same decks (vco 981 against 705, ilfd 3571 against
+3143, model 1158 against 998; spur and duty within 3 %), so part of the rise is the machine's load.
