@@ -22,14 +22,15 @@ Every block runs at tt, ss_hot and ff_cold and the loop locks on transistors at 
 and its DAC are drawn in Magic, and every bench simulates their extracted netlists. The control
 logic goes through the kit's stock OpenROAD flow, and the power bench runs its routed netlist on
 the kit's transistors. The last CI run (`bash .ci/run` on a clean clone of commit 46af583, empty
-HOME, 8 cores, 2026-12-22) ended with `SIGNOFF PASS ilfd` for the drawn blocks alone and
-`SIGNOFF PASS sarild` for the whole IP: all 23 of its spec items passed, its three planted faults
-were caught, and the layout fault was caught in signoff/ilfd.toml. The two stretch rows are printed
-as missed and gate nothing: cold_start misses at every corner and jitter_stretch at ff_cold.
+HOME, 8 cores, 2026-12-22) ended with `SIGNOFF PASS ilfd` for the drawn blocks alone and `SIGNOFF
+PASS sarild` for the whole IP: all 23 of its spec items passed, its three planted faults were
+caught, and the layout fault was caught in signoff/ilfd.toml. The two stretch rows are printed as
+missed and gate nothing: cold_start misses at every corner and jitter_stretch at ff_cold.
 signoff/pending lists everything not met: three block figures that stand after three or more
-recorded attempts (ILFD DAC steps, ILFD start-up gain, Kvco flatness), the misses at the
-crossings and CI's CPU time. doc/datasheet.md is the datasheet, and the release check below gives
-what `signoff run --release` leaves open.
+recorded attempts (ILFD DAC steps, ILFD start-up gain, Kvco flatness), the misses at the crossings,
+CI's CPU time and the third review's findings still open (E1 to E3, E5 to E7 and E9 to E11;
+doc/design_review.rst). doc/datasheet.md is the datasheet, and the release check below gives what
+`signoff run --release` leaves open.
 
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
 
@@ -59,6 +60,9 @@ stand as before:
 | vco-kvco-flatness | 8.5, 10.5 and 17.0 % against 10 % | the swing follows the flat tail reference; the attempts in doc/failures/vco-kvco-roll-off.md and doc/failures/vco-kvco-swing.md |
 | crossings | ILFD misses at the four crossings, MMD at ratio 12 at ss, 1.71 V, -40 C | run on the schematic ILFD and not repeated on the drawn one (doc/crossings.md) |
 | ci-cpu-budget | 269.0 CPU-minutes against 200 | the extracted ILFD in the ilfd and loop benches at every corner; next cuts in doc/failures/ci-cpu-budget.md |
+
+The third review's open findings (review-e1 to review-e11) joined signoff/pending after the
+release check.
 
 ## Results
 
