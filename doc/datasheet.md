@@ -259,11 +259,12 @@ MASH and the calibration's comparisons are pipelined to meet setup at the slow c
 ## Open items
 
 signoff/pending lists every figure of the specification not yet met, each with its best figure and
-reason. In short: the ILFD's DAC steps and start-up loop gain, Kvco flatness at ss_hot and
-ff_cold, the ILFD at the opposite pairings of process and passives (doc/crossings.md), and CI's CPU
-time. The stretch rows jitter_stretch (ff_cold) and cold_start (every corner) are missed as given
-above. `signoff run --release` on the same commit, outside CI, ended with SIGNOFF PASS for the
-whole IP and for the drawn ILFD and DAC (README, Release check).
+reason. In short: the ILFD's DAC steps and start-up loop gain, Kvco flatness at ss_hot and ff_cold,
+the ILFD at the opposite pairings of process and passives (doc/crossings.md), CI's CPU time and the
+third review's open findings (doc/design_review.rst). The stretch rows jitter_stretch (ff_cold) and
+cold_start (every corner) are missed as given above. `signoff run --release` on ec77836, the commit
+before the loop bench's start in lock, outside CI, ended with SIGNOFF PASS for the whole IP and for
+the drawn ILFD and DAC (README, Release check).
 
 ## Plots
 
