@@ -33,7 +33,8 @@ CYCLES = 10
 # probe's vctrl is taken with the fitted Kvco, which the local slope departs
 # from by up to about 10 % over the 50 to 90 mV step (0.5 to 0.9 MHz), and the
 # pump node moves by 0.5 to 3 mV in hold (about 0.3 MHz). 5 ps a cycle is 1.6
-# MHz, 0.05 % of the VCO; today's start at the probe's vctrl drifted 16 to 26.
+# MHz, 0.05 % of the VCO; started at the probe's vctrl, the held runs of the
+# CI run of ec77836 drifted 16 to 26 ps a cycle.
 HELD_DRIFT = 5e-12
 RESET_END = 12.5e-9         # the logic's reset ends at 12.1 ns
 RESET_WORDS = 8             # reset words 16 seen at most before the MASH starts

@@ -5,6 +5,45 @@ from sarild.spice import ROOT
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = CASES / "power_netlist.v"
+# A small wire-load file in SPEF form, written here for the reader's tests.
+WIRES_SPEF = r"""*SPEF "IEEE 1481-1998"
+*DESIGN "top"
+*DATE "written by hand in tests/test_gates.py"
+*VENDOR "none"
+*PROGRAM "none"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 clk
+*2 counter/next\[0\]
+*3 count\[1\]
+
+*PORTS
+clk I
+
+*D_NET *1 0.0125
+*CONN
+*P clk I
+*END
+
+*D_NET *2 0.0031
+*CONN
+*I _1_:Y O
+*END
+
+*D_NET *3 0.002
+*CONN
+*I _2_:Q O
+*END
+"""
 
 
 @pytest.fixture(scope="module")
@@ -82,8 +121,15 @@ def test_unknown_cell_or_pin_fails(tmp_path, kit):
 
 
 # WIRE LOAD
-def test_spef_totals_in_farads_on_their_nets(netlist, kit):
-    loads = gates.read_spef(CASES / "power_wires.spef")
+@pytest.fixture
+def wires(tmp_path):
+    path = tmp_path / "power_wires.spef"
+    path.write_text(WIRES_SPEF)
+    return path
+
+
+def test_spef_totals_in_farads_on_their_nets(wires, netlist, kit):
+    loads = gates.read_spef(wires)
     assert loads == pytest.approx({"clk": 12.5e-15, "counter/next[0]": 3.1e-15, "count[1]": 2e-15})
     text, _ = gates.to_spice(netlist, kit, capacitance=loads)
     assert "cwire0 clk vgnd 1.250000e-14" in text
@@ -91,7 +137,7 @@ def test_spef_totals_in_farads_on_their_nets(netlist, kit):
 
 
 def test_garbled_spef_fails(tmp_path, netlist, kit):
-    good = (CASES / "power_wires.spef").read_text()
+    good = WIRES_SPEF
     for bad in (good.replace("*C_UNIT 1 PF", ""), good.replace("*1 clk", ""),
                 good.replace("0.0125", "lots"), good.replace("*D_NET", "*D_NOT")):
         path = tmp_path / "bad.spef"
