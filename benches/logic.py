@@ -29,6 +29,8 @@ PLANT_STEP_NS = 80          # plant update while the loop is closed
 HOLD_POLL_NS = 1000         # plant update at the latest while held
 COUNT_HZ = 12.5e6           # one 256-cycle count at the VCO
 SPREAD_DEPTH = 84111       # reset value of spread_depth
+SPREAD_STEP = 53           # reset value of spread_step
+LOCK_WAIT_US = 50          # LOCK_WAIT of the harness, 5000 reference cycles
 ADDRESS = {"ratio_int": 0x0, "ratio_frac": 0x1, "spread_depth": 0x2, "spread_step": 0x3,
            "control": 0x4, "manual": 0x5, "status": 0x6}
 OUTPUTS = ["reg_rdata", "ratio", "band", "dac", "hold", "vco_en", "cal_done", "cal_fail", "lock", "lol"]
@@ -124,6 +126,16 @@ def case_plant(case):
         share = case["ilfd_lock_share"]
         plant.ilfd_lock_low_hz = [2 * free * (1 - share) for free in plant.ilfd_free_hz]
         plant.ilfd_lock_high_hz = [2 * free * (1 + share) for free in plant.ilfd_free_hz]
+    if "ilfd_shift_hz" in case:
+        shift = case["ilfd_shift_hz"]
+        plant.ilfd_free_hz = [free + shift for free in plant.ilfd_free_hz]
+        plant.ilfd_lock_low_hz = [low + 2 * shift for low in plant.ilfd_lock_low_hz]
+        plant.ilfd_lock_high_hz = [high + 2 * shift for high in plant.ilfd_lock_high_hz]
+    if "unlocked" in case:
+        codes, free = case["unlocked"]
+        for code in codes:
+            plant.ilfd_free_hz[code] = float(free)
+            plant.ilfd_lock_low_hz[code] = plant.ilfd_lock_high_hz[code] = 1.0
     return plant
 
 
@@ -157,6 +169,47 @@ def window_codes(plant, vco_hz):
     return max(runs, key=len) if runs else []
 
 
+def held_counts(plant):
+    """Every 256- and 512-cycle count that the plant can give while held, any band and code."""
+    loop = Loop(plant)
+    counts = set()
+    for band in range(CODES):
+        for code in range(CODES):
+            output = loop.output_hz(band, code)
+            counts.update(plant.count(output, cycles) for cycles in (256, 512))
+    return np.array(sorted(counts))
+
+
+def foreign_counts(read, plant):
+    """The counts in READ that lie more than one from every count the plant can give."""
+    possible = held_counts(plant)
+    return [count for count in read if np.min(np.abs(possible - count)) > 1]
+
+
+# A word recorded under cycle c comes from the triangle's offset after edge
+# c - WORD_DELAY. The spread word takes the offset one edge later, the MASH
+# and the integer part three edges after that, and the harness prints the
+# falling-edge load at the next rising edge under the cycle before it.
+WORD_DELAY = 4
+
+
+def spread_enables(first, count, spread_from, switches):
+    """The triangle's enable at edges first - WORD_DELAY + 1 onwards, one for each recorded word.
+
+    SPREAD_FROM is the first edge at which the triangle steps after lock.
+    SWITCHES lists (edge, spread_en) for each write of the control register,
+    where edge is the rising edge that takes the write.
+    """
+    enables = []
+    for edge in range(first - WORD_DELAY + 1, first - WORD_DELAY + 1 + count):
+        enabled = True
+        for taken, level in switches:
+            if edge > taken:
+                enabled = level
+        enables.append(edge >= spread_from and enabled)
+    return enables
+
+
 # SIMULATION SIDE
 class Run:
     """One case in the simulator: the plant around sarild_ctrl, and the checks."""
@@ -171,6 +224,7 @@ class Run:
         self.watch_rails = False
         self.automatic = True
         self.band_sequence = []
+        self.held_codes = []
         self.record = record
 
     def reaches_span(self, case, plant, band, drift, label=""):
@@ -213,6 +267,8 @@ class Run:
                 self.code_changes_released += 1
             if held and (not self.band_sequence or self.band_sequence[-1] != band):
                 self.band_sequence.append(band)
+            if held and (not self.held_codes or self.held_codes[-1] != codes):
+                self.held_codes.append(codes)
             previous = (held, codes)
             if held or not vco_on:
                 loop.hold()
@@ -248,14 +304,27 @@ class Run:
         self.released_us = self.now_us()
 
     async def write(self, name, data):
+        """Write one register; returns the harness cycle of the rising edge that takes it."""
         from cocotb.triggers import FallingEdge
         dut = self.dut
         await FallingEdge(dut.ref_clk)
+        taken = self.value("cycle") + 1
         dut.reg_we.value = 1
         dut.reg_addr.value = ADDRESS[name]
         dut.reg_wdata.value = data
         await FallingEdge(dut.ref_clk)
         dut.reg_we.value = 0
+        return taken
+
+    async def poll_counts(self, every=16):
+        """Collect the status count field every EVERY cycles, leaving out the reset value 0."""
+        from cocotb.triggers import ClockCycles
+        self.counts_read = []
+        while True:
+            count = (await self.read("status") >> 8) & 0x3ff
+            if count and (not self.counts_read or self.counts_read[-1] != count):
+                self.counts_read.append(count)
+            await ClockCycles(self.dut.ref_clk, every)
 
     async def read(self, name):
         from cocotb.triggers import FallingEdge, ReadOnly
@@ -346,6 +415,10 @@ async def case_calibration(dut, case):
     run = await start(dut, case, plant)
     if await run.calibrate_and_lock(case, plant):
         run.check("lock held 20 us with no lol", await run.stays("lol", 0, 20) and run.value("lock"))
+    if "full_pass_band" in case:
+        band = case["full_pass_band"]
+        read = sorted({dac for held, dac in run.held_codes if held == band})
+        run.check(f"a full DAC pass ran at band {band} (codes read there: {read})", 0 in read)
     return run
 
 
@@ -381,9 +454,145 @@ async def case_dead_divider(dut, case):
     run = await start(dut, case, plant, Loop(plant, dead=True))
     ended = await run.wait_for(["cal_done", "cal_fail"], case["limit_us"])
     run.figures["calibration_us"] = round(run.now_us() - run.released_us, 1)
-    run.check(f"calibration ends ({ended}) within {case['limit_us']} us, no hang", ended is not None)
-    if ended == "cal_fail":
-        run.check("hold stays high after the failure", await run.stays("hold", 1, 20))
+    run.check(f"cal_fail set ({ended}) within {case['limit_us']} us, no hang", ended == "cal_fail")
+    run.check("cal_done stays low", run.value("cal_done") == 0)
+    run.check("hold stays high after the failure", await run.stays("hold", 1, 20))
+    run.check("no lock", run.value("lock") == 0)
+    return run
+
+
+async def case_late_divider(dut, case):
+    import cocotb
+    from cocotb.triggers import ClockCycles, First, Timer
+    plant = case_plant(case)
+    run = await start(dut, case, plant, Loop(plant, dead=True))
+    poller = cocotb.start_soon(run.poll_counts())
+
+    # A count asks for its first snapshot 16 cycles after its code is set,
+    # and the divider wakes WAKE_CYCLES after the last dead code is set.
+    dead = case["dead_codes"]
+    codes = [run.value("dac")]
+    while codes[-len(dead):] != dead and len(codes) <= len(dead) and run.now_us() < 500:
+        await First(dut.dac.value_change, Timer(100, unit="us"))
+        codes.append(run.value("dac"))
+    run.check(f"codes {dead} set with no div_clk (codes: {codes})", codes == dead)
+    await ClockCycles(dut.ref_clk, case["wake_cycles"])
+    run.loop.dead = False
+    if await run.calibrate_and_lock(case, plant):
+        run.check("lock held 20 us with no lol", await run.stays("lol", 0, 20) and run.value("lock"))
+    poller.cancel()
+    foreign = foreign_counts(run.counts_read, plant)
+    run.figures["counts_read"] = len(run.counts_read)
+    run.check(f"every count read is one the plant gives (foreign: {foreign})", not foreign)
+    return run
+
+
+async def case_aim_write(dut, case):
+    from cocotb.triggers import ClockCycles, First, Timer
+    plant = case_plant(case)
+    run = await start(dut, case, plant)
+    first = case["after_bands"]
+    bands = [run.value("band")]
+    while bands != first and len(bands) < len(first) and run.now_us() < 400:
+        await First(dut.band.value_change, Timer(400, unit="us"))
+        bands.append(run.value("band"))
+    run.check(f"bands {first} held before the write (bands: {bands})", bands == first)
+    await run.set_word(case["new_ratio"])
+    await ClockCycles(dut.ref_clk, 20)
+    restart = case["restart_band"]
+    run.check(f"the search starts again at band {restart} with hold high (band {run.value('band')})",
+              run.value("band") == restart and run.value("hold") == 1)
+    if await run.calibrate_and_lock({**case, "ratio": case["new_ratio"]}, plant):
+        run.check("lock held 20 us with no lol", await run.stays("lol", 0, 20) and run.value("lock"))
+    run.check("no cal_fail", run.value("cal_fail") == 0)
+    return run
+
+
+async def case_lock_wait(dut, case):
+    plant = case_plant(case)
+    run = await start(dut, case, plant)
+    if not await run.calibrate_and_lock(case, plant):
+        return run
+    band = run.value("band")
+
+    # The frozen VCO keeps the sweep's count near the aim, so the sweep ends
+    # in cal_done, but the divider runs fast and lock never comes.
+    run.loop.frozen_hz = case["frozen_hz"]
+    run.check("lol after the freeze", await run.wait_for(["lol"], 30) == "lol")
+    run.check("hold asserted for the DAC sweep", await run.reaches("hold", 1, 1))
+    run.band_sequence = []
+    swept = await run.wait_for(["cal_done", "cal_fail"], 100)
+    run.check(f"the DAC sweep at band {band} ends in cal_done ({swept}) and releases hold",
+              swept == "cal_done" and run.band_sequence == [band] and await run.reaches("hold", 0, 1))
+    released = run.now_us()
+    held = await run.reaches("hold", 1, LOCK_WAIT_US + 5)
+    run.figures["lock_wait_us"] = round(run.now_us() - released, 2)
+    run.check(f"no lock, and hold again after the lock wait ({run.figures['lock_wait_us']} us)",
+              held and run.value("lock") == 0 and run.figures["lock_wait_us"] >= LOCK_WAIT_US - 1)
+    if case["recover"]:
+        run.loop.frozen_hz = None
+        if await run.calibrate_and_lock(case, plant):
+            run.check(f"the whole calibration ran (bands held: {run.band_sequence})",
+                      len(run.band_sequence) >= 4)
+            run.check("no cal_fail", run.value("cal_fail") == 0)
+        return run
+
+    ended = await run.wait_for(["cal_done", "cal_fail"], 400)
+    run.check(f"the whole calibration ends in cal_done ({ended}, bands held: {run.band_sequence})",
+              ended == "cal_done" and len(run.band_sequence) >= 4)
+    released = run.now_us()
+    failed = await run.wait_for(["cal_fail"], LOCK_WAIT_US + 5)
+    run.figures["fail_after_us"] = round(run.now_us() - released, 2)
+    run.check(f"cal_fail after the lock wait ({run.figures['fail_after_us']} us)", failed == "cal_fail")
+    run.check("cal_done cleared", run.value("cal_done") == 0)
+    run.check("hold high after the failure and for 20 us",
+              await run.reaches("hold", 1, 1) and await run.stays("hold", 1, 20))
+    run.check("no lock", run.value("lock") == 0)
+    return run
+
+
+async def case_spread_words(dut, case):
+    from cocotb.triggers import ClockCycles, ReadOnly
+    plant = case_plant(case)
+    run = await start(dut, case, plant)
+    ended = await run.wait_for(["cal_done", "cal_fail"], 400)
+    if not run.check(f"calibration ends with cal_done ({ended})", ended == "cal_done"):
+        return run
+    dut.recording.value = 1
+    locked = await run.wait_for(["lock"], 60)
+    await ReadOnly()
+    lock_edge = run.value("cycle")
+    if not run.check("lock follows release", locked == "lock"):
+        return run
+
+    switches = []
+    level = 1
+    await ClockCycles(dut.ref_clk, 1)
+    for cycles in case["switch_cycles"]:
+        await ClockCycles(dut.ref_clk, cycles)
+        level = 1 - level
+        switches.append((await run.write("control", level), bool(level)))
+    await ClockCycles(dut.ref_clk, case["tail_cycles"])
+    dut.recording.value = 0
+    run.check("lock held and no lol while recording", run.value("lock") == 1 and run.value("lol") == 0)
+    await ClockCycles(dut.ref_clk, 2)
+
+    cycles, words = read_words(run.record)
+    whole, fraction = word_parts(case.get("ratio", 16.0))
+    word = (whole << mash.WIDTH) + fraction
+    enables = spread_enables(int(cycles[0]), words.size, lock_edge + 2, switches)
+    run.check(f"the record starts before the triangle steps (cycle {cycles[0]}, lock at {lock_edge})",
+              not enables[0])
+    expected = mash.spread_words(word, SPREAD_DEPTH, SPREAD_STEP, enables)
+    wrong = np.nonzero(words != expected)[0]
+    run.figures["words"] = int(words.size)
+    run.figures["words_off"] = int(wrong.size)
+    run.figures["spread_cycles"] = int(sum(enables))
+    where = f", first at cycle {cycles[wrong[0]]}: {words[wrong[0]]} for {expected[wrong[0]]}" if wrong.size else ""
+    run.check(f"{words.size} words bit for bit against sarild/mash.py with the triangle "
+              f"({wrong.size} off{where})", wrong.size == 0)
+    run.check("the record covers two triangle periods of spreading",
+              sum(enables) >= 2 * 2 * SPREAD_DEPTH / SPREAD_STEP)
     return run
 
 
@@ -565,9 +774,10 @@ async def case_calibrate(dut, case):
 
 
 KINDS = {"calibration": case_calibration, "fractional": case_fractional, "no_window": case_no_window,
-         "dead_divider": case_dead_divider, "slip": case_slip, "new_ratio": case_new_ratio,
-         "frozen": case_frozen, "spread": case_spread, "temperature": case_temperature,
-         "mash": case_mash, "calibrate": case_calibrate}
+         "dead_divider": case_dead_divider, "late_divider": case_late_divider, "slip": case_slip,
+         "new_ratio": case_new_ratio, "aim_write": case_aim_write, "lock_wait": case_lock_wait,
+         "frozen": case_frozen, "spread": case_spread, "spread_words": case_spread_words,
+         "temperature": case_temperature, "mash": case_mash, "calibrate": case_calibrate}
 
 
 try:

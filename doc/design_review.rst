@@ -310,8 +310,17 @@ finding's state. Those still open stand in signoff/pending under the key named.
        follows the registers while it runs; the lock-wait branches have no case, a dead divider
        passes, a stale count can be taken as an answer, and a full DAC pass keeps the first run.
      - medium
-     - Open (pending: review-e5-e7).
-     - logic bench: the cases named in the finding, to be built.
+     - Done. The whole part of the word follows through three registers beside the MASH; the aim
+       is latched when calibration starts and a write to the ratio or the spread depth during
+       calibration or the lock wait starts it again; an answer counts only on the cycle it changes
+       to the current request, and a count whose two answers lie more than two cycles apart reads
+       as no count; the full DAC pass reads all 16 codes and keeps the longest run
+       (doc/registers.md).
+     - logic bench, cases spread_words, spread_switched, aim_write, lock_wait_recover,
+       lock_wait_fail, late_divider, late_answer, unlocked_run and the stricter dead_divider. Run
+       on the RTL before these changes, spread_words, spread_switched, aim_write, late_divider,
+       late_answer and unlocked_run failed; lock_wait_recover, lock_wait_fail and dead_divider
+       passed there and fail on copies with the branch they guard broken.
    * - E8, P1, P2, P4
      - The ILFD misses at the four crossings; its start-up gain, DAC span, replica headroom and the
        buffer's injection amplitude do not hold there.

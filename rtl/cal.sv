@@ -26,7 +26,10 @@ module cal (
 
   // COUNT ENGINE
   // A count settles for SETTLE cycles, snapshots the divider counter, waits
-  // WINDOW (or twice WINDOW) cycles and snapshots it again.
+  // WINDOW (or twice WINDOW) cycles and snapshots it again. The two answers
+  // must come back equally fast, within two cycles. A divider that starts
+  // late answers its first request only when it starts, and the count would
+  // then cover part of the window, so such a count reads as no count.
   typedef enum logic [1:0] {C_IDLE, C_SETTLE, C_WINDOW, C_WAIT} count_state_t;
 
   count_state_t count_state;
@@ -35,12 +38,18 @@ module cal (
   logic [11:0]  count_value, first_snapshot;
   logic         have_first;
   logic [9:0]   count_timer;
+  logic [4:0]   first_latency;   // cycles from the first request to its answer, saturated
+  logic         latency_match;
+
+  assign latency_match = ({5'd0, first_latency} <= count_timer + 10'd2)
+                      && (count_timer <= {5'd0, first_latency} + 10'd2);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count_state    <= C_IDLE;
       count_timer    <= '0;
       first_snapshot <= '0;
+      first_latency  <= '0;
       have_first     <= 1'b0;
       count_done     <= 1'b0;
       count_valid    <= 1'b0;
@@ -67,11 +76,13 @@ module cal (
             count_timer <= count_timer + 10'd1;
           end
         C_WINDOW: begin
-          if (ready) begin
+          if (ready && !have_first) begin
             have_first     <= 1'b1;
             first_snapshot <= value;
+            first_latency  <= (count_timer > 10'd31) ? 5'd31 : count_timer[4:0];
           end
           if (count_timer == (count_long ? 10'(2 * WINDOW - 1) : 10'(WINDOW - 1))) begin
+            count_timer <= '0;
             if (have_first || ready) begin
               count_state <= C_WAIT;
               sample      <= 1'b1;
@@ -84,17 +95,19 @@ module cal (
             count_timer <= count_timer + 10'd1;
           end
         end
-        C_WAIT:
+        C_WAIT: begin
+          count_timer <= count_timer + 10'd1;
           if (ready) begin
             count_state <= C_IDLE;
             count_done  <= 1'b1;
-            count_valid <= 1'b1;
+            count_valid <= latency_match;
             count_value <= value - first_snapshot;
           end else if (timed_out) begin
             count_state <= C_IDLE;
             count_done  <= 1'b1;
             count_valid <= 1'b0;
           end
+        end
         default: count_state <= C_IDLE;
       endcase
     end
@@ -102,8 +115,8 @@ module cal (
 
   // SEARCH STATE
   typedef enum logic [3:0] {
-    S_IDLE, S_SWEEP, S_ISSUE, S_COUNT, S_STEP, S_CLOSE, S_SWEEP_END, S_NEXT, S_FINAL, S_BELOW_COUNT,
-    S_ABOVE_START, S_ABOVE_COUNT, S_WEIGH, S_CHOOSE, S_DONE
+    S_IDLE, S_SWEEP, S_ISSUE, S_COUNT, S_STEP, S_CLOSE, S_LONGEST, S_SWEEP_END, S_NEXT, S_FINAL,
+    S_BELOW_COUNT, S_ABOVE_START, S_ABOVE_COUNT, S_WEIGH, S_CHOOSE, S_DONE
   } state_t;
   typedef enum logic [1:0] {SWEEP_UP, SWEEP_DOWN, SWEEP_FULL} sweep_t;
   typedef enum logic [1:0] {MODE_SINGLE, MODE_TRIAL, MODE_EXTRA, MODE_SCAN} mode_t;
@@ -118,6 +131,9 @@ module cal (
   logic        run_active, window_found;
   logic [3:0]  run_low, run_high, middle;
   logic [11:0] run_min, run_max;
+  logic [3:0]  best_low, best_high;      // longest run of the full pass so far
+  logic [11:0] best_min, best_max;
+  logic [4:0]  best_length;
   logic        below_valid, above_valid;
   logic [3:0]  below_band, below_dac, above_band, above_dac;
   logic [11:0] below_count, above_count;
@@ -196,6 +212,11 @@ module cal (
       run_high          <= '0;
       run_min           <= '0;
       run_max           <= '0;
+      best_low          <= '0;
+      best_high         <= '0;
+      best_min          <= '0;
+      best_max          <= '0;
+      best_length       <= '0;
       below_valid       <= 1'b0;
       above_valid       <= 1'b0;
       below_band        <= '0;
@@ -300,6 +321,9 @@ module cal (
               end else begin
                 state <= S_CLOSE;
               end
+            // The full pass reads every code and keeps the longest run, so
+            // that a short run of unlocked codes reading alike never stands
+            // in for the locked window.
             default:
               if (fits) begin
                 run_high <= code;
@@ -309,40 +333,59 @@ module cal (
                   state <= S_CLOSE;
                 else
                   code <= code + 4'd1;
-              end else if (run_active && run_length >= 5'd3) begin
-                window_found <= 1'b1;
-                state        <= S_SWEEP_END;
               end else begin
+                if (run_active && run_length > best_length) begin
+                  best_low    <= run_low;
+                  best_high   <= run_high;
+                  best_min    <= run_min;
+                  best_max    <= run_max;
+                  best_length <= run_length;
+                end
                 run_active <= count_valid;
                 run_low    <= code;
                 run_high   <= code;
                 run_min    <= count_value;
                 run_max    <= count_value;
-                if (code == 4'd15) begin
-                  window_found <= 1'b0;
-                  state        <= S_SWEEP_END;
-                end else begin
+                if (code == 4'd15)
+                  state <= S_CLOSE;
+                else
                   code <= code + 4'd1;
-                end
               end
           endcase
         end
 
         // A run closed by a code that does not fit, or by the end of the DAC.
+        // The end of the full pass puts the longest run in place of the last
+        // one, and S_LONGEST gives the registered flags a cycle to follow it.
         S_CLOSE:
           if (sweep == SWEEP_UP && predicted != 4'd0) begin
             sweep <= SWEEP_DOWN;
             code  <= predicted - 4'd1;
             state <= S_ISSUE;
-          end else if (run_length >= 5'd3 || sweep == SWEEP_FULL) begin
-            window_found <= run_length >= 5'd3;
+          end else if (sweep == SWEEP_FULL) begin
+            if (run_active && run_length > best_length) begin
+              window_found <= run_length >= 5'd3;
+            end else begin
+              window_found <= best_length >= 5'd3;
+              run_low      <= best_low;
+              run_high     <= best_high;
+              run_min      <= best_min;
+              run_max      <= best_max;
+            end
+            state <= S_LONGEST;
+          end else if (run_length >= 5'd3) begin
+            window_found <= 1'b1;
             state        <= S_SWEEP_END;
           end else begin
-            sweep      <= SWEEP_FULL;
-            code       <= 4'd0;
-            run_active <= 1'b0;
-            state      <= S_ISSUE;
+            sweep       <= SWEEP_FULL;
+            code        <= 4'd0;
+            run_active  <= 1'b0;
+            best_length <= '0;
+            state       <= S_ISSUE;
           end
+
+        S_LONGEST:
+          state <= S_SWEEP_END;
 
         S_SWEEP_END: begin
           state <= S_NEXT;

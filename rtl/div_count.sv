@@ -50,9 +50,11 @@ module div_count #(
   end
 
   // REFERENCE DOMAIN
-  // The request is a two-bit Gray count, so each new one changes a single bit
-  // and a late answer to an abandoned request never matches the current one.
-  logic [1:0] answer_meta, answer_sync;
+  // The request is a two-bit Gray count, so each new one changes a single bit.
+  // An answer is taken only on the cycle that answer_sync changes to the
+  // present request. After three unanswered requests the count wraps onto
+  // the answer still standing, and that stale snapshot must time out.
+  logic [1:0] answer_meta, answer_sync, answer_last;
   logic       waiting;
   logic [9:0] timer;
 
@@ -69,6 +71,7 @@ module div_count #(
     if (!rst_n) begin
       answer_meta <= 2'b00;
       answer_sync <= 2'b00;
+      answer_last <= 2'b00;
       request     <= 2'b00;
       waiting     <= 1'b0;
       timer       <= '0;
@@ -78,6 +81,7 @@ module div_count #(
     end else begin
       answer_meta <= answer;
       answer_sync <= answer_meta;
+      answer_last <= answer_sync;
       ready       <= 1'b0;
       timed_out   <= 1'b0;
       if (sample) begin
@@ -85,7 +89,7 @@ module div_count #(
         waiting <= 1'b1;
         timer   <= '0;
       end else if (waiting) begin
-        if (answer_sync == request) begin
+        if (answer_sync == request && answer_sync != answer_last) begin
           waiting <= 1'b0;
           ready   <= 1'b1;
           value   <= snapshot;

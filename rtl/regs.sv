@@ -15,6 +15,7 @@ module regs (
   output logic [7:0]  spread_step,
   output logic        spread_en,
   output logic        cal_start,
+  output logic        aim_write,   // one cycle after a write to the ratio or the depth
   output logic        manual_band,
   output logic        manual_dac,
   output logic [3:0]  band_manual,
@@ -31,7 +32,7 @@ module regs (
   localparam logic [3:0] ADDR_STATUS       = 4'h6;
 
   // cal_start is not stored. A write of 1 gives a one-cycle start, and the
-  // bit reads back 0.
+  // bit reads back 0. aim_write is registered the same way.
   logic [3:0] control;
 
   assign spread_en   = control[0];
@@ -49,8 +50,11 @@ module regs (
       band_manual  <= 4'd8;
       dac_manual   <= 4'd8;
       cal_start    <= 1'b0;
+      aim_write    <= 1'b0;
     end else begin
       cal_start <= reg_we && reg_addr == ADDR_CONTROL && reg_wdata[1];
+      aim_write <= reg_we && (reg_addr == ADDR_RATIO_INT || reg_addr == ADDR_RATIO_FRAC
+                              || reg_addr == ADDR_SPREAD_DEPTH);
       if (reg_we) begin
         case (reg_addr)
           ADDR_RATIO_INT:    ratio_int    <= reg_wdata[4:0];

@@ -28,7 +28,7 @@ module sarild_ctrl #(
   logic [19:0] ratio_frac;
   logic [16:0] spread_depth;
   logic [7:0]  spread_step;
-  logic        spread_en, cal_start, manual_band, manual_dac;
+  logic        spread_en, cal_start, aim_write, manual_band, manual_dac;
   logic [3:0]  band_manual, dac_manual;
   logic [23:0] status;
 
@@ -47,6 +47,7 @@ module sarild_ctrl #(
     .spread_step  (spread_step),
     .spread_en    (spread_en),
     .cal_start    (cal_start),
+    .aim_write    (aim_write),
     .manual_band  (manual_band),
     .manual_dac   (manual_dac),
     .band_manual  (band_manual),
@@ -54,7 +55,7 @@ module sarild_ctrl #(
   );
 
   // SEQUENCER
-  logic cal_go, cal_single, calibrating, running, spreading, clear_flags;
+  logic cal_go, cal_single, cal_abort, calibrating, running, spreading, clear_flags;
   logic cal_finished, cal_found, cal_near;
   logic lost;
 
@@ -68,6 +69,7 @@ module sarild_ctrl #(
     .manual_band (manual_band),
     .manual_dac  (manual_dac),
     .cal_start   (cal_start),
+    .aim_write   (aim_write),
     .cal_done    (cal_finished),
     .cal_found   (cal_found),
     .cal_near    (cal_near),
@@ -77,6 +79,7 @@ module sarild_ctrl #(
     .hold        (hold),
     .cal_go      (cal_go),
     .cal_single  (cal_single),
+    .cal_abort   (cal_abort),
     .calibrating (calibrating),
     .running     (running),
     .spreading   (spreading),
@@ -87,18 +90,23 @@ module sarild_ctrl #(
 
   // AIM OF THE CALIBRATION
   // The word less half the spread depth, which is also a 256-cycle count at
-  // a divide of 16 with 16 fraction bits. It is registered so that its
-  // subtraction and the calibration's distances share no cycle. It moves
-  // only with a register write, and the calibration starts long after reset.
-  logic [24:0] word_fixed, target;
+  // a divide of 16 with 16 fraction bits. The subtraction is registered every
+  // cycle, and the calibration latches it when it starts. A write to the
+  // ratio or the depth after that restarts the calibration (sequencer), so
+  // the latched aim is never stale while it is used.
+  logic [24:0] word_fixed, aim, target;
 
   assign word_fixed = {ratio_int, ratio_frac};
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
+      aim    <= '0;
       target <= '0;
-    else
-      target <= (word_fixed > {9'd0, spread_depth[16:1]}) ? word_fixed - {9'd0, spread_depth[16:1]} : '0;
+    end else begin
+      aim <= (word_fixed > {9'd0, spread_depth[16:1]}) ? word_fixed - {9'd0, spread_depth[16:1]} : '0;
+      if (cal_go)
+        target <= aim;
+    end
   end
 
   // DIVIDER COUNTER
@@ -126,7 +134,7 @@ module sarild_ctrl #(
     .clk        (ref_clk),
     .rst_n      (rst_n),
     .start      (cal_go),
-    .abort      (clear_flags),
+    .abort      (cal_abort),
     .single     (cal_single),
     .band_given (manual_band ? band_manual : cal_band),
     .target     (target),
@@ -176,10 +184,11 @@ module sarild_ctrl #(
 
   // MASH
   // The spread offset is taken from the whole word, so it may borrow from
-  // ratio_int. The modulator's offset comes two cycles after its fraction,
-  // and the whole part is delayed to match.
+  // ratio_int. The modulator registers the offset of a fraction three edges
+  // after the spread word takes it, so the whole part passes three registers
+  // and both halves of the word come from the same spread word.
   logic [24:0]       spread_word;
-  logic [4:0]        whole, whole_d;
+  logic [4:0]        whole, whole_d, whole_dd;
   logic signed [3:0] offset;
 
   // Registered, so that the subtraction and the first accumulator take a
@@ -202,11 +211,13 @@ module sarild_ctrl #(
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      whole_d <= 5'd16;
-      whole   <= 5'd16;
+      whole_dd <= 5'd16;
+      whole_d  <= 5'd16;
+      whole    <= 5'd16;
     end else begin
-      whole_d <= spread_word[24:20];
-      whole   <= whole_d;
+      whole_dd <= spread_word[24:20];
+      whole_d  <= whole_dd;
+      whole    <= whole_d;
     end
   end
 

@@ -11,6 +11,7 @@ module sequencer #(
   input  logic manual_band,
   input  logic manual_dac,
   input  logic cal_start,
+  input  logic aim_write,
   input  logic cal_done,
   input  logic cal_found,
   input  logic cal_near,
@@ -20,6 +21,7 @@ module sequencer #(
   output logic hold,
   output logic cal_go,
   output logic cal_single,
+  output logic cal_abort,
   output logic calibrating,
   output logic running,
   output logic spreading,
@@ -44,18 +46,28 @@ module sequencer #(
       vco_en      <= 1'b0;
       cal_go      <= 1'b0;
       cal_single  <= 1'b0;
+      cal_abort   <= 1'b0;
       clear_flags <= 1'b0;
       done_flag   <= 1'b0;
       fail_flag   <= 1'b0;
     end else begin
       cal_go      <= 1'b0;
+      cal_abort   <= 1'b0;
       clear_flags <= 1'b0;
 
+      // RESTARTS
+      // A new ratio or depth during the calibration or the lock wait starts
+      // the calibration again, because its aim was latched at its start.
       if (cal_start && state != S_BIAS && state != S_VCO) begin
         state       <= S_START;
         done_flag   <= 1'b0;
         fail_flag   <= 1'b0;
+        cal_abort   <= 1'b1;
         clear_flags <= 1'b1;
+      end else if (aim_write && (state == S_CAL || (state == S_WAIT_LOCK && !manual))) begin
+        state     <= S_START;
+        done_flag <= 1'b0;
+        cal_abort <= 1'b1;
       end else begin
         case (state)
           S_BIAS:

@@ -4,8 +4,8 @@ WIDTH = 20
 MODULUS = 1 << WIDTH
 
 # Reference cycles from a register write in sarild_ctrl to its effect on the
-# divider word: the registered spread word, then the two pipeline stages of
-# mash3 for the fraction and two matching registers for the whole part.
+# divider word: the registered spread word, then two cycles of mash3 for the
+# fraction, which the whole part matches with registers of its own.
 CTRL_LATENCY = 3
 
 
@@ -45,6 +45,52 @@ def offsets(frac, cycles, width=WIDTH):
     """Offsets after each of CYCLES rising edges from the cleared state."""
     mash = Mash3(width)
     return np.array([mash.step(frac) for _ in range(cycles)], dtype=int)
+
+
+class Triangle:
+    """The down-spread offset of spread.sv, stepped once a reference cycle."""
+
+    def __init__(self, depth, step):
+        self.depth = depth
+        self.step_size = step
+        self.offset = 0
+        self.rising = True
+
+    def step(self, enable):
+        """One rising edge; returns the offset after it."""
+        if not enable:
+            self.offset, self.rising = 0, True
+        elif self.rising:
+            raised = self.offset + self.step_size
+            if raised >= self.depth:
+                self.offset, self.rising = self.depth, False
+            else:
+                self.offset = raised
+        elif self.offset <= self.step_size:
+            self.offset, self.rising = 0, True
+        else:
+            self.offset -= self.step_size
+        return self.offset
+
+
+def spread_words(word, depth, step, enables, width=WIDTH):
+    """Divider words of the whole word less the triangle, through the MASH from its cleared state.
+
+    WORD is the fixed-point word {ratio_int, ratio_frac}. Word k is the
+    integer part of WORD less the triangle's offset before step k, plus the
+    MASH offset of that same spread word, clamped to 0..31. ENABLES[k] is the
+    triangle's enable at step k.
+    """
+    modulus = 1 << width
+    triangle = Triangle(depth, step)
+    modulator = Mash3(width)
+    words = []
+    for enable in enables:
+        spread = max(word - triangle.offset, 0)
+        whole = (spread >> width) + modulator.step(spread & (modulus - 1))
+        words.append(min(max(whole, 0), 31))
+        triangle.step(enable)
+    return np.array(words, dtype=int)
 
 
 def fraction_word(value, width=WIDTH):

@@ -16,18 +16,8 @@ def planned():
 
 
 def spread_words(word, depth, step, cycles):
-    """Divider words of the triangle and the MASH, stepped as spread.sv and mash3.sv do."""
-    whole = int(round(word * mash.MODULUS))
-    modulator = mash.Mash3()
-    offset, rising, words = 0, True, []
-    for _ in range(cycles):
-        fixed = whole - offset
-        words.append((fixed >> mash.WIDTH) + modulator.step(fixed & (mash.MODULUS - 1)))
-        if rising:
-            offset, rising = (depth, False) if offset + step >= depth else (offset + step, True)
-        else:
-            offset, rising = (0, True) if offset <= step else (offset - step, False)
-    return np.array(words)
+    """Divider words with the triangle running from reset, as sarild_ctrl forms them."""
+    return mash.spread_words(int(round(word * mash.MODULUS)), depth, step, [True] * cycles)
 
 
 # PLANT
@@ -183,6 +173,49 @@ def test_spread_measurement_rejects_bad_input():
         logic.spread_profile(spread_words(16.0, 84111, 53, 4000))   # under two periods
 
 
+# SPREAD REFERENCE
+def test_triangle_of_the_default_registers():
+    triangle = mash.Triangle(84111, 53)
+    offsets = np.array([triangle.step(True) for _ in range(3 * 3174)])
+    assert offsets.max() == 84111 and offsets.min() == 0
+    assert np.array_equal(offsets[:3174], offsets[3174:2 * 3174])
+    assert offsets[1586] == 84111 and offsets[3173] == 0
+    assert triangle.step(False) == 0 and triangle.step(True) == 53
+
+
+def test_spread_words_borrow_from_the_integer():
+    words = spread_words(16.0, 84111, 53, 2 * 3174)
+    assert words[0] == 16 and words[1] == 15
+    assert words.mean() == pytest.approx(16 - 84111 / 2 / mash.MODULUS, abs=2e-4)
+
+
+def test_a_late_integer_part_is_caught():
+    # The integer part taken one cycle ahead of the MASH, as before E5's fix.
+    word = 16 << mash.WIDTH
+    triangle, modulator = mash.Triangle(84111, 53), mash.Mash3()
+    offsets = [0] + [triangle.step(True) for _ in range(2 * 3174)]
+    late = np.array([((word - offsets[k + 1]) >> mash.WIDTH)
+                     + modulator.step((word - offsets[k]) & (mash.MODULUS - 1)) for k in range(2 * 3174)])
+    wrong = np.nonzero(late != spread_words(16.0, 84111, 53, 2 * 3174))[0]
+    assert wrong.size >= 2
+    assert all(0 in offsets[index:index + 2] for index in wrong)
+
+
+def test_spread_enables():
+    enables = logic.spread_enables(100, 20, 105, [(110, False), (113, True)])
+    edges = range(100 - logic.WORD_DELAY + 1, 100 - logic.WORD_DELAY + 21)
+    assert enables == [105 <= edge <= 110 or edge > 113 for edge in edges]
+
+
+def test_switched_spread_leaves_the_mash_running():
+    enables = [True] * 1000 + [False] * 2000 + [True] * 1000
+    word = 16 << mash.WIDTH
+    words = mash.spread_words(word, 84111, 53, enables)
+    assert np.array_equal(words[:1000], mash.spread_words(word, 84111, 53, [True] * 1000))
+    assert words[1001:3001].mean() == pytest.approx(16, abs=5e-3)
+    assert np.any(words[1001:1010] != 16)
+
+
 # RECORDS
 def test_word_record(tmp_path):
     path = tmp_path / "words.txt"
@@ -217,6 +250,17 @@ def test_case_edits():
     assert fractional.count(fractional.band_hz[7] / 2) == pytest.approx(256.5)
     narrow = logic.case_plant({"plant": "tt", "ilfd_lock_share": 0.002})
     assert all(len(locked_codes(narrow, band)) < 3 for band in narrow.band_hz)
+    unlocked = logic.case_plant({"plant": "tt", "ilfd_shift_hz": 40e6, "unlocked": [[0, 1, 2], 1620e6]})
+    assert logic.window_codes(unlocked, unlocked.band_hz[7]) == [3, 4, 5, 6, 7]
+    assert all(code not in locked_codes(unlocked, band) for band in unlocked.band_hz for code in (0, 1, 2))
+    assert unlocked.count(unlocked.ilfd_free_hz[0]) == pytest.approx(259.2)
+
+
+def test_foreign_counts():
+    plant = logic.case_plant({"plant": "tt"})
+    locked = plant.count(plant.band_hz[7] / 2)
+    assert logic.foreign_counts([round(locked), round(2 * locked), 171], plant) == [171]
+    assert logic.foreign_counts([], plant) == []
 
 
 def test_expected_bands_in_both_orders():

@@ -1,5 +1,5 @@
 [case]
-about = "Nothing reaches div_clk. Every count times out and reads as no window."
+about = "Nothing reaches div_clk. Every count times out and reads as no window, so the calibration must end in cal_fail with hold high and no lock."
 kind = "dead_divider"
 plant = "tt"
 ratio = 15.96

@@ -289,7 +289,8 @@ sky130_fd_sc_hd with Yosys and prints the cell count.
 
 The logic is pipelined for the slow corner of the flow. The MASH's accumulators each add the
 registered sum of the stage before, the spread word ahead of it is registered, and the whole part
-of the word follows through two registers, so every register write reaches the divider word three
+of the word follows through three registers beside the MASH, so that both parts of a word belong to
+one spread word (design review E5). Every register write reaches the divider word three
 reference cycles later as one delay of the whole word (CTRL_LATENCY in sarild/mash.py), and the
 offsets are those of sarild/mash.py bit for bit. The calibration's target, its window flags, its
 distances and its merged run bounds are registered, and one state (S_WEIGH) gives the final counts
@@ -322,10 +323,17 @@ doc/flow.md gives the settings and the changes to the logic that the slow corner
 
 The logic bench (`benches/logic.py`) is cocotb around the model, with its cases in tests/cases/:
 calibration at each corner's fitted values (typed in with the runs that made them), a band at the
-worst offset, a fractional count (256.5), a VCO with no window (cal_fail), a dead div_clk (time-out),
-an ILFD slip, a new ratio outside the band's reach, a VCO frozen at the spread's low end, spreading
-with lock held, calibration at -40 C with lock held at 125 C and the reverse, and the MASH bit for
-bit against sarild/mash.py. It also runs the Icarus reset test of sarild_ctrl, which fails on any
+worst offset, a fractional count (256.5), a VCO with no window (cal_fail), a dead div_clk (cal_fail
+with hold high and no lock), an ILFD slip, a new ratio outside the band's reach, a VCO frozen at the
+spread's low end, spreading with lock held, calibration at -40 C with lock held at 125 C and the
+reverse, and the MASH bit for bit against sarild/mash.py. The cases of the third review (E5 to E7)
+add the divider words bit for bit against sarild/mash.py with the triangle, with spreading on from
+reset and switched on and off; a ratio write during calibration that ends in lock at the new ratio;
+both lock-wait branches (release without lock leading to the whole calibration, which ends in lock,
+and the whole calibration without lock ending in cal_fail with hold high); a divider that stays
+dead for three requests and then wakes, and one whose answer comes late inside the window, neither
+of which may give a count; and a
+full DAC pass with unlocked codes 0 to 2 below the locked window. It also runs the Icarus reset test of sarild_ctrl, which fails on any
 unknown output after reset.
 
 ## Faults

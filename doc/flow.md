@@ -45,10 +45,10 @@ The SDC derates every delay by 5%: early paths by 0.95 and late paths by 1.05 (s
 
 ## Pipelining for the slow corner
 
-The logic was first written with long single-cycle paths, which missed setup at the slow corner by up to 5 ns. Each change keeps the logic's behaviour at every rising edge, and the logic bench passed all 16 cases after each one.
+The logic was first written with long single-cycle paths, which missed setup at the slow corner by up to 5 ns. Each change keeps the logic's behaviour at every rising edge, and the logic bench passed all of its cases after each one.
 
 - The MASH's three 20-bit accumulators each add the registered sum of the stage before, and the carries are realigned, so the offset is bit for bit that of sarild/mash.py two reference cycles later (doc/failures/flow-mash-setup.md). The offset is formed from the carries that the next edge will hold and registered with them.
-- The spread word ahead of the MASH is registered, and the whole part of the word follows it through two registers. Every register write then reaches the divider word three reference cycles later (CTRL_LATENCY in sarild/mash.py), as one delay of the whole word.
+- The spread word ahead of the MASH is registered, and the whole part of the word follows it through three registers beside the MASH, so that both parts of a word come from one spread word (design review E5). Every register write then reaches the divider word three reference cycles later (CTRL_LATENCY in sarild/mash.py), as one delay of the whole word.
 - The calibration's target is registered, and in cal.sv the window flags, the two final distances, the merged run bounds and the fit are registered, with one more state (S_WEIGH) before the final choice (doc/failures/flow-calibration-setup.md).
 - The rising-edge logic reads running in place of hold, which follows it half a cycle later, so the hold register drives only its port (doc/failures/flow-hold-port.md).
 

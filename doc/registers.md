@@ -43,7 +43,9 @@ Reset holds vco_en low, hold high, ratio at 16 and the MASH cleared. The sequenc
 
 The calibration aims at the word less half of spread_depth (15.96 at the defaults). spread_depth sets the aim even while spread_en is clear, because spreading may be enabled after the calibration. Software that never spreads should write spread_depth to 0.
 
-With the tt plant typed in from the vco and ilfd benches, the logic bench (cal_tt case) ends the calibration 155 us after reset and declares lock at 168 us. These are model figures.
+The aim is latched when the calibration starts. A write to ratio_int, ratio_frac or spread_depth while the calibration runs, or while the sequencer waits for lock after it, starts the calibration again with hold high and clears cal_done. lol is kept. A write while locked changes only the word. If the new word is out of the band's reach, lock is lost and the recovery below runs with the new aim. With both manual bits set a write never restarts anything.
+
+With the tt plant typed in from the vco and ilfd benches, the logic bench (cal_tt case) ends the calibration 155 us after reset and declares lock at 168 us (`signoff sim signoff/sarild.toml logic`, 2026-12-22). These are model figures.
 
 | parameter of sarild_ctrl | default | meaning |
 |---|---|---|
@@ -55,9 +57,9 @@ Testbenches may shorten the waits. The calibration's own windows are fixed.
 
 ## Calibration
 
-The calibration runs a binary search over the 16 bands. At each trial band it sweeps the DAC from the code that the band predicts (15 - band, since the DAC map rises with its code and the bank falls with its own) and counts div_clk over 256 reference cycles after 16 cycles of settling. A window is a run of three or more codes whose counts lie within 1 of each other. The sweep grows the run through the predicted code upward and then downward, and passes over every code from 0 only when that run is no window. The window's count steers the search. After four trial bands the last band below the aim and the last one above it are counted again over 512 cycles at the middle of their windows, and the nearer is kept. If a trial band has no window, the bands are scanned from the lowest frequency (band 15) upward, and the scan stops at the first band above the aim.
+The calibration runs a binary search over the 16 bands. At each trial band it sweeps the DAC from the code that the band predicts (15 - band, since the DAC map rises with its code and the bank falls with its own) and counts div_clk over 256 reference cycles after 16 cycles of settling. A window is a run of three or more codes whose counts lie within 1 of each other. The sweep grows the run through the predicted code upward and then downward. Only when that run is no window does it pass over every code from 0, and then it keeps the longest run of the pass, so that a few unlocked codes that happen to read alike cannot stand in for the locked window. The window's count steers the search. After four trial bands the last band below the aim and the last one above it are counted again over 512 cycles at the middle of their windows, and the nearer is kept. If a trial band has no window, the bands are scanned from the lowest frequency (band 15) upward, and the scan stops at the first band above the aim.
 
-The counter runs on div_clk and is read through a handshake. A count that gets no answer within 512 cycles reads as no window, so a dead div_clk ends in cal_fail and never in a hang. With no window at any band the calibration ends with cal_fail set and hold high.
+The counter runs on div_clk and is read through a handshake with a two-bit Gray request. An answer is taken only when it changes to the present request, because after three unanswered requests the request wraps onto the answer still standing. A count reads as no window when its first snapshot is not answered within its window, when its second is not answered within 512 cycles, or when one of its two answers takes more than two cycles longer than the other. The last rule catches a divider that starts during the count, whose first snapshot would be late. A dead div_clk therefore ends in cal_fail and never in a hang. With no window at any band the calibration ends with cal_fail set and hold high.
 
 ## Lock and recovery
 
@@ -73,4 +75,4 @@ The sequencer reads the manual bits when the VCO wait ends, so they must be writ
 
 ## Divider word
 
-The MASH steps on the rising edge of ref_clk. Its input is the fraction of {ratio_int, ratio_frac} less the spread offset, and the borrow goes to the integer part. On the following falling edge the divider word is loaded as the integer part plus the MASH offset, which lies in -3..+4. The word is clamped to 0..31, so a bad ratio_int can never wrap it. The MMD samples the word half a reference cycle later. While the calibration counts the word is held at 16.
+The MASH steps on the rising edge of ref_clk. Its input is the fraction of {ratio_int, ratio_frac} less the spread offset, and the borrow goes to the integer part. The spread word is registered, and its integer part is delayed by three registers to meet the MASH offset of the same spread word, which lies in -3..+4. On the following falling edge the divider word is loaded as their sum. Every register write therefore reaches the word as one delay of the whole word, and the words equal those of the Python reference in sarild/mash.py bit for bit, spreading or not. The word is clamped to 0..31, so a bad ratio_int can never wrap it. The MMD samples the word half a reference cycle later. While the calibration counts the word is held at 16.
