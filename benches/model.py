@@ -1,9 +1,11 @@
 import json
 import os
+import re
 import resource
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+import traceback
+from concurrent.futures import Future, ProcessPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -12,9 +14,11 @@ from scipy.optimize import least_squares
 
 from benches import ilfd as ilfd_bench
 from benches.mmd import DIVIDER_START
-from sarild import mash, mmd, model
-from sarild.ilfd import count_of, free_frequency, lock_state
+from sarild import mash, mmd, model, noise
+from sarild.extracted import joined_lines
+from sarild.ilfd import count_of, free_frequency
 from sarild.measure import MeasureError, crossings, frequency, waveform
+from sarild.plant import Plant
 from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdir
 
 PRESETS = ROOT / "benches" / "loop_presets.toml"
@@ -26,6 +30,10 @@ MARGIN = 0.45                     # pump compliance at each rail
 VCO_STEP = 1 / (50 * 3.6e9)       # 50 steps a cycle at the top of the bank
 VCO_STOP = 12e-9
 VCO_SETTLE = 6e-9
+# The bank feeds only the calibration's plant, whose counts are 12.5 MHz wide, so its
+# runs are shorter. At tt band 6 reads 0.35 MHz higher over 4 to 8 ns than over 6 to 12 ns.
+BANK_STOP = 8e-9
+BANK_SETTLE = 4e-9
 JITTER_STEP = 1 / (200 * 3.6e9)
 KICKS = 20
 KICK_CHARGE = 10e-15
@@ -40,12 +48,11 @@ ROW_LOW_HZ, ROW_HIGH_HZ = 3.10e9, 3.30e9      # the ILFD rows' limits
 WORKERS = 2
 
 TOP = ROOT / "spice" / "sarild.spice"
-COIL_HENRY, COIL_Q, COIL_HZ = 1.2e-9, 10, 3.2e9   # the VCO tank coil of the top level
 SPREAD_DEPTH_LSB, SPREAD_STEP_LSB = 84111, 53    # register reset values
 SETTLE_CYCLES = 600
-MASH_CYCLES = 3000
 PLANNED_FILTER = (20e3, 100e-12, 2.2e-12, 10e3, 0.75e-12)
 CARRIER_HZ = RATIO * F_REF / 2    # the locked output, where phase noise is given
+GRID = np.logspace(4, np.log10(50e6), 400)   # the jitter's 10 kHz to 50 MHz
 
 
 def preset(name):
@@ -65,6 +72,111 @@ def folder_for(name):
     path = workdir("model") / name
     path.mkdir(parents=True, exist_ok=True)
     return path
+
+
+# PARTS AND THEIR CPU
+CPU_PARTS = ("vco", "pump", "filter", "isf", "noise", "ilfd", "divider", "fits", "spread", "calibration")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def measured(function, *args):
+    """FUNCTION(*ARGS) and the CPU seconds that this process and its simulations spent on it."""
+    before = cpu_seconds()
+    result = function(*args)
+    return result, cpu_seconds() - before
+
+
+class Parts:
+    """Runs the bench's parts on worker processes and adds up the CPU of each part.
+
+    A worker runs one part at a time, so the CPU it reports for a part belongs to that
+    part alone. With no workers every part runs at once in this process.
+    """
+
+    def __init__(self, workers=WORKERS):
+        self.pool = ProcessPoolExecutor(workers) if workers else None
+        self.cpu = dict.fromkeys(CPU_PARTS, 0.0)
+
+    def submit(self, part, function, *args):
+        if self.pool is None:
+            return self.here(part, function, *args)
+        if part not in self.cpu:
+            raise ValueError(f"no CPU part {part}")
+        return part, self.pool.submit(measured, function, *args)
+
+    def here(self, part, function, *args):
+        if part not in self.cpu:
+            raise ValueError(f"no CPU part {part}")
+        future = Future()
+        try:
+            future.set_result(measured(function, *args))
+        except Exception as error:
+            future.set_exception(error)
+        return part, future
+
+    def result(self, job):
+        part, future = job
+        value, seconds = future.result()
+        self.cpu[part] += seconds
+        return value
+
+    def local(self, part, function, *args):
+        return self.result(self.here(part, function, *args))
+
+    def close(self):
+        if self.pool is not None:
+            self.pool.shutdown(wait=True, cancel_futures=True)
+            self.pool = None
+
+    def lines(self):
+        return [f"cpu_{part}_s = {seconds:.1f}" for part, seconds in self.cpu.items()]
+
+
+# NETLISTS
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_value(text):
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if found is None:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(found[1]) * SCALES.get(found[2], 1.0)
+
+
+def subckt(text, name):
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+    if found is None:
+        raise MeasureError(f"no subcircuit {name}")
+    return found.group(0)
+
+
+def block_text(name):
+    """Subcircuit NAME as this run simulates it: from signoff's netlist, or else its schematic."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and re.search(rf"^\.subckt\s+{name}\s", Path(netlist).read_text(), re.M | re.I):
+        return subckt(Path(netlist).read_text(), name)
+    return subckt((ROOT / "spice" / f"{name}.spice").read_text(), name)
+
+
+def coils(name):
+    """{instance: (node, node, henry, f, q)} of the coils in subcircuit NAME of the top level."""
+    found = {}
+    for line in joined_lines(subckt(TOP.read_text(), name)):
+        words = line.split("$")[0].split()
+        if len(words) < 4 or not words[0].upper().startswith("X") or words[3].lower() != "coil":
+            continue
+        values = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+        if not {"l", "f", "q"} <= values.keys():
+            raise MeasureError(f"{name}: coil {words[0]} has no l, f and q")
+        found[words[0]] = (words[1], words[2], *(spice_value(values[key]) for key in ("l", "f", "q")))
+    if not found:
+        raise MeasureError(f"{name} in {TOP.name} holds no coil")
+    return found
 
 
 # BIAS BLOCK
@@ -161,8 +273,8 @@ FILTER_DECK = """
 .include {top}
 Vvdd vdd 0 {{vdd}}
 Vhold hold 0 0
-Vhalf half 0 {{vdd/2}}
-Rbias in half 1g
+Vlevel level 0 {level}
+Rbias in level 1g
 Iac 0 in dc 0 ac 1
 Xlpf in vctrl hold vdd 0 lpf
 Cw_vctrl vctrl 0 10f
@@ -205,9 +317,9 @@ def fit_filter(frequency, v_in, v_ctrl):
     return tuple(float(value) for value in np.exp(fit.x))
 
 
-def loaded_filter(vdd, band):
+def loaded_filter(vdd, band, level):
     folder = folder_for("filter")
-    run(FILTER_DECK.format(top=TOP, bias=VCO_BIAS, band=bits(band, "band")), "filter", folder)
+    run(FILTER_DECK.format(top=TOP, bias=VCO_BIAS, band=bits(band, "band"), level=level), "filter", folder)
     data = np.loadtxt(folder / "filter.txt", ndmin=2)
     if data.ndim != 2 or data.shape[1] != 6 or data.shape[0] < 20:
         raise MeasureError(f"filter.txt holds {data.shape}, not an ac sweep of two nodes")
@@ -218,43 +330,44 @@ def loaded_filter(vdd, band):
 
 
 # VCO BANK AND GAIN
+# The buffer drives the ILFD at the preset DAC code, as the ilfd bench and the chip
+# load it, with vtune held at its operating point.
 VCO_CORE = """
 .include {top}
-Vvdd vdd 0 {{vdd}}
+{supplies}
 Vvctrl vctrl 0 {vctrl}
-{bias}
 {band}
-Xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco
-Xtank tp tn vco_tank
-Vbuf vddbuf 0 {{vdd}}
-Xbuf tp tn inj injn ib_buf vddbuf 0 vco_buf
+Xvco inp inn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco
+Xtank inp inn vco_tank
+{chain}
+{hold}
 Cw_inj inj 0 10f
-Cw_injn injn 0 10f
-Cinj inj 0 {injection_load}
-Cdummy injn 0 {injection_load}
+Cw_injd injd 0 10f
 """
-INJECTION_LOAD = "30f"            # the ILFD injection gate and its dummy
 
 
-def vco_runs(vdd, band, runs):
+def vco_core(vctrl, band, dac):
+    return VCO_CORE.format(top=TOP, supplies=ilfd_bench.SUPPLIES, vctrl=vctrl, band=bits(band, "band"),
+                           chain=ilfd_bench.chain(dac), hold=ilfd_bench.HOLD)
+
+
+def vco_runs(vdd, dac, runs, name, stop=VCO_STOP, settle=VCO_SETTLE):
     """One transient a (band, vctrl) pair, all in one ngspice run; frequency and swing of each."""
-    folder = folder_for("vco")
-    lines = [VCO_CORE.format(top=TOP, bias=VCO_BIAS, vctrl=vdd / 2, band=bits(band, "band"),
-                             injection_load=INJECTION_LOAD),
-             "Ikick tp tn pulse(0 2m 10p 20p 20p 200p 1)",
+    folder = folder_for(name)
+    lines = [vco_core(runs[0][1], runs[0][0], dac),
+             "Ikick inp inn pulse(0 2m 10p 20p 20p 200p 1)",
              ".option method=trap", ".control"]
     for index, (code, vctrl) in enumerate(runs):
         lines += [f"alter Vband{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(4)]
         lines += [f"alter Vvctrl dc={vctrl}",
-                  f"tran {VCO_STEP:.4g} {VCO_STOP:.4g} 0 {VCO_STEP:.4g}",
-                  f"wrdata run{index}.txt v(tp)-v(tn) v(tp)+v(tn)"]
+                  f"tran {VCO_STEP:.4g} {stop:.4g} 0 {VCO_STEP:.4g}",
+                  f"wrdata run{index}.txt v(inp)-v(inn) v(inp)+v(inn)"]
     lines += [".endc"]
-    run("\n".join(lines), "vco", folder)
+    run("\n".join(lines), name, folder)
     results = []
     for index, (code, vctrl) in enumerate(runs):
         time, (difference, total) = read_wrdata(folder / f"run{index}.txt", 2)
-        results.append(oscillation(time, difference, VCO_SETTLE)
-                       + drive_level(time, difference, total, VCO_SETTLE))
+        results.append(oscillation(time, difference, settle) + drive_level(time, difference, total, settle))
     return results
 
 
@@ -292,7 +405,7 @@ def kick_times(period):
     return KICK_START + np.arange(KICKS) * (whole + 0.6180339887 * period)
 
 
-def isf_run(vdd, band, vctrl, period):
+def isf_run(band, dac, vctrl, period):
     folder = folder_for("isf")
     starts = kick_times(period)
     level = KICK_CHARGE / KICK_WIDTH
@@ -302,13 +415,12 @@ def isf_run(vdd, band, vctrl, period):
                    f"{start + KICK_WIDTH - 1e-12:.6e} {level:.6g}", f"{start + KICK_WIDTH:.6e} 0"]
     stop = starts[-1] + KICK_SPACING + period
     deck = "\n".join([
-        VCO_CORE.format(top=TOP, bias=VCO_BIAS, vctrl=vctrl, band=bits(band, "band"),
-                        injection_load=INJECTION_LOAD),
-        "Istart tp tn pulse(0 2m 10p 20p 20p 200p 1)",
-        f"Ikick tp tn pwl({' '.join(points)})",
+        vco_core(vctrl, band, dac),
+        "Istart inp inn pulse(0 2m 10p 20p 20p 200p 1)",
+        f"Ikick inp inn pwl({' '.join(points)})",
         ".option method=trap",
         f".tran {JITTER_STEP:.4g} {stop:.4g} 0 {JITTER_STEP:.4g}",
-        ".control", "run", "wrdata isf.txt v(tp) v(tn) v(inj)-v(injn)", ".endc"])
+        ".control", "run", "wrdata isf.txt v(inp) v(inn) v(inj)-v(injd)", ".endc"])
     run(deck, "isf", folder)
     time, (plus, minus, buffered) = read_wrdata(folder / "isf.txt", 3)
     return time, plus, minus, buffered, starts
@@ -334,6 +446,17 @@ def phase_steps(time, difference, starts, width, settle=2e-9):
         steps.append(-2 * np.pi * shift / period)
         phases.append(2 * np.pi * (((start + width / 2) - before[-1]) / period % 1.0))
     return np.array(phases), np.array(steps)
+
+
+def edge_slew(time, value, level, edge, start=0.0):
+    """Mean |dv/dt| at the crossings of LEVEL on EDGE ("rise" or "fall") after START."""
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    derivative = np.gradient(value, time)
+    at = crossings(time, value, level, edge)
+    if at.size < 2:
+        raise MeasureError(f"{at.size} {edge} crossings of {level:g} V, too few for a slew rate")
+    return float(np.mean(np.abs(np.interp(at, time, derivative))))
 
 
 def slew_at_crossings(time, value, level, start=0.0):
@@ -480,7 +603,7 @@ def count_deck(vdd, probes, drive, settle=ilfd_bench.COUNT_SETTLE_NS * 1e-9, cyc
         lines += [f"alter @VSP[sin] = [ {common:.4f} {amplitude:.4f} {f_in:.6g} ]",
                   f"alter @VSN[sin] = [ {common:.4f} {-amplitude:.4f} {f_in:.6g} ]",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                  f"wrdata count{index:02d}.txt v(odcc) v(outp)-v(outn) v(sp)-v(sn)"]
+                  f"wrdata count{index:02d}.txt v(odcc) v(outp)-v(outn) v(ta) v(tb) v(inj)"]
     return "\n".join(lines + [".endc"])
 
 
@@ -500,33 +623,42 @@ def counts_locked(f_out, f_in):
     The count's own bins are not used, because a row limit such as 3.30 GHz falls on a bin
     edge, where a locked output reads either count.
     """
-    return f_out is not None and abs(2 * f_out - f_in) < COUNT_HZ / 2
+    return f_out is not None and bool(abs(2 * f_out - f_in) < COUNT_HZ / 2)
 
 
-def ilfd_counts(vdd, probes, drive, name):
-    """Count, whether it reads as locked, and output amplitude of each (code, frequency) probe."""
+def ilfd_counts(vdd, probes, drive, name, kept=None):
+    """Count, whether it reads as locked, and output amplitude of each (code, frequency) probe.
+
+    The tank's bias points over the last cycle of probe KEPT are returned beside them.
+    """
     folder = folder_for(name)
     run(count_deck(vdd, probes, drive), name, folder)
-    result = []
+    result, bias = [], None
     for index, (code, f_in) in enumerate(probes):
-        time, (output, difference, _) = read_wrdata(folder / f"count{index:02d}.txt", 3)
+        time, (output, difference, side_a, side_b, injection) = read_wrdata(folder / f"count{index:02d}.txt", 5)
         f_out = read_output(time, output, vdd / 2, f_in, ilfd_bench.COUNTED)
         count = None if f_out is None else count_of(f_out, 2, COUNT_HZ)
         late = time >= time[-1] - ilfd_bench.COUNTED * 2 / f_in
         result.append((count, counts_locked(f_out, f_in), float(np.ptp(difference[late]) / 2)))
-    return result
+        if index == kept:
+            bias = tank_cycle(time, side_a, side_b, injection)
+    return result, bias
 
 
-def ilfd_locks(vdd, probes, drive, name):
-    """The ilfd bench's lock judgement of each (code, frequency) probe, after its own settling."""
-    folder = folder_for(name)
-    run(count_deck(vdd, probes, drive, ilfd_bench.SETTLE_NS * 1e-9, ilfd_bench.JUDGED), name, folder)
-    states = []
-    for index in range(len(probes)):
-        time, (output, _, source) = read_wrdata(folder / f"count{index:02d}.txt", 3)
-        states.append(lock_state(time, output, source, ratio=2, cycles=ilfd_bench.JUDGED, level=vdd / 2,
-                                 rails=(0.0, vdd)))
-    return states
+def tank_cycle(time, side_a, side_b, injection, count=BIAS_POINTS):
+    """Bias points over the last whole cycle of ta - tb: the sides, the injection, and the slope and peak of ta - tb."""
+    time, (side_a, side_b, injection) = mmd.increasing(time, np.array([side_a, side_b, injection]))
+    difference = side_a - side_b
+    edges = crossings(time, difference, 0.0)
+    if edges.size < 2:
+        raise MeasureError("the ILFD tank gave no whole cycle for its bias points")
+    first, last = edges[-2], edges[-1]
+    at = first + (last - first) * np.arange(count) / count
+    cycle = (time >= first) & (time <= last)
+    slope = np.gradient(difference, time)
+    return {"side_a": np.interp(at, time, side_a), "side_b": np.interp(at, time, side_b),
+            "injection": np.interp(at, time, injection), "slope": np.interp(at, time, slope),
+            "amplitude": float(np.ptp(difference[cycle]) / 2), "frequency": 1 / (last - first)}
 
 
 def gaps(free, locked):
@@ -594,7 +726,13 @@ def code_margins(free, observations):
 # Each stage sits at the bias point of its crossing: the CML stages with their inputs
 # balanced, the divider's output inverters held at their trip point through a large
 # inductor from their own output, with the input grounded for AC by a large capacitor.
+# The buffer drives the ILFD's injection network without its core, which would sit
+# at an unstable operating point in .noise. The core's tail node is tied down by
+# 1 GOhm, because left floating it sent .op into gmin stepping, which moved the
+# divider inverters off their trip point and cut their noise eightfold.
 EDGE_NOISE_DECK = """
+.include {top}
+{passive}
 Vddb vddb 0 {{vdd}}
 Vddc vddc 0 {{vdd}}
 Vddm vddm 0 {{vdd}}
@@ -602,8 +740,13 @@ Vvdd vdd 0 {{vdd}}
 {bias}
 Vcm vcm 0 {cm} ac 1
 Xbuf vcm vcm inj injn ib_buf vddb 0 vco_buf
-Cinj inj 0 {injection_load}
-Cdummy injn 0 {injection_load}
+Cw_inj inj 0 10f
+Cw_injn injn 0 10f
+Xilfd inj outp outn vtune ta tb td ts ib_ilfd vdd 0 ilfd_passive
+Rfloat xilfd.tp 0 1g
+Xcoils ta tb td ts vtune ilfd_coils
+Xdac c3 c2 c1 c0 vtune vdd 0 ilfd_dac
+{codes}
 Vcmc vcmc 0 1.2
 Xconv vcmc vcmc to_dcc to_mmd ib_cml vddc 0 cml2cmos
 Cw_dcc to_dcc 0 15f
@@ -636,17 +779,126 @@ wrdata drive.txt onoise_spectrum
 EDGE_STAGES = ("buffer", "converter", "inverter", "drive")
 
 
-def edge_noise(common_mode):
+def edge_noise(common_mode, dac):
     """rms output noise voltage of each stage at its crossing, over 1 kHz to 20 GHz."""
     folder = folder_for("edge_noise")
-    run(EDGE_NOISE_DECK.format(bias=bias_block(("ib_buf", "ib_cml")), cm=common_mode,
-                               injection_load=INJECTION_LOAD, dcc_input="5f",
+    run(EDGE_NOISE_DECK.format(top=TOP, passive=ilfd_bench.passive_ilfd(ilfd_bench.netlist_text()),
+                               bias=bias_block(("ib_buf", "ib_ilfd", "ib_cml")), cm=common_mode,
+                               codes=bits(dac, "c", ["c0", "c1", "c2", "c3"]), dcc_input="5f",
                                mmd_input="5f"), "edge_noise", folder)
-    result = {}
-    for name in EDGE_STAGES:
-        frequency, (density,) = read_wrdata(folder / f"{name}.txt", 1)
-        result[name] = model.integrated_jitter(frequency, density ** 2, frequency[0], frequency[-1])
-    return result
+    return {name: rms_noise(folder / f"{name}.txt") for name in EDGE_STAGES}
+
+
+def rms_noise(path):
+    frequency, (density,) = read_wrdata(path, 1)
+    return model.integrated_jitter(frequency, density ** 2, frequency[0], frequency[-1])
+
+
+# DCC DELAY LINE NOISE
+# The DCC's five inverting stages, each an (input, output) pair of its nodes. Its
+# control node is held at vdd/2, where the duty bench presets it and near where it
+# settles, because the loop takes some 300 ns to settle from a rail.
+DCC_STAGES = (("in", "a"), ("a", "b"), ("b", "c"), ("c", "d"), ("d", "out"))
+DCC_CYCLES = 10
+
+
+def dcc_slews(vdd, input_slew):
+    """Rising and falling slew (V/s) at vdd/2 of each DCC stage's output at 1.596 GHz.
+
+    The DCC is driven by a pulse whose edges have INPUT_SLEW, as CML2CMOS gives them.
+    """
+    folder = folder_for("dcc_slew")
+    period = 1 / CARRIER_HZ
+    edge = vdd / input_slew
+    nodes = [f"v(xdcc.{node})" for _, node in DCC_STAGES[:-1]] + ["v(out)"]
+    run("\n".join([f"Vvdd vdd 0 {vdd}", f"Vclk in 0 pulse(0 {vdd} 0 {edge:.4g} {edge:.4g} "
+                                          f"{period / 2 - edge:.4g} {period:.6g})",
+                    "Xdcc in out vdd 0 dcc", "Cload out 0 100f", f"Vctl ctl 0 {vdd / 2}", "Rctl xdcc.vctl ctl 100",
+                    ".option method=trap", f".tran {period / 100:.4g} {DCC_CYCLES * period:.6g}",
+                    ".control", "run", f"wrdata dcc.txt {' '.join(nodes)}", ".endc"]), "dcc_slew", folder)
+    time, values = mmd.increasing(*read_wrdata(folder / "dcc.txt", len(nodes)))
+    start = DCC_CYCLES * period / 3
+    return [(edge_slew(time, value, vdd / 2, "rise", start), edge_slew(time, value, vdd / 2, "fall", start))
+            for value in values]
+
+
+# Each stage is fed from a port of its own and held at its trip point as the divider's
+# inverters are, so that its noise reaches its output over its own gain and load alone.
+def dcc_stage(text, index):
+    """The DCC with its inner nodes as ports and stage INDEX driven from the port probe."""
+    source = DCC_STAGES[index][0]
+    lines = joined_lines(text)
+    header = lines[0].split()
+    inner = [node for _, node in DCC_STAGES[:-1]] + ["vctl"]
+    kept = [" ".join([".subckt", f"dcc_stage{index}", *header[2:], *inner, "probe"])]
+    fed = 0
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and "fet_01v8" in words[5].lower() \
+                and words[2].lower() == source:
+            words[2] = "probe"
+            line = " ".join(words)
+            fed += 1
+        kept.append(line)
+    if fed == 0:
+        raise MeasureError(f"no DCC transistor has its gate on {source}")
+    return "\n".join(kept)
+
+
+def dcc_noise(vdd):
+    """rms output noise (V) of each DCC stage at its trip point, over 1 kHz to 20 GHz."""
+    folder = folder_for("dcc_noise")
+    text = block_text("dcc")
+    lines = [dcc_stage(text, index) for index in range(len(DCC_STAGES))]
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vctl ctl 0 {vdd / 2}", "Vref ref 0 0 ac 1", "Rref ref 0 1k"]
+    for index, (source, node) in enumerate(DCC_STAGES):
+        nodes = {name: f"{name}{index}" for name in ("in", "out", "a", "b", "c", "d", "probe")}
+        lines += [f"Xstage{index} {nodes['in']} {nodes['out']} vdd 0 {nodes['a']} {nodes['b']} {nodes['c']} "
+                  f"{nodes['d']} ctl {nodes['probe']} dcc_stage{index}",
+                  f"Cload{index} {nodes['out']} 0 100f",
+                  f"Lbias{index} {nodes[node]} {nodes['probe']} 1k", f"Cbias{index} {nodes['probe']} 0 1"]
+        if index:
+            lines.append(f"Vin{index} {nodes['in']} 0 0")
+        else:
+            lines.append(f"Rin{index} {nodes['in']} 0 1k")
+    lines.append(".control")
+    for index, (_, node) in enumerate(DCC_STAGES):
+        lines += [f"noise v({node}{index}) Vref dec 10 1k 20g", f"setplot noise{2 * index + 1}",
+                  f"wrdata stage{index}.txt onoise_spectrum"]
+    run("\n".join(lines + [".endc"]), "dcc_noise", folder)
+    return [rms_noise(folder / f"stage{index}.txt") for index in range(len(DCC_STAGES))]
+
+
+# ILFD NOISE AT ITS BIAS POINTS
+def ilfd_noise_run(vdd, dac, bias):
+    """Differential short-circuit noise current into the ILFD tank at each bias point (A^2/Hz).
+
+    The tank coils are left out, as the VCO's coil is, and their loss is added from Q.
+    The injection node is held at its voltage at each point, as the buffer drives it.
+    """
+    folder = folder_for("ilfd_noise")
+    widening = [line for line in joined_lines(subckt(TOP.read_text(), "ilfd_coils"))[1:-1]
+                if line.split()[:1] and line.split()[0].upper().startswith("X")
+                and not {"ta", "tb"} & {word.lower() for word in line.split()[1:3]}]
+    lines = [f"Vvdd vdd 0 {vdd}", bias_block(("ib_ilfd", "ib_cml")),
+             "Xilfd inj outp outn vtune ta tb td ts ib_ilfd vdd 0 ilfd", *widening,
+             "Xdac c3 c2 c1 c0 vtune vdd 0 ilfd_dac", bits(dac, "c", ["c0", "c1", "c2", "c3"]),
+             "Xcml outp outn odcc ommd ib_cml vdd 0 cml2cmos",
+             f"Cld odcc 0 {ilfd_bench.LOAD_FF}f", f"Clm ommd 0 {ilfd_bench.LOAD_FF}f",
+             "Vsa ta fa 0", "Vsb tb fb 0",
+             f"Vfa fa 0 {bias['side_a'][0]:.6f} ac 1", f"Vfb fb 0 {bias['side_b'][0]:.6f}",
+             f"Vinj inj 0 {bias['injection'][0]:.6f}",
+             "Ha sa 0 Vsa 0.5", "Hb sb 0 Vsb 0.5", ".control"]
+    for index, (side_a, side_b, injection) in enumerate(zip(bias["side_a"], bias["side_b"], bias["injection"])):
+        lines += [f"alter Vfa dc={side_a:.6f}", f"alter Vfb dc={side_b:.6f}", f"alter Vinj dc={injection:.6f}",
+                  "noise v(sa,sb) Vfa dec 5 1k 10g", f"setplot noise{2 * index + 1}",
+                  f"wrdata point{index}.txt onoise_spectrum"]
+    run("\n".join(lines + [".endc"]), "ilfd_noise", folder)
+    spectra = []
+    for index in range(len(bias["side_a"])):
+        frequency, (density,) = read_wrdata(folder / f"point{index}.txt", 1)
+        spectra.append(density ** 2)
+    return frequency, np.array(spectra)
 
 
 # FITTED LOOP
@@ -657,11 +909,10 @@ def operating_point(vctrl, frequency, target):
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError("the preset band does not tune upward with vctrl")
     if not frequency[0] <= target <= frequency[-1]:
-        at = vctrl[0] if target < frequency[0] else vctrl[-1]
-        print(f"the preset band does not reach {target / 1e9:.4f} GHz within "
-              f"{vctrl[0]:.2f} to {vctrl[-1]:.2f} V, so its end at {at:.2f} V is used", file=sys.stderr)
-    else:
-        at = float(np.interp(target, frequency, vctrl))
+        raise MeasureError(f"the preset band does not reach {target / 1e9:.4f} GHz within the control range "
+                           f"{vctrl[0]:.2f} to {vctrl[-1]:.2f} V ({frequency[0] / 1e9:.4f} to "
+                           f"{frequency[-1] / 1e9:.4f} GHz)")
+    at = float(np.interp(target, frequency, vctrl))
     slopes = np.diff(frequency) / np.diff(vctrl)
     middles = (vctrl[1:] + vctrl[:-1]) / 2
     return at, float(np.interp(at, middles, slopes))
@@ -689,12 +940,6 @@ def ilfd_plant_table(free, below, above, dead_locks):
         lows.append(float(centre - below) if centre else 1.0)
         highs.append(float(centre + above) if centre else 1.0)
     return outputs, lows, highs
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def spread_run(fit, operating_vctrl, vdd):
@@ -765,15 +1010,6 @@ def phase_noise_lines(psd, grid, carrier=CARRIER_HZ):
     back = model.phase_noise_jitter(model.OFFSETS_HZ, levels, carrier)
     lines.append(f"pn_total_integrated_ps = {back * 1e12:.3f}")
     return lines
-
-
-def mash_errors(fit):
-    """Detector errors with the MASH at 15.96, after the loop has settled."""
-    word = mash.fraction_word(RATIO_FRAC)
-    offsets = mash.offsets(word, SETTLE_CYCLES + MASH_CYCLES)
-    words = 2 * (RATIO_INT + offsets.astype(float))
-    errors, _ = model.simulate(fit, model.lock_point(fit), SETTLE_CYCLES + MASH_CYCLES, words=words)
-    return errors[SETTLE_CYCLES:], offsets, word
 
 
 # TIMED CALIBRATION
@@ -862,8 +1098,15 @@ except ImportError:
     pass
 
 
+CALIBRATION_FIGURES = ("cal_done", "cal_fail", "band", "dac", "count", "lock", "locked", "cycles")
+
+
 def timed_calibrate_run(plant, folder, limit_us=400):
-    """The logic bench's calibrate() with the start-up monitor; its figures and the monitor's record."""
+    """The logic bench's calibrate() with the start-up monitor; its figures and the monitor's record.
+
+    A run that ends, in lock or not, gives its figures. A simulator that fails, a case that
+    raises or a result without its figures raises MeasureError, because nothing was measured.
+    """
     from benches import logic
     runner = logic.build(folder)
     case = {"kind": "calibrate", "plant_table": asdict(plant), "ratio_int": RATIO_INT,
@@ -872,30 +1115,37 @@ def timed_calibrate_run(plant, folder, limit_us=400):
     # which costs seconds of CPU a run, and this test module has none.
     result = logic.run_case(runner, folder, "calibrate", case, test_module="benches.model",
                             extra_env={"COCOTB_REWRITE_ASSERTION_FILES": ""})
-    failed = [text for text, passed in result["checks"] if not passed]
-    if failed:
-        raise RuntimeError(f"calibration run failed: {'; '.join(failed)}")
-    figures = {key: result["figures"][key] for key in
-               ("cal_done", "cal_fail", "band", "dac", "count", "lock", "locked", "cycles")}
-    return figures, result["start_up"]
+    figures = result.get("figures", {})
+    missing = [key for key in CALIBRATION_FIGURES if key not in figures]
+    if missing or "start_up" not in result:
+        failed = [text for text, passed in result.get("checks", []) if not passed]
+        raise MeasureError(f"the calibration run did not finish: {'; '.join(failed) or 'no result'}"
+                           + (f" (no {', '.join(missing)})" if missing else ""))
+    for text, passed in result["checks"]:
+        if not passed:
+            print(f"calibration: {text}", file=sys.stderr)
+    return {key: figures[key] for key in CALIBRATION_FIGURES}, result["start_up"]
 
 
-def calibration(plant):
-    """The logic bench's calibration run around PLANT; None with the reason when it cannot run."""
-    try:
-        figures, start_up = timed_calibrate_run(plant, folder_for("calibration"))
-        return {**figures, "start_up": start_up}, ""
-    except ImportError as error:
-        return None, f"the logic bench cannot be imported ({error})"
-    except RuntimeError as error:
-        # a failed check of the run is a calibration that did not end in lock
-        if not str(error).startswith("calibration run failed"):
-            raise
-        print(error, file=sys.stderr)
-        return {"locked": 0, "band": "none", "dac": "none", "cycles": None}, ""
+def calibration_lines(plant, folder):
+    """Figure lines of the calibration run around PLANT.
+
+    cal_locked is 1 only when the run ended in cal_done and lock. An import error or a run
+    that did not finish raises.
+    """
+    figures, start_up = timed_calibrate_run(plant, folder)
+    print(f"calibration: cal_done {figures['cal_done']}, cal_fail {figures['cal_fail']}, "
+          f"count {figures['count']}, lock {figures['lock']}", file=sys.stderr)
+    locked = int(bool(figures["locked"]))
+    lines = [f"cal_locked = {locked}", f"cal_band = {figures['band']}", f"cal_dac = {figures['dac']}"]
+    if locked:
+        if figures["cycles"] is None:
+            raise MeasureError("the calibration run locked but gave no lock time")
+        lines.append(f"cold_start_us = {figures['cycles'] / F_REF * 1e6:.2f}")
+    return lines, start_up if locked else None
 
 
-def main():
+def main(parts):
     spot = corner()
     vdd = spot["vdd"]
     temperature = spot["temp"] + 273.15
@@ -903,34 +1153,90 @@ def main():
     target = RATIO * F_REF
     print(f"model bench at {spot['name']}: {vdd} V, {spot['temp']} C; band {band} and DAC code {dac} "
           f"from {PRESETS.name} [{spot['name']}]", file=sys.stderr)
-    failures = []
 
-    # VCO, PUMP AND FILTER
+    # VCO GAIN, THEN PUMP AND FILTER AT THE OPERATING POINT
     kvco_points = sorted({MARGIN, *KVCO_POINTS, round(vdd / 2, 4), round(vdd - MARGIN, 4)})
-    runs = [(code, round(vdd / 2, 4)) for code in range(16)]
-    runs += [(band, point) for point in kvco_points if point != round(vdd / 2, 4)]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        bank = pool.submit(vco_runs, vdd, band, runs)
-        pump_result = pump(vdd, vdd / 2)
-        r1, c1, c2, r3, c3 = loaded_filter(vdd, band)
-        measured = bank.result()
+    sweep_job = parts.submit("vco", vco_runs, vdd, dac, [(band, point) for point in kvco_points], "vco_sweep")
+    dcc_job = parts.submit("noise", dcc_noise, vdd)
+    sweep = parts.result(sweep_job)
 
-    band_hz = [measured[code][0] for code in range(16)]
-    tuning = {round(vdd / 2, 4): measured[band][0]}
-    tuning.update({point: result[0] for (code, point), result in zip(runs[16:], measured[16:])})
-    curve_v = np.array(sorted(tuning))
-    curve_f = np.array([tuning[point] for point in curve_v])
+    curve_v = np.array(kvco_points)
+    curve_f = np.array([result[0] for result in sweep])
+    operating_vctrl, kvco = operating_point(curve_v, curve_f, target)
+    period = 1 / np.interp(operating_vctrl, curve_v, curve_f)
+    middle = kvco_points.index(round(vdd / 2, 4))
+    drive = (sweep[middle][2], sweep[middle][3], ilfd_bench.source_resistance())
+    common_mode = float(np.interp(operating_vctrl, curve_v, [result[3] for result in sweep]))
+    free_job = parts.submit("ilfd", ilfd_free_map, vdd, drive[1], drive[2])
+    isf_job = parts.submit("isf", isf_run, band, dac, operating_vctrl, period)
+    pump_job = parts.submit("pump", pump, vdd, operating_vctrl)
+    filter_job = parts.submit("filter", loaded_filter, vdd, band, operating_vctrl)
+    edge_job = parts.submit("noise", edge_noise, common_mode, dac)
+    others = [code for code in range(16) if code != band]
+    bank_job = parts.submit("vco", vco_runs, vdd, dac, [(code, round(vdd / 2, 4)) for code in others], "vco_bank",
+                            BANK_STOP, BANK_SETTLE)
+
     inside = (curve_v >= 0.6 - 1e-9) & (curve_v <= 1.2 + 1e-9)
     kvco_mean = (curve_f[inside][-1] - curve_f[inside][0]) / (curve_v[inside][-1] - curve_v[inside][0])
-    operating_vctrl, kvco = operating_point(curve_v, curve_f, target)
     local = np.diff(curve_f[inside]) / np.diff(curve_v[inside])
-    drive = (measured[band][2], measured[band][3], ilfd_bench.source_resistance())
-
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"kvco_mean_mhz_per_v = {kvco_mean / 1e6:.2f}")
     print(f"kvco_local_min_mhz_per_v = {local.min() / 1e6:.2f}")
     print(f"kvco_local_max_mhz_per_v = {local.max() / 1e6:.2f}")
     print(f"operating_vctrl_v = {operating_vctrl:.4f}")
+    print(f"ilfd_drive_v = {drive[0]:.4f}")
+    print(f"ilfd_drive_common_v = {drive[1]:.4f}")
+    print(f"ilfd_source_ohm = {drive[2]:.1f}")
+    sys.stdout.flush()
+
+    # ILFD MAP AND COUNTS
+    # At 3.192 GHz the preset is counted with the two edges of the window it would give
+    # if it held just the rows, and one code beyond each. One more code on each side then
+    # narrows the bounds.
+    free = parts.result(free_job)
+    for code, value in enumerate(free):
+        if np.isfinite(value):
+            print(f"ilfd_free{code:02d}_ghz = {value / 1e9:.4f}")
+        else:
+            print(f"ILFD code {code} does not oscillate", file=sys.stderr)
+    if not np.isfinite(free[dac]):
+        raise MeasureError(f"the preset DAC code {dac} does not oscillate")
+    centre = 2 * free[dac]
+    first, last = window_guess(free, target, max(centre - ROW_LOW_HZ, 0.0), max(ROW_HIGH_HZ - centre, 0.0))
+    nearby = sorted({dac} | {code for code in (first - 1, first, last, last + 1) if 0 <= code < 16})
+    counts_job = parts.submit("ilfd", ilfd_counts, vdd, [(code, target) for code in nearby], drive,
+                              "ilfd_counts", nearby.index(dac))
+
+    time, plus, minus, buffered, starts = parts.result(isf_job)
+    bias_phase, bias_plus, bias_minus = bias_points(time, plus, minus, KICK_START - 3e-9, KICK_START)
+    tank_job = parts.submit("noise", vco_noise_run, vdd, band, operating_vctrl, bias_plus, bias_minus)
+
+    found, ilfd_bias = parts.result(counts_job)
+    counts = dict(zip(nearby, found))
+    divider_job = parts.submit("divider", divider, vdd, counts[dac][2], 1.2)
+    ilfd_noise_job = parts.submit("noise", ilfd_noise_run, vdd, dac, ilfd_bias)
+    between = gaps(free, {code: result[1] for code, result in counts.items()})
+    if between:
+        more, _ = parts.result(parts.submit("ilfd", ilfd_counts, vdd, [(code, target) for code in between],
+                                            drive, "ilfd_counts_between"))
+        counts.update(zip(between, more))
+    for code in sorted(counts):
+        count, counted, amplitude = counts[code]
+        print(f"DAC code {code} at {target / 1e9:.4f} GHz: count {count}, "
+              f"{'locked' if counted else 'not locked'}, output {amplitude:.3f} V peak", file=sys.stderr)
+    observations = [(code, target, counts[code][1]) for code in sorted(counts) if np.isfinite(free[code])]
+    dead_locks = any(counts[code][1] for code in counts if not np.isfinite(free[code]))
+    below, above = code_margins(free, observations)
+    print(f"ilfd_margin_below_mhz = {below / 1e6:.1f}")
+    print(f"ilfd_margin_above_mhz = {above / 1e6:.1f}")
+    print(f"ilfd_lock_low_ghz = {(centre - below) / 1e9:.4f}")
+    print(f"ilfd_lock_high_ghz = {(centre + above) / 1e9:.4f}")
+
+    # PUMP, FILTER, DIVIDER AND LOOP
+    pump_result = parts.result(pump_job)
+    r1, c1, c2, r3, c3 = parts.result(filter_job)
+    chain = parts.result(divider_job)
+    dcc_slew_job = parts.submit("noise", dcc_slews, vdd, chain["slew_cml"])
     print(f"icp_up_ua = {pump_result['icp_up'] * 1e6:.2f}")
     print(f"icp_dn_ua = {pump_result['icp_dn'] * 1e6:.2f}")
     print(f"i_offset_ua = {pump_result['i_offset'] * 1e6:.2f}")
@@ -939,100 +1245,97 @@ def main():
     print(f"c2_pf = {c2 * 1e12:.3f}")
     print(f"r3_kohm = {r3 / 1e3:.3f}")
     print(f"c3_pf = {c3 * 1e12:.3f}")
-    for code, value in enumerate(band_hz):
-        print(f"band{code:02d}_ghz = {value / 1e9:.4f}")
-    print(f"ilfd_drive_v = {drive[0]:.4f}")
-    print(f"ilfd_drive_common_v = {drive[1]:.4f}")
-    print(f"ilfd_source_ohm = {drive[2]:.1f}")
-    sys.stdout.flush()
-
-    # ISF AND ILFD MAP
-    period = 1 / np.interp(operating_vctrl, curve_v, curve_f)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        kicked = pool.submit(isf_run, vdd, band, operating_vctrl, period)
-        free = ilfd_free_map(vdd, drive[1], drive[2])
-        time, plus, minus, buffered, starts = kicked.result()
-    for code, value in enumerate(free):
-        if np.isfinite(value):
-            print(f"ilfd_free{code:02d}_ghz = {value / 1e9:.4f}")
-        else:
-            print(f"ILFD code {code} does not oscillate", file=sys.stderr)
-    sys.stdout.flush()
-    if not np.isfinite(free[dac]):
-        raise MeasureError(f"the preset DAC code {dac} does not oscillate")
-
-    # ILFD COUNTS, NOISE AT THE BIAS POINTS
-    # At 3.192 GHz the preset is counted with the two edges of the window it would give
-    # if it held just the rows, and one code beyond each. One more code on each side then
-    # narrows the bounds. The preset is judged at the rows' limits as the ilfd bench
-    # judges it, which takes longer than a count.
-    centre = 2 * free[dac]
-    first, last = window_guess(free, target, max(centre - ROW_LOW_HZ, 0.0), max(ROW_HIGH_HZ - centre, 0.0))
-    nearby = {dac} | {code for code in (first - 1, first, last, last + 1) if 0 <= code < 16}
-    probes = [(code, target) for code in sorted(nearby)]
-    bias_phase, bias_plus, bias_minus = bias_points(time, plus, minus, KICK_START - 3e-9, KICK_START)
-    common_mode = float(np.mean((plus + minus)[time < KICK_START]) / 2)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        counting = pool.submit(ilfd_counts, vdd, probes, drive, "ilfd_counts")
-        rows = ilfd_locks(vdd, [(dac, ROW_LOW_HZ), (dac, ROW_HIGH_HZ)], drive, "ilfd_rows")
-        noise_frequency, tank_noise = vco_noise_run(vdd, band, operating_vctrl, bias_plus, bias_minus)
-        stages = edge_noise(common_mode)
-        counts = dict(zip(sorted(nearby), counting.result()))
-        chain = pool.submit(divider, vdd, counts[dac][2], 1.2)
-        between = gaps(free, {code: result[1] for code, result in counts.items()})
-        if between:
-            counts.update(zip(between, ilfd_counts(vdd, [(code, target) for code in between], drive,
-                                                   "ilfd_counts_between")))
-        chain = chain.result()
     print(f"delay_ps = {chain['delay'] * 1e12:.1f}")
-
-    for code in sorted(counts):
-        count, counted, amplitude = counts[code]
-        print(f"DAC code {code} at {target / 1e9:.4f} GHz: count {count}, "
-              f"{'locked' if counted else 'not locked'}, output {amplitude:.3f} V peak", file=sys.stderr)
-    for f_in, state in zip((ROW_LOW_HZ, ROW_HIGH_HZ), rows):
-        print(f"DAC code {dac} at {f_in / 1e9:.4f} GHz: locked {state.locked}, ratio {state.period_ratio:.5f}, "
-              f"drift {state.drift_deg:.2f} deg", file=sys.stderr)
-    observations = [(code, target, counts[code][1]) for code in sorted(counts) if np.isfinite(free[code])]
-    dead_locks = any(counts[code][1] for code in counts if not np.isfinite(free[code]))
-    below, above = code_margins(free, observations)
-    print(f"ilfd_row_low_locked = {int(rows[0].locked)}")
-    print(f"ilfd_row_high_locked = {int(rows[1].locked)}")
-    print(f"ilfd_margin_below_mhz = {below / 1e6:.1f}")
-    print(f"ilfd_margin_above_mhz = {above / 1e6:.1f}")
-    print(f"ilfd_lock_low_ghz = {(centre - below) / 1e9:.4f}")
-    print(f"ilfd_lock_high_ghz = {(centre + above) / 1e9:.4f}")
-    sys.stdout.flush()
-
-    # LOOP
     fit = model.LoopFit(kvco=kvco, icp_up=pump_result["icp_up"], icp_dn=pump_result["icp_dn"],
                         i_offset=pump_result["i_offset"], r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
                         ratio=RATIO, delay=chain["delay"], f_ref=F_REF)
-    print(f"bandwidth_mhz = {model.bandwidth(fit) / 1e6:.3f}")
-    print(f"phase_margin_deg = {model.phase_margin(fit):.1f}")
-    print(f"lock_point_ps = {model.lock_point(fit) * 1e12:.1f}")
-    for name, gain in (("kvco_low", local.min()), ("kvco_high", local.max())):
-        other = replace(fit, kvco=gain)
-        print(f"at {name.replace('_', ' ')} {gain / 1e6:.1f} MHz/V: bandwidth {model.bandwidth(other) / 1e6:.3f} MHz, "
-              f"margin {model.phase_margin(other):.1f} deg", file=sys.stderr)
+    print("\n".join(parts.local("fits", loop_lines, fit, local.min(), local.max())))
+    sys.stdout.flush()
 
-    # JITTER, AN ESTIMATE FROM .NOISE, SLEW AND IMPULSE SENSITIVITY
-    grid = np.logspace(4, np.log10(50e6), 400)
+    # JITTER
+    noise_frequency, tank_noise = parts.result(tank_job)
+    stages = parts.result(edge_job)
+    dcc_stages = parts.result(dcc_job)
+    chain["slew_dcc"] = parts.result(dcc_slew_job)
+    ilfd_frequency, ilfd_noise = parts.result(ilfd_noise_job)
+    budget, sources, extra = parts.local("fits", jitter, fit, temperature, period, time, plus, minus, buffered,
+                                         starts, bias_phase, noise_frequency, tank_noise, stages, chain,
+                                         pump_result, dcc_stages, ilfd_bias, ilfd_frequency, ilfd_noise,
+                                         free[dac], below, above)
+    print(f"jitter_ps = {budget['total'] * 1e12:.3f}")
+    for name, value in budget.items():
+        if name != "total":
+            print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.4g}")
+    print_extra("phase noise", lambda: phase_noise_lines(model.output_psd(fit, GRID, **sources), GRID))
+    print("jitter is an estimate: ngspice has no periodic noise, so device noise comes from .noise at "
+          "bias points, the VCO's from its impulse sensitivity, the ILFD's from its tank's sensitivity and "
+          "injection bandwidth, and the edges' from noise over slew", file=sys.stderr)
+    sys.stdout.flush()
+
+    # SPREAD
+    depth, unlocked, low, high, (words, div_edges) = parts.local("spread", spread_run, fit, operating_vctrl, vdd)
+    print(f"spread_depth_pct = {depth:.4f}")
+    print(f"spread_unlocked_cycles = {unlocked}")
+    print(f"spread_vctrl_low_v = {low:.3f}")
+    print(f"spread_vctrl_high_v = {high:.3f}")
+    print_extra("spread profile", lambda: spread_lines(words, div_edges))
+
+    # CALIBRATION AND COLD START
+    band_results = dict(zip(others, parts.result(bank_job)))
+    band_results[band] = sweep[middle]
+    band_hz = [band_results[code][0] for code in range(16)]
+    for code, value in enumerate(band_hz):
+        print(f"band{code:02d}_ghz = {value / 1e9:.4f}")
+    outputs, lows, highs = ilfd_plant_table(free, below, above, dead_locks)
+    plant = Plant(band_hz=band_hz, kvco=kvco, vctrl_low=MARGIN, vctrl_high=vdd - MARGIN, vdd=vdd,
+                  ilfd_free_hz=outputs, ilfd_lock_low_hz=lows, ilfd_lock_high_hz=highs, f_ref=F_REF,
+                  source=f"model bench at {spot['name']}: VCO bank, Kvco and the ILFD map measured in "
+                         f"this run; every code locks {below / 1e6:.0f} MHz below and {above / 1e6:.0f} MHz "
+                         f"above twice its free run, from the codes counted in this run")
+    lines, start_up = parts.local("calibration", calibration_lines, plant, folder_for("calibration"))
+    print("\n".join(lines))
+    if start_up is not None:
+        print_extra("cold start parts", lambda: start_up_lines(start_up))
+
+
+def jitter(fit, temperature, period, time, plus, minus, buffered, starts, bias_phase, noise_frequency,
+           tank_noise, stages, chain, pump_result, dcc_stages, ilfd_bias, ilfd_frequency, ilfd_noise,
+           ilfd_free, below, above):
+    """The jitter budget by source, the sources' PSDs on their grid, and figures of the ILFD's noise."""
+    grid = GRID
     phases, steps = phase_steps(time, plus - minus, starts, KICK_WIDTH)
     order = np.argsort(phases)
     sensitivity = np.interp(bias_phase, phases[order], steps[order] / KICK_CHARGE, period=2 * np.pi)
-    k_boltzmann = 1.380649e-23
-    coil_loss = 4 * k_boltzmann * temperature / (COIL_Q * 2 * np.pi * COIL_HZ * COIL_HENRY)
-    white = np.array([np.interp(np.log(COIL_HZ), np.log(noise_frequency), point) for point in tank_noise])
-    white = white + coil_loss
-    excess = np.array([np.interp(np.log(grid), np.log(noise_frequency), point) for point in tank_noise])
-    excess = np.maximum(excess - white[:, None] + coil_loss, 0)
-    vco_phase = model.oscillator_phase_psd(grid, sensitivity, white, excess)
     f_vco = 1 / period
+    f_out = f_vco / 2
+
+    # VCO from its tank noise and impulse sensitivity
+    (_, _, henry, f_coil, q), = coils("vco_tank").values()
+    coil_loss = 4 * noise.K_BOLTZMANN * temperature / noise.coil_parallel_resistance(henry, f_coil, q, f_vco)
+    vco_phase = oscillator_phase(grid, noise_frequency, tank_noise, f_vco, coil_loss, sensitivity)
+
+    # ILFD from its tank's sensitivity, high-passed by its injection bandwidth
+    tank = [value for value in coils("ilfd_coils").values() if {"ta", "tb"} & {value[0].lower(), value[1].lower()}]
+    if len(tank) != 2:
+        raise MeasureError(f"ilfd_coils holds {len(tank)} tank coils, not one on each side")
+    _, _, side_henry, side_f, side_q = tank[0]
+    f_locked = ilfd_bias["frequency"]
+    side_loss = 2 * noise.K_BOLTZMANN * temperature / noise.coil_parallel_resistance(side_henry, side_f, side_q,
+                                                                                     f_locked)
+    ilfd_sensitivity = noise.tank_sensitivity(ilfd_bias["slope"], ilfd_bias["amplitude"], f_locked,
+                                              noise.side_capacitance(side_henry, ilfd_free))
+    corner = noise.injection_corner(below, above)
+    white, excess = noise_floor(grid, ilfd_frequency, ilfd_noise, f_locked, side_loss)
+    ilfd_time = noise.ilfd_time_psd(grid, ilfd_sensitivity, white, excess, f_locked, corner)
+
+    # EDGES, NOISE OVER SLEW
     sigma = {"buffer": stages["buffer"] / slew_at_crossings(time, buffered, 0.0, KICK_START / 2),
              "cml2cmos": stages["converter"] / chain["slew_cml"],
-             "mmd": np.hypot(stages["inverter"], stages["drive"]) / chain["slew_div"]}
-    f_out = f_vco / 2
+             "mmd": np.hypot(stages["inverter"], stages["drive"]) / chain["slew_div"],
+             "dcc": noise.chain_jitter(dcc_stages, *zip(*chain["slew_dcc"]))}
+
     pump_noise = model.pump_noise_at_pfd(fit, pump_result["noise"]["idle"][0],
                                          pump_result["noise"]["idle"][1], pump_result["noise"]["up"][1],
                                          pump_result["noise"]["dn"][1], grid)
@@ -1046,67 +1349,60 @@ def main():
                    "mash": np.interp(grid, mash_psd_grid, mash_psd)},
         "at_vco": {"vco": vco_phase / (2 * np.pi * f_vco) ** 2,
                    "buffer": model.edge_jitter_psd(sigma["buffer"], 2 * f_vco, grid),
+                   "ilfd": ilfd_time,
                    "cml2cmos": model.edge_jitter_psd(sigma["cml2cmos"], 2 * f_out, grid)},
-        "at_vctrl": {"r1": r1_noise, "r3": r3_noise}}
+        "at_vctrl": {"r1": r1_noise, "r3": r3_noise},
+        "at_output": {"dcc": model.edge_jitter_psd(sigma["dcc"], 2 * f_out, grid)}}
     budget = model.jitter_budget(fit, grid, **sources)
-    print(f"jitter_ps = {budget['total'] * 1e12:.3f}")
-    for name, value in budget.items():
-        if name != "total":
-            print(f"jitter_{name}_ps = {value * 1e12:.3f}")
-    print_extra("phase noise", lambda: phase_noise_lines(model.output_psd(fit, grid, **sources), grid))
-    print(f"vco_isf_rms_rad_per_fc = {np.sqrt(np.mean(sensitivity ** 2)) * 1e-15:.4f}")
-    print("jitter is an estimate: ngspice has no periodic noise, so device noise comes from .noise at "
-          "bias points, the VCO's from its impulse sensitivity, and the edges' from noise over slew; "
-          "the ILFD's own noise and the DCC are not included", file=sys.stderr)
+    extra = {"vco_isf_rms_rad_per_fc": float(np.sqrt(np.mean(sensitivity ** 2)) * 1e-15),
+             "ilfd_isf_rms_rad_per_fc": float(np.sqrt(np.mean(ilfd_sensitivity ** 2)) * 1e-15),
+             "ilfd_injection_corner_mhz": corner / 1e6,
+             "dcc_edge_jitter_fs": sigma["dcc"] * 1e15}
+    return budget, sources, extra
 
-    # DETECTOR ERRORS WITH THE MASH
-    errors, _, _ = mash_errors(fit)
-    print(f"zero_cross_pct = {model.zero_cross_share(errors, model.lock_point(fit)) * 100:.2f}")
-    print(f"mash_error_min_ps = {errors.min() * 1e12:.1f}")
-    print(f"mash_error_max_ps = {errors.max() * 1e12:.1f}")
 
-    # SPREAD
-    depth, unlocked, low, high, (words, div_edges) = spread_run(fit, operating_vctrl, vdd)
-    print(f"spread_depth_pct = {depth:.4f}")
-    print(f"spread_unlocked_cycles = {unlocked}")
-    print(f"spread_vctrl_low_v = {low:.3f}")
-    print(f"spread_vctrl_high_v = {high:.3f}")
-    print_extra("spread profile", lambda: spread_lines(words, div_edges))
+def loop_lines(fit, kvco_low, kvco_high):
+    """Bandwidth, margin and lock point of FIT, with the loop at the lowest and highest local Kvco on stderr."""
+    for name, gain in (("kvco low", kvco_low), ("kvco high", kvco_high)):
+        other = replace(fit, kvco=gain)
+        print(f"at {name} {gain / 1e6:.1f} MHz/V: bandwidth {model.bandwidth(other) / 1e6:.3f} MHz, "
+              f"margin {model.phase_margin(other):.1f} deg", file=sys.stderr)
+    return [f"bandwidth_mhz = {model.bandwidth(fit) / 1e6:.3f}",
+            f"phase_margin_deg = {model.phase_margin(fit):.1f}",
+            f"lock_point_ps = {model.lock_point(fit) * 1e12:.1f}"]
 
-    # CALIBRATION AND COLD START
-    outputs, lows, highs = ilfd_plant_table(free, below, above, dead_locks)
-    plant = None
+
+def noise_floor(grid, noise_frequency, spectra, carrier, loss):
+    """White level at CARRIER (with LOSS added) and the excess above it on GRID, at each bias point."""
+    white = np.array([np.interp(np.log(carrier), np.log(noise_frequency), point) for point in spectra]) + loss
+    excess = np.array([np.interp(np.log(grid), np.log(noise_frequency), point) for point in spectra])
+    return white, np.maximum(excess - white[:, None] + loss, 0)
+
+
+def oscillator_phase(grid, noise_frequency, spectra, carrier, loss, sensitivity):
+    white, excess = noise_floor(grid, noise_frequency, spectra, carrier, loss)
+    return model.oscillator_phase_psd(grid, sensitivity, white, excess)
+
+
+def entry(workers=WORKERS):
+    """Run the bench; 0 when every figure was measured, 1 when a part failed or could not run."""
+    parts = Parts(workers)
+    status = 0
     try:
-        from sarild.plant import Plant
-        plant = Plant(band_hz=band_hz, kvco=kvco, vctrl_low=MARGIN, vctrl_high=vdd - MARGIN, vdd=vdd,
-                      ilfd_free_hz=outputs, ilfd_lock_low_hz=lows, ilfd_lock_high_hz=highs, f_ref=F_REF,
-                      source=f"model bench at {spot['name']}: VCO bank, Kvco and the ILFD map measured in "
-                             f"this run; every code locks {below / 1e6:.0f} MHz below and {above / 1e6:.0f} MHz "
-                             f"above twice its free run, from the codes counted in this run")
-    except (ImportError, ValueError) as error:
-        failures.append(f"no plant for the calibration ({error})")
-    if plant is not None:
-        result, reason = calibration(plant)
-        if result is None:
-            failures.append(reason)
-        else:
-            print(f"cal_locked = {int(result['locked'])}")
-            print(f"cal_band = {result['band']}")
-            print(f"cal_dac = {result['dac']}")
-            print(f"calibration: cal_done {result.get('cal_done')}, cal_fail {result.get('cal_fail')}, "
-                  f"count {result.get('count')}, lock {result.get('lock')}", file=sys.stderr)
-            if result["locked"]:
-                print(f"cold_start_us = {result['cycles'] / F_REF * 1e6:.2f}")
-                print_extra("cold start parts", lambda: start_up_lines(result["start_up"]))
-    if failures:
-        raise MeasureError("; ".join(failures))
+        main(parts)
+    except (SimulationError, MeasureError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        status = 1
+    except Exception:
+        traceback.print_exc()
+        print("model bench failed: the harness raised", file=sys.stderr)
+        status = 1
+    finally:
+        parts.close()
+    print("\n".join(parts.lines()))
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return status
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasureError, ValueError) as error:
-        print(f"cpu_s = {cpu_seconds():.1f}")
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    sys.exit(entry())

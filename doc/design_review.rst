@@ -290,13 +290,20 @@ finding's state. Those still open stand in signoff/pending under the key named.
        measures the pump and filter at vdd/2, types the coil, loads the buffer with 30 fF and
        reports a crashed calibration as cal_locked = 0.
      - medium
-     - Open (pending: review-e2).
-     - pytest: an unreachable target and a crashed calibration run each fail the bench, to be built.
+     - Done. The bench fails when the preset band cannot reach 3.192 GHz over 0.45 V to
+       vdd - 0.45 V, takes Kvco, the pump and the loaded filter at the same operating vctrl, reads
+       the coils from spice/sarild.spice and drives the ILFD at the preset code from the buffer. A
+       crash or a run without figures ends the bench with exit 1 (doc/failures/model-operating-point.md).
+     - pytest: tests/test_model.py (an unreachable target, a crashed, a resultless and an unfinished
+       calibration run each fail the bench); model bench at every corner.
    * - E3
      - The jitter estimate leaves out the ILFD's and the DCC's own noise.
      - medium
-     - Open (pending: review-e3); the datasheet says that both are left out.
-     - model bench: jitter_ilfd_ps and jitter_dcc_ps, to be built.
+     - Done. jitter_dcc_ps from .noise of the DCC's stages at their bias points over their slew,
+       and jitter_ilfd_ps from the free-running ILFD's .noise filtered by its injection bandwidth,
+       both in jitter_ps (doc/jitter.md).
+     - model bench at every corner: DCC 0.079, 0.137 and 0.052 ps and ILFD 0.019, 0.023 and
+       0.019 ps at tt, ss_hot and ff_cold (signoff sim, 2026-12-22).
    * - E4
      - The duty measurement checked only that the time axis reached the stop time, so a clock that
        stopped 40 ns early still gave a steady duty.

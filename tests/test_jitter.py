@@ -128,3 +128,65 @@ def test_zero_cross_share_counts_the_far_side():
     assert zero_cross_share([-1e-9, 0.1e-9, -0.5e-9, 0.2e-9], -1e-9) == 0.5
     with pytest.raises(ValueError):
         zero_cross_share([], 1e-9)
+
+
+# ILFD AND DCC NOISE
+def test_tank_sensitivity_of_a_sine():
+    from sarild.noise import coil_parallel_resistance, side_capacitance, tank_sensitivity
+
+    capacitance = side_capacitance(6.76e-9, 1.6e9)
+    assert capacitance == pytest.approx(1 / ((2 * np.pi * 1.6e9) ** 2 * 6.76e-9))
+    assert coil_parallel_resistance(6.76e-9, 1.6e9, 10, 1.6e9) == pytest.approx(10 * 2 * np.pi * 1.6e9 * 6.76e-9)
+
+    # a charge q across the tank at the zero crossing moves ta - tb by 2q/C, a phase of 2q/(C A)
+    phase = 2 * np.pi * np.arange(12) / 12
+    amplitude = 0.8
+    slope = amplitude * 2 * np.pi * 1.6e9 * np.cos(phase)
+    sensitivity = tank_sensitivity(slope, amplitude, 1.6e9, capacitance)
+    assert sensitivity[0] == pytest.approx(2 / (capacitance * amplitude))
+    assert np.sqrt(np.mean(sensitivity ** 2)) == pytest.approx(np.sqrt(2) / (capacitance * amplitude))
+    assert abs(np.mean(sensitivity)) < 1e-6 * sensitivity[0]
+    with pytest.raises(ValueError):
+        tank_sensitivity(slope, 0.0, 1.6e9, capacitance)
+    with pytest.raises(ValueError):
+        side_capacitance(0.0, 1.6e9)
+
+
+def test_injection_passes_the_ilfd_noise_above_its_corner():
+    from sarild.noise import ilfd_time_psd, injection_corner, injection_highpass
+
+    assert injection_corner(200e6, 120e6) == pytest.approx(80e6)
+    assert injection_highpass(80e6, 80e6) == pytest.approx(0.5)
+    assert injection_highpass(1e6, 80e6) == pytest.approx((1 / 80) ** 2, rel=1e-3)
+    with pytest.raises(ValueError):
+        injection_corner(0.0, 120e6)
+    with pytest.raises(ValueError):
+        injection_highpass(1e6, 0.0)
+
+    # a free run of c / f^2 becomes c / (f^2 + fc^2), whose integral is known
+    f = np.logspace(4, np.log10(50e6), 4000)
+    sensitivity = np.full(8, 1e13)
+    white = np.full(8, 1e-22)
+    psd = ilfd_time_psd(f, sensitivity, white, None, 1.596e9, 80e6)
+    level = 1e26 * 1e-22 / (2 * np.pi) ** 2 / (2 * np.pi * 1.596e9) ** 2
+    expected = np.sqrt(level / 80e6 * (np.arctan(50e6 / 80e6) - np.arctan(10e3 / 80e6)))
+    assert integrated_jitter(f, psd) == pytest.approx(expected, rel=1e-3)
+    free = oscillator_phase_psd(f, sensitivity, white) / (2 * np.pi * 1.596e9) ** 2
+    assert integrated_jitter(f, psd) < 0.01 * integrated_jitter(f, free)
+
+
+def test_chain_jitter_takes_alternate_edges():
+    from sarild.noise import chain_jitter
+
+    assert chain_jitter([1e-3], [1e10], [2e10]) == pytest.approx(np.sqrt((0.1e-12 ** 2 + 0.05e-12 ** 2) / 2))
+
+    # the slow falling edge of the second of three stages comes with the output's rising edge
+    rising = (1e-3 / 1e10) ** 2 + (1e-3 / 1e9) ** 2 + (1e-3 / 1e10) ** 2
+    falling = 3 * (1e-3 / 1e10) ** 2
+    assert chain_jitter([1e-3] * 3, [1e10] * 3, [1e10, 1e9, 1e10]) == pytest.approx(np.sqrt((rising + falling) / 2))
+    with pytest.raises(ValueError):
+        chain_jitter([1e-3, 1e-3], [1e10], [1e10])
+    with pytest.raises(ValueError):
+        chain_jitter([1e-3], [0.0], [1e10])
+    with pytest.raises(ValueError):
+        chain_jitter([float("nan")], [1e10], [1e10])

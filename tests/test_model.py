@@ -472,3 +472,137 @@ def test_timed_calibration_of_the_tt_plant(tmp_path):
     assert parts["lock"] == pytest.approx(4 * 2.56, abs=0.1)
     assert parts["cal"] > 20 * 2.72 and read >= 20
     assert sum(parts.values()) == pytest.approx(figures["cycles"] / 100 + 0.02, abs=0.01)
+
+
+# BENCH FAILURES
+def fake_vco_runs(top_hz):
+    """A stand-in for vco_runs whose preset band tunes linearly up to TOP_HZ at 1.35 V."""
+    def runs(vdd, dac, points, name):
+        return [(top_hz - 150e6 * (1.35 - vctrl), 0.5, 0.5, 0.6) for _, vctrl in points]
+    return runs
+
+
+def test_unreachable_target_fails_the_bench(monkeypatch, tmp_path, capsys):
+    import benches.model as bench
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(bench, "dcc_noise", lambda vdd: [1e-3] * 5)
+    monkeypatch.setattr(bench, "vco_runs", fake_vco_runs(3.15e9))
+    assert bench.entry(workers=0) == 1
+    printed = capsys.readouterr()
+    assert "does not reach 3.1920 GHz within the control range 0.45 to 1.35 V" in printed.err
+    assert "bandwidth_mhz" not in printed.out and "cal_locked" not in printed.out
+    assert printed.out.rstrip().splitlines()[-1].startswith("cpu_s = ")
+
+    with pytest.raises(ValueError):
+        bench.operating_point(np.array([0.45, 0.9, 1.35]), np.array([3.0e9, 3.05e9, 3.1e9]), 3.192e9)
+    with pytest.raises(ValueError):
+        bench.operating_point(np.array([0.45, 0.9, 1.35]), np.array([3.2e9, 3.25e9, 3.3e9]), 3.192e9)
+
+
+TT_PLANT = Path(__file__).parent / "cases" / "logic_plant_tt.toml"
+
+
+def fake_calibration(monkeypatch, result):
+    from benches import logic
+    monkeypatch.setattr(logic, "build", lambda folder: None)
+    monkeypatch.setattr(logic, "run_case", lambda *args, **kwargs: result)
+
+
+def test_crashed_calibration_run_fails_the_bench(monkeypatch, tmp_path, capsys):
+    import benches.model as bench
+    from sarild.measure import MeasureError
+    from sarild.plant import Plant
+
+    plant = Plant.load(TT_PLANT)
+    for crashed in ({"checks": [["simulator failed: vvp exited with 1", False]], "figures": {}},
+                    {"checks": [["no result written (see sim.log)", False]], "figures": {}},
+                    {"checks": [["case raised KeyError: 'band'", False]], "figures": {}},
+                    {"checks": [["calibration ran to an end", True]], "figures": {"cal_done": 1, "locked": 1}}):
+        fake_calibration(monkeypatch, crashed)
+        with pytest.raises(MeasureError):
+            bench.calibration_lines(plant, tmp_path)
+
+    monkeypatch.setattr(bench, "main", lambda parts: print("\n".join(bench.calibration_lines(plant, tmp_path)[0])))
+    assert bench.entry(workers=0) == 1
+    printed = capsys.readouterr()
+    assert "cal_locked" not in printed.out
+    assert "model bench failed: the calibration run did not finish" in printed.err
+
+
+def test_finished_calibration_without_lock_gives_zero(monkeypatch, tmp_path, capsys):
+    import benches.model as bench
+    from sarild.plant import Plant
+
+    plant = Plant.load(TT_PLANT)
+    figures = {"cal_done": 0, "cal_fail": 1, "band": 3, "dac": 9, "count": 250, "lock": 0, "locked": 0,
+               "cycles": None}
+    fake_calibration(monkeypatch, {"checks": [["calibration ran to an end", True]], "figures": figures,
+                                   "start_up": {"times": {}, "counts": [], "snapshots": []}})
+    lines, start_up = bench.calibration_lines(plant, tmp_path)
+    assert lines == ["cal_locked = 0", "cal_band = 3", "cal_dac = 9"] and start_up is None
+
+    # a run that never ends within its limit has finished too, and it did not lock
+    hung = {**figures, "cal_fail": 0}
+    fake_calibration(monkeypatch, {"checks": [["calibration ran to an end", False]], "figures": hung,
+                                   "start_up": {"times": {}, "counts": [], "snapshots": []}})
+    monkeypatch.setattr(bench, "main", lambda parts: print("\n".join(bench.calibration_lines(plant, tmp_path)[0])))
+    assert bench.entry(workers=0) == 0
+    assert "cal_locked = 0" in capsys.readouterr().out
+
+
+def test_dcc_stage_is_fed_from_its_own_port():
+    from benches.model import DCC_STAGES, block_text, dcc_stage
+    from sarild.measure import MeasureError
+
+    text = block_text("dcc")
+    for index, (source, _) in enumerate(DCC_STAGES):
+        lines = dcc_stage(text, index).splitlines()
+        assert lines[0] == f".subckt dcc_stage{index} in out vdd vss a b c d vctl probe"
+        gates = [line.split()[2] for line in lines if line.startswith("XM")]
+        assert source not in gates and "probe" in gates
+    with pytest.raises(MeasureError):
+        dcc_stage(text.replace(" a ", " e "), 1)
+
+
+def test_coils_come_from_the_top_level():
+    from benches.model import coils, spice_value
+    from sarild.measure import MeasureError
+
+    (node_a, node_b, henry, f_coil, q), = coils("vco_tank").values()
+    assert (node_a, node_b) == ("tp", "tn") and henry > 0 and f_coil > 1e9 and q > 1
+    assert {value[0] for value in coils("ilfd_coils").values()} >= {"ta", "tb"}
+    assert spice_value("6.76n") == pytest.approx(6.76e-9) and spice_value("1.6e9") == 1.6e9
+    assert spice_value("2meg") == 2e6
+    with pytest.raises(MeasureError):
+        spice_value("l")
+    with pytest.raises(MeasureError):
+        coils("sarild")
+
+
+def test_ilfd_noise_deck_holds_the_tank_without_its_coils(monkeypatch, tmp_path):
+    import benches.model as bench
+
+    decks = []
+    monkeypatch.setattr(bench, "folder_for", lambda name: tmp_path)
+    monkeypatch.setattr(bench, "run", lambda deck, name, folder: decks.append(deck))
+    monkeypatch.setattr(bench, "read_wrdata", lambda path, count: (np.logspace(3, 10, 36), (np.ones(36),)))
+    bias = {"side_a": [0.1, -0.2], "side_b": [-0.1, 0.2], "injection": [1.3, 1.1]}
+    frequency, spectra = bench.ilfd_noise_run(1.8, 5, bias)
+    assert spectra.shape == (2, 36)
+    lines = decks[0].splitlines()
+    assert any(line.startswith("Xilfd ") and line.endswith(" ilfd") for line in lines)
+    assert any(line.startswith("Xwide_d td vtune coil") for line in lines)
+    assert not any(line.startswith("Xtank") for line in lines)
+    assert "alter Vinj dc=1.100000" in lines and decks[0].count("noise v(sa,sb) Vfa") == 2
+
+
+def test_a_failing_count_narrows_the_window():
+    from benches.model import counts_locked, gaps
+
+    # gaps() tells a failing code by "is False", so a count must give a plain bool
+    assert counts_locked(np.float64(1.596e9), 3.192e9) is True
+    assert counts_locked(np.float64(1.62e9), 3.192e9) is False
+    locked = {0: True, 5: True, 11: counts_locked(np.float64(1.62e9), 3.192e9)}
+    assert gaps(TT_FREE, locked) == [8]

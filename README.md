@@ -278,6 +278,14 @@ jitter by source, spread depth and unlocked cycles, calibration (the RTL calibra
 against the corner's fitted model) and cold start. The jitter is an estimate from that model and
 is printed as one.
 
+The bench works at the loop's operating point. It sweeps the preset band over 0.45 V to
+vdd - 0.45 V and fails when 3.192 GHz lies outside, then takes Kvco, the pump currents and the
+loaded filter at the vctrl that gives 3.192 GHz. The VCO's buffer drives the ILFD at the preset DAC
+code, and the coils are read from spice/sarild.spice. The jitter by source includes the ILFD and the
+DCC (doc/jitter.md). A calibration run that crashes or does not finish ends the bench with exit 1;
+cal_locked = 0 means a finished run that ended in cal_fail or without lock. The bench prints the
+CPU time of each part as cpu_PART_s.
+
 ## The logic
 
 rtl/ holds sarild_ctrl and its parts: the MASH 1-1-1 (mash3), the divider count (div_count), the

@@ -43,7 +43,9 @@ ilfd bench), and at ss_hot codes 0 to 4 did not, against codes 0 and 1 in the il
   89 MHz below twice their free run at 3.192 GHz.
 
 The printed ilfd_lock_low_ghz and ilfd_lock_high_ghz are now the preset code's range in the plant,
-and ilfd_row_low_locked and ilfd_row_high_locked give the judgement at the rows' limits.
+and ilfd_row_low_locked and ilfd_row_high_locked gave the judgement at the rows' limits. Those two
+runs were later taken out of the model bench to save CPU time, because no row reads them and the
+ilfd bench judges both rows with its own probes.
 
 ## Results
 

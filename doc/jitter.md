@@ -1,0 +1,60 @@
+# Jitter estimate
+
+The jitter row (at most 2.5 ps rms, 1.8 ps as a stretch) is read from the phase-domain model, because ngspice has no periodic steady-state noise analysis. The model bench measures every block at its corner in its own run, turns each noise source into a time-error spectrum, passes it through the loop's transfer from where it enters, and integrates from 10 kHz to 50 MHz at the 1.596 GHz output with spreading off and the fractional word 15.96. The total is the root sum of squares of the sources, and the bench prints each source as jitter_SOURCE_ps.
+
+## Sources
+
+| source | measured by | enters the loop |
+|---|---|---|
+| reference | the assumed crystal, -140 dBc/Hz at 10 kHz and a -160 dBc/Hz floor | at the detector, low-pass |
+| pump | .noise of the pump's output current in its idle, up and down states, weighted by each state's share of a cycle | at the detector, low-pass |
+| mash | the MASH 1-1-1 sequence of sarild/mash.py as a time error | at the detector, low-pass |
+| mmd | .noise of the divider's output inverters at their trip point over the div_clk slew | at the detector, low-pass |
+| r1, r3 | thermal noise of the fitted filter resistors | on vctrl |
+| vco | .noise into the tank at 12 bias points of the cycle, weighted by the impulse sensitivity from 20 charge kicks | at the VCO, high-pass |
+| buffer | .noise of the VCO buffer at its crossing, loaded by the ILFD's injection network, over its slew | at the VCO, high-pass |
+| ilfd | see below | at the VCO, high-pass, and high-passed again by the injection |
+| cml2cmos | .noise at its crossing over its slew | at the VCO, high-pass |
+| dcc | see below | after the loop |
+
+An edge source with rms jitter sigma on edges at rate f_e is taken as white, 2 sigma^2 / f_e, because its noise reaches well beyond 50 MHz.
+
+## ILFD under injection
+
+The ILFD is an LC oscillator of its own, and its phase noise is taken as the VCO's is, from the noise current into its tank and its sensitivity to charge.
+
+- The ILFD is run locked at 3.192 GHz at the preset DAC code in the count run of the bench. Over the last whole cycle of ta - tb, 12 bias points are taken, with ta, tb and the injection node at each.
+- At each point, .noise gives the differential short-circuit noise current into the tank, half the difference of the currents in two sources that hold ta and tb. The injection node is held at its voltage there. The two 6.76 nH tank coils are left out, and their loss (2kT over their parallel resistance, read from their L, f and Q in the top level) is added.
+- The sensitivity is that of a near-sinusoidal LC tank. A charge q into ta and out of tb moves ta - tb by 2q/C, where C on each side comes from the coil and the code's free-running frequency, and the phase moves by that step times the slope of ta - tb in phase over the square of its peak.
+- The free-running phase noise follows from these as for the VCO, with the white level at the locked output and the excess at low offsets reaching the phase through the mean of the sensitivity.
+
+Under injection the ILFD's phase tracks the injection within its lock range. Linearising Adler's equation at the centre of the lock range gives a first-order high pass on the oscillator's own phase noise, with its corner at half the lock range at the output, as described in B. Razavi, "A Study of Injection Locking and Pulling in Oscillators", IEEE Journal of Solid-State Circuits, 2004 (Section III for Adler's equation and the lock range, Section V for the reduction of phase noise by injection). The lock range is the one the bench measures for the plant: every code locks a margin below and above twice its free-running frequency, so the corner is the sum of the two margins over four. Away from the centre of the range the corner falls by the cosine of the locked phase, which this estimate leaves out.
+
+## DCC
+
+The DCC carries the clock through five inverting stages. Each stage is simulated alone with its input on a port of its own, held at its trip point by a 1 kH inductor from its own output and a 1 F capacitor to ground, so that its noise reaches its output over its own gain and load only. The control node is held at vdd/2, where the duty bench presets it. .noise gives each stage's rms output noise from 1 kHz to 20 GHz, and the divider run of the same bench gives each stage's rising and falling slew at vdd/2.
+
+An output edge takes alternate edges back along the chain, so the starved stage adds its slow falling edge to the rising output edge only. The jitter of each output edge is the root sum of squares of the stages' noise over their slews, and the two output edges are averaged in power. The OTA's noise on the control node is left out. It is filtered by 4.2 pF, so it is near kT/C (about 31 uV rms), which moves the starved edge by about 10 fs.
+
+## Results
+
+Model bench, `signoff sim signoff/sarild.toml model --corner X`, schematic with the drawn ILFD and its DAC.
+
+Runs of 2026-12-22, tt at 17:16, ss_hot at 17:20 and ff_cold at 17:24 UTC.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps (total) | 1.406 | 1.278 | 1.798 |
+| vco | 0.943 | 0.790 | 0.995 |
+| mash | 0.895 | 0.762 | 1.415 |
+| pump | 0.502 | 0.597 | 0.467 |
+| r1, r3 | 0.124, 0.096 | 0.166, 0.133 | 0.100, 0.076 |
+| dcc | 0.079 | 0.137 | 0.052 |
+| mmd | 0.048 | 0.077 | 0.034 |
+| reference | 0.039 | 0.039 | 0.040 |
+| ilfd | 0.019 | 0.023 | 0.019 |
+| buffer, cml2cmos | 0.007, 0.003 | 0.009, 0.004 | 0.007, 0.002 |
+| ILFD injection corner (MHz) | 67.6 | 40.4 | 68.0 |
+| DCC edge jitter (fs rms) | 448 | 772 | 293 |
+
+The ILFD adds little, because its corner lies near the top of the band, so its own noise is suppressed over most of it. At 10 MHz its output noise is -154 dBc/Hz at tt, about 16 dB under its free run. The DCC's edge jitter comes mostly from the falling edge of its starved stage (8.5 V/ns at tt). Its edges come at 3.19 GHz, so the band from 10 kHz to 50 MHz holds about 18 % of its rms. Together they move the total by less than 0.01 ps at every corner, and the 2.5 ps row is met everywhere. At ff_cold the 1.8 ps stretch is met by 2 fs, so it is better read as on its limit.
