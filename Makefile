@@ -140,7 +140,7 @@ crossings: venv extracted
 			status=$$?; \
 			[ -f $$run/command.log ] && cp $$run/command.log $$keep/; \
 			figures=$$(grep -E '^[A-Za-z_][A-Za-z0-9_]* = [-+]?([0-9.]+([eE][-+]?[0-9]+)?|nan|inf)$$' $$keep/command.log 2>/dev/null \
-				| grep -Evc '^cpu_(s|seconds) '); \
+				| grep -Evc '^(cpu_[a-z_]*s|flow_cpu_[a-z_]*s) '); \
 			figures=$${figures:-0}; \
 			cpu=$$(awk '{ printf "%.0f", $$2 + $$3 }' $$keep/time.txt); \
 			if [ $$figures -eq 0 ]; then verdict=crashed; crashed=$$((crashed + 1)); \

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.duty import BAND, CYCLES, LOAD, NEAR_FINAL, TARGET_HZ, cpu_seconds
+from benches.duty import BAND, CYCLES, LOAD, NEAR_FINAL, TARGET_HZ, CpuParts
 from sarild.duty import correction_range, cycle_duties, settled_duty, settling, steady_duty
 from sarild.measure import MeasureError
 from sarild.mmd import increasing
@@ -139,7 +139,7 @@ def settle_text(result):
     return "   ".join(times)
 
 
-def main():
+def main(cpu):
     spot = corner()
     folder = workdir("dcc_range")
     vdd = spot["vdd"]
@@ -149,23 +149,25 @@ def main():
           f"into {LOAD}; {STOP * 1e9:.0f} ns a point, the control node from the operating point")
 
     # SOURCE OFFSET
-    offset = buffer_offset(folder, cells, vdd)
+    with cpu.part("offset"):
+        offset = buffer_offset(folder, cells, vdd)
     print(f"buffer_offset_pct = {offset * 100:.2f}")
 
     # SWEEP
     failures = []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with cpu.part("sweep"), ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [(str(target), pool.submit(measure, folder, cells, str(target), target / 100 - offset, vdd))
                    for target in INPUT_DUTIES]
         results = collect(futures, failures)
 
-        # EDGES
-        # Each edge that lies inside the sweep is bisected on the source duty
-        # between its passing and failing points.
-        try:
-            pairs = brackets(results) if not failures else {}
-        except MeasureError:
-            pairs = {}
+    # EDGES
+    # Each edge that lies inside the sweep is bisected on the source duty
+    # between its passing and failing points.
+    try:
+        pairs = brackets(results) if not failures else {}
+    except MeasureError:
+        pairs = {}
+    with cpu.part("bisection"), ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for step in range(1, BISECTIONS + 1):
             futures = [(f"{edge}{step}", pool.submit(measure, folder, cells, f"{edge}{step}",
                                                      (lower["source"] + upper["source"]) / 2, vdd))
@@ -214,10 +216,11 @@ def main():
 
 
 if __name__ == "__main__":
+    parts = CpuParts()
     try:
-        main()
+        main(parts)
     except (MeasureError, SimulationError) as error:
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        parts.report()
         print(f"dcc_range bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    parts.report()

@@ -3,6 +3,7 @@
 import resource
 import sys
 import tomllib
+from contextlib import contextmanager
 
 import numpy as np
 
@@ -171,7 +172,7 @@ wrdata free.txt v(ilfd_p) v(ilfd_n)
     return found, swing, common
 
 
-def main():
+def main(cpu):
     spot = corner()
     folder = workdir("duty")
     vdd = spot["vdd"]
@@ -180,7 +181,8 @@ def main():
     print(f"VCO band {band} and ILFD DAC code {dac} from benches/loop_presets.toml [{spot['name']}] ({made_by})")
     print(f"vctrl_v = {vdd / 2:.4f}")
 
-    run(deck(band, dac, STOP, SAVE_FROM, "duty.txt"), "duty", folder)
+    with cpu.part("chain"):
+        run(deck(band, dac, STOP, SAVE_FROM, "duty.txt"), "duty", folder)
     time, (vco, ilfd, middle, out, supply, control) = increasing(*read_wrdata(folder / "duty.txt", 6))
 
     # CHAIN IN THE JUDGED WINDOW
@@ -232,11 +234,33 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+class CpuParts:
+    """CPU seconds of the finished child processes, by part of a bench."""
+
+    def __init__(self):
+        self.parts = {}
+
+    @contextmanager
+    def part(self, name):
+        before = cpu_seconds()
+        try:
+            yield
+        finally:
+            self.parts[name] = self.parts.get(name, 0.0) + cpu_seconds() - before
+
+    def report(self, total=None):
+        """Print cpu_PART_s for every part, then cpu_s, which must stay the log's last figure."""
+        for name, value in self.parts.items():
+            print(f"cpu_{name}_s = {value:.1f}")
+        print(f"cpu_s = {cpu_seconds() if total is None else total:.1f}")
+
+
 if __name__ == "__main__":
+    parts = CpuParts()
     try:
-        main()
+        main(parts)
     except (MeasureError, SimulationError) as error:
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        parts.report()
         print(f"duty bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    parts.report()

@@ -23,6 +23,9 @@ CORNERS = ("slow", "fast")
 TOLERANCE_NS = 0.25
 
 
+# Step logs by the digit that starts their names
+STAGES = {"1": "synth", "2": "floorplan", "3": "place", "4": "cts", "5": "route", "6": "finish"}
+
 # CI runs the flow beside the sign-off and holds this lock until it ends.
 LOCK = ROOT / "build" / "flow.lock"
 
@@ -61,6 +64,25 @@ def corner_libraries(log):
     if missing:
         raise ValueError(f"no Liberty read for corner {', '.join(missing)}")
     return libraries
+
+
+def flow_cpu(logs):
+    """{stage: CPU seconds} of the flow, summed from the elapsed-time lines of its step logs."""
+    stages = {}
+    for path in sorted(Path(logs).glob("*.log")):
+        stage = STAGES.get(path.name[:1])
+        if stage is None:
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            if "CPU time:" not in line:
+                continue
+            match = re.search(r"CPU time: user (\S+) sys (\S+) ", line)
+            if not match:
+                raise ValueError(f"unparsed line {line!r} in {path.name}")
+            stages[stage] = stages.get(stage, 0.0) + number(match[1], line) + number(match[2], line)
+    if not stages:
+        raise ValueError(f"no step log in {logs} gives its CPU time")
+    return stages
 
 
 def worst_slacks(log):
@@ -337,7 +359,19 @@ def main():
           f"own STA within {gap * 1000:.0f} ps of the flow's")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+    # CPU OF THE FLOW AND OF THIS BENCH
+    # The flow ran before this bench, so its time is read from its logs.
+    try:
+        stages = flow_cpu(args.work / "logs" / STAGE)
+    except (ValueError, OSError) as error:
+        print(f"flow bench: no CPU time for the flow ({error})", file=sys.stderr)
+    else:
+        for stage, value in stages.items():
+            print(f"flow_cpu_{stage}_s = {value:.1f}")
+        print(f"flow_cpu_s = {sum(stages.values()):.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_sta_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     if gap > TOLERANCE_NS:
         print(f"flow bench failed: own STA is {gap * 1000:.0f} ps from the flow's worst slack",

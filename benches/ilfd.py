@@ -4,19 +4,21 @@ import itertools
 import os
 import re
 import resource
+import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from benches.duty import preset
+from benches.duty import CpuParts, preset
 from sarild.extracted import joined_lines
 from sarild.ilfd import (calibrate_window, chirp_edge, count_of, free_frequency, lock_state,
                          longest_live_run, loop_gain, peak_amplitude, search_edge,
                          smallest_step, tank_resistance, worst_edges)
 from sarild.measure import MeasureError, frequency
-from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdir
+from sarild.spice import ROOT, SimulationError, corner, header_lines, read_wrdata, run, workdir
 
 # SETUP
 COUNT_HZ = 12.5e6  # one calibration count at the VCO, 6.25 MHz at the ILFD output
@@ -36,7 +38,11 @@ WORKERS = 3
 # LOCK EDGES
 ROW_LOW_HZ = 3.10e9
 ROW_HIGH_HZ = 3.30e9
-SPAN_HZ = 0.10e9  # sweeps end this far past each row limit
+# A swept edge more than MARGIN_HZ past the row limit is pulled back to that
+# distance, so a sweep need only reach the margin plus the one and a half
+# windows that chirp_edge reads (11 MHz at the sweep rate) to give the same
+# edge as a longer one. SPAN_HZ leaves 4 MHz more than that.
+SPAN_HZ = 40e6  # sweeps end this far past each row limit
 SWEEP_RATE = 1.5e15  # Hz/s at the input, 1.5 MHz a nanosecond
 SWEEP_HOLD_NS = SETTLE_NS  # a sweep starts from the lock that a probe would judge
 RESOLUTION_HZ = 5e6
@@ -177,8 +183,8 @@ CHOLD vhold 0 100p
 KICK = "IKICK 0 ta pulse(0 5m 0 10p 10p 300p 1)"
 
 
-def ilfd_deck(code, source, amplitude, common, resistance, stop, step, waves):
-    """A lock probe: SOURCE is 'sin' at a fixed frequency or a B-source phase expression."""
+def ilfd_circuit(code, source, amplitude, common, resistance):
+    """The chain of a lock probe: SOURCE is a fixed frequency or a B-source phase expression."""
     if isinstance(source, float):
         drive = (f"VSP sp 0 sin({common:.4f} {amplitude:.4f} {source:.6g})\n"
                  f"VSN sn 0 sin({common:.4f} {-amplitude:.4f} {source:.6g})")
@@ -195,12 +201,96 @@ RSN sn inn {resistance:.1f}
 {KICK}
 {HOLD}
 .option method=trap
+"""
+
+
+PROBED = "v(ta)-v(tb) v(sp)-v(sn) v(odcc) i(VDDI) i(VDDB) v(vtune) v(inp)-v(inn) v(inj)"
+
+
+def ilfd_deck(code, source, amplitude, common, resistance, stop, step, waves):
+    return f"""
+{ilfd_circuit(code, source, amplitude, common, resistance)}
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
 .control
 run
-wrdata {waves} v(ta)-v(tb) v(sp)-v(sn) v(odcc) i(VDDI) i(VDDB) v(vtune) v(inp)-v(inn) v(inj)
+wrdata {waves} {PROBED}
 .endc
 """
+
+
+# COUNT SESSION
+# A count probe at tt spends about a tenth of its CPU time reading the models
+# and the extracted netlists. The counts of one calibration are therefore read
+# in one ngspice session in pipe mode, code after code, as the search asks for
+# them. An altered code and a new tran give the same waveform as a deck of its
+# own.
+PROMPT = re.compile(r"^(ngspice \d+ -> )+")
+
+
+def bad_line(line):
+    text = PROMPT.sub("", line).strip().lower()
+    return text.startswith(("error", "fatal")) or "simulation interrupted" in text \
+        or "timestep too small" in text
+
+
+class CountSession:
+    def __init__(self, folder, name, circuit, vdd, stop, step, vectors=PROBED):
+        self.folder = Path(folder)
+        self.name = name
+        self.vdd = vdd
+        self.vectors = vectors
+        self.tran = f"tran {step:.4g} {stop:.4g} 0 {step:.4g}"
+        self.log = []
+        self.serial = itertools.count(1)
+        text = "\n".join([name, *header_lines(), f".include {ROOT}/models/coil.spice", circuit.strip(),
+                          ".end", ""])
+        (self.folder / f"{name}.sp").write_text(text)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def simulate(self, code):
+        """Waveforms of the probe at CODE, as read_wrdata gives them."""
+        waves = self.folder / f"c{code:02d}.txt"
+        waves.unlink(missing_ok=True)
+        marker = f"probe_{next(self.serial)}_done"
+        # destroy leaves no plot behind, so that a failed tran cannot hand the
+        # last code's vectors to wrdata.
+        commands = [*set_code(code, self.vdd), self.tran, f"wrdata {waves.name} {self.vectors}", "destroy all",
+                    f"echo {marker}"]
+        try:
+            self.process.stdin.write("\n".join(commands) + "\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SimulationError(f"{self.folder / self.name}: ngspice stopped ({error})") from error
+        lines = []
+        for line in self.process.stdout:
+            if PROMPT.sub("", line).strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.log += lines
+            raise SimulationError(f"{self.folder / self.name}: ngspice ended before code {code} was read")
+        self.log += lines
+        bad = [line.strip() for line in lines if bad_line(line)]
+        if bad:
+            raise SimulationError(f"{self.folder / self.name}, code {code}: " + "; ".join(bad[:3]))
+        return read_wrdata(waves, len(self.vectors.split()))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.log.append(self.process.stdout.read())
+        self.process.wait()
+        (self.folder / f"{self.name}.log").write_text("".join(self.log))
+        if kind is None and self.process.returncode != 0:
+            raise SimulationError(f"{self.folder / self.name}: ngspice exit {self.process.returncode}")
 
 
 def free_deck(vdd, common, resistance):
@@ -242,18 +332,23 @@ class Bench:
         self.folder = workdir("ilfd")
         self.serial = itertools.count(1)
         self.runs = 0
+        self.probed = 0
         self.probes = {}
         self.lock = threading.Lock()
         self.resistance = source_resistance()
         self.amplitude = None
         self.common = None
 
-    def deck(self, text, name):
+    def folder_for(self, name):
         number = next(self.serial)
         self.runs = max(self.runs, number)
         name = f"ilfd_{number:03d}_{name}"
         sub = self.folder / name
         sub.mkdir(exist_ok=True)
+        return sub, name
+
+    def deck(self, text, name):
+        sub, name = self.folder_for(name)
         run(text.replace("WAVES", f"{name}.txt"), name, sub)
         return sub, name
 
@@ -304,22 +399,49 @@ class Bench:
         return gains
 
     # LOCK PROBE
-    def probe(self, code, f_in, short=False):
+    @staticmethod
+    def probe_time(f_in, short):
+        cycles, settle = (COUNTED, COUNT_SETTLE_NS) if short else (JUDGED, SETTLE_NS)
+        return cycles, settle * 1e-9 + (cycles + 2) * 2 / f_in, 1 / (50 * f_in)
+
+    def known(self, code, f_in, short):
         # Every (code, frequency) pair is simulated once, because calibrations
         # and edge checks often ask for the same one. A short probe only reads
         # the count, as the logic does, and never stands for a lock judgement.
-        key = (code, round(f_in), short)
         with self.lock:
-            if key in self.probes:
-                return self.probes[key]
-            if short and (code, round(f_in), False) in self.probes:
-                return self.probes[code, round(f_in), False]
-        cycles, settle = (COUNTED, COUNT_SETTLE_NS) if short else (JUDGED, SETTLE_NS)
-        stop = settle * 1e-9 + (cycles + 2) * 2 / f_in
-        text = ilfd_deck(code, float(f_in), self.amplitude, self.common, self.resistance, stop, 1 / (50 * f_in),
-                         "WAVES")
+            for key in [(code, round(f_in), short)] + ([(code, round(f_in), False)] if short else []):
+                if key in self.probes:
+                    return self.probes[key]
+        return None
+
+    def probe(self, code, f_in, short=False):
+        found = self.known(code, f_in, short)
+        if found is not None:
+            return found
+        cycles, stop, step = self.probe_time(f_in, short)
+        text = ilfd_deck(code, float(f_in), self.amplitude, self.common, self.resistance, stop, step, "WAVES")
         name = f"c{code:02d}_{f_in / 1e6:.0f}" + ("_count" if short else "")
         time, values = self.simulate(text, name, 8)
+        return self.judge(code, f_in, short, cycles, time, values)
+
+    def count_session(self, f_in):
+        """A CountSession for the count probes of one calibration at F_IN."""
+        sub, name = self.folder_for(f"count_{f_in / 1e6:.0f}")
+        _, stop, step = self.probe_time(f_in, True)
+        circuit = ilfd_circuit(0, float(f_in), self.amplitude, self.common, self.resistance)
+        return CountSession(sub, name, circuit, self.vdd, stop, step)
+
+    def count(self, session, code, f_in):
+        """Calibration count at CODE, read in SESSION unless it is known already."""
+        found = self.known(code, f_in, True)
+        if found is None:
+            time, values = session.simulate(code)
+            with self.lock:
+                self.probed += 1
+            found = self.judge(code, f_in, True, COUNTED, time, values)
+        return found["count"]
+
+    def judge(self, code, f_in, short, cycles, time, values):
         state = lock_state(time, values[2], values[1], ratio=2, cycles=cycles, level=self.vdd / 2,
                            rails=(0.0, self.vdd))
         window = time >= time[-1] - cycles * 2 / f_in
@@ -341,7 +463,7 @@ class Bench:
               f"drift {state.drift_deg:.2f} deg, count {result['count']}, tank {result['tank']:.3f} V, "
               f"vtune {result['vtune']:.3f} V", file=sys.stderr)
         with self.lock:
-            self.probes[key] = result
+            self.probes[code, round(f_in), short] = result
         return result
 
     def locks(self, code, f_in):
@@ -362,8 +484,8 @@ class Bench:
               + (" (sweep end)" if at_end else ""), file=sys.stderr)
         return f_stop if at_end else edge
 
-    def edge(self, code, inside, far, limit):
-        """Lock edge from a sweep, confirmed by a fixed-frequency probe.
+    def edge(self, code, inside, swept, far, limit):
+        """Lock edge from the edge SWEPT towards FAR, confirmed by a fixed-frequency probe.
 
         A sweep holds lock further than a divider started at a fixed frequency
         acquires it, so the swept edge is only a candidate. A candidate more than
@@ -371,7 +493,6 @@ class Bench:
         finer edge there cannot change the row. When the probe does not lock,
         the edge is bisected between the calibrated frequency and the candidate.
         """
-        swept = self.sweep(code, inside, far)
         direction = 1.0 if far > inside else -1.0
         candidate = limit + direction * MARGIN_HZ
         if (swept - candidate) * direction < 0:
@@ -385,7 +506,7 @@ class Bench:
         return search_edge(lambda f: self.locks(code, f), inside, candidate, limit, RESOLUTION_HZ, MARGIN_HZ)[0]
 
 
-def main():
+def main(cpu):
     spot = corner()
     bench = Bench(spot["vdd"])
     print(f"ilfd bench at corner {spot['name']}", file=sys.stderr)
@@ -395,7 +516,8 @@ def main():
     # the vco bench calibrates at this corner, kept in the loop presets.
     band, _, made_by = preset(spot["name"])
     print(f"VCO band {band} from the presets ({made_by})", file=sys.stderr)
-    f_vco, swing, common = bench.vco(band)
+    with cpu.part("vco"):
+        f_vco, swing, common = bench.vco(band)
     bench.amplitude = swing / 2
     bench.common = common
     print(f"vco_band = {band}")
@@ -404,7 +526,7 @@ def main():
     print(f"source_ohm = {bench.resistance:.1f}")
 
     # FREE-RUNNING MAP AND LOOP GAIN
-    with ThreadPoolExecutor(2) as pool:
+    with cpu.part("map"), ThreadPoolExecutor(2) as pool:
         mapped = pool.submit(bench.free_map)
         gained = pool.submit(bench.gains)
         results, gains = mapped.result(), gained.result()
@@ -431,8 +553,8 @@ def main():
     # CALIBRATION AT EACH HELD VCO FREQUENCY
     def calibrate(f_in):
         predicted = int(np.nanargmin(np.abs(free - f_in / 2)))
-        first, last, code, counts = calibrate_window(lambda c: bench.probe(c, f_in, short=True)["count"],
-                                                     predicted)
+        with bench.count_session(f_in) as session:
+            first, last, code, counts = calibrate_window(lambda c: bench.count(session, c, f_in), predicted)
         read = ", ".join(f"{c}:{counts[c]}" for c in sorted(counts))
         print(f"at {f_in / 1e9:.3f} GHz the counts are {read}", file=sys.stderr)
         if code is None:
@@ -440,22 +562,29 @@ def main():
         print(f"at {f_in / 1e9:.3f} GHz the window is codes {first} to {last}, code {code}", file=sys.stderr)
         return f_in, code
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with cpu.part("calibration"), ThreadPoolExecutor(WORKERS) as pool:
         calibrated = list(pool.map(calibrate, [TARGET_HZ + offset for offset in OFFSETS_HZ]))
     chosen = calibrated[OFFSETS_HZ.index(0.0)][1]
     print(f"calibrated_code = {chosen}")
 
-    # LOCK EDGES OF EACH CALIBRATED CODE
+    # LOCK AT EACH CALIBRATED CODE
+    with cpu.part("lock_probes"), ThreadPoolExecutor(WORKERS) as pool:
+        locked = list(pool.map(lambda pair: bench.locks(pair[1], pair[0]), calibrated))
     starts = {}
-    for f_in, code in calibrated:
-        if not bench.locks(code, f_in):
+    for (f_in, code), good in zip(calibrated, locked):
+        if not good:
             raise MeasureError(f"calibrated code {code} does not lock at {f_in / 1e9:.3f} GHz")
         starts.setdefault(code, f_in)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {(code, side): pool.submit(bench.edge, code, f_in, far, limit)
-                for code, f_in in starts.items()
-                for side, far, limit in (("low", ROW_LOW_HZ - SPAN_HZ, ROW_LOW_HZ),
-                                         ("high", ROW_HIGH_HZ + SPAN_HZ, ROW_HIGH_HZ))}
+
+    # LOCK EDGES OF EACH CALIBRATED CODE
+    sides = (("low", ROW_LOW_HZ - SPAN_HZ, ROW_LOW_HZ), ("high", ROW_HIGH_HZ + SPAN_HZ, ROW_HIGH_HZ))
+    with cpu.part("sweeps"), ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {(code, side): pool.submit(bench.sweep, code, f_in, far)
+                for code, f_in in starts.items() for side, far, _ in sides}
+        swept = {key: job.result() for key, job in jobs.items()}
+    with cpu.part("edge_probes"), ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {(code, side): pool.submit(bench.edge, code, f_in, swept[code, side], far, limit)
+                for code, f_in in starts.items() for side, far, limit in sides}
         edges = {key: job.result() for key, job in jobs.items()}
     for code in starts:
         print(f"code {code} locks from {edges[code, 'low'] / 1e9:.4f} to {edges[code, 'high'] / 1e9:.4f} GHz",
@@ -467,16 +596,21 @@ def main():
     high_code = calibrated[int(np.argmin(highs))][1]
 
     # RESULTS
-    target = bench.probe(chosen, TARGET_HZ)
+    # The probes here are nearly always known already.
+    with cpu.part("edge_probes"):
+        target = bench.probe(chosen, TARGET_HZ)
+        low_swing = bench.probe(low_code, low)["tank"]
+        high_swing = bench.probe(high_code, high)["tank"]
     print(f"lock_low_ghz = {low / 1e9:.4f}")
     print(f"lock_high_ghz = {high / 1e9:.4f}")
-    print(f"lock_low_swing_v = {bench.probe(low_code, low)['tank']:.4f}")
-    print(f"lock_high_swing_v = {bench.probe(high_code, high)['tank']:.4f}")
+    print(f"lock_low_swing_v = {low_swing:.4f}")
+    print(f"lock_high_swing_v = {high_swing:.4f}")
     print(f"input_amp_v = {target['input']:.4f}")
     print(f"injection_amp_v = {target['injection']:.4f}")
     print(f"current_ma = {target['current'] * 1e3:.3f}")
     print(f"buf_current_ma = {target['buffer'] * 1e3:.3f}")
-    print(f"{bench.runs} simulations", file=sys.stderr)
+    print(f"{bench.runs} ngspice runs and {bench.probed} count probes inside the calibration sessions",
+          file=sys.stderr)
 
 
 def cpu_seconds():
@@ -486,10 +620,11 @@ def cpu_seconds():
 
 
 if __name__ == "__main__":
+    parts = CpuParts()
     try:
-        main()
+        main(parts)
     except (SimulationError, MeasureError) as error:
-        print(f"cpu_s = {cpu_seconds():.0f}")
+        parts.report(cpu_seconds())
         print(f"ilfd bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    parts.report(cpu_seconds())

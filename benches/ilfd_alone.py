@@ -4,6 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from benches.duty import preset
+from benches.duty import CpuParts
 from benches.ilfd import Bench, cpu_seconds
 from sarild.measure import MeasureError
 from sarild.spice import SimulationError, corner, schematic_lines
@@ -34,7 +35,7 @@ def lock_span(low, high, centre=CENTRE_HZ):
     return high - low
 
 
-def main():
+def main(cpu):
     spot = corner()
     band, code, made_by = preset(spot["name"])
     print(f"ilfd_alone at corner {spot['name']}: VCO band {band}, DAC code {code} ({made_by})",
@@ -42,7 +43,8 @@ def main():
     bench = AloneBench(spot["vdd"])
 
     # VCO SWING AT THE PRESET BAND
-    f_vco, swing, common = bench.vco(band)
+    with cpu.part("vco"):
+        f_vco, swing, common = bench.vco(band)
     bench.amplitude = swing / 2
     bench.common = common
     print(f"vco_band = {band}")
@@ -51,13 +53,15 @@ def main():
     print(f"vco_swing_v = {swing:.4f}")
 
     # LOCK AT THE CENTRE
-    if not bench.locks(code, CENTRE_HZ):
+    with cpu.part("lock_probes"):
+        centred = bench.locks(code, CENTRE_HZ)
+    if not centred:
         print("lock_span_mhz = 0")
         print(f"DAC code {code} does not lock at {CENTRE_HZ / 1e9:.3f} GHz", file=sys.stderr)
         return
 
     # EDGES
-    with ThreadPoolExecutor(2) as pool:
+    with cpu.part("sweeps"), ThreadPoolExecutor(2) as pool:
         low = pool.submit(bench.sweep, code, CENTRE_HZ, CENTRE_HZ - REACH_HZ)
         high = pool.submit(bench.sweep, code, CENTRE_HZ, CENTRE_HZ + REACH_HZ)
         low, high = low.result(), high.result()
@@ -68,10 +72,11 @@ def main():
 
 
 if __name__ == "__main__":
+    parts = CpuParts()
     try:
-        main()
+        main(parts)
     except (SimulationError, MeasureError) as error:
-        print(f"cpu_s = {cpu_seconds():.0f}")
+        parts.report(cpu_seconds())
         print(f"ilfd_alone bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    parts.report(cpu_seconds())

@@ -1,12 +1,14 @@
 """The ILFD drives CML2CMOS and the multi-modulus divider at one corner, with the ratio through kit buffers."""
 
+import sys
+
 import numpy as np
 
-from benches.duty import dac_code, ilfd_source
+from benches.duty import CpuParts, dac_code, ilfd_source
 from benches.loop_behavioural import BRIDGE_EDGE, RATIO_FRAC, RATIO_INT, REF_PERIOD, TARGET_HZ
 from sarild import mash, mmd
 from sarild.measure import MeasureError, crossings
-from sarild.spice import corner, kit_cells, read_wrdata, run, workdir
+from sarild.spice import SimulationError, corner, kit_cells, read_wrdata, run, workdir
 
 INPUT_PERIOD = 2 / TARGET_HZ  # the ILFD halves the loop's VCO
 STEP = INPUT_PERIOD / 50  # 50 points a period of the divider input, as in the speed deck
@@ -161,7 +163,7 @@ wrdata speed.txt v(out)
     return count == 0
 
 
-def main():
+def main(cpu):
     spot = corner()
     folder = workdir("mmd")
     half = spot["vdd"] / 2
@@ -170,7 +172,8 @@ def main():
     print(f"ILFD DAC code {code} from benches/loop_presets.toml [{spot['name']}], injected at {TARGET_HZ / 1e9:.3f} GHz")
 
     # EDGE PHASE AT THE START RATIO
-    time, values = simulate(folder, "prelude", code, PRELUDE, [], [START_RATIO])
+    with cpu.part("prelude"):
+        time, values = simulate(folder, "prelude", code, PRELUDE, [], [START_RATIO])
     clock_edges = crossings(time, values[1], half)
     clock = mmd.clock_period(clock_edges[clock_edges > PRELUDE / 2], period, LOCK_TOLERANCE)
     print(f"input_ghz = {1 / clock / 1e9:.4f}")
@@ -188,7 +191,8 @@ def main():
     sequence = late + loop
     changes, final_edge = schedule(last_edge, late, loop, period)
     stop = final_edge + 2e-9
-    time, values = simulate(folder, "divider", code, stop, changes, [START_RATIO] + sequence)
+    with cpu.part("divider"):
+        time, values = simulate(folder, "divider", code, stop, changes, [START_RATIO] + sequence)
     out, to_mmd, vin, mmd_supply, conv_supply = values
     edges = crossings(time, out, half)
     edges = edges[edges > last_edge - GUARD]
@@ -232,25 +236,33 @@ def main():
     # first cell runs past one input period the pulse is caught one cycle
     # later and the count is right again, so the sweep climbs from the
     # working frequency and stops at the first failure before it bisects.
-    low = None
-    frequency = SPEED_START
-    while frequency <= SPEED_TOP and divides(folder, frequency, swing):
-        low = frequency
-        frequency += SPEED_STEP
-    if low is None:
-        raise MeasureError(f"ratio {SPEED_RATIO} fails at {SPEED_START / 1e9:g} GHz through CML2CMOS")
-    if frequency <= SPEED_TOP:
-        high = frequency
-        for _ in range(SPEED_STEPS):
-            middle = (low + high) / 2
-            if divides(folder, middle, swing):
-                low = middle
-            else:
-                high = middle
-    else:
-        print(f"ratio {SPEED_RATIO} still divides at the top of the sweep")
+    with cpu.part("speed"):
+        low = None
+        frequency = SPEED_START
+        while frequency <= SPEED_TOP and divides(folder, frequency, swing):
+            low = frequency
+            frequency += SPEED_STEP
+        if low is None:
+            raise MeasureError(f"ratio {SPEED_RATIO} fails at {SPEED_START / 1e9:g} GHz through CML2CMOS")
+        if frequency <= SPEED_TOP:
+            high = frequency
+            for _ in range(SPEED_STEPS):
+                middle = (low + high) / 2
+                if divides(folder, middle, swing):
+                    low = middle
+                else:
+                    high = middle
+        else:
+            print(f"ratio {SPEED_RATIO} still divides at the top of the sweep")
     print(f"mmd_max_input_ghz = {low / 1e9:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    parts = CpuParts()
+    try:
+        main(parts)
+    except (MeasureError, SimulationError) as error:
+        parts.report()
+        print(f"mmd bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    parts.report()

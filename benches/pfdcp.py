@@ -1,10 +1,13 @@
 """Bias, detector, charge pump and loop filter together at one corner."""
 
+import sys
+
 import numpy as np
 
+from benches.duty import CpuParts
 from sarild import pfdcp
 from sarild.measure import MeasureError
-from sarild.spice import corner, read_wrdata, run, workdir
+from sarild.spice import SimulationError, corner, read_wrdata, run, workdir
 
 PERIOD = 10e-9
 EDGE = 100e-12
@@ -184,14 +187,15 @@ wrdata release.txt {" ".join(probes)}
     return steps
 
 
-def main():
+def main(cpu):
     spot = corner()
     vdd = spot["vdd"]
     folder = workdir("pfdcp")
     print(f"corner {spot['name']} at {vdd} V and {spot['temp']} C")
 
     # STATIC CURRENTS
-    static = pump_currents(folder, vdd)
+    with cpu.part("pump"):
+        static = pump_currents(folder, vdd)
     middle = 1
     print(f"icp_up_ua = {static['up'][middle] * 1e6:.2f}")
     print(f"icp_dn_ua = {static['down'][middle] * 1e6:.2f}")
@@ -205,7 +209,8 @@ def main():
 
     # DEAD ZONE AND RESET PULSE
     offsets = np.array(SCAN_PS) * 1e-12
-    values, (time, up, down) = charges(folder, list(offsets), "scan")
+    with cpu.part("charges"):
+        values, (time, up, down) = charges(folder, list(offsets), "scan")
     near = np.abs(offsets) >= 20e-12
     gain = pfdcp.slope(offsets[near], values[near])
     first = (time >= PERIOD) & (time <= 2 * PERIOD)
@@ -223,25 +228,36 @@ def main():
         return charges(folder, [offset], "bisection")[0][0]
 
     offset_time = PERIOD * abs(static["offset"][middle]) / static["up"][middle]
-    spo = pfdcp.bisect_zero(net, -0.5 * offset_time, 2.5 * offset_time, BISECTION_STEPS)
+    with cpu.part("charges"):
+        spo = pfdcp.bisect_zero(net, -0.5 * offset_time, 2.5 * offset_time, BISECTION_STEPS)
     print(f"static_phase_offset_ps = {spo * 1e12:.1f}")
     around = [spo - 50e-12, spo, spo + 50e-12]
-    local, _ = charges(folder, around, "slope")
+    with cpu.part("charges"):
+        local, _ = charges(folder, around, "slope")
     print(f"pfd_cp_gain_ua = {pfdcp.slope(around, local) * 1e6:.2f}")
     print(f"residual charge at the offset {local[1] * 1e15:.3f} fC")
 
     # HOLD
-    time, (node, up, down) = hold_run(folder)
+    with cpu.part("hold"):
+        time, (node, up, down) = hold_run(folder)
     settled = time >= HOLD_TIME - 200e-9
     print(f"hold_node_error_mv = {np.max(np.abs(node[settled] - vdd / 2)) * 1e3:.2f}")
     pulses = pfdcp.count_pulses(time, up, vdd / 2) + pfdcp.count_pulses(time, down, vdd / 2)
     print(f"pfd_pulses_in_hold = {pulses}")
 
     # RELEASE
-    in_phase, locked = release_run(folder, [0.0, spo])
+    with cpu.part("release"):
+        in_phase, locked = release_run(folder, [0.0, spo])
     print(f"release_step_mv = {in_phase * 1e3:.2f}")
     print(f"release_step_locked_mv = {locked * 1e3:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    parts = CpuParts()
+    try:
+        main(parts)
+    except (MeasureError, SimulationError) as error:
+        parts.report()
+        print(f"pfdcp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    parts.report()

@@ -427,14 +427,16 @@ def main():
     with ProcessPoolExecutor(1) as pool:
         analog_future = pool.submit(timed, analog_run, folder / "analog", preset, vdd)
         try:
-            logic, cpu["logic_cpu_s"] = timed(logic_power, folder / "logic", netlist_path, preset, vdd)
-            cpu["gate_level_cpu_s"] = logic.pop("gate_level_cpu_s")
-            cpu["logic_cpu_s"] -= cpu["gate_level_cpu_s"]
+            logic, cpu["logic"] = timed(logic_power, folder / "logic", netlist_path, preset, vdd)
+            cpu["gate_level"] = logic.pop("gate_level_cpu_s")
+            cpu["logic"] -= cpu["gate_level"]
         except PowerFailure as error:
             logic = error.args[1]
+            if "gate_level_cpu_s" in logic:
+                cpu["gate_level"] = logic.pop("gate_level_cpu_s")
             failures.append(f"logic: {error.args[0]}")
         try:
-            analog, cpu["analog_cpu_s"] = analog_future.result()
+            analog, cpu["analog"] = analog_future.result()
         except PowerFailure as error:
             analog = error.args[1]
             failures.append(f"analog chain: {error.args[0]}")
@@ -456,7 +458,7 @@ def main():
           + (", the flow's routed netlist" if netlist_path == ROUTED.resolve() else ", not the routed netlist")
           + (f", with the wire load of {logic['spef']}" if logic.get("spef") else ", with no SPEF wire load"))
     for name, value in cpu.items():
-        print(f"{name} = {value:.0f}")
+        print(f"cpu_{name}_s = {value:.1f}")
     if failures:
         for failure in failures:
             print(f"power bench: {failure}")

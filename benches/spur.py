@@ -1,14 +1,14 @@
 """Reference spur from the detector, pump and filter at the static offset, through the measured Kvco."""
 
-import resource
 import sys
 import tomllib
 
 import numpy as np
 
+from benches.duty import CpuParts
 from sarild import pfdcp, spur
 from sarild.measure import MeasureError
-from sarild.spice import ROOT, corner, kit_cells, read_wrdata, run, workdir
+from sarild.spice import ROOT, SimulationError, corner, kit_cells, read_wrdata, run, workdir
 from sarild.vco import oscillation
 
 REF_HZ = 100e6
@@ -172,12 +172,7 @@ wrdata ripple.txt v(vctrl) v(pump) v(tp) v(tn)
     return read_wrdata(folder / "ripple.txt", 4)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def main():
+def main(cpu):
     spot = corner()
     vdd = spot["vdd"]
     folder = workdir("spur")
@@ -188,13 +183,15 @@ def main():
     # SETTLED CONTROL
     middle = vdd / 2
     search = [middle - SEARCH_SPAN, middle + SEARCH_SPAN]
-    found = vco_frequencies(folder, "search", band, dac, search)
+    with cpu.part("vco"):
+        found = vco_frequencies(folder, "search", band, dac, search)
     estimate = spur.crossing(search, found, TARGET_HZ)
     print(f"search: {found[0] / 1e9:.4f} GHz at {search[0]:.3f} V, {found[1] / 1e9:.4f} GHz at {search[1]:.3f} V")
 
     # VCO GAIN AROUND IT
     around = [estimate - GAIN_SPAN, estimate + GAIN_SPAN]
-    near = vco_frequencies(folder, "gain", band, dac, around)
+    with cpu.part("vco"):
+        near = vco_frequencies(folder, "gain", band, dac, around)
     print(f"gain: {near[0] / 1e9:.4f} GHz at {around[0]:.3f} V, {near[1] / 1e9:.4f} GHz at {around[1]:.3f} V")
     kvco = spur.gain(around, near)
     settled = spur.crossing(around, near, TARGET_HZ)
@@ -203,7 +200,8 @@ def main():
                            f"outside the pump's compliance")
 
     # LOCK OFFSET
-    net = charges(folder, settled)
+    with cpu.part("charges"):
+        net = charges(folder, settled)
     for offset, value in zip(OFFSETS, net):
         print(f"divider {offset * 1e9:.1f} ns late: {value * 1e15:+.2f} fC a cycle")
     offset = spur.crossing(OFFSETS, net, 0.0)
@@ -211,7 +209,8 @@ def main():
         raise MeasureError(f"no lock offset within {OFFSETS[0] * 1e9:g} to {OFFSETS[-1] * 1e9:g} ns")
 
     # RIPPLE
-    time, (vctrl, pump, plus, minus) = ripple(folder, band, dac, settled, offset)
+    with cpu.part("ripple"):
+        time, (vctrl, pump, plus, minus) = ripple(folder, band, dac, settled, offset)
     mean = spur.held_mean(time, vctrl, RIPPLE_STOP - WINDOW, RIPPLE_STOP, settled, HELD)
     amplitude, drift = spur.tone_amplitude(time, vctrl, REF_HZ, RIPPLE_STOP - WINDOW, RIPPLE_STOP)
     pump_amplitude, _ = spur.tone_amplitude(time, pump, REF_HZ, RIPPLE_STOP - WINDOW, RIPPLE_STOP)
@@ -227,12 +226,14 @@ def main():
     print(f"pump_ripple_mv = {pump_amplitude * 1e3:.3f}")
     print(f"ripple_mv = {amplitude * 1e3:.4f}")
     print(f"ref_spur_dbc = {dbc:.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
+    parts = CpuParts()
     try:
-        main()
-    except MeasureError as error:
+        main(parts)
+    except (MeasureError, SimulationError) as error:
+        parts.report()
         print(f"spur bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    parts.report()

@@ -437,3 +437,36 @@ def test_edge_brackets_in_any_order():
 def test_no_bracket_at_the_end_of_the_sweep():
     pairs = brackets(sweep_results([(0.45, 0.49), (0.50, 0.50), (0.55, 0.53)]))
     assert list(pairs) == ["high"]
+
+
+# CPU BY PART
+def busy():
+    import subprocess
+    import sys
+    subprocess.run([sys.executable, "-c", "sum(range(3 * 10 ** 6))"], check=True)
+
+
+def test_cpu_parts_add_up_and_cpu_s_comes_last(capsys):
+    from benches.duty import CpuParts
+    parts = CpuParts()
+    with parts.part("runs"):
+        busy()
+    with parts.part("fits"):
+        pass
+    with parts.part("runs"):
+        busy()
+    parts.report(total=12.0)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["cpu_runs_s", "cpu_fits_s", "cpu_s"]
+    assert float(lines[0].split(" = ")[1]) > 0
+    assert lines[-1] == "cpu_s = 12.0"
+
+
+def test_cpu_part_that_fails_is_still_counted():
+    from benches.duty import CpuParts
+    parts = CpuParts()
+    with pytest.raises(RuntimeError):
+        with parts.part("runs"):
+            busy()
+            raise RuntimeError("the run failed")
+    assert parts.parts["runs"] > 0

@@ -149,3 +149,29 @@ def test_wait_lasts_until_the_flow_ends(tmp_path):
         holder.wait()
     waiter.join(10)
     assert not waiter.is_alive()
+
+
+# CPU OF THE FLOW
+def elapsed(user, system):
+    return f"Elapsed time: 0:04.26[h:]min:sec. CPU time: user {user} sys {system} (99%). Peak memory: 671508KB.\n"
+
+
+def test_flow_cpu_by_stage(tmp_path):
+    (tmp_path / "1_2_yosys.log").write_text("synthesis\n" + elapsed(4.08, 0.17))
+    (tmp_path / "5_1_grt.log").write_text(elapsed(10.0, 1.0))
+    (tmp_path / "5_2_route.log").write_text(elapsed(100.0, 2.5) + "more\n" + elapsed(1.0, 0.0))
+    (tmp_path / "notes.log").write_text(elapsed(99.0, 0.0))
+    stages = flow.flow_cpu(tmp_path)
+    assert stages == pytest.approx({"synth": 4.25, "route": 114.5})
+
+
+def test_flow_cpu_unparsed_line_fails(tmp_path):
+    (tmp_path / "3_3_place_gp.log").write_text("Elapsed time: 0:04.26. CPU time: user many sys 0.1 (99%).\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        flow.flow_cpu(tmp_path)
+
+
+def test_flow_cpu_without_logs_fails(tmp_path):
+    (tmp_path / "6_report.log").write_text("no times here\n")
+    with pytest.raises(ValueError, match="no step log"):
+        flow.flow_cpu(tmp_path)

@@ -514,3 +514,64 @@ def test_passive_ilfd_keeps_a_pfet_with_a_swapped_gate():
     moved = text.replace("XM3 sa tb tp tp", "XM3 sa ta tp tp")
     with pytest.raises(MeasureError):
         passive_ilfd(moved)
+
+
+# COUNT SESSION
+BITS = """
+VC3 c3 0 0
+VC2 c2 0 0
+VC1 c1 0 0
+VC0 c0 0 0
+R3 c3 0 1k
+R2 c2 0 1k
+R1 c1 0 1k
+R0 c0 0 1k
+"""
+# ln of a negative number stops the operating point at every code with bit 1 set
+NO_BIT_1 = "Bbad bad 0 v = ln(0.9 - v(c1))\nRbad bad 0 1k\n"
+
+
+def session(tmp_path, monkeypatch, circuit):
+    from benches.ilfd import CountSession
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return CountSession(folder, "counts", circuit, 1.8, 1e-9, 0.1e-9, "v(c3) v(c2) v(c1) v(c0)")
+
+
+def code_of(values):
+    return sum(int(level > 0.9) << bit for bit, level in zip((3, 2, 1, 0), values[:, -1]))
+
+
+def test_session_reads_codes_one_after_another(tmp_path, monkeypatch):
+    with session(tmp_path, monkeypatch, BITS + NO_BIT_1) as counts:
+        for code in (5, 1, 12, 9):
+            time, values = counts.simulate(code)
+            assert time[-1] == pytest.approx(1e-9)
+            assert code_of(values) == code
+    assert "tran" in (tmp_path / "run" / "counts.log").read_text()
+
+
+def test_failed_code_never_gives_the_last_waves(tmp_path, monkeypatch):
+    with pytest.raises(SimulationError, match="code 6"):
+        with session(tmp_path, monkeypatch, BITS + NO_BIT_1) as counts:
+            assert code_of(counts.simulate(5)[1]) == 5
+            counts.simulate(6)
+
+
+def test_session_on_a_deck_that_does_not_load_fails(tmp_path, monkeypatch):
+    with pytest.raises(SimulationError):
+        with session(tmp_path, monkeypatch, BITS + "X1 c0 0 no_such_cell\n") as counts:
+            counts.simulate(5)
+
+
+def test_prompt_does_not_hide_an_error():
+    from benches.ilfd import bad_line
+    assert bad_line("ngspice 34 -> Error: no such vector v(out)")
+    assert bad_line("doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.")
+    assert not bad_line("ngspice 35 -> destroy all")
+    assert not bad_line("Note: Starting true gmin stepping")

@@ -150,3 +150,57 @@ CPU-minutes. The loop bench took 73.6 CPU-minutes against 50.4, and the ss_hot c
 held and ten-cycle runs, one after the other, set the wall time. Most other benches read more
 CPU-seconds than in the run of ec77836 on the same decks (vco 981 against 705, ilfd 3571 against
 3143, model 1158 against 998; spur and duty within 3 %), so part of the rise is the machine's load.
+
+## CPU by part (third review E13)
+
+Every bench of the ilfd, ilfd_alone, duty, spur, power, mmd, pfdcp, dcc_range and flow set now
+prints cpu_PART_s for each part, the user plus system time of the child processes that the part
+ran, just before cpu_s. The flow bench also prints the flow's own time by stage
+(flow_cpu_STAGE_s and flow_cpu_s), summed from the elapsed-time lines of the step logs.
+
+The ilfd bench now reads the counts of each calibration in one ngspice session in pipe mode, code
+after code, and its sweeps end 40 MHz past each row limit instead of 100 MHz. A swept edge more
+than 25 MHz past the limit is pulled back to that distance anyway, so both changes give the same
+figures. The counts were bit for bit the same as a deck of their own, and the sweeps simulate 613
+ns at tt where they simulated 773 ns. A session saves about 1 CPU-second a count probe out of
+about 10. In `signoff sim signoff/sarild.toml ilfd --corner tt` run at the same time as the ilfd
+bench of 6148647 from a copy of the tree, each on one core (2026-12-22, 16:59 UTC), the bench took
+808.9 CPU-seconds against 842 and every figure was the same.
+
+| part (CPU-seconds) | ilfd tt | ilfd ss_hot | duty ss_hot, a sample | spur tt | power tt |
+|---|---|---|---|---|---|
+| VCO | 5.8 | 7.4 | | 24.0 | |
+| free map and loop gain | 99.9 | 109.5 | | | |
+| calibration | 302.6 | 316.7 | | | |
+| lock checks of the calibrated codes | 82.2 | 76.2 | | | |
+| sweeps | 202.1 | 169.3 | | | |
+| edge probes and bisection | 115.1 | 451.2 | | | |
+| chain | | | 89.4 to 97.5 | | |
+| charges | | | | 3.6 | |
+| ripple | | | | 40.7 | |
+| analog chain | | | | | 63.3 |
+| gate-level runs | | | | | 1.2 |
+| logic on transistors | | | | | 565.0 |
+| cpu_s | 808.9 | 1132.4 | 944 for ten | 68.4 | 631.1 |
+
+Runs: `signoff sim signoff/sarild.toml BENCH --corner CORNER` on 2026-12-22 (ilfd tt 16:59 UTC,
+ilfd ss_hot 17:45, duty ss_hot with `--samples 10 -j 2` 17:14, spur 17:44, power 17:23), each
+held to two cores while other runs kept the machine loaded. The flow that ended at 16:58 UTC took 1752.5
+CPU-seconds, 1666.7 of them in routing (flow bench, 18:00).
+
+## The rest of the way to 30 minutes
+
+- The ilfd bench at ss_hot bisects three edges, with 15 lock probes of 92.6 ns beside the four
+  confirmations (451 CPU-seconds). A bracket started next to the swept candidate would need about
+  half of them but moves the edges within the 5 MHz resolution, so it waits for the rework of the ILFD's probes (third review E11).
+- The sweep's 60 ns hold repeats the settling of the lock check at the same code and frequency. A
+  hold as long as the lock check would let the check read the sweep's first 92.6 ns and save the
+  three lock checks (about 80 CPU-seconds a corner) for about 40 CPU-seconds of longer sweeps. It
+  changes the start of every sweep, so it waits for the same rework.
+- The calibration reads every code of windows 5 to 12 codes wide at three frequencies (30 count
+  probes at tt). Only a shorter count would cut it, and 20 cycles moved the ss_hot window before.
+- The duty bench cannot stop earlier than 270 ns. Read from the ten ss_hot runs above cut short,
+  duty_pct rises by 0.04 to 0.06 points at 250 ns and by 0.12 to 0.15 at 230 ns, where two samples
+  fail the 0.2-point rule. At 270 ns the last two windows still differ by 0.08 to 0.10 points.
+- The flow's detailed routing (27.8 CPU-minutes) and the power bench's logic on transistors (9.4)
+  are the largest parts that no bench of ours can cut.
