@@ -8,12 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop_behavioural import (N_FRAC, RATIO_BITS, RATIO_FRAC, RATIO_INT, REVERSAL,
-                                      DIRECT_OP, STEP_ERROR, TANK_START, TARGET_HZ, LoopFailure, assemble,
-                                      compile_ctrl, cosim_reversals, fit_filter, fit_pump, fit_vco,
-                                      loop_fit, preset_voltage, print_fits, probe_figures, run_chip,
-                                      settle)
+from benches.loop_behavioural import (CHIP_SOLVER, N_FRAC, RATIO_BITS, RATIO_FRAC, RATIO_INT, REVERSAL,
+                                      DIRECT_OP, STEP_ERROR, TANK_START, TARGET_HZ, TUNING_WINDOW,
+                                      VARACTOR_START, LoopFailure,
+                                      assemble, compile_ctrl, cosim_reversals, fit_filter, fit_pump, fit_vco,
+                                      fit_vco_step, loop_fit, preset_voltage, print_fits, probe_figures,
+                                      run_chip, settle)
 from sarild import lock, mash, measure, model, spice
+from sarild import vco as tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,9 +24,10 @@ REF_EDGE = 100e-12          # 0-100% ramp of the reference source
 SOURCE_OHMS = 50
 BRIDGE_EDGE = 50e-12        # dac_bridge ramp into the ratio buffers
 STEP = 6.25e-12             # 50 steps a VCO cycle
-# The held run must outlast the ten released cycles. Release came at 90.4 to 96.8 ns
-# once the word latency held the loop three cycles longer (CI run of 8e612ee).
-PRE_STOP = 225e-9
+# The held run must outlast the ten released cycles, which end 110 ns after
+# release. Release came at 90.4 to 96.8 ns once the word latency held the loop
+# three cycles longer (CI run of 8e612ee).
+PRE_STOP = 215e-9
 NOMINAL_DELAY = 2e-9        # reference delay of the held run
 CYCLES = 10
 # The held and released runs start at the vctrl that puts the probe run's VCO
@@ -36,6 +39,8 @@ CYCLES = 10
 # MHz, 0.05 % of the VCO; started at the probe's vctrl, the held runs of the
 # CI run of ec77836 drifted 16 to 26 ps a cycle.
 HELD_DRIFT = 5e-12
+START_LIMIT = 50e-12        # first released cycle from the nominal step, either way
+CHECK_STOP = 14e-9          # the held deck's start at the fitted vctrl, read from 9 ns
 RESET_END = 12.5e-9         # the logic's reset ends at 12.1 ns
 RESET_WORDS = 8             # reset words 16 seen at most before the MASH starts
 MASH_MEAN_CYCLES = 20000
@@ -69,6 +74,7 @@ def deck(image, preset, pump_v, ref_delay, stop, release, name):
 .include {cells}
 .include {ROOT}/spice/sarild.spice
 {DIRECT_OP}
+{CHIP_SOLVER}
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {{vdd}}
@@ -110,6 +116,7 @@ spreset xchip.pump preset release 0 preset_switch
 spreset_c1 xchip.xlpf.c1top preset release 0 preset_switch
 .model preset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e13)
 {TANK_START}
+{VARACTOR_START}
 .tran {STEP} {stop:.6e} 0 {STEP}
 .control
 run
@@ -132,6 +139,24 @@ def transistor_run(folder, image, preset, pump_v, ref_delay, stop, release, name
     reversals = cosim_reversals(log)
     time, vectors = spice.read_raw(Path(folder) / f"{name}.raw", VECTORS)
     return time, vectors, len(reversals)
+
+
+def start_voltage(folder, image, preset, vco):
+    """vctrl that puts the held run's VCO on the target, from the held deck's first 14 ns at the fitted v0.
+
+    The tuning runs force the pump node and leave the detector running, and
+    at tt their VCO ran 0.7 MHz faster than the held deck's at the same vctrl,
+    so the held deck itself is read and the rest of the way taken with the
+    fitted Kvco. Returns (frequency at v0, vctrl).
+    """
+    time, vectors, _ = transistor_run(folder, image, preset, vco["v0"], NOMINAL_DELAY, CHECK_STOP, CHECK_STOP,
+                                      "loop_check")
+    try:
+        frequency, _ = tuning.oscillation(time, vectors["v(xchip.tp)"] - vectors["v(xchip.tn)"],
+                                          CHECK_STOP - TUNING_WINDOW)
+    except measure.MeasureError as error:
+        raise LoopFailure(f"the VCO does not oscillate at vctrl {vco['v0']:g} V ({error})") from error
+    return frequency, vco["v0"] + (TARGET_HZ - frequency) / vco["kvco"]
 
 
 def mash_phase(divs, after=RESET_END):
@@ -237,14 +262,27 @@ def start_error(time, vectors, vdd, release):
 
 
 def missed_start(time, vectors, vdd, release, lock_point):
-    """How far the ten-cycle run started from its placed start, or None when close enough.
+    """How far the ten-cycle run started from its placed start, or None when within START_LIMIT.
 
     A moved reference can shift the logic's first MASH word by one divider
-    cycle against the held run, which moves the start by a whole ILFD period,
-    so a miss over a quarter of that period asks for a repeat.
+    cycle against the held run, which moves the start by a whole ILFD period
+    (627 ps), so a miss asks for one repeat before it fails the run.
     """
     missed = start_error(time, vectors, vdd, release) - lock_point - STEP_ERROR
-    return missed if abs(missed) > REF_PERIOD / N_FRAC / 4 else None
+    return missed if not lock.start_within(missed, START_LIMIT) else None
+
+
+def model_tracking(start, shift, fit, lock_point, release):
+    """The ten cycles against the model, in percent of what the model moves from the nominal step.
+
+    START is the first cycle's error, SHIFT how far the loop has moved each
+    divider edge against the held run and RELEASE the release time less the
+    first cycle's reference edge. Returns the percentage and the nominal
+    step's own movement over the ten cycles.
+    """
+    modelled = model.step_response(fit, start, CYCLES, release)
+    nominal = model.step_response(fit, lock_point + STEP_ERROR, CYCLES, release)
+    return lock.model_tracking_pct(start + shift - shift[0], modelled, nominal), float(nominal[-1] - nominal[0])
 
 
 def ten_cycles(time, vectors, vdd, release, params, held_ilfd):
@@ -275,9 +313,13 @@ def ten_cycles(time, vectors, vdd, release, params, held_ilfd):
 
     # CORRECTION AGAINST THE MODEL
     # The held errors are the same cycles with the loop held, so the VCO's own
-    # drift drops out of both the slope and the comparison with the model.
+    # drift drops out of both the slope and the comparison with the model. The
+    # loop is released some 5 ns before the first reference edge, and the
+    # offset sink alone drains about 2.5 cycles' worth of correction over that
+    # time, so the model is released at the same moment.
     fit = loop_fit(params)
-    modelled = model.step_response(fit, corrected[0], CYCLES)
+    freed = release - times[0]
+    modelled = model.step_response(fit, corrected[0], CYCLES, freed)
     model_slope = float(np.polyfit(np.arange(CYCLES), modelled, 1)[0])
     held_slope = lock.held_slope(held + REF_PERIOD * np.arange(CYCLES), REF_PERIOD)
     correction_ok, released = lock.correction(corrected, held_slope, model_slope)
@@ -287,6 +329,7 @@ def ten_cycles(time, vectors, vdd, release, params, held_ilfd):
     step = float(last - before)
     vctrl_ok = lock.vctrl_follows(step, corrected[0] - params["lock_point"], params["vco"]["kvco"])
     agreement = lock.step_error_pct(corrected[0] + shift - shift[0], modelled, STEP_ERROR)
+    tracking, movement = model_tracking(corrected[0], shift, fit, params["lock_point"], freed)
 
     figures = {"cycles": int(times.size), "count_ok": int(count_ok), "divider_deviation_pct": deviation * 100,
                "ilfd_ok": int(ilfd_ok), "ilfd_wander_vco_cycles": wander,
@@ -294,7 +337,8 @@ def ten_cycles(time, vectors, vdd, release, params, held_ilfd):
                "held_slope_ps": held_slope * 1e12, "held_drift_ok": int(held_ok),
                "released_slope_ps": released * 1e12,
                "model_slope_ps": model_slope * 1e12, "correction_ok": int(correction_ok),
-               "vctrl_step_mv": step * 1e3, "vctrl_ok": int(vctrl_ok), "step_error_pct": agreement}
+               "vctrl_step_mv": step * 1e3, "vctrl_ok": int(vctrl_ok), "step_error_pct": agreement,
+               "model_tracking_pct": tracking, "model_nominal_movement_ps": movement * 1e12}
     if not count_ok:
         print(f"ILFD periods counted in each divider cycle: {counts.tolist()}, words {words[start:].tolist()}")
     return figures, (times, corrected, modelled + held - held[0], time, vctrl)
@@ -344,58 +388,50 @@ def main():
     print(f"preset codes at {spot['name']}: band {preset['band']}, DAC {preset['dac']}")
 
     with ProcessPoolExecutor(WORKERS) as pool:
-        # FITS AND HELD RUN
-        # The held run that places the reference also probes the ILFD at the
-        # preset code and gives the divider delay and the held VCO frequency.
-        # It runs on in this process, as nothing else can start before it ends.
+        # START IN LOCK
+        # Every whole-chip deck starts with its varactor bias settled
+        # (VARACTOR_START), so the frequency read in the first 14 ns holds over
+        # the held and released runs.
         try:
             vco, cpu["fit_cpu_s"] = timed(fit_vco, fits, preset, vdd)
+            for point, frequency in zip(vco["points"], vco["frequencies"]):
+                print(f"VCO at vctrl {point:.3f} V: {frequency / 1e9:.5f} GHz")
+            (checked, start_v), check_cpu = timed(start_voltage, folder, image, preset, vco)
         except LoopFailure as error:
             unlocked(error, cpu)
             return
-        for point, frequency in zip(vco["points"], vco["frequencies"]):
-            print(f"VCO at vctrl {point:.3f} V: {frequency / 1e9:.5f} GHz")
-        (time, vectors, _), cpu["probe_cpu_s"] = timed(transistor_run, folder, image, preset, vco["v0"],
-                                                       NOMINAL_DELAY, PRE_STOP, PRE_STOP, "loop_probe")
+        cpu["fit_cpu_s"] += check_cpu
+        print(f"VCO at the fitted vctrl {vco['v0']:.4f} V: {checked / 1e9:.5f} GHz")
+        print(f"transistor_start_vctrl_v = {start_v:.6f}")
+
+        # HELD RUN AND FITS
+        # The held run places the reference and gives the ILFD's lock, the
+        # divider delay and the held VCO frequency, and the VCO's step is
+        # measured beside it. The pump and the filter are measured after it,
+        # where the loop will settle, because the pump's currents and the
+        # varactors' load on vctrl move with the voltage. At ss_hot the lock
+        # point fitted at the start vctrl lay 5 ps further from the settling
+        # run's, which settled 9 mV higher.
+        held_future = pool.submit(timed, transistor_run, folder, image, preset, start_v,
+                                  NOMINAL_DELAY, PRE_STOP, PRE_STOP, "loop_place")
+        step, step_cpu = timed(fit_vco_step, fits, preset, start_v, vdd)
+        cpu["fit_cpu_s"] += step_cpu
+        for name, value in step["figures"].items():
+            print(f"fit_vco_{name} = {value:.6g}")
+        (time, vectors, _), cpu["place_cpu_s"] = held_future.result()
         traces = [vectors[name] for name in ("v(xchip.tp)", "v(xchip.tn)", "v(xchip.ilfd_p)",
                                               "v(xchip.ilfd_n)", "v(xchip.clk_mmd)", "v(div_clk)")]
         try:
-            probe = probe_figures(time, traces, vdd, "probe run")
-        except LoopFailure as error:
-            unlocked(error, cpu)
-            return
-
-        # The pump and the filter are measured where the loop will settle,
-        # because the pump's currents and the varactors' load on vctrl both
-        # move with the voltage.
-        settling = preset_voltage({"vco": {"f0": probe["held_hz"], "v0": vco["v0"], "kvco": vco["kvco"]}})
-        pump, pump_cpu = timed(fit_pump, fits, settling, vdd)
-        loop_filter, filter_cpu = timed(fit_filter, fits, preset, settling)
-        cpu["fit_cpu_s"] += pump_cpu + filter_cpu
-        params = assemble(vco, pump, probe, loop_filter)
-        print_fits(params)
-        print(f"fit_ilfd_period_ratio = {probe['period_ratio']:.6f}")
-        # START IN LOCK
-        # The VCO's frequency still falls for some 200 ns after the runs start,
-        # so the held and released runs start at the vctrl that puts the probe
-        # run's VCO on the target over the window of the ten cycles.
-        try:
-            _, window = placement(time, vectors, vdd, params["lock_point"])
-            vco_rises = measure.crossings(time, vectors["v(xchip.tp)"] - vectors["v(xchip.tn)"], 0.0, "rise")
-            window_hz = lock.window_frequency(vco_rises, window, window + CYCLES * REF_PERIOD)
-        except LoopFailure as error:
-            unlocked(error, cpu)
-            return
-        start_v = vco["v0"] + (TARGET_HZ - window_hz) / vco["kvco"]
-        print(f"probe_window_vco_ghz = {window_hz / 1e9:.6f}")
-        print(f"transistor_start_vctrl_v = {start_v:.6f}")
-
-        settle_future = pool.submit(timed, settle, params, spot["name"], folder / "settle")
-
-        # HELD RUN
-        (time, vectors, _), cpu["place_cpu_s"] = timed(transistor_run, folder, image, preset, start_v,
-                                                       NOMINAL_DELAY, PRE_STOP, PRE_STOP, "loop_place")
-        try:
+            probe = probe_figures(time, traces, vdd, "held run")
+            # The held frequency belongs to the start vctrl, not to the fitted v0.
+            held_vco = dict(vco, v0=start_v)
+            settling = preset_voltage({"vco": {"f0": probe["held_hz"], "v0": start_v, "kvco": vco["kvco"]}})
+            pump, pump_cpu = timed(fit_pump, fits, settling, vdd)
+            loop_filter, filter_cpu = timed(fit_filter, fits, preset, settling)
+            cpu["fit_cpu_s"] += pump_cpu + filter_cpu
+            params = assemble(held_vco, pump, probe, loop_filter, step)
+            print_fits(params)
+            print(f"fit_ilfd_period_ratio = {probe['period_ratio']:.6f}")
             delay, release = placement(time, vectors, vdd, params["lock_point"])
         except LoopFailure as error:
             unlocked(error, cpu)
@@ -403,18 +439,14 @@ def main():
         held_ilfd = measure.crossings(time, vectors["v(xchip.ilfd_p)"] - vectors["v(xchip.ilfd_n)"], 0.0)
         print(f"reference delay {delay * 1e9:.3f} ns, release at {release * 1e9:.3f} ns")
 
-        # TEN CYCLES ON TRANSISTORS
-        # They start after the held run, because the divider chain's start-up
-        # at the new vctrl can put the first MASH word on another cycle than
-        # in the probe run (2.5 ns earlier at ss_hot), so only the held run
-        # places the reference.
+        # TEN CYCLES ON TRANSISTORS AND THE SETTLING RUN
         stop = release + (CYCLES + 1) * REF_PERIOD
-        if stop > PRE_STOP - REF_PERIOD:
+        if stop > PRE_STOP:
             raise spice.SimulationError(f"release at {release * 1e9:.1f} ns leaves the held run too short "
                                         f"for {CYCLES} cycles")
+        settle_future = pool.submit(timed, settle, params, spot["name"], folder / "settle")
         ten_future = pool.submit(timed, transistor_run, folder, image, preset, start_v, delay, stop,
                                  release, "loop")
-        settled, cpu["settle_cpu_s"] = settle_future.result()
         (time, vectors, reversals), cpu["transistor_cpu_s"] = ten_future.result()
 
         # A missed start is repeated once, with the reference moved by the miss.
@@ -430,6 +462,7 @@ def main():
             start_miss = start_error(time, vectors, vdd, release) - params["lock_point"] - STEP_ERROR
         except LoopFailure as error:
             failure = error
+        settled, cpu["settle_cpu_s"] = settle_future.result()
 
     for name, value in settled.items():
         print(f"settle_{name} = {value}")
@@ -450,11 +483,16 @@ def main():
     print(f"predicted_lock_point_ps = {params['lock_point'] * 1e12:.1f}")
     print(f"measured_lock_point_ps = {settled['measured_lock_point_ps']:.1f}")
     print(f"step_error_pct = {max(settled['step_error_pct'], figures['step_error_pct']):.2f}")
+    print(f"model_tracking_pct = {figures['model_tracking_pct']:.2f}")
     cpu["total_cpu_s"] = sum(cpu.values())
     for name, value in cpu.items():
         print(f"{name} = {value:.0f}")
+    start_ok = lock.start_within(start_miss, START_LIMIT)
+    if not start_ok:
+        print(f"loop fails: the ten cycles start {start_miss * 1e12:.1f} ps from the nominal step, "
+              f"more than {START_LIMIT * 1e12:.0f} ps")
     checks = [settled["locked"], figures["count_ok"], figures["ilfd_ok"], figures["correction_ok"],
-              figures["vctrl_ok"], figures["held_drift_ok"]]
+              figures["vctrl_ok"], figures["held_drift_ok"], start_ok]
     print(f"locked = {int(all(checks))}")
 
 

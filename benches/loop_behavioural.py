@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import vco as vco_bench
 from sarild import lock, loopfit, mash, model, spice
 from sarild import vco as tuning
 from sarild.measure import MeasureError, crossings
@@ -27,8 +28,15 @@ RATIO_INT = 15
 RATIO_FRAC = mash.fraction_word(0.96)
 N_FRAC = RATIO_INT + RATIO_FRAC / mash.MODULUS
 OUTPUT_PERIOD = REF_PERIOD / N_FRAC    # behavioural VCO at its preset
-STOP = 2.5e-6
+STOP = 2e-6             # the CI run of 46af583 settled within 0.86 us at every corner
 STEP_ERROR = 0.5e-9     # reference early of its lock point at the start
+# The settling run's VCO is an event oscillator and nothing in it rings, so
+# its largest step is 50 ps. At tt its figures moved by 1.6 ps (lock point),
+# 0.2 % (step error) and 40 ns (settling time) against a run at 12.5 ps, in
+# half the CPU time (75 against 147 s). Where the lock point lies near the
+# edge of the 20 ps band, the settling time reads the step as well: 1.14 us
+# at 50 ps and 0.46 us at 12.5 ps at ss_hot with a lock point 17 ps off.
+SETTLE_STEP = 50e-12
 PLACE_TOLERANCE = 20e-12
 LIMIT = 20e-12
 WINDOW = 50
@@ -41,8 +49,9 @@ TARGET_HZ = 2 * N_FRAC / REF_PERIOD     # at the VCO
 FIT_RATIO = 16
 FIT_STEP = 1 / (50 * 3.6e9)
 FIT_OFFSETS = (-0.3, 0.0, 0.3)          # vctrl about vdd/2
-TUNING_STOP = 9e-9
+TUNING_STOP = 14e-9                     # each tuning point, read over its last TUNING_WINDOW
 TUNING_WINDOW = 5e-9
+FORCE_EDGE = 100e-12
 PROBE_CYCLES = 50                       # ILFD output cycles judged
 PROBE_STOP = 100e-9
 HELD_WINDOW = 30e-9
@@ -51,6 +60,7 @@ PUMP_FIRST_EDGE = 3e-9
 PUMP_OFFSETS = (0.6e-9, 1.5e-9, 2.4e-9)  # divider late, spanning the lock points met
 COMPLIANCE = 0.45
 
+STEP_SPAN = 80e-9                       # of the VCO step, over three times its slow time constant
 FILTER_SWEEP = (10e3, 1e9)
 FILTER_CHOKE = 1e6                      # H, holds the pump node's dc level only
 
@@ -71,6 +81,11 @@ xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 DIRECT_OP = ".option method=trap gminsteps=0 srcsteps=0"
 STEPPED_OP = ".option method=trap"
 
+# KLU factors and solves the whole chip's matrix in 5.4 s where the default
+# solver takes 9.9 s, over 30 ns of the held run at tt, which makes its
+# transient 29 % faster.
+CHIP_SOLVER = ".options klu"
+
 # The ramped fallback never settles on an operating point once a tank starts
 # to oscillate inside it, as the VCO did at ss_hot, so both tanks are shorted
 # for the operating point. The shorts open before the kicks, which a noiseless
@@ -82,6 +97,9 @@ sbalance_ilfd xchip.ta xchip.tb balance 0 balance_switch
 ikick_vco xchip.tp xchip.tn pulse(0 2m 10p 20p 20p 200p 1)
 ikick_ilfd xchip.ta xchip.tb pulse(0 2m 10p 20p 20p 400p 1)
 """
+
+VARACTOR_START = "\n".join(vco_bench.settled_start("xchip.xvco", control=("xchip.vctrl", "xchip.pump"))
+                           + vco_bench.SETTLE_MODELS)
 
 RATIO_BITS = [f"ratio{bit}" for bit in range(4, -1, -1)]
 OUTPUTS = RATIO_BITS + [f"band{bit}" for bit in range(3, -1, -1)] \
@@ -171,6 +189,7 @@ def chip_lines(folder, preset, vctrl, ratio=FIT_RATIO):
 .include {cells}
 .include {ROOT}/spice/sarild.spice
 {DIRECT_OP}
+{CHIP_SOLVER}
 vsupply vdd 0 {{vdd}}
 vref ref_in 0 0
 vhold hold 0 0
@@ -179,17 +198,31 @@ ven en 0 {{vdd}}
 xchip ref_in {ratio_in} band3 band2 band1 band0 dac3 dac2 dac1 dac0 hold en ref_clk div_clk clk_out vdd 0 sarild
 cload clk_out 0 {CLOCK_LOAD}
 vforce xchip.pump 0 {vctrl:.6f}
-{TANK_START}"""
+{TANK_START}
+{VARACTOR_START}"""
 
 
 def tuning_deck(folder, preset, points):
-    lines = [chip_lines(folder, preset, points[0]), ".control"]
-    for index, point in enumerate(points):
-        lines += [f"alter vforce dc={point:.6f}",
-                  f"tran {FIT_STEP:.4e} {TUNING_STOP:.4e} 0 {FIT_STEP:.4e}",
-                  f"wrdata tuning{index}.txt v(xchip.tp) v(xchip.tn)",
-                  "destroy all"]
-    return "\n".join(lines + ["quit", ".endc"])
+    """One transient that forces the pump node to each of POINTS for TUNING_STOP in turn.
+
+    The varactor bias is settled again after each step, so every point reads
+    as from a settled start, and the chip's operating point, which takes most
+    of a short run's time, is found once.
+    """
+    force = ["0", f"{points[0]:.6f}"]
+    spans = []
+    for index in range(1, len(points)):
+        start = index * TUNING_STOP
+        force += [f"{start:.4e} {points[index - 1]:.6f}", f"{start + FORCE_EDGE:.4e} {points[index]:.6f}"]
+        spans.append((start, start + vco_bench.SETTLED))
+    start = "\n".join(vco_bench.settled_start("xchip.xvco", control=("xchip.vctrl", "xchip.pump"), spans=spans)
+                      + vco_bench.SETTLE_MODELS)
+    lines = chip_lines(folder, preset, points[0])
+    lines = lines.replace(f"vforce xchip.pump 0 {points[0]:.6f}", f"vforce xchip.pump 0 pwl({' '.join(force)})")
+    lines = lines.replace(VARACTOR_START, start)
+    return "\n".join([lines, ".control",
+                      f"tran {FIT_STEP:.4e} {len(points) * TUNING_STOP:.4e} 0 {FIT_STEP:.4e}",
+                      "wrdata tuning.txt v(xchip.tp) v(xchip.tn)", "quit", ".endc"])
 
 
 def probe_deck(folder, preset, vctrl):
@@ -367,12 +400,15 @@ def tuning_points(vdd):
 
 def tuning_frequencies(folder, preset, points):
     """VCO frequency at each vctrl of POINTS, at the preset band, loaded by its buffer and the ILFD."""
+    vco_bench.varactor_nodes(vco_bench.spice_text())
     run_chip(tuning_deck(folder, preset, points), "tuning", folder)
+    time, (plus, minus) = increasing(*spice.read_wrdata(folder / "tuning.txt", 2))
     frequencies = []
     for index, point in enumerate(points):
-        time, (plus, minus) = increasing(*spice.read_wrdata(folder / f"tuning{index}.txt", 2))
+        inside = (time >= index * TUNING_STOP) & (time <= (index + 1) * TUNING_STOP)
         try:
-            frequency, _ = tuning.oscillation(time, plus - minus, TUNING_STOP - TUNING_WINDOW)
+            frequency, _ = tuning.oscillation(time[inside], (plus - minus)[inside],
+                                              (index + 1) * TUNING_STOP - TUNING_WINDOW)
         except MeasureError as error:
             raise LoopFailure(f"the VCO does not oscillate at vctrl {point:g} V ({error})") from error
         frequencies.append(frequency)
@@ -388,6 +424,16 @@ def fit_vco(folder, preset, vdd):
     except MeasureError as error:
         raise LoopFailure(str(error)) from error
     return {"points": points, "frequencies": frequencies, "v0": v0, "kvco": kvco}
+
+
+def fit_vco_step(folder, preset, vctrl, vdd):
+    """Slow part of the VCO's response to a vctrl step at VCTRL, at the preset band.
+
+    Returns its share of the static gain and its time constant, with the
+    figures of the step.
+    """
+    step = vco_bench.measure_step(folder, vdd, preset["band"], vctrl, "vco_step", STEP_SPAN)
+    return {"lag": [(step["share"], step["tau"])], "figures": step["figures"]}
 
 
 def fit_pump(folder, vctrl, vdd):
@@ -450,10 +496,10 @@ def fit_probe(folder, preset, vctrl, vdd):
     return probe_figures(time, vectors, vdd, "probe")
 
 
-def assemble(vco, pump, probe, loop_filter):
+def assemble(vco, pump, probe, loop_filter, step=None):
     """Parameters of the behavioural loop and the model from the fits of this run."""
     params = {"vco": {"f0": probe["held_hz"], "v0": vco["v0"], "kvco": vco["kvco"],
-                      "load": loop_filter["vco_load"]},
+                      "load": loop_filter["vco_load"], "lag": list(step["lag"]) if step else []},
               "mmd": {"delay": probe["delay"]},
               "pump": {key: pump[key] for key in ("up", "down", "offset", "gain", "effective_offset",
                                                   "lock_offset", "linearity")},
@@ -470,7 +516,8 @@ def loop_fit(params):
     return model.LoopFit(kvco=params["vco"]["kvco"], icp_up=params["pump"]["gain"],
                          icp_dn=params["pump"]["down"], i_offset=params["pump"]["effective_offset"],
                          **params["filter"], ratio=2 * N_FRAC, delay=params["mmd"]["delay"],
-                         f_ref=1 / REF_PERIOD, reset_delay=params["pfd"]["reset_delay"])
+                         f_ref=1 / REF_PERIOD, reset_delay=params["pfd"]["reset_delay"],
+                         vco_lag=tuple(params["vco"].get("lag", ())))
 
 
 def print_fits(params, prefix="fit_"):
@@ -488,6 +535,9 @@ def print_fits(params, prefix="fit_"):
                         f"{name}_c2_pf": values["c2"] * 1e12, f"{name}_r3_kohm": values["r3"] / 1e3,
                         f"{name}_c3_pf": values["c3"] * 1e12})
     figures["vco_control_load_pf"] = vco["load"] * 1e12
+    for index, (share, tau) in enumerate(vco.get("lag", ())):
+        figures[f"vco_lag{index}_share_pct"] = share * 100
+        figures[f"vco_lag{index}_tau_ns"] = tau * 1e9
     for name, value in figures.items():
         print(f"{prefix}{name} = {value:.6g}")
 
@@ -500,7 +550,8 @@ def measure_fits(folder, preset, vdd):
     settling = preset_voltage({"vco": {"f0": probe["held_hz"], "v0": vco["v0"], "kvco": vco["kvco"]}})
     pump = fit_pump(folder, settling, vdd)
     loop_filter = fit_filter(folder, preset, settling)
-    return assemble(vco, pump, probe, loop_filter)
+    step = fit_vco_step(folder, preset, settling, vdd)
+    return assemble(vco, pump, probe, loop_filter, step)
 
 
 # LINK CHECK
@@ -583,6 +634,31 @@ def placement(params, stop):
     return REF_DELAY + release - nominal, wait, planned
 
 
+def vco_lines(vco, preset):
+    """The behavioural VCO on vctrl, with the slow parts of its step when the fit holds them.
+
+    Each slow part is vctrl through an RC of its own time constant, and the
+    oscillator follows the fast share of vctrl and the shares of the lagged
+    copies. The varactors' load stays on vctrl itself.
+    """
+    lag = vco.get("lag", [])
+    if not lag:
+        return (f"xvco vctrl vco_d behavioural_vco f0={vco['f0']:.6e} kvco={vco['kvco']:.6e} "
+                f"v0={vco['v0']:.6f} load={vco['load']:.5e}")
+    fast = 1 - sum(share for share, _ in lag)
+    terms = [f"{fast:.6f}*v(vctrl)"]
+    lines = [f"cvco_load vctrl 0 {vco['load']:.5e}", "evco_sense vco_sense 0 vctrl 0 1"]
+    for index, (share, tau) in enumerate(lag):
+        lines += [f"rvco_lag{index} vco_sense vco_lag{index} {tau / 1e-12:.6e}",
+                  f"cvco_lag{index} vco_lag{index} 0 1p",
+                  f".ic v(vco_lag{index})={preset:.6f}"]
+        terms.append(f"{share:.6f}*v(vco_lag{index})")
+    lines += [f"bvco_tune vco_tune 0 v={' + '.join(terms)}",
+              f"xvco vco_tune vco_d behavioural_vco f0={vco['f0']:.6e} kvco={vco['kvco']:.6e} "
+              f"v0={vco['v0']:.6f} load=1e-18"]
+    return "\n".join(lines)
+
+
 def loop_deck(image, params, ref_delay, wait, stop, transistors, max_step):
     vco, pump = params["vco"], params["pump"]
     preset = preset_voltage(params)
@@ -618,7 +694,7 @@ actl [ref_d vco_in rst_d] [{' '.join(OUTPUTS)} div_d] null ctl
 aout [hold_d div_d] [hold div] logic_out
 
 * LOOP
-xvco vctrl vco_d behavioural_vco f0={vco['f0']:.6e} kvco={vco['kvco']:.6e} v0={vco['v0']:.6f} load={vco['load']:.5e}
+{vco_lines(vco, preset)}
 xpfd ref div hold up upb dn dnb vdd 0 {pfd} {pfd_params}
 xcp up upb dn dnb pump ib_cp vdd 0 {cp} {cp_params}
 xlpf pump vctrl filter_hold vdd 0 {lpf} {lpf_params}
@@ -650,7 +726,7 @@ wrdata settle_vctrl.dat v(vctrl) v(pump)
 """
 
 
-def settle(params, corner_name, folder, stop=STOP, transistors=True, max_step=OUTPUT_PERIOD / 50):
+def settle(params, corner_name, folder, stop=STOP, transistors=True, max_step=SETTLE_STEP):
     """Settling run of the loop from its preset, with the behavioural blocks that PARAMS describe.
 
     Returns the figures as a dict. settle_us is left out when the loop did not
@@ -712,6 +788,19 @@ def miscount(changes, events, cycle, jump):
     return spice.SimulationError(message)
 
 
+def released(changes, first):
+    """When hold falls before the first compared reference edge FIRST and frees the filter.
+
+    Hold falls half a period before that edge, and the offset sink alone
+    drains the filter from then on, which the model must also do.
+    """
+    times, values = changes["hold_d"]
+    falls = times[(values == "0") & (times < first)]
+    if falls.size == 0 or not np.any(values[times < falls[-1]] == "1"):
+        raise spice.SimulationError("hold does not fall before the first compared reference edge")
+    return float(falls[-1] + BRIDGE_EDGE / 2)
+
+
 def analyse(folder, log, params, ref_delay, planned, stop, corner):
     # EDGES AT THE PFD
     # A divider edge reaches mid-swing half a bridge ramp after its event.
@@ -751,7 +840,8 @@ def analyse(folder, log, params, ref_delay, planned, stop, corner):
     # predicts, so a loop that never leaves its start reads unlocked.
     predicted = params["lock_point"]
     judged = lock.settle_judgement(corrected, predicted, STEP_ERROR, WINDOW, LIMIT)
-    modelled = model.step_response(loop_fit(params), corrected[0], corrected.size)
+    modelled = model.step_response(loop_fit(params), corrected[0], corrected.size,
+                                   released(changes, times[0]) - times[0])
     scale, (vctrl, _) = spice.read_wrdata(folder / "settle_vctrl.dat", 2)
     figures = {"locked": int(judged["locked"])}
     if judged["locked"]:
@@ -812,7 +902,7 @@ def main():
         print(f"loop fails at {spot['name']}: {error}")
         raise SystemExit("loop did not lock")
     print_fits(params)
-    step = options.step_ps * 1e-12 if options.step_ps else OUTPUT_PERIOD / 50
+    step = options.step_ps * 1e-12 if options.step_ps else SETTLE_STEP
     result = settle(params, spot["name"], folder / "settle", options.stop_us * 1e-6,
                     not options.stand_in, step)
     for name, value in result.items():

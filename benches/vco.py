@@ -1,7 +1,10 @@
 import csv
+import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -23,6 +26,16 @@ ILFD_CODE = 8  # middle of the ILFD's DAC
 COLD, HOT = -40, 125
 SENSE_MIN = 0.05  # volts the sensor diode must fall from COLD to HOT
 WORKERS = 2
+
+# STEP OF VCTRL
+SETTLED = 5e-9  # varactor bias let go
+STEP_AT = 15e-9
+STEP_VOLTS = 0.05
+STEP_RAMP = 100e-12
+STEP_SPAN = 200e-9
+STEP_OHMS = 100
+REF_PERIOD = 10e-9
+STEP_CYCLES = (1, 3, 10, 30)
 
 
 # DECK
@@ -68,6 +81,136 @@ def fixture_lines(vdd):
             "Isense 0 sense 1u",
             "XMsense sense sense 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1",
             ".option method=trap"]
+
+
+def settled_start(prefix, opens=SETTLED, control=None, spans=None):
+    """Elements that settle the varactor bias of the VCO PREFIX while its swing builds, until OPENS.
+
+    The swing that builds at the start pulls the varactor gates off their taps,
+    and the taps (60 kOhm and 3 pF for tap0, the diode divider for the others)
+    take some 400 ns to recover, while the frequency falls by about 9 MHz. Each
+    tap is held on 1 nF, and each gate's average, taken through 0.5 ns, is
+    servoed to its tap at 1 mS. A resistor across the gate feed would load the
+    tank, and a switch across the filter's R3 would strip the ripple off vctrl,
+    and either would set off a new transient when it opened. CONTROL, a pair of
+    nodes, servoes the average of vctrl to the node that feeds it in the same
+    way, because the swing also pushes charge into vctrl, which behind the
+    filter's 10 kOhm takes some 60 ns to return. SPANS, (start, end) pairs,
+    settle it again after later steps of vctrl.
+    """
+    name = prefix.replace(".", "_")
+    settle = f"settle_{name}"
+    points = ["0 1", f"{opens:.4e} 1", f"{opens + 1e-12:.4e} 0"]
+    for start, end in spans or ():
+        points += [f"{start:.4e} 0", f"{start + 1e-12:.4e} 1", f"{end:.4e} 1", f"{end + 1e-12:.4e} 0"]
+    lines = [f"vsettle_{name} {settle} 0 pwl({' '.join(points)})"]
+
+    def servo(label, node, target):
+        mean = f"mean_{name}{label}"
+        return [f"esense_{name}{label} sense_{name}{label} 0 {node} 0 1",
+                f"rmean_{name}{label} sense_{name}{label} {mean} 500",
+                f"cmean_{name}{label} {mean} 0 1p",
+                f"bservo_{name}{label} 0 {node} i=v({settle})*(v({target})-v({mean}))*1m"]
+
+    if control:
+        lines += servo("control", *control)
+    for tap in range(4):
+        lines += [f"shold_{name}{tap} {prefix}.tap{tap} hold_{name}{tap} {settle} 0 tap_switch",
+                  f"chold_{name}{tap} hold_{name}{tap} 0 1n"]
+        for side in "pn":
+            lines += servo(f"{tap}{side}", f"{prefix}.vg{tap}{side}", f"{prefix}.tap{tap}")
+    return lines
+
+
+SETTLE_MODELS = [".model tap_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e13)"]
+
+
+def varactor_nodes(netlist):
+    """Raise unless the vco subcircuit of NETLIST holds the taps and gates that settled_start names.
+
+    An element on a node that no longer exists would hang on a new, empty node
+    without any error from ngspice.
+    """
+    found = re.search(r"^\.subckt\s+vco\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not found:
+        raise measure.MeasureError("no vco subcircuit in the netlist")
+    words = set(found.group(0).lower().split())
+    missing = [node for tap in range(4) for node in (f"tap{tap}", f"vg{tap}p", f"vg{tap}n") if node not in words]
+    if missing:
+        raise measure.MeasureError(f"the vco subcircuit has no node {', '.join(missing)}")
+
+
+def step_deck(vdd, code, vctrl, name, span=STEP_SPAN):
+    """Two VCOs with their tanks and buffers at CODE and VCTRL, one of them stepped by STEP_VOLTS.
+
+    Each has its own bias block and reaches its source through STEP_OHMS.
+    """
+    lines = [f".include {spice.ROOT}/spice/sarild.spice", "Vvdd vdd 0 {vdd}",
+             *[f"Vband{bit} band{bit} 0 {((code >> bit) & 1) * vdd}" for bit in range(4)],
+             f"Vheld held_source 0 {vctrl:.4f}",
+             f"Vstep step_source 0 pwl(0 {vctrl:.4f} {STEP_AT:.4e} {vctrl:.4f} "
+             f"{STEP_AT + STEP_RAMP:.4e} {vctrl + STEP_VOLTS:.4f})"]
+    for copy in ("held", "step"):
+        lines += ["", f"* {copy.upper()} COPY",
+                  f"R{copy} {copy}_source vctrl_{copy} {STEP_OHMS}",
+                  f"Xbias_{copy} vdd 0 vdd ib_{copy} ibuf_{copy} iilfd_{copy} icml_{copy} icp_{copy} bias",
+                  f"XMilfd_{copy} iilfd_{copy} iilfd_{copy} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
+                  f"XMcml_{copy} icml_{copy} icml_{copy} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5",
+                  f"XMcp_{copy} icp_{copy} icp_{copy} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+                  f"Xvco_{copy} tp_{copy} tn_{copy} vctrl_{copy} band3 band2 band1 band0 ib_{copy} vdd 0 vco",
+                  f"Xtank_{copy} tp_{copy} tn_{copy} vco_tank",
+                  f"Xbuf_{copy} tp_{copy} tn_{copy} inj_{copy} dummy_{copy} ibuf_{copy} vdd 0 vco_buf",
+                  f"Cw_vctrl_{copy} vctrl_{copy} 0 10f",
+                  f"Cw_inj_{copy} inj_{copy} 0 10f",
+                  f"Cw_dummy_{copy} dummy_{copy} 0 10f",
+                  f"Ikick_{copy} tp_{copy} tn_{copy} pulse(0 4m 10p 20p 20p 200p 1)",
+                  *settled_start(f"xvco_{copy}")]
+    lines += [*SETTLE_MODELS, ".option method=trap", ".control",
+              f"tran {STEP:.4g} {STEP_AT + span + 2e-9:.4g} 0 {STEP:.4g}",
+              f"wrdata {name}.data v(tp_step) v(tn_step) v(tp_held) v(tn_held)",
+              "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def measure_step(folder, vdd, code, vctrl, name="step", span=STEP_SPAN):
+    """The step deck run in FOLDER, and its figures.
+
+    Returns the static gain, the slow part's share and time constant, and
+    figures: the static gain, the gain in the 1st, 3rd, 10th and 30th
+    reference cycle after the step as a share of it (from the fitted slow
+    part for a cycle beyond the measured span), the slow part and the fit's
+    largest residual.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    varactor_nodes(spice_text())
+    spice.run(step_deck(vdd, code, vctrl, name, span), name, folder)
+    time, (step_p, step_n, held_p, held_n) = spice.read_wrdata(folder / f"{name}.data", 4)
+    stepped = measure.crossings(time, step_p - step_n, 0.0, "rise")
+    held = measure.crossings(time, held_p - held_n, 0.0, "rise")
+    start = STEP_AT + STEP_RAMP / 2
+    times, gained, gains = tuning.step_gains(stepped, held, start, STEP_VOLTS, span, REF_PERIOD)
+    gain, share, tau, residual = tuning.lag_fit(times - start, gained, STEP_VOLTS)
+    figures = {"step_static_mhz_per_v": gain / 1e6}
+    for cycles in STEP_CYCLES:
+        if cycles <= gains.size:
+            figures[f"step_gain_cycle{cycles}_pct"] = gains[cycles - 1] / gain * 100
+        else:
+            figures[f"step_gain_cycle{cycles}_pct"] = (1 - share * np.exp(-(cycles - 0.5) * REF_PERIOD / tau)) * 100
+    period = (stepped[-1] - stepped[0]) / (stepped.size - 1)
+    figures.update({"step_slow_share_pct": share * 100, "step_tau_ns": tau * 1e9,
+                    "step_fit_residual_ps": residual * period * 1e12})
+    return {"gain": gain, "share": share, "tau": tau, "figures": figures}
+
+
+def spice_text():
+    """Text of the netlist that holds the vco subcircuit in this run."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and Path(netlist).is_file():
+        text = Path(netlist).read_text()
+        if re.search(r"^\.subckt\s+vco\s", text, re.M | re.I):
+            return text
+    return (spice.ROOT / "spice" / "vco.spice").read_text()
 
 
 def deck(runs, vdd, name):
@@ -161,7 +304,23 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def main():
+class CpuParts:
+    def __init__(self):
+        self.parts = {}
+        self.mark = cpu_seconds()
+
+    def close(self, name):
+        now = cpu_seconds()
+        self.parts[name] = now - self.mark
+        self.mark = now
+
+    def report(self):
+        for name, value in self.parts.items():
+            print(f"cpu_{name}_s = {value:.1f}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def main(parts):
     spot = spice.corner()
     vdd, temp = spot["vdd"], spot["temp"]
     base = spice.workdir("vco")
@@ -185,6 +344,7 @@ def main():
             print(f"band_mhz_{code:02d} = {result[0] / 1e6:.1f}")
     printed = {}
     print_curves(found, runs, printed)
+    parts.close("band")
     bands = table(found, codes, ends, temp)
 
     f_low, f_high = tuning.bank_span(ends, bands, low, high)
@@ -205,6 +365,7 @@ def main():
     runs = [(cal_code, point, temp) for point in points if point not in ends]
     found.update(simulate_all({f"sweep{index}": part for index, part in enumerate(split(runs))}, vdd, base))
     print_curves(found, runs, printed)
+    parts.close("sweep")
     curves = table(found, [cal_code], points, temp)
     _, setting = tuning.setting_for(points, curves, TARGET_HZ, low, high)
     gain, flatness = tuning.kvco(points, curves[0], KVCO_LOW, KVCO_HIGH)
@@ -230,6 +391,7 @@ def main():
     # Runs at the corner's temperature, then cold and hot, at the calibrated code and vctrl.
     runs = [(cal_code, round(setting, 4), at) for at in dict.fromkeys((temp, COLD, HOT))]
     found.update(simulate_all({"drift": runs}, vdd, base))
+    parts.close("drift")
     print_curves(found, runs[:1], printed)
     failed = [found[run] for run in runs if isinstance(found[run], Exception)]
     if failed:
@@ -247,9 +409,16 @@ def main():
     print(f"reach_down_mhz = {down / 1e6:.2f}")
     print(f"drift_budget_mhz = {tuning.drift_budget(up, down, SPREAD_HZ) / 1e6:.2f}")
 
+    # STEP OF VCTRL AT THE CALIBRATED POINT
+    step = measure_step(base / "step", vdd, cal_code, round(setting, 4))
+    parts.close("step")
+    for name, value in step["figures"].items():
+        print(f"{name} = {value:.4g}")
+
 
 if __name__ == "__main__":
+    cpu = CpuParts()
     try:
-        main()
+        main(cpu)
     finally:
-        print(f"cpu_seconds = {cpu_seconds():.0f}")
+        cpu.report()

@@ -281,10 +281,15 @@ finding's state. Those still open stand in signoff/pending under the key named.
      - model_agreement is a share of the 0.5 ns step, while the model moves only about 165 ps over
        the ten cycles, so a loop correcting at half the model's rate reads about 17 % and passes.
      - high
-     - Open (pending: review-e1). The locked row stays; the project's own row, a share of the
-       model's movement for the nominal step with the start within 50 ps, is not built yet.
-     - pytest (half, equal and 1.3 times the model's rate) and the loop bench at every corner, to
-       be built.
+     - Done. The locked row stays, and the project's own row model_tracking (signoff/sarild.toml,
+       at most 20 %) is the largest difference over the ten cycles as a share of the model's
+       movement for the nominal step; a start more than 50 ps off fails lock. The gap at tt was
+       the model starting at the first reference edge while the bench releases the loop 5.08 ns
+       earlier (doc/failures/loop-model-release.md); the model now takes the release time and the
+       VCO's slow part from the vco step (91 to 95 % of the static gain in the first cycle).
+     - pytest: tests/test_loop_bench.py (0.5, 1.0 and 1.3 times the model's rate read 50, 1 and
+       30 %); loop bench at every corner: 1.75, 7.56 and 9.11 % at tt, ss_hot and ff_cold
+       (signoff sim, 2026-12-22).
    * - E2
      - The model bench falls back to the top of the sweep when the band cannot reach 3.192 GHz,
        measures the pump and filter at vdd/2, types the coil, loads the buffer with 30 fF and

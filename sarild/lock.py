@@ -228,15 +228,6 @@ def held_drift_ok(slope, limit):
     return bool(abs(slope) <= limit)
 
 
-def window_frequency(edges, start, stop):
-    """Mean frequency of the rising EDGES of a clock between START and STOP, from whole cycles."""
-    edges = _edges(edges, "clock")
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 3:
-        raise LockError(f"only {inside.size} clock edges between {start:g} and {stop:g} s")
-    return float((inside.size - 1) / (inside[-1] - inside[0]))
-
-
 def divider_cycles(div_edges, words, ilfd_edges, tolerance=1e-3):
     """Each divider cycle against its word times the ILFD period measured over that cycle.
 
@@ -324,3 +315,31 @@ def step_error_pct(measured, modelled, step):
     if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled)) and step > 0):
         raise LockError("responses must be finite and the step positive")
     return float(np.abs(measured - modelled).max() / step * 100)
+
+
+def model_tracking_pct(measured, modelled, nominal):
+    """Largest difference between two error series, as a percentage of what NOMINAL moves.
+
+    NOMINAL is the model's response over the same cycles from the nominal step,
+    and its largest excursion from its first value is the scale, so a loop that
+    corrects at another rate than the model reads a share of its own movement
+    rather than of the step.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    if not (measured.shape == modelled.shape == nominal.shape) or measured.ndim != 1 or measured.size < 2:
+        raise LockError("the measured, modelled and nominal responses must be equal series of two or more")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled)) and np.all(np.isfinite(nominal))):
+        raise LockError("responses must be finite")
+    movement = np.abs(nominal - nominal[0]).max()
+    if not movement > 0:
+        raise LockError("the model does not move from the nominal step")
+    return float(np.abs(measured - modelled).max() / movement * 100)
+
+
+def start_within(miss, limit):
+    """True when the start lies within LIMIT of the nominal step either way."""
+    if not (np.isfinite(miss) and np.isfinite(limit)) or limit <= 0:
+        raise LockError("the start miss must be finite and the limit finite and positive")
+    return bool(abs(miss) <= limit)

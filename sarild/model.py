@@ -20,6 +20,7 @@ class LoopFit:
     delay: float         # s, ILFD input edge to div_clk at the PFD
     f_ref: float = 100e6
     reset_delay: float = 200e-12
+    vco_lag: tuple = ()  # (share of Kvco, time constant) of each slow part of the VCO's step
 
     def __post_init__(self):
         for name in ("r1", "c1", "c2", "r3", "c3", "ratio", "f_ref"):
@@ -31,6 +32,12 @@ class LoopFit:
                 raise ValueError(f"{name} = {getattr(self, name)!r} is not a number")
         if self.icp_up < 0 or self.icp_dn < 0 or self.reset_delay < 0:
             raise ValueError("pump currents and the reset pulse cannot be negative")
+        lag = tuple((float(share), float(tau)) for share, tau in self.vco_lag)
+        if not all(np.isfinite(share) and 0 <= share < 1 and np.isfinite(tau) and tau > 0 for share, tau in lag):
+            raise ValueError(f"vco_lag = {self.vco_lag!r} needs shares from 0 to 1 and positive time constants")
+        if sum(share for share, _ in lag) >= 1:
+            raise ValueError("the slow parts of the VCO's step must leave a fast part")
+        object.__setattr__(self, "vco_lag", lag)
 
     @property
     def t_ref(self):
@@ -73,6 +80,40 @@ def filter_matrices(fit):
     return a, b
 
 
+def vco_response(fit, f):
+    """VCO frequency per volt on vctrl at F, as a share of the static Kvco."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    fast = 1.0 - sum(share for share, _ in fit.vco_lag)
+    return fast + sum(share / (1 + s * tau) for share, tau in fit.vco_lag)
+
+
+def loop_matrices(fit):
+    """Filter and VCO as dx/dt = A x + b i, with the VCO's offset over Kvco as the row c x.
+
+    x holds C1 top, the pump node and vctrl, then one state for each slow part of the VCO's
+    step, each following vctrl with its own time constant.
+    """
+    a3, b3 = filter_matrices(fit)
+    size = 3 + len(fit.vco_lag)
+    a = np.zeros((size, size))
+    a[:3, :3] = a3
+    b = np.zeros(size)
+    b[:3] = b3
+    output = np.zeros(size)
+    output[2] = 1.0 - sum(share for share, _ in fit.vco_lag)
+    # A lag rate on a filter eigenvalue would leave A without a full set of
+    # modes, so it is moved off by 0.2 %, far below what the fit resolves.
+    poles = np.linalg.eigvals(a3).real
+    for index, (share, tau) in enumerate(fit.vco_lag, 3):
+        rate = 1.0 / tau
+        if np.any(np.abs(poles + rate) < 1e-3 * rate):
+            rate *= 1.002
+        a[index, 2] = rate
+        a[index, index] = -rate
+        output[index] = share
+    return a, b, output
+
+
 def _phi1(x):
     small = np.abs(x) < 1e-6
     safe = np.where(small, 1.0, x)
@@ -93,13 +134,14 @@ class FilterPropagator:
     """
 
     def __init__(self, fit):
-        a, b = filter_matrices(fit)
+        a, b, output = loop_matrices(fit)
+        self.size = a.shape[0]
         self.eigenvalues, self.modes = np.linalg.eig(a)
         self.eigenvalues = self.eigenvalues.real
         self.modes = self.modes.real
         self.inverse = np.linalg.inv(self.modes)
         self.input = self.inverse @ b
-        self.vctrl = self.modes[2] * fit.kvco      # Hz of VCO offset per unit of each mode
+        self.vctrl = (output @ self.modes) * fit.kvco      # Hz of VCO offset per unit of each mode
 
     def advance(self, modal, current, h):
         """Modal state and VCO cycles gained (against the nominal) after H seconds."""
@@ -120,14 +162,15 @@ class FilterPropagator:
 
 
 # TIME-DOMAIN LOOP
-def simulate(fit, start_error, cycles, words=None, reference=None):
+def simulate(fit, start_error, cycles, words=None, reference=None, release=None):
     """Charge-pump loop run edge by edge.
 
     WORDS gives the VCO periods of each divider cycle (FIT.ratio when None) and REFERENCE the
     time of each reference edge (k * T_ref when None). The divider's edge 0 is placed at
     START_ERROR after reference edge 0, and counting starts at its input edge, with the filter
-    at rest and the VCO at f_ref * ratio. Returns the errors t_div - t_ref and the change of
-    vctrl from the start at each reference edge.
+    at rest and the VCO at f_ref * ratio. RELEASE, when earlier, frees the filter before that,
+    so that the offset sink alone acts until reference edge 0. Returns the errors
+    t_div - t_ref and the change of vctrl from the start at each reference edge.
     """
     cycles = int(cycles)
     if cycles < 1:
@@ -144,9 +187,13 @@ def simulate(fit, start_error, cycles, words=None, reference=None):
         raise ValueError("fewer reference edges or words than cycles")
 
     propagator = FilterPropagator(fit)
-    modal = np.zeros(3)
+    modal = np.zeros(propagator.size)
     first_count = start_error - fit.delay
     time = min(reference[0], first_count)
+    if release is not None:
+        if not np.isfinite(release):
+            raise ValueError("the release time must be finite")
+        time = min(time, release)
     phase = f_vco * (time - first_count)     # VCO cycles since the counted edge, nominal part
     up = down = False
     reset_at = np.inf
@@ -213,9 +260,12 @@ def simulate(fit, start_error, cycles, words=None, reference=None):
     return errors, np.array(vctrl[:cycles])
 
 
-def step_response(fit, start_error, cycles):
-    """t_div - t_ref at the PFD (s) at each of CYCLES reference edges, the first being START_ERROR."""
-    errors, _ = simulate(fit, start_error, cycles)
+def step_response(fit, start_error, cycles, release=None):
+    """t_div - t_ref at the PFD (s) at each of CYCLES reference edges, the first being START_ERROR.
+
+    RELEASE frees the filter that long before the first reference edge, when negative.
+    """
+    errors, _ = simulate(fit, start_error, cycles, release=release)
     return errors
 
 
@@ -226,31 +276,34 @@ def sampled_loop(fit):
     The pump's charge is taken as an impulse at the reference edge and the divider's next
     edge moves by the VCO cycles gained over the period.
     """
-    a, b = filter_matrices(fit)
+    a, b, output = loop_matrices(fit)
+    size = a.shape[0]
     t_ref = fit.t_ref
-    augmented = np.zeros((6, 6))
-    augmented[:3, :3] = a
-    augmented[:3, 3:6] = np.eye(3)
+    augmented = np.zeros((2 * size, 2 * size))
+    augmented[:size, :size] = a
+    augmented[:size, size:] = np.eye(size)
     exponential = expm(augmented * t_ref)
-    transition, integral = exponential[:3, :3], exponential[:3, 3:6]
+    transition, integral = exponential[:size, :size], exponential[:size, size:]
     gain = pump_gain(fit)
     k = fit.kvco / fit.f_vco
     kick = b * gain
-    matrix = np.zeros((4, 4))
-    matrix[:3, :3] = transition
-    matrix[:3, 3] = transition @ kick
-    matrix[3, :3] = -k * integral[2]
-    matrix[3, 3] = 1.0 - k * integral[2] @ kick
+    gained = output @ integral
+    matrix = np.zeros((size + 1, size + 1))
+    matrix[:size, :size] = transition
+    matrix[:size, size] = transition @ kick
+    matrix[size, :size] = -k * gained
+    matrix[size, size] = 1.0 - k * gained @ kick
     return matrix
 
 
 def sampled_step(fit, step, cycles):
     """Error of the sampled linear loop from STEP, relative to the lock point."""
     matrix = sampled_loop(fit)
-    state = np.array([0.0, 0.0, 0.0, step])
+    state = np.zeros(matrix.shape[0])
+    state[-1] = step
     errors = []
     for _ in range(int(cycles)):
-        errors.append(state[3])
+        errors.append(state[-1])
         state = matrix @ state
     return np.array(errors)
 
@@ -269,7 +322,7 @@ def open_loop(fit, f):
     """Loop gain with the sampling delay exp(-s T_ref / 2) and the divider delay."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     delay = np.exp(-s * (fit.t_ref / 2 + fit.delay))
-    return pump_gain(fit) * filter_impedance(fit, f) * fit.kvco / (fit.ratio * s) * delay
+    return pump_gain(fit) * filter_impedance(fit, f) * fit.kvco * vco_response(fit, f) / (fit.ratio * s) * delay
 
 
 def bandwidth(fit):
@@ -318,7 +371,7 @@ def resistor_transfer(fit, f):
 def vctrl_to_time(fit, f):
     """Output time error per volt on vctrl, open loop (s/V)."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    return -fit.kvco / (fit.f_vco * s)
+    return -fit.kvco * vco_response(fit, f) / (fit.f_vco * s)
 
 
 def reference_phase_noise(f, at_10k_dbc=-140.0, floor_dbc=-160.0):

@@ -1,6 +1,7 @@
 """Tuning-curve figures for the VCO bench."""
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from sarild.measure import MeasureError, frequency as crossing_frequency
 
@@ -220,3 +221,65 @@ def curve_figures(code, points, first=0):
         lines += [f"tune_c{code:02d}_p{index}_v = {vctrl:.4f}",
                   f"tune_c{code:02d}_p{index}_ghz = {frequency / 1e9:.5f}"]
     return lines
+
+
+# STEP RESPONSE
+def cycles_gained(stepped, held, times):
+    """VCO cycles that the stepped copy has gained on the held one at TIMES, from their rising edges."""
+    stepped = np.asarray(stepped, dtype=float)
+    held = np.asarray(held, dtype=float)
+    times = np.asarray(times, dtype=float)
+    for name, edges in (("stepped", stepped), ("held", held)):
+        if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"the {name} VCO needs three or more increasing edges")
+        if times.min() < edges[0] or times.max() > edges[-1]:
+            raise MeasureError(f"the {name} VCO's edges do not cover {times.min():g} to {times.max():g} s")
+    return np.interp(times, stepped, np.arange(stepped.size)) - np.interp(times, held, np.arange(held.size))
+
+
+def step_gains(stepped, held, step_at, volts, span, period):
+    """Frequency change over each PERIOD of SPAN after a vctrl step of VOLTS, per volt.
+
+    The two copies must run alike before the step, so the copy held at the
+    start voltage takes the start-up drift out. Returns (time of each VCO
+    edge of the stepped copy after the step, cycles gained there, mean gain
+    in Hz/V over each whole PERIOD).
+    """
+    if not (np.isfinite(volts) and volts != 0 and span > period > 0):
+        raise MeasureError("the step must be nonzero and the span longer than one period")
+    before = cycles_gained(stepped, held, np.array([step_at - period, step_at]))
+    stepped = np.asarray(stepped, dtype=float)
+    times = stepped[(stepped > step_at) & (stepped <= step_at + span)]
+    gained = cycles_gained(stepped, held, times) - before[1]
+    if abs(before[1] - before[0]) > 1e-3:
+        raise MeasureError(f"the copies part by {before[1] - before[0]:.4f} cycles before the step")
+    ends = step_at + period * np.arange(int(round(span / period)) + 1)
+    counts = cycles_gained(stepped, held, ends) - before[1]
+    return times, gained, np.diff(counts) / period / volts
+
+
+def lag_fit(times, gained, volts):
+    """Static gain and one slow part of a VCO's step from the cycles gained after it.
+
+    The frequency change is taken as gain * volts * (1 - share * exp(-t / tau)),
+    and a constant absorbs any part faster than the first cycles. Returns
+    (gain in Hz/V, share, tau in s, largest residual in cycles).
+    """
+    times = np.asarray(times, dtype=float)
+    gained = np.asarray(gained, dtype=float)
+    if times.shape != gained.shape or times.size < 20 or not np.all(np.isfinite(gained)):
+        raise MeasureError("need twenty or more finite points of the step")
+    scale = np.abs(gained).max() / (volts * times.max())
+
+    def cycles(values, t):
+        gain, share, tau, offset = values
+        return gain * volts * (t - share * tau * -np.expm1(-t / tau)) + offset
+
+    fit = least_squares(lambda values: cycles(values, times) - gained,
+                        [scale, 0.1, 0.2 * times.max(), 0.0],
+                        bounds=([0, 0, 1e-10, -np.inf], [np.inf, 0.9, 10 * times.max(), np.inf]),
+                        x_scale=[scale, 0.1, 0.2 * times.max(), 1e-3])
+    if not fit.success:
+        raise MeasureError("the step does not fit a static gain and one slow part")
+    gain, share, tau, _ = fit.x
+    return float(gain), float(share), float(tau), float(np.abs(fit.fun).max())

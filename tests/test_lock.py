@@ -394,19 +394,3 @@ def test_a_held_drift_judgement_without_a_figure_fails():
     with pytest.raises(lock.LockError):
         lock.held_drift_ok(1e-12, 0.0)
 
-
-def test_window_frequency_of_a_steady_clock():
-    edges = np.arange(400) / 3.192e9
-    assert lock.window_frequency(edges, 20e-9, 60e-9) == pytest.approx(3.192e9, rel=1e-9)
-
-
-def test_window_frequency_reads_only_its_window():
-    slow = np.arange(200) / 3.180e9
-    fast = slow[-1] + np.arange(1, 200) / 3.200e9
-    edges = np.concatenate((slow, fast))
-    assert lock.window_frequency(edges, fast[0], fast[-1]) == pytest.approx(3.200e9, rel=1e-9)
-
-
-def test_window_frequency_with_too_few_edges_fails():
-    with pytest.raises(lock.LockError):
-        lock.window_frequency(np.arange(400) / 3.192e9, 200e-9, 200.5e-9)

@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -6,7 +7,7 @@ import pytest
 
 from benches import loop
 from benches import loop_behavioural as behavioural
-from sarild import lock, mash, measure, spice
+from sarild import lock, mash, measure, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = loop.REF_PERIOD / loop.N_FRAC
@@ -80,11 +81,14 @@ def bench_without_simulation(monkeypatch, tmp_path, div_clk):
     monkeypatch.setattr(loop, "compile_ctrl", lambda folder, top: tmp_path / "image.vvp")
     monkeypatch.setattr(loop, "fit_vco", lambda folder, preset, vdd: {
         "points": [0.9], "frequencies": [3.19e9], "v0": 0.9, "kvco": 110e6})
+    monkeypatch.setattr(loop, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(loop, "start_voltage", lambda folder, image, preset, vco: (3.19e9, 0.9))
     monkeypatch.setattr(loop, "transistor_run", lambda *args: (time, vectors, 0))
     monkeypatch.setattr(loop, "probe_figures", lambda *args: {"held_hz": 3.19e9, "period_ratio": 2.0})
     monkeypatch.setattr(loop, "preset_voltage", lambda params: 0.9)
     monkeypatch.setattr(loop, "fit_pump", lambda folder, settling, vdd: {})
     monkeypatch.setattr(loop, "fit_filter", lambda folder, preset, settling: {})
+    monkeypatch.setattr(loop, "fit_vco_step", lambda folder, preset, settling, vdd: {"figures": {}})
     monkeypatch.setattr(loop, "assemble", lambda *args: {"lock_point": 2.4e-9})
     monkeypatch.setattr(loop, "print_fits", lambda params: None)
     loop.main()
@@ -270,3 +274,68 @@ def test_edited_vco_moves_the_filter_fit(tmp_path, monkeypatch):
     added = fits["control_load"]["vco_load"] - fits["as_drawn"]["vco_load"]
     assert added == pytest.approx(0.52e-12, rel=0.1)
     assert fits["control_load"]["bare"]["c3"] == pytest.approx(fits["as_drawn"]["bare"]["c3"], rel=1e-6)
+
+
+# OWN COMPARISON WITH THE MODEL
+
+def typical_fit():
+    """A loop like the one at tt: 2.4 ns lock point, the loaded filter and 112 MHz/V."""
+    return model.LoopFit(kvco=112e6, icp_up=100e-6, icp_dn=100e-6, i_offset=24e-6, r1=19.86e3, c1=101e-12,
+                         c2=2.25e-12, r3=9.83e3, c3=1.39e-12, ratio=2 * loop.N_FRAC, delay=1e-9,
+                         f_ref=1 / loop.REF_PERIOD, reset_delay=0.0)
+
+
+FREED = -5e-9      # release less the first compared reference edge
+
+
+def tracked_runs(rate, miss=0.0, release=60e-9):
+    """Held ILFD edges, and released ones that the loop moves at RATE times the model's own correction.
+
+    Returns the start, the loop's shift of each of the ten divider edges
+    against the held run, and the fit.
+    """
+    fit = typical_fit()
+    start = model.lock_point(fit) + loop.STEP_ERROR + miss
+    modelled = model.step_response(fit, start, loop.CYCLES, FREED)
+    cycle_times = release - FREED + 3e-9 + loop.REF_PERIOD * np.arange(loop.CYCLES)
+    held = 5e-9 + PERIOD * np.arange(600)
+    pull = rate * np.interp(held, cycle_times, modelled - start, left=0.0)
+    released = held + pull
+    index = np.searchsorted(held, cycle_times)
+    shift = loop.loop_shift(released[index] + 340e-12, released, held, release)
+    return start, shift, fit
+
+
+@pytest.mark.parametrize("rate, passes", [(0.5, False), (1.0, True), (1.3, False)])
+def test_tracking_judges_the_loop_against_the_model_rate(rate, passes):
+    start, shift, fit = tracked_runs(rate)
+    share, movement = loop.model_tracking(start, shift, fit, model.lock_point(fit), FREED)
+    assert (share <= 20) == passes
+    assert -130e-12 < movement < -90e-12
+    assert share == pytest.approx(abs(1 - rate) * 100, abs=3)
+
+
+def test_tracking_scale_is_the_nominal_step_not_the_start():
+    # A start 40 ps early moves the model less, and the scale stays the nominal step's.
+    start, shift, fit = tracked_runs(1.0, miss=-40e-12)
+    nominal = model.step_response(fit, model.lock_point(fit) + loop.STEP_ERROR, loop.CYCLES, FREED)
+    modelled = model.step_response(fit, start, loop.CYCLES, FREED)
+    share, _ = loop.model_tracking(start, shift, fit, model.lock_point(fit), FREED)
+    assert share < 1
+    assert abs(nominal[-1] - nominal[0]) > abs(modelled[-1] - modelled[0])
+
+
+def test_a_loop_that_ignores_its_early_release_fails():
+    # The same loop judged against a model released at the first reference
+    # edge trails it by the charge that the offset sink drains first.
+    start, shift, fit = tracked_runs(1.0)
+    assert loop.model_tracking(start, shift, fit, model.lock_point(fit), 0.0)[0] > 20
+
+
+def test_start_off_the_nominal_step_fails():
+    assert lock.start_within(49e-12, loop.START_LIMIT)
+    assert lock.start_within(-49e-12, loop.START_LIMIT)
+    assert not lock.start_within(51e-12, loop.START_LIMIT)
+    assert not lock.start_within(-127e-12, loop.START_LIMIT)
+    with pytest.raises(lock.LockError):
+        lock.start_within(float("nan"), loop.START_LIMIT)

@@ -214,3 +214,56 @@ def test_coincidence_outside_the_cycle_is_a_plain_miscount():
     changes = miscount_changes(vco, [vco[5], 20e-9])
     error = loop.miscount(changes, np.array([1e-9, 11e-9, 21e-9]), 1, 626e-12)
     assert type(error) is spice.SimulationError
+
+
+# SLOW PART OF THE VCO'S STEP
+
+def test_fit_carries_the_vco_lag():
+    lagged = dict(PARAMS, vco=dict(PARAMS["vco"], lag=[(0.05, 38e-9)]))
+    assert loop.loop_fit(lagged).vco_lag == ((0.05, 38e-9),)
+    assert loop.loop_fit(PARAMS).vco_lag == ()
+
+
+def test_lag_slows_the_model_and_the_sampled_loop_alike():
+    # The sampled loop takes the pump's charge as an impulse, so only the
+    # lag's effect is compared between the two.
+    plain = loop.loop_fit(PARAMS)
+    lagged = loop.loop_fit(dict(PARAMS, vco=dict(PARAMS["vco"], lag=[(0.2, 40e-9)])))
+    moved, sampled = {}, {}
+    for name, fit in (("plain", plain), ("lagged", lagged)):
+        errors = model.step_response(fit, model.lock_point(fit) + 0.5e-9, 10)
+        moved[name] = errors[0] - errors[-1]
+        steps = model.sampled_step(fit, 0.5e-9, 10)
+        sampled[name] = steps[0] - steps[-1]
+    assert 0.75 < moved["lagged"] / moved["plain"] < 0.97
+    assert moved["lagged"] / moved["plain"] == pytest.approx(sampled["lagged"] / sampled["plain"], abs=0.03)
+
+
+def test_a_lag_of_no_share_changes_nothing():
+    plain = loop.loop_fit(PARAMS)
+    none = loop.loop_fit(dict(PARAMS, vco=dict(PARAMS["vco"], lag=[(0.0, 40e-9)])))
+    point = model.lock_point(plain) + 0.5e-9
+    assert model.step_response(none, point, 10) == pytest.approx(model.step_response(plain, point, 10), abs=1e-16)
+    assert model.phase_margin(none) == pytest.approx(model.phase_margin(plain), abs=1e-9)
+
+
+@pytest.mark.parametrize("lag", [[(1.0, 40e-9)], [(0.5, 0.0)], [(0.6, 1e-9), (0.5, 2e-9)]])
+def test_impossible_lag_is_refused(lag):
+    with pytest.raises(ValueError):
+        loop.loop_fit(dict(PARAMS, vco=dict(PARAMS["vco"], lag=lag)))
+
+
+def test_behavioural_vco_follows_the_lagged_control():
+    vco = dict(PARAMS["vco"], lag=[(0.05, 38e-9)])
+    lines = loop.vco_lines(vco, 0.83)
+    assert "rvco_lag0 vco_sense vco_lag0 3.800000e+04" in lines
+    assert "bvco_tune vco_tune 0 v=0.950000*v(vctrl) + 0.050000*v(vco_lag0)" in lines
+    assert "xvco vco_tune vco_d" in lines and "cvco_load vctrl 0 8.68000e-13" in lines
+    assert loop.vco_lines(PARAMS["vco"], 0.83).startswith("xvco vctrl vco_d")
+
+
+def test_model_is_released_when_hold_falls():
+    changes = {"hold_d": (np.array([0.0, 0.558e-9, 76.129e-9]), np.array(["0", "1", "0"]))}
+    assert loop.released(changes, 81.12e-9) == pytest.approx(76.129e-9 + loop.BRIDGE_EDGE / 2)
+    with pytest.raises(spice.SimulationError, match="does not fall"):
+        loop.released(changes, 50e-9)

@@ -430,3 +430,73 @@ def test_bench_prints_every_measured_point_once(capsys):
                      "tune_c01_p0_v = 0.4500", "tune_c01_p0_ghz = 3.20000",
                      "tune_c00_p1_v = 0.9000", "tune_c00_p1_ghz = 3.35000"]
     assert printed == {0: 2, 1: 1}
+
+
+# STEP RESPONSE
+
+def step_edges(share=0.1, tau=40e-9, gain=115e6, volts=0.05, drift=0.3e6 / 200e-9, step_at=20e-9):
+    """Rising edges of a held and a stepped VCO at 3.2 GHz that both drift by DRIFT Hz/s."""
+    time = np.arange(0, 260e-9, 1e-12)
+    base = 3.2e9 * time + drift * time ** 2 / 2
+    after = np.clip(time - step_at, 0, None)
+    extra = gain * volts * (after - share * tau * -np.expm1(-after / tau))
+    edges = []
+    for cycles in (base, base + extra):
+        count = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]))
+        edges.append(np.interp(count, cycles, time))
+    return edges
+
+
+def test_step_gains_known_answer():
+    held, stepped = step_edges()
+    times, gained, gains = vco.step_gains(stepped, held, 20e-9, 0.05, 200e-9, 10e-9)
+    assert gains.size == 20
+    first = 115e6 * (1 - 0.1 * 40e-9 / 10e-9 * (1 - np.exp(-10 / 40)))
+    assert gains[0] == pytest.approx(first, rel=2e-3)
+    assert gains[-1] == pytest.approx(115e6 * (1 - 0.1 * np.exp(-195 / 40)), rel=2e-3)
+
+
+def test_lag_fit_recovers_gain_share_and_time_constant():
+    held, stepped = step_edges(share=0.08, tau=30e-9)
+    times, gained, _ = vco.step_gains(stepped, held, 20e-9, 0.05, 200e-9, 10e-9)
+    gain, share, tau, residual = vco.lag_fit(times - 20e-9, gained, 0.05)
+    assert gain == pytest.approx(115e6, rel=5e-3)
+    assert share == pytest.approx(0.08, abs=5e-3)
+    assert tau == pytest.approx(30e-9, rel=0.1)
+    assert residual < 2e-3
+
+
+def test_copies_that_part_before_the_step_fail():
+    held, stepped = step_edges()
+    with pytest.raises(MeasureError, match="part by"):
+        vco.step_gains(stepped * (1 + 1e-4), held, 20e-9, 0.05, 200e-9, 10e-9)
+
+
+def test_step_beyond_the_edges_fails():
+    held, stepped = step_edges()
+    with pytest.raises(MeasureError, match="do not cover"):
+        vco.step_gains(stepped, held[held < 150e-9], 20e-9, 0.05, 200e-9, 10e-9)
+
+
+# SETTLED START
+
+def test_settled_start_holds_every_tap_and_gate():
+    from benches import vco as bench
+    lines = bench.settled_start("xchip.xvco", control=("xchip.vctrl", "xchip.pump"))
+    assert sum(line.startswith("shold_") for line in lines) == 4
+    assert sum(line.startswith("bservo_") for line in lines) == 9
+    assert "bservo_xchip_xvco3n 0 xchip.xvco.vg3n i=v(settle_xchip_xvco)*(v(xchip.xvco.tap3)" \
+        "-v(mean_xchip_xvco3n))*1m" in lines
+    assert "bservo_xchip_xvcocontrol 0 xchip.vctrl i=v(settle_xchip_xvco)*(v(xchip.pump)" \
+        "-v(mean_xchip_xvcocontrol))*1m" in lines
+    assert not any(line.startswith("bservo_") for line in bench.settled_start("xvco") if "control" in line)
+
+
+def test_vco_without_the_tap_nodes_fails():
+    from benches import vco as bench
+    text = (Path(__file__).resolve().parent.parent / "spice" / "vco.spice").read_text()
+    bench.varactor_nodes(text)
+    with pytest.raises(MeasureError, match="tap3"):
+        bench.varactor_nodes(text.replace("tap3", "bias3"))
+    with pytest.raises(MeasureError, match="no vco subcircuit"):
+        bench.varactor_nodes(text.replace(".subckt vco ", ".subckt other "))

@@ -50,17 +50,40 @@ The pair's capacitance grows with temperature, and a flat tail current leaves a 
 
 The core mirror is x7.55 rather than the nominal x6.9 because the long mirror holds its ratio over temperature, where the former short one rose towards the hot corner. The extra current restores the swing at ss_hot and keeps the drift there inside its budget, at the cost of more current at tt and ff_cold.
 
+## Response to a vctrl step
+
+Each varactor gate sits between the tank's 0.8 pF coupling capacitor and its channel on vctrl, and reaches its tap only through 20 kOhm. A step of vctrl therefore first moves the gates with it, through the channel capacitance, and the full change of Vgs arrives only as the gates return to their taps. The VCO's gain over the first reference cycles after a step lies a little below its static Kvco.
+
+We measure it in the vco bench at the calibrated code and vctrl. Two copies of the VCO, each with its tank, buffer and own bias block, are fed from sources through 100 Ohm, and both start with their varactor bias settled. At 15 ns one source steps by 50 mV in 100 ps. The VCO cycles that the stepped copy gains on the held one give its frequency change over each reference period of the next 200 ns, so the start-up drift that both copies share drops out. A static gain and one slow part (a share of it and a time constant) are fitted to the cycles gained, and a constant takes up the part that settles within the first few nanoseconds.
+
+| Figure | tt |
+|---|---|
+| step_static_mhz_per_v | 108.7 |
+| step_gain_cycle1_pct, gain in the 1st reference cycle | 91.4 |
+| step_gain_cycle3_pct | 96.6 |
+| step_gain_cycle10_pct | 99.0 |
+| step_gain_cycle30_pct (from the fit) | 99.98 |
+| step_slow_share_pct | 5.7 |
+| step_tau_ns | 50.8 |
+| step_fit_residual_ps | 0.33 |
+| cpu_step_s | 61.1 |
+
+These are from `signoff sim signoff/sarild.toml vco --corner tt` (2026-12-22), at code 6 and 0.7713 V, where the same run read a Kvco of 105.87 MHz/V over 0.6 to 1.2 V. The gain in the first cycle is 91 % of the static gain, above the 77 % that the third design review estimated from a single pole of 20 kOhm and 1.4 pF.
+
+The loop bench runs the same deck at its preset band and start vctrl over 80 ns, and the model and the settling run's behavioural VCO carry the slow part it finds. The VCO's slow part changes the model's movement over the ten transistor cycles by a few percent, far less than the release of the loop (see the note on the model's release).
+
 ## Testbench
 
 The vco bench takes the reference currents from the bias block and loads the buffer with its real next stage: the ilfd with its coils (ilfd_coils) and its DAC at code 8, and the cml2cmos on the ILFD outputs, with the wire loads of the top level. The VCO has its own supply, so current_ma is the core and its mirror alone. The bench runs:
 
 - every code at vctrl = 0.45 V, vdd/2 and vdd - 0.45 V (the band table, and band_mhz_CODE at vdd/2),
 - the code that reaches 3.192 GHz with vctrl nearest mid-rail, at 0.6 to 1.2 V in steps of 0.15 V (Kvco, flatness and the calibrated setting),
-- that code at the calibrated vctrl, at the corner's temperature (cal_check_ghz, swing, current), then at -40 C and 125 C (drift).
+- that code at the calibrated vctrl, at the corner's temperature (cal_check_ghz, swing, current), then at -40 C and 125 C (drift),
+- that code and vctrl again, stepped by 50 mV (the step response below).
 
 Each point is a 7.5 ns transient with a 5.26 ps step (50 steps a cycle up to 3.8 GHz), started by a 4 mA kick. Frequency is read from 3.5 ns to the end. The amplitude over the last 2 ns must reach 0.15 V and 0.9 of that over the first 2 ns, and a point with fewer than 50 steps in its measured cycle fails. A diode-connected nfet outside the VCO must fall by 50 mV or more between the cold and the hot run, so a deck in which the temperature did not change fails. The operating point has no guess, because the bias block has one state.
 
-Note that the varactor gates settle through 20 kOhm for about 18 ns after the start, so a point still moves by 1 to 4 MHz after the window. Against 5 to 10 ns windows, the cold run at tt read 1.8 MHz lower and the drift 2.4 MHz higher.
+Note that the varactor gates and their taps take some 400 ns to recover from the start (see the note on the varactor taps at the start), so a point still moves by 1 to 4 MHz after the window. Against 5 to 10 ns windows, the cold run at tt read 1.8 MHz lower and the drift 2.4 MHz higher.
 
 The drift budget is the reach of the calibrated code from its setting to the nearer end of the control range, read on its measured curve, less 8 MHz for half the spread. Drift can go either way between calibration and use, so the smaller reach counts.
 
@@ -115,4 +138,4 @@ The core starts at both ends of the bank. The reference is 60 uA there, since it
 - The VCO draws 3.74 mA at tt and 4.83 mA at ff_cold, against 3.34 and 4.19 mA before, of which 0.17 to 0.2 mA is the doubled diode current.
 - The drift margin at ff_cold is 5.2 MHz (25.58 MHz against 30.77 MHz), and it rests on the calibrated setting, because a ratio of x7.25 gave 23.86 MHz against a budget of 22.48 MHz.
 - The model bench feeds ib from an ideal source, so the bias block's reference noise does not enter its VCO term.
-- The bench takes 159 to 180 CPU-seconds a corner against about 120 planned. The ILFD, its DAC and the cml2cmos add to the cost of every step.
+- The bench takes 159 to 180 CPU-seconds a corner without the step against about 120 planned. The ILFD, its DAC and the cml2cmos add to the cost of every step. With the step it took 239 CPU-seconds at tt (cpu_band_s 152, cpu_sweep_s 15, cpu_drift_s 11, cpu_step_s 61).

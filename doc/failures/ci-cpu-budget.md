@@ -204,3 +204,7 @@ CPU-seconds, 1666.7 of them in routing (flow bench, 18:00).
   fail the 0.2-point rule. At 270 ns the last two windows still differ by 0.08 to 0.10 points.
 - The flow's detailed routing (27.8 CPU-minutes) and the power bench's logic on transistors (9.4)
   are the largest parts that no bench of ours can cut.
+- The flow's threads do not waste time. The flow run with NUM_CORES=2 on a clean clone of b53a63a
+  (2026-12-22, flow/run.sh under /usr/bin/time, beside one ngspice run) took 1915 CPU-seconds in
+  17 minutes of wall time, against 1752.5 CPU-seconds in about 10 minutes with eight threads, so the
+  flow keeps all the cores.

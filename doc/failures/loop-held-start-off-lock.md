@@ -34,3 +34,7 @@ and 13 ps at tt and ff_cold, but at ss_hot the divider chain's first edge came 2
 the new vctrl than in the probe run, so the first MASH word fell on another cycle, the ten cycles
 had to run again from the held run's placement, and the bench took 37 minutes and 3019 CPU-seconds.
 The held run and the ten cycles therefore run one after the other.
+
+The probe run was later taken out. The start vctrl now comes from the held deck's own first 14 ns at
+the fitted voltage, with the varactor taps and gates held at their settled averages for the first
+5 ns, because the taps drift for about 400 ns after a cold start (vco-varactor-taps-at-start.md).
