@@ -437,27 +437,26 @@ async def case_fractional(dut, case):
     return run
 
 
-async def case_no_window(dut, case):
-    plant = case_plant(case)
-    run = await start(dut, case, plant)
+async def failed_calibration(run, case, note):
     ended = await run.wait_for(["cal_done", "cal_fail"], case["limit_us"])
     run.figures["calibration_us"] = round(run.now_us() - run.released_us, 1)
-    run.check(f"cal_fail set ({ended}) within {case['limit_us']} us", ended == "cal_fail")
+    run.check(f"cal_fail set ({ended}) within {case['limit_us']} us{note}", ended == "cal_fail")
     run.check("cal_done stays low", run.value("cal_done") == 0)
     run.check("hold stays high after the failure", await run.stays("hold", 1, 20))
     run.check("no lock", run.value("lock") == 0)
+
+
+async def case_no_window(dut, case):
+    plant = case_plant(case)
+    run = await start(dut, case, plant)
+    await failed_calibration(run, case, "")
     return run
 
 
 async def case_dead_divider(dut, case):
     plant = case_plant(case)
     run = await start(dut, case, plant, Loop(plant, dead=True))
-    ended = await run.wait_for(["cal_done", "cal_fail"], case["limit_us"])
-    run.figures["calibration_us"] = round(run.now_us() - run.released_us, 1)
-    run.check(f"cal_fail set ({ended}) within {case['limit_us']} us, no hang", ended == "cal_fail")
-    run.check("cal_done stays low", run.value("cal_done") == 0)
-    run.check("hold stays high after the failure", await run.stays("hold", 1, 20))
-    run.check("no lock", run.value("lock") == 0)
+    await failed_calibration(run, case, ", no hang")
     return run
 
 

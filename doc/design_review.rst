@@ -337,7 +337,7 @@ finding's state. Those still open stand in signoff/pending under the key named.
      - The ILFD misses at the four crossings; its start-up gain, DAC span, replica headroom and the
        buffer's injection amplitude do not hold there.
      - high
-     - Open (pending: crossings, ilfd-start-gain, ilfd-dac-steps), for the issue after this one.
+     - Open (pending: crossings, ilfd-start-gain, ilfd-dac-steps).
      - ilfd bench at every corner and the four crossings on the drawn ILFD, to be built.
    * - E9
      - Kvco flatness is 28.5 % at ss, 1.71 V, -40 C, and no bench measures pushing.
@@ -365,10 +365,14 @@ finding's state. Those still open stand in signoff/pending under the key named.
        (benches/loop.py, HELD_DRIFT, with its reasons).
      - pytest: tests/test_lock.py (the drifts of the old start fail, a missing figure fails); loop
        bench at every corner: held slopes of -0.12, -0.13 and -1.54 ps a
-       cycle at tt, ss_hot and ff_cold and lock at each (signoff sim, 2026-12-22).
+       cycle at tt, ss_hot and ff_cold and lock at each (signoff sim, 2026-12-22); -0.38, 3.18 and
+       -1.76 in the CI run of dc171d8, which starts from the held deck's own first 14 ns.
    * - E13
      - CI took 58 minutes and 267 CPU-minutes on 8 cores.
      - high
-     - Open (pending: ci-cpu-budget): 54 minutes and 269.0 CPU-minutes in the CI run of 46af583
-       (43 and 225.4 in that of ec77836, before the probe run of E12).
+     - Open (pending: ci-cpu-budget). Every bench prints its CPU time by part; the loop bench's
+       probe run is gone and the ilfd bench reads each calibration in one session. The CI run of
+       dc171d8 took 42 minutes and 224.9 CPU-minutes (54 and 269.0 in that of 46af583), because
+       the model bench now drives the ILFD from the buffer (E2); doc/failures/ci-cpu-budget.md
+       gives the next cuts.
      - CI wall time and CPU-minutes in the README.

@@ -21,14 +21,15 @@ ref_clk -> PFD -> CP -> LPF -- vctrl --> VCO 3.2G -> VCO_BUF -> ILFD /2 -> CML2C
 Every block runs at tt, ss_hot and ff_cold and the loop locks on transistors at all three. The ILFD
 and its DAC are drawn in Magic, and every bench simulates their extracted netlists. The control
 logic goes through the kit's stock OpenROAD flow, and the power bench runs its routed netlist on
-the kit's transistors. The last CI run (`bash .ci/run` on a clean clone of commit 46af583, empty
+the kit's transistors. The last CI run (`bash .ci/run` on a clean clone of commit dc171d8, empty
 HOME, 8 cores, 2026-12-22) ended with `SIGNOFF PASS ilfd` for the drawn blocks alone and `SIGNOFF
-PASS sarild` for the whole IP: all 23 of its spec items passed, its three planted faults were
-caught, and the layout fault was caught in signoff/ilfd.toml. The two stretch rows are printed as
-missed and gate nothing: cold_start misses at every corner and jitter_stretch at ff_cold.
-signoff/pending lists everything not met: three block figures that stand after three or more
-recorded attempts (ILFD DAC steps, ILFD start-up gain, Kvco flatness), the misses at the crossings,
-CI's CPU time and the third review's findings still open (E1 to E3, E5 to E7 and E9 to E11;
+PASS sarild` for the whole IP: all 24 of its spec items passed (the 23 rows of the specification
+and the project's own model_tracking row), its three planted faults were caught, and the layout
+fault was caught in signoff/ilfd.toml. Of the two stretch rows, which gate nothing, cold_start
+misses at every corner and jitter_stretch is met at every corner, at ff_cold by 2 fs. signoff/pending
+lists everything not met: three block figures that stand after three or more recorded attempts
+(ILFD DAC steps, ILFD start-up gain, Kvco flatness), the misses at the crossings, CI's CPU time and
+the third review's findings on the ILFD's range that are still open (E9 to E11;
 doc/design_review.rst). doc/datasheet.md is the datasheet, and the release check below gives what
 `signoff run --release` leaves open.
 
@@ -41,9 +42,10 @@ loop bench's start in lock, third review E12) right after its CI run, on 2026-12
 signoff/sarild.toml ended with `SIGNOFF PASS sarild` (23 of 23 spec items, 3 of 3 faults, 35
 minutes 46 s of wall time and 184.5 CPU-minutes) and signoff/ilfd.toml with `SIGNOFF PASS ilfd` (6
 checks passed). Every row's value in its values.csv was the same as in that commit's CI run. The CI
-run of 46af583 named above differs from it only in the loop bench's figures (model_agreement 12.37
-and 10.42 % at tt and ff_cold instead of 10.62 and 8.72), and the release check was not run again
-on it. The release check's notes left open only the two stretch rows, which gate nothing:
+run of 46af583 differed from it only in the loop bench's figures (model_agreement 12.37 and 10.42 %
+at tt and ff_cold instead of 10.62 and 8.72). The CI run of dc171d8 changed the logic, the model bench and the loop bench (third review E1
+to E3, E5 to E7), and the release check has not been run on it. The release check's notes left
+open only the two stretch rows, which gate nothing:
 
 - jitter_stretch: 1.815 ps rms at ff_cold against 1.8 (model estimate); the MASH's noise is the
   source to cut (Stretch rows, below).
@@ -59,10 +61,10 @@ stand as before:
 | ilfd-start-gain | lowest 0.95, 0.82 and 1.01 against a budget of 2 | wide lock appears only where the gain is 1.0 to 1.2; six recorded attempts (doc/failures/ilfd-start-margin-against-lock-range.md, doc/failures/ilfd-extracted-map-low.md) |
 | vco-kvco-flatness | 8.5, 10.5 and 17.0 % against 10 % | the swing follows the flat tail reference; the attempts in doc/failures/vco-kvco-roll-off.md and doc/failures/vco-kvco-swing.md |
 | crossings | ILFD misses at the four crossings, MMD at ratio 12 at ss, 1.71 V, -40 C | run on the schematic ILFD and not repeated on the drawn one (doc/crossings.md) |
-| ci-cpu-budget | 269.0 CPU-minutes against 200 | the extracted ILFD in the ilfd and loop benches at every corner; next cuts in doc/failures/ci-cpu-budget.md |
+| ci-cpu-budget | 224.9 CPU-minutes against 200 (CI run of dc171d8) | the extracted ILFD in the ilfd and loop benches at every corner, the model bench's runs with the ILFD as the buffer's load, and the flow; next cuts in doc/failures/ci-cpu-budget.md |
 
-The third review's open findings (review-e1 to review-e11) joined signoff/pending after the
-release check.
+The third review's open findings joined signoff/pending after the release check. Those of E1 to
+E3 and E5 to E7 have since been built and left it; review-e9, review-e10 and review-e11 remain.
 
 ## Results
 
@@ -82,25 +84,26 @@ transistor simulations. signoff's own table (build/signoff/sarild/spec/values.cs
 | ilfd_lock_low (at most 3.10 GHz) | 3.0750 | 3.0860 | 3.0750 | ilfd, transistors, drawn ILFD |
 | ilfd_lock_high (at least 3.30 GHz) | 3.3250 | 3.3167 | 3.3250 | ilfd, transistors, drawn ILFD |
 | ilfd_drawn_lock_span (at least 200 MHz, signoff/ilfd.toml) | 354.1 | 308.3 | 400.0 (sweep reach) | ilfd_alone, drawn ILFD and DAC |
-| bandwidth (0.7 to 1.4 MHz) | 0.951 | 0.934 | 1.081 | model |
-| phase_margin (at least 50 deg) | 57.3 | 54.3 | 59.5 | model |
-| jitter (at most 2.5 ps rms, estimate) | 1.420 | 1.285 | 1.815 | model |
-| jitter_stretch (at most 1.8 ps rms, stretch) | 1.420 | 1.285 | 1.815, missed | model |
+| bandwidth (0.7 to 1.4 MHz) | 0.944 | 0.932 | 1.076 | model |
+| phase_margin (at least 50 deg) | 56.8 | 54.4 | 59.4 | model |
+| jitter (at most 2.5 ps rms, estimate) | 1.406 | 1.278 | 1.798 | model |
+| jitter_stretch (at most 1.8 ps rms, stretch) | 1.406 | 1.278 | 1.798 | model |
 | reference_spur (at most -40 dBc) | -59.85 | -63.60 | -53.81 | spur, transistors |
 | spread_depth (0.45 to 0.55 %) | 0.5044 | 0.5046 | 0.5039 | model |
 | spread_lock (at most 0 cycles) | 0 | 0 | 0 | model |
 | calibration (at least 1) | 1 (band 7, DAC 4) | 1 (band 4, DAC 4) | 1 (band 8, DAC 4) | model, RTL in Icarus |
-| cold_start (at most 100 us, stretch) | 137.22, missed | 168.16, missed | 125.91, missed | model, RTL in Icarus |
+| cold_start (at most 100 us, stretch) | 137.23, missed | 244.66, missed | 125.92, missed | model, RTL in Icarus |
 | duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.18 to 50.92 | | duty, transistors |
-| power (at most 32 mW, tt) | 22.5115 | | | power, transistors with the routed logic |
+| power (at most 32 mW, tt) | 22.7125 | | | power, transistors with the routed logic |
 | lock_typical (at least 1, tt) | 1 | | | loop, transistors |
 | lock_corners (at least 1) | 1 | 1 | 1 | loop, transistors |
-| model_agreement (at most 20 %) | 12.37 | 13.33 | 10.42 | loop, transistors against model |
+| model_agreement (at most 20 %) | 5.82 | 12.70 | 6.03 | loop, transistors against model |
+| model_tracking (own row, at most 20 %) | 1.75 | 7.56 | 9.11 | loop, ten transistor cycles against model |
 | logic_failures (at most 0) | 0 | | | logic, RTL |
-| logic_cases (at least 8) | 16 | | | logic, RTL |
+| logic_cases (at least 8) | 24 | | | logic, RTL |
 | logic_reset_unknowns (at most 0) | 0 | | | logic, RTL |
-| flow_setup_slack (at least 0 ns) | 0.3448 | | | flow, routed logic, worst of slow and fast |
-| flow_hold_slack (at least 0 ns) | 0.2964 | | | flow, routed logic, worst of slow and fast |
+| flow_setup_slack (at least 0 ns) | 0.3495 | | | flow, routed logic, worst of slow and fast |
+| flow_hold_slack (at least 0 ns) | 0.2958 | | | flow, routed logic, worst of slow and fast |
 | flow_route_violations (at most 0) | 0 | | | flow, detailed route |
 
 The ilfd bench stops its edge search 25 MHz past each row limit, so 3.075 and 3.325 GHz mean that
@@ -110,14 +113,17 @@ the calibrated codes still locked there.
 
 Both stretch rows are printed from the model at every corner and do not fail signoff.
 
-- jitter_stretch misses at ff_cold (1.815 ps against 1.8). The source to cut is
-  the MASH's quantisation noise (1.437 ps rms at ff_cold, against the VCO's
-  0.996 and the pump's 0.468). At ff_cold the pump current and the
-  bandwidth are at their highest, so the MASH's noise, which rises at 40 dB a decade in phase, is
-  least filtered. A further filter pole above the bandwidth, or a pump current that does not rise at
-  the fast corner, is the change to make; neither has been tried, and tt and ss_hot meet the row.
-- cold_start misses at every corner (137.22, 168.16 and 125.91 us). The calibration sets it
-  (121.36 us of the 137.22 at tt): it reads 41 counts of about 3 us each, because each
+- jitter_stretch is met at every corner, at ff_cold by 2 fs (1.798 ps against 1.8), which is
+  within the estimate's own spread. The source to cut is the MASH's quantisation noise (1.415 ps
+  rms at ff_cold, against the VCO's 0.995 and the pump's 0.467). At ff_cold the pump current and
+  the bandwidth are at their highest, so the MASH's noise, which rises at 40 dB a decade in phase,
+  is least filtered. A further filter pole above the bandwidth, or a pump current that does not
+  rise at the fast corner, is the change to make; neither has been tried.
+- cold_start misses at every corner (137.23, 244.66 and 125.92 us). The calibration sets it
+  (121.37 us of the 137.23 at tt and 228.80 of the 244.66 at ss_hot): it reads 41, 79 and 37
+  counts of about 3 us each at tt, ss_hot and ff_cold. At ss_hot every code that the model counts
+  locks, so the band search falls back to full DAC passes, which now read all 16 codes to keep the
+  longest run (third review E7). Elsewhere each
   trial band sweeps a DAC window that is 10 to 12 codes wide at 3.192 GHz. Bias start-up, the VCO
   wait, settling and lock detection add about 16 us at tt. The 100 us goal needs about 28
   counts or fewer. The datasheet gives every part.
@@ -126,18 +132,20 @@ Both stretch rows are printed from the model at every corner and do not fail sig
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| fitted VCO at mid-rail (GHz), Kvco (MHz/V) | 3.18311, 111.256 | 3.18592, 112.727 | 3.18287, 106.397 |
-| fitted pump gain (uA) | 99.7419 | 79.0944 | 125.46 |
-| fitted CML2CMOS and MMD delay (ps) | 341.777 | 423.536 | 279.743 |
-| lock point, predicted / measured (ps) | 2420.8 / 2425.5 | 2446.7 / 2457.8 | 2442.3 / 2447.1 |
-| settling run: locked, settle time (us) | 1, 0.781 | 1, 0.751 | 1, 0.862 |
-| settling run: error from lock point, drift over the last 50 cycles (ps) | 8.13, 4.7 | 14.24, 3.83 | 9.47, 5.65 |
-| probe run: VCO over the ten cycles' window (GHz); start vctrl of the held and released runs (V) | 3.184769; 0.8269 | 3.187006; 0.9262 | 3.183681; 0.8894 |
-| ten cycles: largest deviation from word times ILFD period (%) | 0.0038 | 0.0038 | 0.0037 |
-| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0045 | 0.0117 | 0.0037 |
-| ten cycles: held (at most 5 either way) / released / model slope (ps a cycle) | -0.12 / -11.6 / -18.5 | -0.13 / -10.8 / -14.8 | -1.54 / -17.5 / -21.5 |
-| ten cycles: vctrl step (mV) | 57.6 | 58.8 | 67.7 |
-| step_error_pct, settling run / ten cycles | 8.67 / 12.37 | 13.33 / 7.48 | 8.61 / 10.42 |
+| VCO at the fitted vctrl (GHz); start vctrl of the held and released runs (V) | 3.19118; 0.8697 | 3.19251; 0.9656 | 3.19143; 0.9141 |
+| fitted Kvco (MHz/V); VCO step: gain in the first and third reference cycle (%), slow part (%, ns) | 104.94; 93.4, 98.5; 6.1, 18.1 | 112.51; 94.7, 98.3; 5.2, 21.9 | 99.47; 92.0, 98.1; 7.1, 19.6 |
+| fitted pump gain (uA) | 99.74 | 79.08 | 125.46 |
+| fitted CML2CMOS and MMD delay (ps) | 340.7 | 423.3 | 278.8 |
+| lock point, predicted / measured (ps) | 2425.8 / 2424.4 | 2466.0 / 2477.8 | 2444.0 / 2439.8 |
+| settling run: locked, settle time (us) | 1, 0.861 | 1, 0.731 | 1, 0.962 |
+| settling run: error from lock point, drift over the last 50 cycles (ps) | 5.67, 6.53 | 14.54, 3.65 | 9.34, 8.04 |
+| ten cycles: largest deviation from word times ILFD period (%) | 0.0037 | 0.0033 | 0.0039 |
+| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0054 | 0.0128 | 0.0040 |
+| ten cycles: held (at most 5 either way) / released / model slope (ps a cycle) | -0.38 / -11.61 / -11.11 | 3.18 / -6.76 / -9.13 | -1.76 / -17.02 / -13.80 |
+| ten cycles: start from the nominal step (ps, at most 50); model's movement for the nominal step (ps) | 0.0; -97.4 | -0.1; -80.8 | 0.6; -119.7 |
+| ten cycles: vctrl step (mV) | 55.8 | 53.3 | 67.7 |
+| step_error_pct, settling run / ten cycles | 5.82 / 0.34 | 12.70 / 1.22 | 6.03 / 2.18 |
+| model_tracking_pct | 1.75 | 7.56 | 9.11 |
 | locked | 1 | 1 | 1 |
 
 `plots/lock_tt.png` (the ten cycles on transistors) and `plots/settle_tt.png` (the settling run
@@ -156,7 +164,7 @@ writes them again and copies them to plots/.
 | pump static phase offset (ps), spur bench | 2409 | 2423 | 2444 | spur bench, CI run above |
 | pump up / down / offset current (uA) | 99.74 / 100.06 / 25.04 | 79.11 / 79.36 / 19.86 | 125.47 / 125.73 / 31.46 | pfdcp bench, by hand |
 | static phase offset (ps), PFD reset pulse (ps), pump node error in hold (mV) | 2432, 250, 1.48 | 2417, 345, 3.15 | 2450, 195, 0.47 | pfdcp bench, by hand |
-| jitter by source (ps rms): VCO, MASH, pump, R1, R3, MMD, reference | 0.932, 0.932, 0.502, 0.124, 0.096, 0.048, 0.039 | 0.813, 0.762, 0.597, 0.166, 0.133, 0.077, 0.039 | 0.996, 1.437, 0.468, 0.101, 0.077, 0.034, 0.041 | model bench, CI run above (estimate) |
+| jitter by source (ps rms): VCO, MASH, pump, R1, R3, DCC, MMD, reference, ILFD | 0.943, 0.895, 0.502, 0.124, 0.096, 0.079, 0.048, 0.039, 0.019 | 0.790, 0.762, 0.597, 0.166, 0.133, 0.137, 0.077, 0.039, 0.023 | 0.995, 1.415, 0.467, 0.100, 0.076, 0.052, 0.034, 0.040, 0.019 | model bench, CI run above (estimate) |
 | MMD period errors over ratios 12 to 20, jumps and the loop's words | 0 | 0 | 0 | mmd bench, by hand |
 | MMD plus CML2CMOS delay (ps), highest input for ratio 12 (GHz) | 334.4, 2.50 | 418.8, 2.00 | 275.6, 3.20 | mmd bench, by hand |
 | duty at the DCC input, after the DCC (%) | | 48.14 to 49.81, 50.18 to 50.92 | | duty bench, CI run above, 10 samples |
@@ -238,26 +246,36 @@ at its corner and in its own run:
    VCO reaches the MMD in Icarus through a dac and adc bridge pair, because d_cosim can drop a
    digital input that shares an analog step with an input that changes its outputs
    (doc/failures/loop-cosim-lost-edge.md).
-3. **A probe run on transistors** (225 ns, held) at the vctrl where the fitted tuning points reach
-   3.192 GHz. It probes the ILFD (exact halving, drift, the CML2CMOS swing), gives the held VCO
-   frequency and the divider delay, and reads the VCO's mean frequency over the window that the ten
-   cycles will take. The tuning points are read 4 to 9 ns after the VCO starts, and the VCO's
-   frequency then falls by some 8 MHz over the next 200 ns (doc/failures/loop-held-start-off-lock.md),
-   so the held and released runs below start at the vctrl that puts the probe's VCO on 3.192 GHz
-   over that window (third review, E12).
-4. **A held run on transistors** (225 ns) from that vctrl, which places the reference and gives the
-   held error slope. Release comes 90 to 97 ns into the run, after the setup writes and the logic's
-   three-cycle word latency. The held divider must drift by at most 5 ps a cycle (1.6 MHz, 0.05 %
-   of the VCO), or lock fails; benches/loop.py gives the reasons for the bound.
+3. **The start.** Every whole-chip deck starts with the varactor taps and gates held at their
+   settled averages for the first 5 ns, because the taps otherwise drift for about 400 ns after a
+   cold start (doc/failures/vco-varactor-taps-at-start.md). A 14 ns run of the held deck at the
+   fitted vctrl gives the VCO's frequency there, and the held and released runs start at the vctrl
+   that puts it on 3.192 GHz with the fitted Kvco (third review, E12).
+4. **A held run on transistors** (215 ns) from that vctrl, which places the reference, probes the
+   ILFD (exact halving, drift, the CML2CMOS swing) and gives the held error slope, the divider delay
+   and the held VCO frequency. Beside it, the VCO's response to a 50 mV vctrl step gives the slow
+   part that the model and the behavioural VCO carry. The pump and the filter are measured after it,
+   at the vctrl where the loop will settle. Release comes 90 to 97 ns into the run, after the setup
+   writes and the logic's three-cycle word latency. The held divider must drift by at most 5 ps a
+   cycle (1.6 MHz, 0.05 % of the VCO), or lock fails; benches/loop.py gives the reasons for the
+   bound.
 5. **Ten reference cycles on transistors** from the same vctrl, released with the 0.5 ns error.
    Each divider cycle must equal its word times the ILFD period measured in the same run (within
    0.1 %), the ILFD edges must be exactly two VCO cycles, the error slope must fall below the held
    slope by at least half of what the model predicts, and vctrl must step the way the error asks.
+   The first released cycle must lie within 50 ps of the nominal step; a miss gets one repeat and
+   then fails lock.
 
 `locked` is 1 only when the settling run and the ten cycles hold. The same bench runs the phase-domain model from the same
 start with its own fit and prints `step_error_pct`, the largest difference between the transistor
 and model phase errors as a share of the 0.5 ns step, over the settling run and over the ten
-transistor cycles (the model_agreement row). tests/test_lock.py and tests/test_loop_bench.py hold
+transistor cycles (the model_agreement row). The model is released at the bench's own release
+time, some 5 ns before the first compared reference edge, because the pump's offset sink drains
+about 2.5 cycles' worth of correction over that time (doc/failures/loop-model-release.md). The
+project's own row model_tracking (at most 20 %) takes the largest difference over the ten cycles
+as a share of what the model moves over them for the nominal step, so that a loop correcting at
+half the model's rate fails it (third review, E1); pytest reads 50, 1 and 30 % for loops at 0.5,
+1.0 and 1.3 times the model's rate. tests/test_lock.py and tests/test_loop_bench.py hold
 the cases where the judgement must fail: a dead pump (flat error), a steady drift with no
 correction, a divider 1.4 % fast, a divider whose cycles fit no word sequence, a held divider
 that drifts as the runs of ec77836 did (16 to 26 ps a cycle), and a truncated or garbled trace.
@@ -316,14 +334,14 @@ detailed router's violation count. CI starts the flow beside the tests and
 the drawn blocks' sign-off; the flow holds build/flow.lock while it runs, and the flow and power
 benches wait for it.
 
-In the CI run named above the routed logic had 4841 cells (without fill and tap cells)
-in 46138.0000 um2 of cells on a core of 97278.3000 um2, no detailed-route violation, and
+In the CI run named above the routed logic had 5282 cells (without fill and tap cells)
+in 50439.63 um2 of cells on a core of 106903 um2, no detailed-route violation, and
 worst slacks of:
 
 | corner | setup (ns) | hold (ns) |
 |---|---|---|
-| slow (ss, 1.60 V, 100 C) | 0.3448 | 0.4131 |
-| fast (ff, 1.95 V, -40 C) | 1.9818 | 0.2964 |
+| slow (ss, 1.60 V, 100 C) | 0.3495 | 0.3849 |
+| fast (ff, 1.95 V, -40 C) | 1.9937 | 0.2958 |
 
 doc/flow.md gives the settings and the changes to the logic that the slow corner needed.
 
@@ -371,32 +389,31 @@ signoff/pending.
 ## CPU time
 
 CPU seconds of each bench at each corner in the CI run named above (user plus system of its
-ngspice and Icarus runs, as each bench prints it; the loop bench's figure is its total_cpu_s). The
-whole of CI took 269.0 CPU-minutes (user plus system of `bash .ci/run`, from /usr/bin/time)
-and 54 minutes of wall time on 8 cores, against the 200 CPU-minutes that keep it inside 120 minutes
-on two cores. The figures depend on the machine and its load as much as on the decks: CI of
-8e612ee and ec77836 on the machine of an earlier session read two to three times as much for the
-same benches (ilfd 2315 to 3817 CPU-seconds a corner, model about 1000, duty about 336 a sample,
-the flow 61.7 CPU-minutes). doc/failures/ci-cpu-budget.md
-gives the split and the next cuts, and signoff/pending lists the overrun (ci-cpu-budget).
+ngspice and Icarus runs, as each bench prints it in cpu_s, or total_cpu_s for the loop bench; each
+bench also prints its parts as cpu_PART_s). The whole of CI took 224.9 CPU-minutes (user plus
+system of `bash .ci/run`, from /usr/bin/time) and 42 minutes 14 s of wall time on 8 cores, against
+the 200 CPU-minutes that keep it inside 120 minutes on two cores. The figures depend on the machine
+and its load as much as on the decks: CI on the machine of an earlier session read two to three
+times as much for the same benches. doc/failures/ci-cpu-budget.md gives the split and the next
+cuts, and signoff/pending lists the overrun (ci-cpu-budget).
 
 | bench | tt | ss_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|
-| vco | 314 | 299 | 368 | 16.4 |
-| ilfd | 1029 | 1450 | 1092 | 59.5 |
-| spur | 98 | 82 | 75 | 4.2 |
-| model | 416 | 403 | 339 | 19.3 |
-| loop (total_cpu_s) | 1183 | 1726 | 1506 | 73.6 |
-| duty (ss_hot only, 10 mismatch samples) | | 98 to 122 a sample, 1112 in all | | 18.5 |
-| power (tt only) | 751 |  |  | 12.5 |
-| logic (no corner) | 27 |  |  | 0.5 |
+| vco (band codes, sweep, drift, vctrl step) | 276 | 263 | 309 | 14.1 |
+| ilfd | 767 | 1196 | 823 | 46.4 |
+| spur | 66 | 60 | 76 | 3.4 |
+| model | 436 | 426 | 445 | 21.8 |
+| loop (total_cpu_s) | 730 | 976 | 959 | 44.4 |
+| duty (ss_hot only, 10 mismatch samples) | | 99 to 116 a sample, 1082 in all | | 18.0 |
+| power (tt only) | 776 |  |  | 12.9 |
+| logic (no corner) | 48 |  |  | 0.8 |
 | flow bench (no corner; reads the flow's reports and reruns OpenSTA) | 4 |  |  | 0.1 |
-| ilfd_alone (signoff/ilfd.toml) | 177 | 168 | 181 | 8.8 |
-| fault lpf_r1_tenth (model bench again) | 294 | 274 | 257 | 13.8 |
-| fault spur_c2_tenth (spur bench again) | 64 | 60 | 70 | 3.3 |
-| fault lock_total_cleared (logic bench again) | 23 |  |  | 0.4 |
-| the logic's OpenROAD flow (make flow, every step's user plus system time from its log) | | | | 34.3 |
-| sum of the rows above | | | | 265.1 |
+| ilfd_alone (signoff/ilfd.toml) | 128 | 123 | 130 | 6.4 |
+| fault lpf_r1_tenth (model bench again) | 391 | 380 | 391 | 19.4 |
+| fault spur_c2_tenth (spur bench again) | 61 | 63 | 70 | 3.2 |
+| fault lock_total_cleared (logic bench again) | 35 |  |  | 0.6 |
+| the logic's OpenROAD flow (make flow, flow_cpu_s of the flow bench, from the step logs) | | | | 30.2 |
+| sum of the rows above | | | | 221.7 |
 
 The mmd, pfdcp and dcc_range benches are not part of CI. By hand on 2026-12-21 the mmd bench took
 538, 382 and 533 CPU-seconds at tt, ss_hot and ff_cold on the schematic ILFD, the pfdcp bench 126,

@@ -75,7 +75,7 @@ the opposite pairings, which are not all met.
 
 ## Results
 
-Unless a row names another run, every figure below comes from the CI run of commit 46af583 (`bash
+Unless a row names another run, every figure below comes from the CI run of commit dc171d8 (`bash
 .ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-22), read from its logs in
 build/signoff/sarild/spec/BENCH/CORNER/command.log. The ILFD and its DAC are simulated as extracted
 from their layouts, every other block from its schematic with junction areas and estimated wire
@@ -88,24 +88,25 @@ loads.
 | smallest overlap of adjacent bands (at least 0.25) | 1.273 | 0.933 | 1.529 | % | vco bench |
 | ILFD lowest locked input, calibrated code (at most 3.10) | 3.0750 | 3.0860 | 3.0750 | GHz | ilfd bench, drawn ILFD |
 | ILFD highest locked input, calibrated code (at least 3.30) | 3.3250 | 3.3167 | 3.3250 | GHz | ilfd bench, drawn ILFD |
-| loop bandwidth (0.7 to 1.4) | 0.951 | 0.934 | 1.081 | MHz | model |
-| phase margin (at least 50) | 57.3 | 54.3 | 59.5 | deg | model |
-| rms jitter, 10 kHz to 50 MHz (at most 2.5; stretch 1.8) | 1.420 | 1.285 | 1.815 | ps | model, estimate |
+| loop bandwidth (0.7 to 1.4) | 0.944 | 0.932 | 1.076 | MHz | model |
+| phase margin (at least 50) | 56.8 | 54.4 | 59.4 | deg | model |
+| rms jitter, 10 kHz to 50 MHz (at most 2.5; stretch 1.8) | 1.406 | 1.278 | 1.798 | ps | model, estimate |
 | reference spur at 100 MHz offset (at most -40) | -59.85 | -63.60 | -53.81 | dBc | spur bench, transistors |
 | spread depth, peak to peak (0.45 to 0.55) | 0.5044 | 0.5046 | 0.5039 | % | model |
 | cycles without lock over a spread cycle (at most 0) | 0 | 0 | 0 | | model |
 | calibration ends in lock (1), band and DAC code | 1, 7, 4 | 1, 4, 4 | 1, 8, 4 | | model, RTL in Icarus |
-| cold start, reset to lock (stretch, at most 100) | 137.22 | 168.16 | 125.91 | us | model, RTL in Icarus |
+| cold start, reset to lock (stretch, at most 100) | 137.23 | 244.66 | 125.92 | us | model, RTL in Icarus |
 | output duty cycle, ten mismatch samples (48 to 52) | | 50.18 to 50.92 | | % | duty bench, transistors |
 | closed loop on transistors locks (1) | 1 | 1 | 1 | | loop bench |
-| transistor loop against the model (at most 20) | 12.37 | 13.33 | 10.42 | % of the step | loop bench |
-| supply power with spreading on (at most 32) | 22.5115 | | | mW | power bench, transistors |
-| logic: failed checks, cases, unknowns after reset | 0, 16, 0 | | | | logic bench, RTL |
-| routed logic: worst setup, hold slack (at least 0), route violations | 0.3448, 0.2964, 0 | | | ns | flow bench |
+| transistor loop against the model (at most 20) | 5.82 | 12.70 | 6.03 | % of the step | loop bench |
+| ten transistor cycles against the model (own row, at most 20) | 1.75 | 7.56 | 9.11 | % of the model's movement | loop bench |
+| supply power with spreading on (at most 32) | 22.7125 | | | mW | power bench, transistors |
+| logic: failed checks, cases, unknowns after reset | 0, 24, 0 | | | | logic bench, RTL |
+| routed logic: worst setup, hold slack (at least 0), route violations | 0.3495, 0.2958, 0 | | | ns | flow bench |
 
-The jitter and cold-start rows are printed by signoff as stretch goals. jitter_stretch (1.8 ps)
-misses at ff_cold, where the MASH's share is the largest of any corner; the cold start misses at
-every corner, and its calibration part sets it (see below).
+The jitter and cold-start rows are printed by signoff as stretch goals. jitter_stretch (1.8 ps) is
+met at every corner, at ff_cold by 2 fs, where the MASH's share is the largest of any corner. The
+cold start misses at every corner, and its calibration part sets it (see below).
 
 ## Loop
 
@@ -115,37 +116,42 @@ corner's model is fitted to that corner's block benches in the same run.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| Kvco at the operating point, local minimum to maximum | 108.17, 97.64 to 111.41 | 114.85, 97.15 to 117.24 | 114.67, 84.38 to 117.35 | MHz/V |
-| operating vctrl | 0.7817 | 0.8694 | 0.9004 | V |
-| pump up, down, offset current | 99.74, 100.06, 25.04 | 79.11, 79.36, 19.86 | 125.47, 125.73, 31.46 | uA |
-| filter R1, C1, C2 | 19.899, 100.08, 2.225 | 23.916, 111.85, 2.497 | 16.593, 88.85, 1.968 | kOhm, pF, pF |
-| filter R3, C3 | 9.883, 1.291 | 11.908, 1.108 | 8.244, 1.213 | kOhm, pF |
+| Kvco at the operating point, local minimum to maximum | 107.94, 97.65 to 111.46 | 114.59, 97.18 to 117.26 | 114.24, 84.43 to 117.41 | MHz/V |
+| operating vctrl | 0.7778 | 0.8657 | 0.8964 | V |
+| pump up, down, offset current at the operating vctrl | 99.75, 99.99, 25.01 | 79.11, 79.36, 19.87 | 125.47, 125.71, 31.45 | uA |
+| filter R1, C1, C2 | 19.888, 100.09, 2.224 | 23.917, 111.85, 2.497 | 16.589, 88.86, 1.968 | kOhm, pF, pF |
+| filter R3, C3 | 9.881, 1.378 | 11.909, 1.104 | 8.244, 1.239 | kOhm, pF |
 | transistor loop: settle time of the settling run | 0.781 | 0.751 | 0.862 | us |
 
 ## Jitter and phase noise
 
 The jitter is an estimate. ngspice has no periodic noise analysis, so the device noise comes from
 .noise at the blocks' bias points, the VCO's from its impulse sensitivity in a kicked transient, the
-edges' from noise over slew, and the MASH's from its quantisation through the loop. The ILFD's own
-noise and the DCC's are not yet included.
+edges' from noise over slew, and the MASH's from its quantisation through the loop. The DCC's
+comes from .noise of its stages at their bias points over their slew, and the ILFD's from its
+free-running .noise filtered by its injection bandwidth (doc/jitter.md).
 
 | source (ps rms) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| VCO | 0.932 | 0.813 | 0.996 |
-| MASH quantisation | 0.932 | 0.762 | 1.437 |
-| charge pump | 0.502 | 0.597 | 0.468 |
-| filter R1 | 0.124 | 0.166 | 0.101 |
-| filter R3 | 0.096 | 0.133 | 0.077 |
+| VCO | 0.943 | 0.790 | 0.995 |
+| MASH quantisation | 0.895 | 0.762 | 1.415 |
+| charge pump | 0.502 | 0.597 | 0.467 |
+| filter R1 | 0.124 | 0.166 | 0.100 |
+| filter R3 | 0.096 | 0.133 | 0.076 |
+| DCC | 0.079 | 0.137 | 0.052 |
 | MMD | 0.048 | 0.077 | 0.034 |
-| reference buffer | 0.039 | 0.039 | 0.041 |
-| total | 1.420 | 1.285 | 1.815 |
+| reference buffer | 0.039 | 0.039 | 0.040 |
+| ILFD | 0.019 | 0.023 | 0.019 |
+| VCO buffer | 0.007 | 0.009 | 0.007 |
+| CML2CMOS | 0.003 | 0.004 | 0.002 |
+| total | 1.406 | 1.278 | 1.798 |
 
 The VCO and the MASH set the total. At ff_cold the pump current is highest and the bandwidth
 widest, so the MASH's noise, which rises at 40 dB a decade in phase, is least filtered there. A
 further filter pole, or a pump current that does not rise at the fast corner, would bring the
-stretch row in at ff_cold.
-At tt the output phase noise is -101.66 dBc/Hz at 100 kHz, -106.90 at 1 MHz and
--117.53 at 10 MHz (plots/phase_noise_tt.png).
+stretch row in at ff_cold with margin, where it is now met by 2 fs.
+At tt the output phase noise is -101.61 dBc/Hz at 100 kHz, -106.77 at 1 MHz and
+-117.84 at 10 MHz (plots/phase_noise_tt.png).
 
 ## Spread spectrum
 
@@ -183,14 +189,16 @@ each part with the RTL in Icarus around the plant fitted at its corner.
 |---|---|---|---|
 | bias start-up | 2.00 | 2.00 | 2.00 |
 | VCO start-up | 1.01 | 1.01 | 1.01 |
-| calibration | 121.36 | 152.30 | 110.05 |
+| calibration | 121.37 | 228.80 | 110.06 |
 | settling after calibration | 2.56 | 2.56 | 2.56 |
 | lock detection | 10.31 | 10.31 | 10.31 |
-| total, reset to lock | 137.22 | 168.16 | 125.91 |
-| counts read by the calibration | 41 | 52 | 37 |
+| total, reset to lock | 137.23 | 244.66 | 125.92 |
+| counts read by the calibration | 41 | 79 | 37 |
 
 Every count takes its 256-cycle window and its settling, close to 3 us, so the
-41 counts of the calibration at tt make up nearly all of the cold start. The stretch goal of
+41 counts of the calibration at tt make up nearly all of the cold start. At ss_hot every code that
+the model counts locks, so the band search falls back to full DAC passes, each of which reads all
+16 codes to keep the longest run. The stretch goal of
 100 us needs about 28 counts or fewer, for example shorter windows for the trial bands or a DAC
 sweep that stops once a window has both its ends.
 
@@ -224,17 +232,17 @@ the triangle. doc/power.md gives the method.
 
 | share (mW) | budget | measured |
 |---|---|---|
-| VCO | 5.4 | 6.6743 |
-| VCO buffer | 3.6 | 3.5448 |
-| ILFD and DAC | 3.2 | 3.9337 |
-| CML2CMOS | 1.8 | 1.5112 |
-| DCC, clk_out into 100 fF | 2.7 | 1.1614 |
-| MMD | 1.4 | 0.2916 |
-| bias | | 0.6642 |
-| PFD, pump and filter | | 0.4190 |
-| reference and ratio buffers | | 0.0097 |
-| logic, routed netlist (4840 cells, 52037 transistors, 18.0173 pF of wire) | 2.0 | 4.3015 |
-| total (limit 32) | 21.3 | 22.5115 |
+| VCO | 5.4 | 6.6651 |
+| VCO buffer | 3.6 | 3.5381 |
+| ILFD and DAC | 3.2 | 3.9328 |
+| CML2CMOS | 1.8 | 1.5181 |
+| DCC, clk_out into 100 fF | 2.7 | 1.1466 |
+| MMD | 1.4 | 0.2906 |
+| bias | | 0.6643 |
+| PFD, pump and filter | | 0.4200 |
+| reference and ratio buffers | | 0.0094 |
+| logic, routed netlist (5279 cells, 56644 transistors, 19.462 pF of wire) | 2.0 | 4.5275 |
+| total (limit 32) | 21.3 | 22.7125 |
 
 ## Logic
 
@@ -244,14 +252,14 @@ settings.
 
 | figure | value |
 |---|---|
-| worst setup slack, slow corner | 0.3448 ns |
-| worst setup slack, fast corner | 1.9818 ns |
-| worst hold slack, slow corner | 0.4131 ns |
-| worst hold slack, fast corner | 0.2964 ns |
+| worst setup slack, slow corner | 0.3495 ns |
+| worst setup slack, fast corner | 1.9937 ns |
+| worst hold slack, slow corner | 0.3849 ns |
+| worst hold slack, fast corner | 0.2958 ns |
 | detailed-route violations | 0 |
-| cells, without fill and tap | 4841 |
-| cell area, without fill and tap | 46138.0000 um2 |
-| core area | 97278.3000 um2 |
+| cells, without fill and tap | 5282 |
+| cell area, without fill and tap | 50439.63 um2 |
+| core area | 106903 um2 |
 
 Every write to a register reaches the divider word three reference cycles later, because the
 MASH and the calibration's comparisons are pipelined to meet setup at the slow corner.
@@ -261,8 +269,8 @@ MASH and the calibration's comparisons are pipelined to meet setup at the slow c
 signoff/pending lists every figure of the specification not yet met, each with its best figure and
 reason. In short: the ILFD's DAC steps and start-up loop gain, Kvco flatness at ss_hot and ff_cold,
 the ILFD at the opposite pairings of process and passives (doc/crossings.md), CI's CPU time and the
-third review's open findings (doc/design_review.rst). The stretch rows jitter_stretch (ff_cold) and
-cold_start (every corner) are missed as given above. `signoff run --release` on ec77836, the commit
+third review's open findings on the ILFD's range (doc/design_review.rst). The stretch row
+cold_start is missed at every corner as given above. `signoff run --release` on ec77836, the commit
 before the loop bench's start in lock, outside CI, ended with SIGNOFF PASS for the whole IP and for
 the drawn ILFD and DAC (README, Release check).
 
@@ -270,10 +278,10 @@ the drawn ILFD and DAC (README, Release check).
 
 | plot | what it shows | run |
 |---|---|---|
-| plots/vco_tuning.png | every band code against vctrl at each corner | vco bench at each corner, CI run of 46af583 |
-| plots/lock_tt.png, plots/settle_tt.png | the ten transistor cycles and the settling run against the model | loop bench at tt, CI run of 46af583 |
-| plots/phase_noise_tt.png | output phase noise by source at tt, model | model bench at tt, CI run of 46af583 |
-| plots/spread_profile_tt.png | output frequency over one triangle, model against the programmed words | model bench at tt, CI run of 46af583 |
+| plots/vco_tuning.png | every band code against vctrl at each corner | vco bench at each corner, CI run of dc171d8 |
+| plots/lock_tt.png, plots/settle_tt.png | the ten transistor cycles and the settling run against the model | loop bench at tt, CI run of dc171d8 |
+| plots/phase_noise_tt.png | output phase noise by source at tt, model | model bench at tt, CI run of dc171d8 |
+| plots/spread_profile_tt.png | output frequency over one triangle, model against the programmed words | model bench at tt, CI run of dc171d8 |
 | plots/ilfd_layout.png, plots/ilfd_dac_layout.png | the drawn ILFD and its DAC | `make layout-plots` |
 
 `make plots` draws the first three kinds from the benches' printed figures (plots/draw.py).

@@ -208,3 +208,35 @@ CPU-seconds, 1666.7 of them in routing (flow bench, 18:00).
   (2026-12-22, flow/run.sh under /usr/bin/time, beside one ngspice run) took 1915 CPU-seconds in
   17 minutes of wall time, against 1752.5 CPU-seconds in about 10 minutes with eight threads, so the
   flow keeps all the cores.
+
+## CI of dc171d8: 224.9 CPU-minutes
+
+The CI of dc171d8 (a clean clone, empty HOME, 8 cores, 2026-12-22, /usr/bin/time of `bash .ci/run`)
+ended green in 42 minutes 14 s and 224.9 CPU-minutes, against 44.5 minutes and 220.2 CPU-minutes
+for 6148647 on the same machine. The README's CPU table gives every bench. What moved:
+
+- The loop bench fell from 61.3 to 44.4 CPU-minutes. The probe run is gone: the start vctrl comes
+  from a 14 ns run of the held deck with the varactor bias settled, and the VCO's step runs beside
+  the held run.
+- The model bench rose from 16.1 to 21.8 CPU-minutes, and its fault rerun from 13.3 to 19.4,
+  because every VCO run now drives the ILFD at its preset code instead of 30 fF (third review E2).
+  Its ISF run (about 160 CPU-seconds a corner) carries the ILFD as well; without it the run would
+  save some 65 CPU-seconds a corner, but the load moves the VCO's sensitivity by about 9 %, so it
+  stays.
+- The ilfd bench fell from 49.7 to 46.4 CPU-minutes with one ngspice session a calibration and
+  shorter sweeps. Its edge search at ss_hot (526 CPU-seconds) is now its largest part.
+- The logic bench doubled to 0.8 CPU-minutes with its eight new cases, and the flow took 30.2.
+
+Neither the 200 CPU-minutes nor the 40 minutes of wall time is met. The rest of the way, largest
+first:
+
+- The ilfd bench's edge search and its sweep holds (above), which change every probe's timing and
+  belong with the ILFD's probes from a thermal-level seed (third review E11).
+- The model bench and its fault rerun: the VCO's band runs, its ISF and its ILFD counts are about
+  400 of its 440 CPU-seconds a corner. The ILFD counts repeat what the ilfd bench measures at the
+  same corner, but a bench must measure what it uses in its own run.
+- The loop bench's held and ten-cycle runs (260 to 350 CPU-seconds each a corner) simulate about
+  90 ns of setup writes and word latency before release.
+- The flow (30.2 CPU-minutes, most of it detailed routing and its antenna repairs), which no bench
+  of ours can cut.
+
