@@ -240,3 +240,8 @@ first:
 - The flow (30.2 CPU-minutes, most of it detailed routing and its antenna repairs), which no bench
   of ours can cut.
 
+
+The CI of 23684c8, which changed only the documents, the plots and one shared check in the logic
+bench, ran on a clean clone straight after (empty HOME, 8 cores, 2026-12-22). It ended green in 45
+minutes 27 s and 248.4 CPU-minutes, about 10 % above the run of dc171d8 on the same decks. That is
+how far one run can move from the next on this machine.
