@@ -1,12 +1,11 @@
 """Correction range of the DCC: kit buffers drive it at 1.6 GHz with a set duty cycle, into 100 fF."""
 
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches.duty import BAND, CYCLES, LOAD, NEAR_FINAL, TARGET_HZ, CpuParts
+from benches.duty import BAND, CYCLES, LOAD, NEAR_FINAL, TARGET_HZ, run_bench
 from sarild.duty import correction_range, cycle_duties, settled_duty, settling, steady_duty
 from sarild.measure import MeasureError
 from sarild.mmd import increasing
@@ -216,11 +215,4 @@ def main(cpu):
 
 
 if __name__ == "__main__":
-    parts = CpuParts()
-    try:
-        main(parts)
-    except (MeasureError, SimulationError) as error:
-        parts.report()
-        print(f"dcc_range bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    parts.report()
+    run_bench(main, "dcc_range")

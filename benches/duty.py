@@ -255,12 +255,17 @@ class CpuParts:
         print(f"cpu_s = {cpu_seconds() if total is None else total:.1f}")
 
 
-if __name__ == "__main__":
+def run_bench(main, name):
+    """Run MAIN with its CPU parts; a failed simulation or measurement ends the bench with exit 1."""
     parts = CpuParts()
     try:
         main(parts)
     except (MeasureError, SimulationError) as error:
         parts.report()
-        print(f"duty bench failed: {error}", file=sys.stderr)
+        print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     parts.report()
+
+
+if __name__ == "__main__":
+    run_bench(main, "duty")

@@ -1,14 +1,12 @@
 """The ILFD drives CML2CMOS and the multi-modulus divider at one corner, with the ratio through kit buffers."""
 
-import sys
-
 import numpy as np
 
-from benches.duty import CpuParts, dac_code, ilfd_source
+from benches.duty import dac_code, ilfd_source, run_bench
 from benches.loop_behavioural import BRIDGE_EDGE, RATIO_FRAC, RATIO_INT, REF_PERIOD, TARGET_HZ
 from sarild import mash, mmd
 from sarild.measure import MeasureError, crossings
-from sarild.spice import SimulationError, corner, kit_cells, read_wrdata, run, workdir
+from sarild.spice import corner, kit_cells, read_wrdata, run, workdir
 
 INPUT_PERIOD = 2 / TARGET_HZ  # the ILFD halves the loop's VCO
 STEP = INPUT_PERIOD / 50  # 50 points a period of the divider input, as in the speed deck
@@ -258,11 +256,4 @@ def main(cpu):
 
 
 if __name__ == "__main__":
-    parts = CpuParts()
-    try:
-        main(parts)
-    except (MeasureError, SimulationError) as error:
-        parts.report()
-        print(f"mmd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    parts.report()
+    run_bench(main, "mmd")

@@ -1,13 +1,11 @@
 """Bias, detector, charge pump and loop filter together at one corner."""
 
-import sys
-
 import numpy as np
 
-from benches.duty import CpuParts
+from benches.duty import run_bench
 from sarild import pfdcp
 from sarild.measure import MeasureError
-from sarild.spice import SimulationError, corner, read_wrdata, run, workdir
+from sarild.spice import corner, read_wrdata, run, workdir
 
 PERIOD = 10e-9
 EDGE = 100e-12
@@ -253,11 +251,4 @@ def main(cpu):
 
 
 if __name__ == "__main__":
-    parts = CpuParts()
-    try:
-        main(parts)
-    except (MeasureError, SimulationError) as error:
-        parts.report()
-        print(f"pfdcp bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    parts.report()
+    run_bench(main, "pfdcp")

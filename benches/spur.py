@@ -1,14 +1,13 @@
 """Reference spur from the detector, pump and filter at the static offset, through the measured Kvco."""
 
-import sys
 import tomllib
 
 import numpy as np
 
-from benches.duty import CpuParts
+from benches.duty import run_bench
 from sarild import pfdcp, spur
 from sarild.measure import MeasureError
-from sarild.spice import ROOT, SimulationError, corner, kit_cells, read_wrdata, run, workdir
+from sarild.spice import ROOT, corner, kit_cells, read_wrdata, run, workdir
 from sarild.vco import oscillation
 
 REF_HZ = 100e6
@@ -229,11 +228,4 @@ def main(cpu):
 
 
 if __name__ == "__main__":
-    parts = CpuParts()
-    try:
-        main(parts)
-    except (MeasureError, SimulationError) as error:
-        parts.report()
-        print(f"spur bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    parts.report()
+    run_bench(main, "spur")
