@@ -59,6 +59,7 @@ xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco
 xvco_tank tp tn vco_tank
 xvco_buf tp tn inj inj_dummy ib_buf vdd 0 vco_buf
+xvco_buf_load inj inj_dummy vdd vco_buf_load
 
 * ILFD
 xilfd inj ilfd_p ilfd_n vtune ta tb td ts ib_ilfd vdd 0 ilfd

@@ -16,7 +16,7 @@ from benches.duty import CpuParts, preset
 from sarild.extracted import joined_lines
 from sarild.ilfd import (calibrate_window, chirp_edge, count_of, free_frequency, lock_state,
                          longest_live_run, loop_gain, peak_amplitude, search_edge,
-                         smallest_step, tank_resistance, worst_edges)
+                         smallest_step, start_from_seed, tank_resistance, worst_edges)
 from sarild.measure import MeasureError, frequency
 from sarild.spice import ROOT, SimulationError, corner, header_lines, read_wrdata, run, workdir
 
@@ -25,9 +25,25 @@ COUNT_HZ = 12.5e6  # one calibration count at the VCO, 6.25 MHz at the ILFD outp
 TARGET_HZ = 3.192e9
 OFFSETS_HZ = (-30e6, 0.0, 30e6)
 JUDGED = 50  # output cycles judged for lock
-SETTLE_NS = 60  # codes near a loop gain of 1 take 40 to 60 ns to pull in at ss_hot
 COUNTED = 30  # output cycles read for a calibration count
-COUNT_SETTLE_NS = 15
+
+# SEED
+# ngspice's devices are silent in a transient and the injection is common
+# mode, so the divide-by-2 mode would start from exactly zero. Every probe
+# starts it from a differential impulse of thermal size across the tank, and
+# a lock judgement repeats the probe with the seed a quarter of an output
+# period later. The calibration waits 16 reference cycles after each DAC step
+# before it counts, so the start and pull-in must fit in START_NS: the judged
+# cycles follow it, and a probe whose envelope is still growing there fails.
+#
+# Each probe first runs with only EARLY_NS before the judged cycles. A code
+# locked by then is locked after START_NS too, so only a probe that is not
+# locked early is run again at the full length, and its judgement stands.
+SEED_C = 0.1e-15
+SEED_AT_NS = 2.0
+START_NS = 160
+EARLY_NS = 50
+PHASES = (0, 1)  # seed delays in half input periods
 FREE_NS = 30
 VCO_NS = 16
 VCO_SETTLE_NS = 8
@@ -44,7 +60,6 @@ ROW_HIGH_HZ = 3.30e9
 # edge as a longer one. SPAN_HZ leaves 4 MHz more than that.
 SPAN_HZ = 40e6  # sweeps end this far past each row limit
 SWEEP_RATE = 1.5e15  # Hz/s at the input, 1.5 MHz a nanosecond
-SWEEP_HOLD_NS = SETTLE_NS  # a sweep starts from the lock that a probe would judge
 RESOLUTION_HZ = 5e6
 MARGIN_HZ = 25e6
 
@@ -130,6 +145,7 @@ def chain(code, cell="ilfd"):
     bits = [(code >> bit) & 1 for bit in range(4)]
     return f"""
 XBUF inp inn inj injd ib_buf vddb 0 vco_buf
+XBUFLOAD inj injd vddb vco_buf_load
 XILFD inj outp outn vtune ta tb td ts ib_ilfd vddi 0 {cell}
 Xcoils ta tb td ts vtune ilfd_coils
 XDAC c3 c2 c1 c0 vtune vdd 0 ilfd_dac
@@ -180,10 +196,17 @@ RHOLD vtune vhold 1k
 CHOLD vhold 0 100p
 """
 
-KICK = "IKICK 0 ta pulse(0 5m 0 10p 10p 300p 1)"
+KICK = "IKICK 0 ta pulse(0 5m 0 10p 10p 300p 1)"  # free-running map only
 
 
-def ilfd_circuit(code, source, amplitude, common, resistance):
+def seed(f_in, phase=0):
+    """Differential seed of SEED_C into ta, delayed by PHASE half periods of F_IN."""
+    at = SEED_AT_NS * 1e-9 + phase / (2 * f_in)
+    width = 10e-12
+    return f"ISEED tb ta pulse(0 {SEED_C / (2 * width):.4g} {at:.6g} {width:g} {width:g} {width:g} 1)"
+
+
+def ilfd_circuit(code, source, amplitude, common, resistance, start):
     """The chain of a lock probe: SOURCE is a fixed frequency or a B-source phase expression."""
     if isinstance(source, float):
         drive = (f"VSP sp 0 sin({common:.4f} {amplitude:.4f} {source:.6g})\n"
@@ -198,18 +221,19 @@ def ilfd_circuit(code, source, amplitude, common, resistance):
 RSP sp inp {resistance:.1f}
 RSN sn inn {resistance:.1f}
 {chain(code)}
-{KICK}
+{start}
 {HOLD}
 .option method=trap
 """
 
 
-PROBED = "v(ta)-v(tb) v(sp)-v(sn) v(odcc) i(VDDI) i(VDDB) v(vtune) v(inp)-v(inn) v(inj)"
+PROBED = "v(ta)-v(tb) v(sp)-v(sn) v(odcc) i(VDDI) i(VDDB) v(vtune) v(inp)-v(inn) v(inj) v(xilfd.ig) v(xilfd.gr)"
+VECTORS = len(PROBED.split())
 
 
-def ilfd_deck(code, source, amplitude, common, resistance, stop, step, waves):
+def ilfd_deck(code, source, amplitude, common, resistance, start, stop, step, waves):
     return f"""
-{ilfd_circuit(code, source, amplitude, common, resistance)}
+{ilfd_circuit(code, source, amplitude, common, resistance, start)}
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
 .control
 run
@@ -249,14 +273,15 @@ class CountSession:
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
 
-    def simulate(self, code):
-        """Waveforms of the probe at CODE, as read_wrdata gives them."""
+    def simulate(self, code, stop=None):
+        """Waveforms of the probe at CODE, STOP long unless the session's own, as read_wrdata gives them."""
         waves = self.folder / f"c{code:02d}.txt"
         waves.unlink(missing_ok=True)
         marker = f"probe_{next(self.serial)}_done"
         # destroy leaves no plot behind, so that a failed tran cannot hand the
         # last code's vectors to wrdata.
-        commands = [*set_code(code, self.vdd), self.tran, f"wrdata {waves.name} {self.vectors}", "destroy all",
+        tran = self.tran if stop is None else re.sub(r"^(tran \S+) \S+", rf"\g<1> {stop:.4g}", self.tran)
+        commands = [*set_code(code, self.vdd), tran, f"wrdata {waves.name} {self.vectors}", "destroy all",
                     f"echo {marker}"]
         try:
             self.process.stdin.write("\n".join(commands) + "\n")
@@ -329,7 +354,10 @@ def read_admittance(path):
 class Bench:
     def __init__(self, vdd):
         self.vdd = vdd
-        self.folder = workdir("ilfd")
+        # A folder of its own, so that two runs sharing signoff's folder never
+        # read each other's waveforms.
+        self.folder = workdir("ilfd") / f"run_{os.getpid()}"
+        self.folder.mkdir(exist_ok=True)
         self.serial = itertools.count(1)
         self.runs = 0
         self.probed = 0
@@ -400,9 +428,9 @@ class Bench:
 
     # LOCK PROBE
     @staticmethod
-    def probe_time(f_in, short):
-        cycles, settle = (COUNTED, COUNT_SETTLE_NS) if short else (JUDGED, SETTLE_NS)
-        return cycles, settle * 1e-9 + (cycles + 2) * 2 / f_in, 1 / (50 * f_in)
+    def probe_time(f_in, short, settle=START_NS):
+        cycles = COUNTED if short else JUDGED
+        return cycles, (SEED_AT_NS + settle) * 1e-9 + (cycles + 2) * 2 / f_in, 1 / (50 * f_in)
 
     def known(self, code, f_in, short):
         # Every (code, frequency) pair is simulated once, because calibrations
@@ -418,33 +446,53 @@ class Bench:
         found = self.known(code, f_in, short)
         if found is not None:
             return found
-        cycles, stop, step = self.probe_time(f_in, short)
-        text = ilfd_deck(code, float(f_in), self.amplitude, self.common, self.resistance, stop, step, "WAVES")
-        name = f"c{code:02d}_{f_in / 1e6:.0f}" + ("_count" if short else "")
-        time, values = self.simulate(text, name, 8)
-        return self.judge(code, f_in, short, cycles, time, values)
+        found = None
+        for phase in PHASES[:1] if short else PHASES:
+            for settle in (EARLY_NS, START_NS):
+                cycles, stop, step = self.probe_time(f_in, short, settle)
+                text = ilfd_deck(code, float(f_in), self.amplitude, self.common, self.resistance,
+                                 seed(f_in, phase), stop, step, "WAVES")
+                name = f"c{code:02d}_{f_in / 1e6:.0f}_s{phase}_{settle}" + ("_count" if short else "")
+                time, values = self.simulate(text, name, VECTORS)
+                found = self.judge(code, f_in, short, cycles, time, values, phase, settle)
+                if found["state"].locked:
+                    break
+            if not found["state"].locked:
+                break
+        with self.lock:
+            self.probes[code, round(f_in), short] = found
+        return found
 
     def count_session(self, f_in):
         """A CountSession for the count probes of one calibration at F_IN."""
         sub, name = self.folder_for(f"count_{f_in / 1e6:.0f}")
         _, stop, step = self.probe_time(f_in, True)
-        circuit = ilfd_circuit(0, float(f_in), self.amplitude, self.common, self.resistance)
+        circuit = ilfd_circuit(0, float(f_in), self.amplitude, self.common, self.resistance, seed(f_in))
         return CountSession(sub, name, circuit, self.vdd, stop, step)
 
     def count(self, session, code, f_in):
         """Calibration count at CODE, read in SESSION unless it is known already."""
         found = self.known(code, f_in, True)
         if found is None:
-            time, values = session.simulate(code)
+            for settle in (EARLY_NS, START_NS):
+                time, values = session.simulate(code, self.probe_time(f_in, True, settle)[1])
+                with self.lock:
+                    self.probed += 1
+                found = self.judge(code, f_in, True, COUNTED, time, values, 0, settle)
+                if found["state"].locked:
+                    break
             with self.lock:
-                self.probed += 1
-            found = self.judge(code, f_in, True, COUNTED, time, values)
+                self.probes[code, round(f_in), True] = found
         return found["count"]
 
-    def judge(self, code, f_in, short, cycles, time, values):
+    def judge(self, code, f_in, short, cycles, time, values, phase, settle):
         state = lock_state(time, values[2], values[1], ratio=2, cycles=cycles, level=self.vdd / 2,
                            rails=(0.0, self.vdd))
         window = time >= time[-1] - cycles * 2 / f_in
+        begun = start_from_seed(time, values[0], SEED_AT_NS * 1e-9 + phase / (2 * f_in), 2 / f_in)
+        late = begun.time > settle * 1e-9
+        if late and state.locked:
+            state = type(state)(False, state.period_ratio, state.drift_deg, state.swing)
         try:
             f_out = frequency(time[window], values[2][window], self.vdd / 2)
         except MeasureError:
@@ -455,15 +503,22 @@ class Bench:
             "tank": peak_amplitude(time[window], values[0][window], time[window][0]),
             "input": peak_amplitude(time[window], values[6][window], time[window][0]),
             "injection": peak_amplitude(time[window], values[7][window], time[window][0]),
+            "gate": None,
+            "headroom": None,
             "current": -float(values[3][window].mean()),
             "buffer": -float(values[4][window].mean()),
             "vtune": float(values[5][window].mean()),
+            "start": begun,
+            "settle": settle,
         }
-        print(f"code {code} at {f_in / 1e9:.4f} GHz: locked {state.locked}, ratio {state.period_ratio:.5f}, "
-              f"drift {state.drift_deg:.2f} deg, count {result['count']}, tank {result['tank']:.3f} V, "
-              f"vtune {result['vtune']:.3f} V", file=sys.stderr)
-        with self.lock:
-            self.probes[code, round(f_in), short] = result
+        if len(values) >= VECTORS:
+            result["gate"] = peak_amplitude(time[window], values[8][window], time[window][0])
+            result["headroom"] = self.vdd - float(values[9][window].mean())
+        print(f"code {code} at {f_in / 1e9:.4f} GHz, seed {phase}, {settle} ns: locked {state.locked}, "
+              f"ratio {state.period_ratio:.5f}, drift {state.drift_deg:.2f} deg, count {result['count']}, "
+              f"tank {result['tank']:.3f} V, vtune {result['vtune']:.3f} V, start {begun.time * 1e9:.1f} ns"
+              + (" (after the judged cycles began)" if late else "")
+              + f", growth {begun.rate * 1e-6:.1f} /us", file=sys.stderr)
         return result
 
     def locks(self, code, f_in):
@@ -472,13 +527,17 @@ class Bench:
     # SWEPT EDGE
     def sweep(self, code, f_start, f_stop):
         rate = SWEEP_RATE if f_stop > f_start else -SWEEP_RATE
-        hold = SWEEP_HOLD_NS * 1e-9
+        # The sweep holds the start frequency for as long as the probe that
+        # judged lock there ran.
+        known = self.known(code, f_start, False)
+        hold = self.probe_time(f_start, False, known["settle"] if known else START_NS)[1]
         stop = hold + (f_stop - f_start) / rate
         phase = f"2*pi*({f_start:.6e}*time + 0.5*{rate:.6e}*pow(max(time-{hold:.4e},0),2))"
         step = 1 / (50 * max(f_start, f_stop))
-        text = ilfd_deck(code, phase, self.amplitude, self.common, self.resistance, stop, step, "WAVES")
+        text = ilfd_deck(code, phase, self.amplitude, self.common, self.resistance, seed(f_start), stop, step,
+                         "WAVES")
         direction = "up" if rate > 0 else "down"
-        time, values = self.simulate(text, f"c{code:02d}_sweep_{direction}", 8)
+        time, values = self.simulate(text, f"c{code:02d}_sweep_{direction}", VECTORS)
         edge, at_end = chirp_edge(time, values[2], self.vdd / 2, f_start, rate, hold)
         print(f"code {code} swept {direction} from {f_start / 1e9:.4f} GHz leaves lock at {edge / 1e9:.4f} GHz"
               + (" (sweep end)" if at_end else ""), file=sys.stderr)
@@ -572,9 +631,18 @@ def main(cpu):
         locked = list(pool.map(lambda pair: bench.locks(pair[1], pair[0]), calibrated))
     starts = {}
     for (f_in, code), good in zip(calibrated, locked):
-        if not good:
-            raise MeasureError(f"calibrated code {code} does not lock at {f_in / 1e9:.3f} GHz")
+        begun = bench.probe(code, f_in)["start"]
+        print(f"code {code} at {f_in / 1e9:.3f} GHz: locked from the seed {good}, start {begun.time * 1e9:.1f} ns, "
+              f"growth {begun.rate * 1e-6:.1f} /us", file=sys.stderr)
         starts.setdefault(code, f_in)
+    print(f"ilfd_start = {int(all(locked))}")
+    print(f"start_ns_max = {max(bench.probe(c, f)['start'].time for f, c in calibrated) * 1e9:.1f}")
+    for f_in, _ in calibrated:
+        running = sorted(code for (code, f, short), found in bench.probes.items()
+                         if f == round(f_in) and short and found["state"].locked)
+        print(f"at {f_in / 1e9:.3f} GHz the counted codes locked from the seed are {running}", file=sys.stderr)
+    if not all(locked):
+        raise MeasureError("a calibrated code does not start from the seed and lock within the settling cycles")
 
     # LOCK EDGES OF EACH CALIBRATED CODE
     sides = (("low", ROW_LOW_HZ - SPAN_HZ, ROW_LOW_HZ), ("high", ROW_HIGH_HZ + SPAN_HZ, ROW_HIGH_HZ))
@@ -603,10 +671,14 @@ def main(cpu):
         high_swing = bench.probe(high_code, high)["tank"]
     print(f"lock_low_ghz = {low / 1e9:.4f}")
     print(f"lock_high_ghz = {high / 1e9:.4f}")
+    print(f"lock_low_margin_mhz = {(ROW_LOW_HZ - low) / 1e6:.1f}")
+    print(f"lock_high_margin_mhz = {(high - ROW_HIGH_HZ) / 1e6:.1f}")
     print(f"lock_low_swing_v = {low_swing:.4f}")
     print(f"lock_high_swing_v = {high_swing:.4f}")
     print(f"input_amp_v = {target['input']:.4f}")
     print(f"injection_amp_v = {target['injection']:.4f}")
+    print(f"gate_amp_v = {target['gate']:.4f}")
+    print(f"replica_headroom_v = {target['headroom']:.4f}")
     print(f"current_ma = {target['current'] * 1e3:.3f}")
     print(f"buf_current_ma = {target['buffer'] * 1e3:.3f}")
     print(f"{bench.runs} ngspice runs and {bench.probed} count probes inside the calibration sessions",

@@ -342,6 +342,7 @@ cw_vctrl vctrl 0 10f
 xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco
 xvco_tank tp tn vco_tank
 xvco_buf tp tn inj inj_dummy ib_buf vdd 0 vco_buf
+xvco_buf_load inj inj_dummy vdd vco_buf_load
 cw_inj inj 0 10f
 cw_inj_dummy inj_dummy 0 10f
 lchoke force pump {FILTER_CHOKE:g}

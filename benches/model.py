@@ -586,15 +586,18 @@ def ilfd_free_map(vdd, common, resistance):
     return np.array(free)
 
 
-def count_deck(vdd, probes, drive, settle=ilfd_bench.COUNT_SETTLE_NS * 1e-9, cycles=ilfd_bench.COUNTED):
-    """One run of each (code, input frequency) probe, SETTLE long before CYCLES output cycles."""
+# The counts wait only the ilfd bench's early settling. A code that locks later
+# reads as unlocked, which narrows the model's lock range, the safe side.
+def count_deck(vdd, probes, drive, settle=(ilfd_bench.SEED_AT_NS + ilfd_bench.EARLY_NS) * 1e-9,
+               cycles=ilfd_bench.COUNTED):
+    """One run of each (code, input frequency) probe from the seed, SETTLE long before CYCLES output cycles."""
     amplitude, common, resistance = drive
     first = probes[0][1]
     lines = [f".include {TOP}", ilfd_bench.SUPPLIES,
              f"VSP sp 0 sin({common:.4f} {amplitude:.4f} {first:.6g})",
              f"VSN sn 0 sin({common:.4f} {-amplitude:.4f} {first:.6g})",
              f"RSP sp inp {resistance:.1f}", f"RSN sn inn {resistance:.1f}",
-             ilfd_bench.chain(probes[0][0]), ilfd_bench.KICK, ilfd_bench.HOLD,
+             ilfd_bench.chain(probes[0][0]), ilfd_bench.seed(first), ilfd_bench.HOLD,
              ".option method=trap", ".control"]
     for index, (code, f_in) in enumerate(probes):
         step = 1 / (50 * f_in)
@@ -740,6 +743,7 @@ Vvdd vdd 0 {{vdd}}
 {bias}
 Vcm vcm 0 {cm} ac 1
 Xbuf vcm vcm inj injn ib_buf vddb 0 vco_buf
+Xbuf_load inj injn vddb vco_buf_load
 Cw_inj inj 0 10f
 Cw_injn injn 0 10f
 Xilfd inj outp outn vtune ta tb td ts ib_ilfd vdd 0 ilfd_passive

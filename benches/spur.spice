@@ -18,6 +18,7 @@ Xcp up upb dn dnb pump ib_cp vdd vss cp
 Xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd vss vco
 Xtank tp tn vco_tank
 Xbuf tp tn inj inj_dummy ib_buf vdd vss vco_buf
+Xbuf_load inj inj_dummy vdd vco_buf_load
 Xilfd inj ilfd_p ilfd_n vtune ta tb td ts ib_ilfd vdd vss ilfd
 Xcoils ta tb td ts vtune ilfd_coils
 Xdac dac3 dac2 dac1 dac0 vtune vdd vss ilfd_dac

@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,6 +38,13 @@ STEP_OHMS = 100
 REF_PERIOD = 10e-9
 STEP_CYCLES = (1, 3, 10, 30)
 
+# PUSHING
+PRESETS = spice.ROOT / "benches" / "loop_presets.toml"
+PUSH_VOLTS = 0.03  # either side of the corner's vdd
+PUSH_FROM = SETTLED + 1e-9
+PUSH_STOP = 10e-9
+PUSH_TOLERANCE_HZ = 5e6  # runs centred this close to the target
+
 
 # DECK
 
@@ -56,6 +64,7 @@ def fixture_lines(vdd):
             "Xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd 0 vco",
             "Xvco_tank tp tn vco_tank",
             "Xvco_buf tp tn inj inj_dummy ib_buf aux 0 vco_buf",
+            "Xvco_buf_load inj inj_dummy aux vco_buf_load",
             "",
             "* NEXT STAGE",
             "Xilfd inj ilfd_p ilfd_n vtune ta tb td ts ib_ilfd aux 0 ilfd",
@@ -160,6 +169,7 @@ def step_deck(vdd, code, vctrl, name, span=STEP_SPAN):
                   f"Xvco_{copy} tp_{copy} tn_{copy} vctrl_{copy} band3 band2 band1 band0 ib_{copy} vdd 0 vco",
                   f"Xtank_{copy} tp_{copy} tn_{copy} vco_tank",
                   f"Xbuf_{copy} tp_{copy} tn_{copy} inj_{copy} dummy_{copy} ibuf_{copy} vdd 0 vco_buf",
+                  f"Xbuf_load_{copy} inj_{copy} dummy_{copy} vdd vco_buf_load",
                   f"Cw_vctrl_{copy} vctrl_{copy} 0 10f",
                   f"Cw_inj_{copy} inj_{copy} 0 10f",
                   f"Cw_dummy_{copy} dummy_{copy} 0 10f",
@@ -224,6 +234,93 @@ def deck(runs, vdd, name):
                   f"wrdata {name}_{index}.data v(tp) v(tn) i(vvdd) v(sense)"]
     lines += ["quit", ".endc"]
     return "\n".join(lines)
+
+
+def push_deck(vdd, code, vctrl, temp, supplies, name):
+    """The fixture at CODE and VCTRL, run once at each of SUPPLIES, each run written to NAME_INDEX.data.
+
+    The buffer, the ILFD and the bias block move with the VCO's supply, as they
+    share it on the chip. Each run starts from its own operating point with the
+    varactor bias settled, so the start-up drift of the taps stays out of it.
+    """
+    lines = [*fixture_lines(vdd), *settled_start("xvco"), *SETTLE_MODELS, ".control"]
+    for index, supply in enumerate(supplies):
+        lines += [f"alter vvdd dc={supply:.4f}",
+                  f"alter vaux dc={supply:.4f}",
+                  f"alter vvctrl dc={vctrl:.4f}",
+                  *[f"alter vband{bit} dc={((code >> bit) & 1) * supply:.4f}" for bit in range(4)],
+                  *[f"alter vdac{bit} dc={((ILFD_CODE >> bit) & 1) * supply:.4f}" for bit in range(4)],
+                  f"option temp={temp:g}",
+                  f"tran {STEP:.4g} {PUSH_STOP:.4g} 0 {STEP:.4g}",
+                  f"wrdata {name}_{index}.data v(tp) v(tn)"]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
+def push_supplies(vdd):
+    return round(vdd - PUSH_VOLTS, 4), round(vdd + PUSH_VOLTS, 4)
+
+
+def settled_frequency(path):
+    """Frequency of one pushing run, read after its varactor bias is let go."""
+    time, (plus, minus) = spice.read_wrdata(path, 2)
+    try:
+        frequency, _ = tuning.oscillation(time, plus - minus, PUSH_FROM, WINDOW)
+        tuning.steps_per_cycle(frequency, np.diff(time[time >= PUSH_FROM]).max())
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    return frequency
+
+
+def settled_lock(points, curve, start, settled, target, low, high):
+    """The vctrl at which the settled VCO gives TARGET.
+
+    CURVE holds the frequency at POINTS from the short band and sweep runs, and
+    SETTLED the frequency with the varactor bias settled at vctrl START. The
+    curve is shifted by their difference, on the assumption that the offset is
+    the same over the tenth of a volt or so between START and the result.
+    """
+    points = np.asarray(points, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if points.shape != curve.shape or points.size < 2 or not np.all(np.isfinite(curve)):
+        raise measure.MeasureError("the tuning curve is garbled")
+    if not np.all(np.diff(points) > 0) or not np.all(np.diff(curve) > 0):
+        raise measure.MeasureError("the tuning curve does not rise with vctrl")
+    if not np.isfinite(settled) or settled <= 0:
+        raise measure.MeasureError(f"settled frequency {settled!r} is not positive")
+    wanted = target + np.interp(start, points, curve) - settled
+    if not curve[0] <= wanted <= curve[-1]:
+        raise measure.MeasureError(f"the settled VCO does not reach {target / 1e9:.4f} GHz on the curve")
+    lock = float(np.interp(wanted, curve, points))
+    if not low <= lock <= high:
+        raise measure.MeasureError(f"the settled lock voltage {lock:.4f} V is outside {low}..{high} V")
+    return lock
+
+
+def pushing(paths, supplies, target, tolerance=PUSH_TOLERANCE_HZ):
+    """Frequency at each of SUPPLIES from the runs in PATHS, and the slope in Hz/V.
+
+    The runs must straddle TARGET within TOLERANCE, so that the slope belongs to the lock point.
+    """
+    if len(paths) != 2 or len(supplies) != 2:
+        raise measure.MeasureError("pushing needs one run at each of two supplies")
+    low, high = supplies
+    if not high > low:
+        raise measure.MeasureError(f"supplies {supplies} do not rise")
+    found = [settled_frequency(path) for path in paths]
+    middle = (found[0] + found[1]) / 2
+    if abs(middle - target) > tolerance:
+        raise measure.MeasureError(f"the pushing runs centre on {middle / 1e9:.5f} GHz, "
+                                   f"more than {tolerance / 1e6:g} MHz from {target / 1e9:.4f} GHz")
+    return found, (found[1] - found[0]) / (high - low)
+
+
+def preset_band(name):
+    entry = tomllib.loads(PRESETS.read_text()).get(name, {})
+    band = entry.get("band")
+    if not isinstance(band, int) or isinstance(band, bool) or not 0 <= band <= 15:
+        raise measure.MeasureError(f"benches/loop_presets.toml has no 4-bit band code for corner {name}")
+    return band
 
 
 # MEASUREMENT
@@ -414,6 +511,33 @@ def main(parts):
     parts.close("step")
     for name, value in step["figures"].items():
         print(f"{name} = {value:.4g}")
+
+    # PUSHING AT THE PRESET BAND
+    # The short runs read the VCO before its varactor bias has settled, 11 to
+    # 17 MHz fast, so one settled run at the corner's vdd first moves vctrl to
+    # where the settled VCO gives the target. At tt pushing differs by about
+    # 40 % between the two points.
+    band = preset_band(spot["name"])
+    if band == cal_code:
+        curve_points, curve = points, curves[0]
+    else:
+        curve_points, curve = ends, bands[band]
+    _, start = tuning.setting_for(curve_points, np.array([curve]), TARGET_HZ, low, high)
+    folder = base / "push"
+    folder.mkdir(exist_ok=True)
+    spice.run(push_deck(vdd, band, round(start, 4), temp, [vdd], "aim"), "aim", folder)
+    settled = settled_frequency(folder / "aim_0.data")
+    lock = settled_lock(curve_points, curve, start, settled, TARGET_HZ, low, high)
+    supplies = push_supplies(vdd)
+    spice.run(push_deck(vdd, band, round(lock, 4), temp, supplies, "push"), "push", folder)
+    (f_down, f_up), slope = pushing([folder / f"push_{index}.data" for index in range(2)], supplies, TARGET_HZ)
+    parts.close("push")
+    print(f"push_code = {band}")
+    print(f"push_settled_offset_mhz = {(settled - np.interp(start, curve_points, curve)) / 1e6:.2f}")
+    print(f"push_vctrl_v = {lock:.4f}")
+    print(f"push_f_low_supply_ghz = {f_down / 1e9:.5f}")
+    print(f"push_f_high_supply_ghz = {f_up / 1e9:.5f}")
+    print(f"vco_pushing_mhz_per_v = {slope / 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -337,24 +337,47 @@ finding's state. Those still open stand in signoff/pending under the key named.
      - The ILFD misses at the four crossings; its start-up gain, DAC span, replica headroom and the
        buffer's injection amplitude do not hold there.
      - high
-     - Open (pending: crossings, ilfd-start-gain, ilfd-dac-steps).
-     - ilfd bench at every corner and the four crossings on the drawn ILFD, to be built.
+     - Partly done. The VCO buffer has a tuned load, a 13.9 nH coil from each output to vdd outside
+       the cell (vco_buf_load), and needs about 0.75 mA instead of 2 mA; the injection gate must see
+       0.45 V or more, within the 1.8 V between any two of its terminals
+       (doc/failures/vco-buffer-rc-load.md). Every code the calibration ends on at tt, ss_hot and
+       ff_cold starts from the seed and locks within 160 ns: the project's own row ilfd_start
+       (signoff/sarild.toml) replaces the start-up gain of 2, which is still printed. The DAC steps
+       (own row ilfd_dac_step, pending after four attempts), the budget line of the injection
+       gate's replica (pending after three attempts; doc/failures/ilfd-replica-budget-line.md) and
+       the crossings (pending) are open. No ILFD size changed, so the cells were not redrawn.
+     - ilfd bench at every corner (ilfd_start, gate_amp_v, replica_headroom_v, dac_step_counts_min);
+       ilfd, duty and mmd benches at the four crossings on the drawn ILFD (doc/crossings.md).
    * - E9
      - Kvco flatness is 28.5 % at ss, 1.71 V, -40 C, and no bench measures pushing.
      - medium
-     - Open (pending: review-e9).
-     - model bench at ss_cold_low, vco bench pushing, to be built.
+     - Done. The vco bench prints vco_pushing_mhz_per_v at its preset band and settled lock voltage
+       (-79.1, -82.3 and -87.1 MHz/V at tt, ss_hot and ff_cold; -150.0 at ss_cold_low), and the
+       model bench ran at ss_cold_low: bandwidth 1.072 MHz and phase margin 54.7 deg, both met,
+       with Kvco flatness 28.4 % named in the pending row vco-kvco-flatness. The pump's hold node,
+       49 mV low there, is the hold switch's drop at low gate drive and does not endanger lock
+       (doc/crossings.md).
+     - vco bench at every corner (signoff sim, 2026-12-22), tests/test_pushing.py; model bench at
+       ss_cold_low (crossings/crossings.toml).
    * - E10
      - The 20 nH widening coils carry only 60 fF to the substrate in their pi model.
      - medium
-     - Open (pending: review-e10).
-     - ilfd bench with the coil sized from a stated geometry, to be built.
+     - Done. The coils are octagonal, 10 turns of 4 um met5 at 1.6 um spacing, 210 um across, with
+       a met4 underpass; sarild/coil.py gives 85 fF and 194 Ohm to the substrate at each end, 11 fF
+       across the winding and a self-resonance of 3.9 GHz, and Q is 7.6 at 3.2 GHz
+       (doc/coils.md). The map moved by less than 10 MHz and the lock rows stay met.
+     - tests/test_coil.py; ilfd bench with the sized coils at every corner.
    * - E11, P3
      - The ilfd bench starts each lock probe with a 1.5 pC kick; from rest at ss_hot the divider
        locks only from about 3.112 GHz.
      - high
-     - Open (pending: review-e11).
-     - ilfd bench with probes from a thermal-level seed at two phases, to be built.
+     - Done. Every probe starts the ILFD from a 0.1 fC differential seed, a lock judgement at two
+       phases a quarter of an output period apart, judged on the 50 cycles after 160 ns (first
+       tried after 50 ns); a probe whose envelope still grows in its judged cycles fails. The kick
+       stays in the free-running map (doc/failures/ilfd-probe-kick.md). With the real VCO core
+       and buffer and the same seed, doc/ilfd_drive.md compares the edge with the bench's drive.
+     - tests/test_ilfd.py (a slow start and a seed that never grows fail); ilfd bench at every
+       corner, lock edges from the seed.
    * - E12
      - The held and released transistor runs started at the VCO fit's reference voltage, and the
        held divider drifted 16 to 26 ps a cycle (CI run of ec77836).

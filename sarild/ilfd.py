@@ -288,3 +288,41 @@ def loop_gain(frequency, active, passive):
     if loss <= 0:
         raise MeasureError("the passive tank shows no loss")
     return float(resonance), float(1 - np.interp(resonance, frequency, active.real) / loss)
+
+
+@dataclass
+class Start:
+    time: float  # seconds from the seed until the envelope reaches the share of its final value
+    rate: float  # envelope growth, nepers a second, nan when no growth is seen
+    final: float  # envelope over the last period, volts
+
+
+def start_from_seed(time, tank, seed_at, period, share=0.9, floor=1e-3):
+    """Start of an oscillation from a small seed, read from the envelope of TANK.
+
+    The envelope is the largest |TANK| over each PERIOD after SEED_AT. The start
+    is the first period whose envelope reaches SHARE of the last one's. The
+    growth rate is the slope of the log envelope where it lies between FLOOR
+    and a third of its final value. A tank that never leaves FLOOR has not
+    started, which gives an infinite time.
+    """
+    time, tank = waveform(time, tank)
+    if period <= 0 or time[-1] - seed_at < 3 * period:
+        raise MeasureError("the run holds fewer than three periods after the seed")
+    bins = np.floor((time - seed_at) / period).astype(int)
+    after = bins >= 0
+    bins, magnitude = bins[after], np.abs(tank[after])
+    count = bins.max()  # the last bin is partial, so it is dropped
+    envelope = np.zeros(count)
+    np.maximum.at(envelope, bins[bins < count], magnitude[bins < count])
+    centres = seed_at + (np.arange(count) + 0.5) * period
+    final = float(envelope[-1])
+    if final < floor:
+        return Start(float("inf"), float("nan"), final)
+    reached = np.nonzero(envelope >= share * final)[0]
+    begun = float(centres[reached[0]] - seed_at)
+    growing = (envelope > floor) & (envelope < final / 3) & (np.arange(count) < reached[0])
+    rate = float("nan")
+    if np.count_nonzero(growing) >= 3:
+        rate = float(np.polyfit(centres[growing], np.log(envelope[growing]), 1)[0])
+    return Start(begun, rate, final)

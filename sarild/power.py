@@ -12,7 +12,7 @@ SHARES = {
     "bias": ("bias",),
     "pfd_cp": ("pfd", "cp", "lpf"),
     "vco": ("vco",),
-    "vco_buf": ("vco_buf",),
+    "vco_buf": ("vco_buf", "vco_buf_load"),
     "ilfd": ("ilfd", "ilfd_dac"),
     "cml2cmos": ("cml2cmos",),
     "dcc": ("dcc",),

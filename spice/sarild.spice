@@ -8,14 +8,27 @@ Xcoil tp tn coil l=1.2n f=3.2e9 q=10
 
 * ILFD COILS
 * Centre-tapped tank coil, each half to ground, and the two widening coils
-* from the injection device's drain and source to the varactor control. The
-* 20 nH coils take twice the default substrate capacitance for their area.
+* from the injection device's drain and source to the varactor control.
+* The widening coils are octagonal, 10 turns of 4 um met5 at 1.6 um spacing,
+* 210 um across, with a met4 underpass. Their shunts, winding capacitance and
+* series resistance come from sarild/coil.py. Q is 7.6 at 3.2 GHz, because a
+* wider line that reaches Q = 10 brings the self-resonance down to 3.0 GHz.
 .subckt ilfd_coils ta tb td ts vtune
 Xtank_a ta 0 coil l=6.76n f=1.6e9 q=10
 Xtank_b tb 0 coil l=6.76n f=1.6e9 q=10
-Xwide_d td vtune coil l=20n f=1.6e9 q=10 csub=60f
-Xwide_s ts vtune coil l=20n f=1.6e9 q=10 csub=60f
+Xwide_d td vtune coil l=20n f=3.2e9 q=7.56 csub=85f rsub=194 cw=11f
+Xwide_s ts vtune coil l=20n f=3.2e9 q=7.56 csub=85f rsub=194 cw=11f
 .ends ilfd_coils
+
+* VCO BUFFER LOAD
+* One coil from each buffer output to the buffer's supply, tuned with the
+* injection network to 3.2 GHz. Octagonal, 9 turns of 4 um met5 at 1.6 um
+* spacing, 185 um across, with a met4 underpass. Shunts and winding
+* capacitance come from sarild/coil.py for that geometry.
+.subckt vco_buf_load outp outn vdd
+Xcoil_p outp vdd coil l=13.9n f=3.2e9 q=10 csub=60.1f rsub=246 cw=9.8f
+Xcoil_n outn vdd coil l=13.9n f=3.2e9 q=10 csub=60.1f rsub=246 cw=9.8f
+.ends vco_buf_load
 
 .subckt sarild ref_in ratio_in4 ratio_in3 ratio_in2 ratio_in1 ratio_in0
 + band3 band2 band1 band0 dac3 dac2 dac1 dac0 hold en
@@ -41,6 +54,7 @@ Xlpf pump vctrl hold vdd vss lpf
 Xvco tp tn vctrl band3 band2 band1 band0 ib_vco vdd vss vco
 Xvco_tank tp tn vco_tank
 Xvco_buf tp tn inj inj_dummy ib_buf vdd vss vco_buf
+Xvco_buf_load inj inj_dummy vdd vco_buf_load
 
 * INJECTION-LOCKED DIVIDER
 Xilfd inj ilfd_p ilfd_n vtune ta tb td ts ib_ilfd vdd vss ilfd

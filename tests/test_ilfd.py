@@ -575,3 +575,63 @@ def test_prompt_does_not_hide_an_error():
     assert bad_line("doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.")
     assert not bad_line("ngspice 35 -> destroy all")
     assert not bad_line("Note: Starting true gmin stepping")
+
+
+# START FROM THE SEED
+def grown(rate, stop=200e-9, seed_at=2e-9, seed_volts=1.4e-4, final=0.6, f_out=1.6e9):
+    time = np.arange(0, stop, 1 / (100 * f_out))
+    envelope = np.minimum(seed_volts * np.exp(rate * np.maximum(time - seed_at, 0)), final) * (time > seed_at)
+    return time, envelope * np.sin(2 * np.pi * f_out * time)
+
+
+def test_fast_start_is_read_with_its_rate():
+    from sarild.ilfd import start_from_seed
+    begun = start_from_seed(*grown(4e8), 2e-9, 1 / 1.6e9)
+    assert begun.time == pytest.approx(np.log(0.9 * 0.6 / 1.4e-4) / 4e8, abs=1e-9)
+    assert begun.rate == pytest.approx(4e8, rel=0.02)
+
+
+def test_slow_start_lands_after_the_settling_cycles():
+    from sarild.ilfd import start_from_seed
+    begun = start_from_seed(*grown(4e7), 2e-9, 1 / 1.6e9)
+    assert begun.time > 160e-9
+
+
+def test_seed_that_never_grows_has_not_started():
+    from sarild.ilfd import start_from_seed
+    begun = start_from_seed(*grown(0.0), 2e-9, 1 / 1.6e9)
+    assert begun.time == float("inf")
+
+
+def test_run_shorter_than_three_periods_fails():
+    from sarild.ilfd import start_from_seed
+    time, tank = grown(4e8, stop=3e-9)
+    with pytest.raises(MeasureError):
+        start_from_seed(time, tank, 2e-9, 1 / 1.6e9)
+
+
+def test_seed_carries_a_tenth_of_a_femtocoulomb():
+    from benches.ilfd import SEED_C, seed
+    words = seed(3.2e9, 1).replace("(", " ").replace(")", " ").split()
+    level, delay, rise, fall, width = (float(word) for word in words[5:10])
+    assert words[1:3] == ["tb", "ta"]
+    assert level * (width + (rise + fall) / 2) == pytest.approx(SEED_C, rel=1e-3)
+    assert delay == pytest.approx(2e-9 + 1 / 6.4e9)
+
+
+def probe_waves(rate):
+    time, tank = grown(rate, stop=2e-9 + 60e-9 + 52 / 1.6e9)
+    reference = 0.3 * np.sin(2 * np.pi * 3.2e9 * time)
+    output = 0.9 + 0.9 * np.tanh(20 * np.sin(2 * np.pi * 1.6e9 * time))
+    flat = np.full_like(time, 0.7)
+    return time, [tank, reference, output, -2e-3 + 0 * time, -1e-3 + 0 * time, flat, reference, reference]
+
+
+@pytest.mark.parametrize("rate, locked", [(4e8, True), (1e8, False)])
+def test_probe_still_growing_in_its_judged_cycles_is_unlocked(rate, locked, tmp_path, monkeypatch):
+    from benches.ilfd import Bench
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench = Bench(1.8)
+    time, values = probe_waves(rate)
+    found = bench.judge(4, 3.2e9, False, 50, time, values, 0, 60)
+    assert found["state"].locked is locked

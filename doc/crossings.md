@@ -15,17 +15,18 @@ The configuration is kept out of signoff/, so CI does not run it.
 
 `make crossings` runs every bench of crossings/crossings.toml at every corner, one run after another, with `signoff sim crossings/crossings.toml BENCH --corner CORNER`. BENCHES and CORNERS narrow the set (`make crossings BENCHES=ilfd`). Each signoff sim empties its bench's run folder, so the target copies every command.log to build/crossings/BENCH/CORNER/, next to signoff's own output and the run's CPU time, and prints a summary at the end.
 
-A run that prints figures and then fails is a result. It is recorded and the sweep goes on. The target fails only when a run stops before printing any figure. The ilfd bench starts three ngspice workers and the vco bench two, so we ran those with no other bench beside them. The vco runs were started after spice/vco.spice had been unchanged for 20 minutes, and the file did not change during them.
+A run that prints figures and then fails is a result. It is recorded and the sweep goes on. The target fails only when a run stops before printing any figure. The ilfd bench starts three ngspice workers and the vco and model benches two, so we ran those with no other bench beside them. The vco runs were started after spice/vco.spice had been unchanged for 20 minutes, and the file did not change during them.
 
-Every figure below is from the schematic. The duty bench was run at one sample, without mismatch.
+Every figure up to the section on the drawn ILFD is from the schematic. The duty bench was run at one sample, without mismatch.
 
 ## Limits
 
-The vco, ilfd and duty benches are read against the specification's rows:
+The vco, ilfd, duty and model benches are read against the specification's rows:
 
 - vco: f_low_ghz at most 3.15, f_high_ghz at least 3.25, overlap_min_pct at least 0.25.
 - ilfd: lock_low_ghz at most 3.10, lock_high_ghz at least 3.30.
 - duty: duty_pct from 48 to 52.
+- model: bandwidth_mhz from 0.7 to 1.4, phase_margin_deg at least 50, cal_locked equal to 1.
 
 pfdcp and mmd have no row, so we read them against what the blocks are for:
 
@@ -61,7 +62,7 @@ The pump currents follow the resistor corner on purpose (ib_cp is set by a res_h
 - ILFD at ff_hot_low. The lower edge is 3.1524 GHz against 3.10 GHz. Codes 0 to 5 are dead without injection, and the DAC steps fall to 8.6 MHz, under the 3 counts that the calibration needs.
 - ILFD at ss_passives_low. With the capacitors low, the free-running map (1655 to 1749 MHz) sits above the 1581 MHz that 3.162 GHz needs. Only codes 0 and 1 read near 252 counts there, so the calibration finds no run of three codes. Windows still form at 3.192 GHz (codes 0 to 3) and 3.222 GHz (codes 0 to 4).
 - ILFD at ff_passives_high. The lower edge is 3.1117 GHz against 3.10 GHz. Ten codes are dead without injection, and the lowest loop gain is 0.677.
-- Pump and filter at ss_cold_low. In hold the pump node sits 49.38 mV from vdd/2, beyond the 39 mV that was treated as a fault, and up and dn differ by 8.29 %. The static offset (2.62 ns) and the absence of pulses in hold still meet their rules. The log does not show the cause.
+- Pump and filter at ss_cold_low. In hold the pump node sits 49.38 mV from vdd/2, beyond the 39 mV that was treated as a fault, and up and dn differ by 8.29 %. The static offset (2.62 ns) and the absence of pulses in hold still meet their rules. The hold switch's drop causes it, and it does not endanger lock (see the pump's hold node below).
 
 Note that three of the four ILFD misses share one pattern. Where the core is weak (ss_cold_low, ff_hot_low and ff_passives_high), the lower codes stop oscillating on their own and the lower lock edge moves up. At ss_passives_low the core is strong (loop gain from 1.218) and the map is too high instead.
 
@@ -117,6 +118,7 @@ CPU seconds of each run, from the shell's timer around signoff sim (ngspice incl
 | pfdcp | 116 | 119 | 123 | 122 |
 | mmd | 1 | 1 | 1 | 1 |
 | duty | 1 | 1 | 1 | 1 |
+| model | 366 | not run | not run | not run |
 
 ## Drawn ILFD
 
@@ -124,3 +126,52 @@ Every run above used the schematic ILFD with 0.7 pF for C1 and C2. The ILFD and 
 been drawn, C1 and C2 cut to 0.3 pF against the extraction, and crossings/crossings.toml now gives
 both their extracted netlists, but the crossings have not been run again on them, and the crossing
 presets in benches/loop_presets.toml still come from the schematic runs.
+
+## VCO at ss, 1.71 V, -40 C
+
+The vco bench now prints the VCO's pushing (see doc/vco.md), and we ran it again at this crossing with `signoff sim crossings/crossings.toml vco --corner ss_cold_low` (2026-12-22, 22:53 UTC, 275 CPU-seconds). The ILFD in its load was the drawn one, and spice/vco_buf.spice already had its outputs meant for the coils of vco_buf_load, which the bench's deck did not yet hold.
+
+| figure | ss_cold_low |
+|---|---|
+| f_low_ghz, f_high_ghz | 2.8532, 3.5087 |
+| overlap_min_pct | 1.423 |
+| kvco_mhz_per_v, kvco_flatness_pct | 120.24, 28.43 |
+| cal_code, cal_vctrl_v | 6, 0.8066 |
+| current_ma, swing_diff_peak_v | 4.237, 1.1545 |
+| drift_mhz against drift_budget_mhz | 6.69 against 35.68 |
+| push_vctrl_v (settled lock voltage at band 6) | 0.9285 |
+| vco_pushing_mhz_per_v | -149.97 |
+
+The range and overlap rows are met. Kvco flatness is 28.4 % over 0.6 to 1.2 V, so this crossing misses the flatness row as ss_hot and ff_cold do. Pushing is about -150 MHz/V against -79 to -87 MHz/V at the signoff corners. With the varactor taps held at 1.71 V in a scratch copy of the deck, the core alone gives -69.6 MHz/V here against -14.5 MHz/V at tt, because the tail runs in triode at 1.71 V and -40 C and the supply sets the core current (doc/vco.md has the split).
+
+## Pump hold node at ss, 1.71 V, -40 C
+
+`signoff sim crossings/crossings.toml pfdcp --corner ss_cold_low` (2026-12-22, 22:35 UTC, 100 CPU-seconds) gives hold_node_error_mv = 49.38 again, with the pump node at 0.8056 V against 0.855 V. To split it up we ran the bench's hold deck as an operating point (ngspice, 2026-12-22) at this crossing and at tt, with a 0 V source in the pump's output and, in a second run, the pump's output held apart from the filter.
+
+| part of the pump node's offset (mV) | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C |
+|---|---|---|
+| divider alone, against vdd/2 | +40.0 | +33.6 |
+| offset sink through the divider | -24.9 | -23.6 |
+| drop across the hold switch (XNT1, XPT1) | -16.6 | -59.3 |
+| pump node, against vdd/2 | -1.5 | -49.4 |
+| offset sink current (uA) | 25.0 | 24.5 |
+
+In hold the pump's constant offset sink flows from the divider's midpoint through the transmission gate XNT1 and XPT1 into the pump node. At mid-rail each device of the gate has only vdd/2 of gate drive, which at ss, 1.71 V and -40 C is 0.855 V, little above either threshold. The gate's resistance therefore rises from about 0.66 kOhm at tt to 2.4 kOhm, and its drop from 17 to 59 mV. The top resistor's 9 % trim is set for the drop at tt. The drop is 37 mV at ss, 1.71 V, 27 C and 40 mV at ss, 1.8 V, -40 C, so low supply and cold both add to it.
+
+The offset does not matter for lock. In hold, vctrl follows the pump node to 0.806 V. The pump works from 0.45 to 1.26 V at 1.71 V. The VCO locks at 0.93 V at this crossing (push_vctrl_v above, with the varactor bias settled), and the spread moves that down by about 0.11 V (spread_vctrl_low_v and spread_vctrl_high_v of the model run below), so lock stays at least 0.33 V inside the pump's range. The calibration counts the VCO with vctrl held at 0.806 V instead of 0.855 V. At 120 to 142 MHz/V that moves the VCO by 6 to 7 MHz, about half a count of 12.5 MHz, which the band's reach of 44 to 48 MHz either side of its setting takes up. No detector pulse occurs in hold.
+
+The 39 mV that the earlier note treated as a fault is therefore not a lock limit. If it is to hold at this crossing, the hold switch can be made four times wider (XNT1 at w=40, XPT1 at w=80) with XRDT lengthened to l=6.90 (about 1.87 kOhm). In scratch operating points of the hold deck (2026-12-22) this gave -1.1 mV at tt, -20.8 mV at ss, 1.71 V, -40 C, +2.7 mV at ss, 1.71 V, 125 C, +6.3 mV at ff, 1.71 V, 125 C and -3.7 mV at ff, 1.89 V, -40 C, with nominal passives. The change has not been made.
+
+## Loop model at ss, 1.71 V, -40 C
+
+The model bench was added to crossings/crossings.toml with the same blocks as in signoff/sarild.toml, because the VCO's gain is least flat at this crossing. It ran with `signoff sim crossings/crossings.toml model --corner ss_cold_low` (2026-12-22, 22:28 UTC, 366 CPU-seconds), at band 6 and DAC code 3 from benches/loop_presets.toml, on the drawn ILFD. The widening coils in spice/sarild.spice changed while it ran, so its ILFD figures may mix two coil models. The bandwidth and margin do not depend on them.
+
+| figure | row | ss_cold_low | verdict |
+|---|---|---|---|
+| bandwidth_mhz | 0.7 to 1.4 | 1.072 | met |
+| phase_margin_deg | at least 50 | 54.7 | met |
+| cal_locked | 1 | 0 | miss |
+
+The bench printed Kvco 142.35 MHz/V at its operating vctrl of 0.7968 V, on the steepest segment, with local slopes of 87.7 to 142.8 MHz/V over 0.6 to 1.2 V. At the lowest slope it gives 0.703 MHz and 62.4 deg, and at the highest 1.075 MHz and 54.7 deg. Both rows therefore hold over the whole span of local slopes, although the bandwidth at the lowest slope is within 1 % of its floor.
+
+The calibration did not end in lock. Its run ended with neither cal_done nor cal_fail, at band 9 and DAC code 10 with a count of 275. In the same run the ILFD's codes 0 to 2 did not oscillate and only codes 3 and 5 of those probed locked at 3.192 GHz, so code 10 lies outside the divider's window. This is the ILFD's miss at this crossing (third review E8) showing in the model's calibration.

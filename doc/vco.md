@@ -72,6 +72,30 @@ These are from `signoff sim signoff/sarild.toml vco --corner tt` (2026-12-22), a
 
 The loop bench runs the same deck at its preset band and start vctrl over 80 ns, and the model and the settling run's behavioural VCO carry the slow part it finds. The VCO's slow part changes the model's movement over the ten transistor cycles by a few percent, far less than the release of the loop (see the note on the model's release).
 
+## Pushing
+
+Pushing is the frequency change per volt of vdd at the preset band of benches/loop_presets.toml and its lock voltage. The whole supply moves in the bench (the VCO, its buffer, the ILFD and the bias block), as they share vdd on the chip. Each run starts with the varactor bias settled, as in the step, and is read from 6 to 10 ns. The settled VCO runs 11 to 17 MHz below the short runs at the same vctrl, so one settled run at the corner's vdd measures that offset first, and the band's measured curve, shifted by it, gives the lock voltage. The two runs at vdd - 30 mV and vdd + 30 mV are made there, and they must centre within 5 MHz of 3.192 GHz.
+
+| Figure | tt | ss_hot | ff_cold | ss, 1.71 V, -40 C |
+|---|---|---|---|---|
+| push_code | 6 | 4 | 8 | 6 |
+| push_vctrl_v | 0.9164 | 0.9851 | 1.0139 | 0.9285 |
+| push_settled_offset_mhz | -13.44 | -13.20 | -10.95 | -16.54 |
+| vco_pushing_mhz_per_v | -79.14 | -82.28 | -87.10 | -149.97 |
+| cpu_push_s | 14.5 | 12.2 | 15.5 | 13.6 |
+
+These are from `signoff sim signoff/sarild.toml vco --corner <corner>` and, for the last column, `signoff sim crossings/crossings.toml vco --corner ss_cold_low` (2026-12-22, 22:43 to 22:56 UTC). In these runs spice/vco_buf.spice already had its outputs meant for the coils of vco_buf_load, which the bench's deck did not yet hold, so the buffer ran without its DC load.
+
+Pushing is negative and comes by two paths. The varactor taps hang from vdd, so a higher supply raises every gate's bias as a lower vctrl would. The core also draws more current and swings further, and a larger swing lowers the frequency. To split them we ran scratch copies of the pushing decks of the tt and ss_cold_low runs above (2026-12-22) with the tap resistors (XRF0 and XRD0) fed from a fixed source at the corner's vdd:
+
+| Pushing (MHz/V) | tt | ss, 1.71 V, -40 C |
+|---|---|---|
+| whole supply | -79.1 | -150.0 |
+| taps held, core alone | -14.5 | -69.6 |
+| core current over the 60 mV (uA) | +31 | +137 |
+
+At the signoff corners the taps give most of it. At ss, 1.71 V and -40 C the core's share grows almost fivefold, because the tail runs in triode there and the supply sets the core current (see the start at ss, 1.71 V and -40 C below). Feeding the taps from a supply-independent reference would remove about -65 MHz/V at tt. The specification has no row for supply noise, so the figure is recorded without a limit. Note that the point matters. At tt the same deck gave -52.2 MHz/V at the short runs' calibrated vctrl of 0.7712 V (see the note on pushing read at the unsettled lock voltage).
+
 ## Testbench
 
 The vco bench takes the reference currents from the bias block and loads the buffer with its real next stage: the ilfd with its coils (ilfd_coils) and its DAC at code 8, and the cml2cmos on the ILFD outputs, with the wire loads of the top level. The VCO has its own supply, so current_ma is the core and its mirror alone. The bench runs:
@@ -80,6 +104,7 @@ The vco bench takes the reference currents from the bias block and loads the buf
 - the code that reaches 3.192 GHz with vctrl nearest mid-rail, at 0.6 to 1.2 V in steps of 0.15 V (Kvco, flatness and the calibrated setting),
 - that code at the calibrated vctrl, at the corner's temperature (cal_check_ghz, swing, current), then at -40 C and 125 C (drift),
 - that code and vctrl again, stepped by 50 mV (the step response below).
+- the preset band at the vctrl where its settled VCO gives 3.192 GHz, with vdd 30 mV low and 30 mV high (pushing).
 
 Each point is a 7.5 ns transient with a 5.26 ps step (50 steps a cycle up to 3.8 GHz), started by a 4 mA kick. Frequency is read from 3.5 ns to the end. The amplitude over the last 2 ns must reach 0.15 V and 0.9 of that over the first 2 ns, and a point with fewer than 50 steps in its measured cycle fails. A diode-connected nfet outside the VCO must fall by 50 mV or more between the cold and the hot run, so a deck in which the temperature did not change fails. The operating point has no guess, because the bias block has one state.
 
