@@ -8,7 +8,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv build rtl layout layout-plots extracted plots flow test loop loop-behavioural loop-link loop-stand-in vco ilfd pfdcp mmd duty dcc-range spur model power logic crossings signoff clean
+.PHONY: all venv build rtl layout layout-plots extracted plots flow test loop loop-behavioural loop-link loop-stand-in vco ilfd ilfd-drive pfdcp mmd duty dcc-range spur model power logic crossings signoff clean
 
 all: build
 
@@ -107,6 +107,17 @@ vco ilfd pfdcp mmd duty spur model: venv extracted
 
 dcc-range: venv extracted
 	signoff sim $(CONFIG) dcc_range --corner $(CORNER)
+
+# ILFD DRIVE
+# The ilfd bench's sine drive against the VCO core and tank, at one corner and
+# outside CI. signoff holds no bench for it, so the script writes the corner's
+# model header and the bench's cells into DRIVE_DIR/CORNER itself.
+DRIVE_DIR ?= build/ilfd_drive
+ilfd-drive: CORNER = ss_hot
+ilfd-drive: venv extracted
+	@mkdir -p $(DRIVE_DIR)
+	$(PYTHON) -m benches.ilfd_drive --corner $(CORNER) --out $(DRIVE_DIR) 2>&1 | tee $(DRIVE_DIR)/$(CORNER).log; \
+		exit $${PIPESTATUS[0]}
 
 # The power row is judged at tt only, on the flow's routed netlist.
 power: venv extracted flow
