@@ -8,15 +8,16 @@ from contextlib import contextmanager
 import numpy as np
 
 from sarild.duty import cycle_duties, halving, settling, steady_duty
+from sarild.ilfd import seed
 from sarild.measure import MeasureError, frequency
 from sarild.mmd import increasing
 from sarild.spice import ROOT, SimulationError, corner, read_wrdata, run, workdir
 
 TARGET_HZ = 3.192e9
 STEP = 1 / (50 * TARGET_HZ)
-STOP = 270e-9  # the ten ss_hot samples of the CI run of 397c8cc read within 0.06 points of their 340 ns duty
+STOP = 320e-9  # with the ILFD started from the seed, four of the ten ss_hot samples still moved at 270 ns
 SAVE_FROM = 0.0  # the settling figures read the output from the start
-DCC_RELEASE = 20e-9  # the ILFD runs at full swing from the first 20 ns
+DCC_RELEASE = 40e-9  # the ILFD reaches full swing from the seed by about 30 ns at ss_hot
 CYCLES = 50  # output cycles in each judged window
 LOAD = "100f"
 BAND = (0.48, 0.52)
@@ -83,9 +84,10 @@ cw_clk_dcc clk_dcc 0 15f
 cw_vtune vtune 0 5f
 
 * START
-* Both tanks sit balanced at their operating points, so each gets one kick.
+* The VCO's tank sits balanced at its operating point, so it gets one kick.
+* The ILFD starts under injection from the thermal-level seed of the ilfd bench.
 ikick tp tn pulse(0 4m 10p 20p 20p 200p 1)
-ikick_ilfd 0 ta pulse(0 5m 0 10p 10p 300p 1)
+{seed(TARGET_HZ)}
 * The corrector's control node would start at a rail, where the operating
 * point leaves it with no clock, and its 20 uA tail then slews 4.2 pF for
 * about 300 ns before the output toggles. A switch holds it at vdd/2, the
@@ -104,73 +106,6 @@ run
 wrdata {waves} v(tp)-v(tn) v(ilfd_p)-v(ilfd_n) v(clk_dcc) v(clk_out) i(vddd) v(xdcc.vctl)
 .endc
 """
-
-
-# ILFD ALONE
-# The mmd bench drives its divider from these, with the ILFD free-running or
-# injected by a stand-in for the VCO buffer (its 250 Ohm load and 0.5 V swing).
-VCO_HZ = 3.2e9
-FREE_STEP = 1 / VCO_HZ / 50
-FREE_STOP = 40e-9
-MIN_SWING = 0.1  # V, differential peak of a running ILFD
-BUFFER_OHMS = 250
-BUFFER_SWING = 0.5  # peak to peak
-
-
-def dac_code(name):
-    return preset(name)[1]
-
-
-def ilfd_source(code, injection_hz):
-    """Bias, the ILFD at DAC CODE driven by the buffer stand-in, and its wire loads."""
-    bits = [(code >> bit) & 1 for bit in range(4)]
-    middle = f"{{vdd - {BUFFER_SWING / 2}}}"
-    swing = BUFFER_SWING / 2 if injection_hz else 0
-    return f"""
-.include {ROOT}/spice/sarild.spice
-vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd nc_vco nc_buf ib_ilfd ib_cml nc_cp bias
-
-* INJECTION
-vsp sp 0 sin({middle} {swing} {injection_hz or VCO_HZ:.6e})
-rsp sp inj {BUFFER_OHMS}
-cw_inj inj 0 10f
-
-* ILFD
-xilfd inj ilfd_p ilfd_n vtune ta tb td ts ib_ilfd vdd 0 ilfd
-xcoils ta tb td ts vtune ilfd_coils
-xdac c3 c2 c1 c0 vtune vdd 0 ilfd_dac
-{chr(10).join(f"vc{bit} c{bit} 0 {{{bits[bit]}*vdd}}" for bit in range(4))}
-cw_vtune vtune 0 5f
-cw_ilfd_p ilfd_p 0 10f
-cw_ilfd_n ilfd_n 0 10f
-ikick 0 ta pulse(0 5m 0 10p 10p 300p 1)
-"""
-
-
-def free_running(folder, code):
-    """Frequency, differential peak swing and common mode of the free-running ILFD at CODE, loaded by CML2CMOS."""
-    text = f"""
-{ilfd_source(code, 0)}
-xconv ilfd_p ilfd_n clk_dcc clk_mmd ib_cml vdd 0 cml2cmos
-cw_dcc clk_dcc 0 15f
-cmmd clk_mmd 0 25f
-.option method=trap
-.tran {FREE_STEP:.6e} {FREE_STOP:.6e} 0 {FREE_STEP:.6e}
-.control
-run
-wrdata free.txt v(ilfd_p) v(ilfd_n)
-.endc
-"""
-    run(text, "free", folder)
-    time, (plus, minus) = increasing(*read_wrdata(folder / "free.txt", 2))
-    late = time > FREE_STOP - 10e-9
-    swing = np.ptp((plus - minus)[late]) / 2
-    if swing < MIN_SWING:
-        raise MeasureError(f"the ILFD at code {code} does not run ({swing:.3f} V differential peak)")
-    found = frequency(time, plus - minus, 0.0, start=FREE_STOP / 2, minimum_cycles=15)
-    common = float(np.mean((plus + minus)[late]) / 2)
-    return found, swing, common
 
 
 def main(cpu):

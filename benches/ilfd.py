@@ -14,8 +14,8 @@ import numpy as np
 
 from benches.duty import CpuParts, preset
 from sarild.extracted import joined_lines
-from sarild.ilfd import (calibrate_window, chirp_edge, count_of, free_frequency, lock_state,
-                         longest_live_run, loop_gain, peak_amplitude, search_edge,
+from sarild.ilfd import (SEED_AT_NS, calibrate_window, chirp_edge, count_of, free_frequency, lock_state,
+                         longest_live_run, loop_gain, peak_amplitude, search_edge, seed,
                          smallest_step, start_from_seed, tank_resistance, worst_edges)
 from sarild.measure import MeasureError, frequency
 from sarild.spice import ROOT, SimulationError, corner, header_lines, read_wrdata, run, workdir
@@ -39,8 +39,6 @@ COUNTED = 30  # output cycles read for a calibration count
 # Each probe first runs with only EARLY_NS before the judged cycles. A code
 # locked by then is locked after START_NS too, so only a probe that is not
 # locked early is run again at the full length, and its judgement stands.
-SEED_C = 0.1e-15
-SEED_AT_NS = 2.0
 START_NS = 160
 EARLY_NS = 50
 PHASES = (0, 1)  # seed delays in half input periods
@@ -197,13 +195,6 @@ CHOLD vhold 0 100p
 """
 
 KICK = "IKICK 0 ta pulse(0 5m 0 10p 10p 300p 1)"  # free-running map only
-
-
-def seed(f_in, phase=0):
-    """Differential seed of SEED_C into ta, delayed by PHASE half periods of F_IN."""
-    at = SEED_AT_NS * 1e-9 + phase / (2 * f_in)
-    width = 10e-12
-    return f"ISEED tb ta pulse(0 {SEED_C / (2 * width):.4g} {at:.6g} {width:g} {width:g} {width:g} 1)"
 
 
 def ilfd_circuit(code, source, amplitude, common, resistance, start):

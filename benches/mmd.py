@@ -1,8 +1,11 @@
-"""The ILFD drives CML2CMOS and the multi-modulus divider at one corner, with the ratio through kit buffers."""
+"""The VCO buffer and the ILFD drive CML2CMOS and the multi-modulus divider at one corner, with the ratio through kit buffers."""
+
+import re
 
 import numpy as np
 
-from benches.duty import dac_code, ilfd_source, run_bench
+from benches.duty import preset, run_bench
+from benches.ilfd import SEED_AT_NS, START_NS, Bench, ilfd_circuit, seed
 from benches.loop_behavioural import BRIDGE_EDGE, RATIO_FRAC, RATIO_INT, REF_PERIOD, TARGET_HZ
 from sarild import mash, mmd
 from sarild.measure import MeasureError, crossings
@@ -17,7 +20,10 @@ GUARD = 0.5e-9
 LOCK_TOLERANCE = 1e-3
 
 START_RATIO = 16
-PRELUDE = 80e-9  # the ILFD locks within about 50 ns
+# The calibration gives the ILFD 16 reference cycles (160 ns) to start from
+# the seed and lock, so the prelude runs past them and its clock is read after.
+PRELUDE = 200e-9
+LOCKED_FROM = (SEED_AT_NS + START_NS) * 1e-9
 STATIC = [12, 15, 16, 16, 16, 17, 20]  # each end of the range; the 16s carry the current reading
 MASH_LIKE = [13, 20, 16, 14, 19, 15, 16, 12, 17, 20, 16]
 CHANGE_BEFORE_EDGE = 2e-9
@@ -58,19 +64,39 @@ def bit_sources(change_times, ratios):
                 points += [(time, points[-1][1]), (time + BRIDGE_EDGE, level)]
         text = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
         lines.append(f"vr{bit} ri{bit} 0 pwl({text})")
-        lines.append(f"xbuf{bit} ri{bit} 0 0 vddb vddb r{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xbuf{bit} ri{bit} 0 0 vddr vddr r{bit} sky130_fd_sc_hd__buf_2")
     return "\n".join(lines)
 
 
-def divider_deck(cells, code, stop, change_times, ratios):
+# The ilfd bench's chain ends in a CML2CMOS of its own on the common supply,
+# which is dropped here so that the converter below carries the ILFD outputs
+# alone and its current can be read.
+CHAIN_CONVERTER = re.compile(r"^(XCML|CLD|CLM)\s.*\n", re.M)
+
+
+def ilfd_drive(code, amplitude, common, resistance):
+    """The VCO buffer, its load and the ILFD at CODE as the ilfd bench's lock probe drives them, from its seed."""
+    circuit = ilfd_circuit(code, float(TARGET_HZ), amplitude, common, resistance, seed(TARGET_HZ, 0))
+    circuit, removed = CHAIN_CONVERTER.subn("", circuit)
+    if removed != 3:
+        raise MeasureError("the ilfd bench's chain no longer ends in one CML2CMOS and its two loads")
+    return circuit
+
+
+def divider_deck(cells, drive, stop, change_times, ratios):
     return f"""
 .include {cells}
-{ilfd_source(code, TARGET_HZ)}
+{ilfd_drive(*drive)}
+
+* ILFD OUTPUT WIRES
+cw_ilfd_p outp 0 10f
+cw_ilfd_n outn 0 10f
+
 * CONVERTER AND DIVIDER
 vddm vddm 0 {{vdd}}
 vddc vddc 0 {{vdd}}
-vddb vddb 0 {{vdd}}
-xconv ilfd_p ilfd_n to_dcc to_mmd ib_cml vddc 0 cml2cmos
+vddr vddr 0 {{vdd}}
+xconv outp outn to_dcc to_mmd ib_cml vddc 0 cml2cmos
 cdcc to_dcc 0 20f
 cw_mmd to_mmd 0 15f
 {bit_sources(change_times, ratios)}
@@ -81,16 +107,16 @@ cout out 0 {LOAD}
 .tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e}
 .control
 run
-let vin = v(ilfd_p) - v(ilfd_n)
-wrdata divider.txt v(out) v(to_mmd) vin i(vddm) i(vddc)
+let vin = v(outp) - v(outn)
+wrdata divider.txt v(out) v(to_mmd) vin i(vddm) i(vddc) v(inj)
 .endc
 """
 
 
-def simulate(folder, name, code, stop, change_times, ratios):
+def simulate(folder, name, drive, stop, change_times, ratios):
     cells = kit_cells(folder=folder)
-    run(divider_deck(cells, code, stop, change_times, ratios), name, folder)
-    return mmd.increasing(*read_wrdata(folder / "divider.txt", 5))
+    run(divider_deck(cells, drive, stop, change_times, ratios), name, folder)
+    return mmd.increasing(*read_wrdata(folder / "divider.txt", 6))
 
 
 def schedule(last_edge, late, loop, period):
@@ -165,15 +191,27 @@ def main(cpu):
     spot = corner()
     folder = workdir("mmd")
     half = spot["vdd"] / 2
-    code = dac_code(spot["name"])
+    band, code, made_by = preset(spot["name"])
     period = INPUT_PERIOD
-    print(f"ILFD DAC code {code} from benches/loop_presets.toml [{spot['name']}], injected at {TARGET_HZ / 1e9:.3f} GHz")
+    print(f"VCO band {band} and ILFD DAC code {code} from benches/loop_presets.toml [{spot['name']}] ({made_by})")
+
+    # VCO AT ITS PRESET BAND
+    bench = Bench(spot["vdd"])
+    with cpu.part("vco"):
+        f_vco, vco_swing, common = bench.vco(band)
+    drive = (code, vco_swing / 2, common, bench.resistance)
+    print(f"vco_band = {band}")
+    print(f"vco_freq_ghz = {f_vco / 1e9:.4f}")
+    print(f"vco_swing_v = {vco_swing:.4f}")
+    print(f"vco_common_v = {common:.4f}")
+    print(f"source_ohm = {bench.resistance:.1f}")
+    print(f"VCO buffer driven at {TARGET_HZ / 1e9:.3f} GHz at that swing, ILFD started from the seed")
 
     # EDGE PHASE AT THE START RATIO
     with cpu.part("prelude"):
-        time, values = simulate(folder, "prelude", code, PRELUDE, [], [START_RATIO])
+        time, values = simulate(folder, "prelude", drive, PRELUDE, [], [START_RATIO])
     clock_edges = crossings(time, values[1], half)
-    clock = mmd.clock_period(clock_edges[clock_edges > PRELUDE / 2], period, LOCK_TOLERANCE)
+    clock = mmd.clock_period(clock_edges[clock_edges > LOCKED_FROM], period, LOCK_TOLERANCE)
     print(f"input_ghz = {1 / clock / 1e9:.4f}")
     edges = crossings(time, values[0], half)
     if edges.size < 3:
@@ -190,8 +228,8 @@ def main(cpu):
     changes, final_edge = schedule(last_edge, late, loop, period)
     stop = final_edge + 2e-9
     with cpu.part("divider"):
-        time, values = simulate(folder, "divider", code, stop, changes, [START_RATIO] + sequence)
-    out, to_mmd, vin, mmd_supply, conv_supply = values
+        time, values = simulate(folder, "divider", drive, stop, changes, [START_RATIO] + sequence)
+    out, to_mmd, vin, mmd_supply, conv_supply, injection = values
     edges = crossings(time, out, half)
     edges = edges[edges > last_edge - GUARD]
     expected_count = len(sequence) + 2
@@ -225,6 +263,7 @@ def main(cpu):
     print(f"cml2cmos_current_ma = {conv_ma:.4f}")
     swing = np.ptp(vin[window]) / 2
     print(f"ilfd_swing_diff_peak_v = {swing:.3f}")
+    print(f"injection_amp_v = {np.ptp(injection[window]) / 2:.3f}")
     print(f"mmd_delay_ps = {mmd_delay * 1e12:.1f}")
     print(f"cml2cmos_delay_ps = {conv_delay * 1e12:.1f}")
     print(f"delay_ps = {(conv_delay + mmd_delay) * 1e12:.1f}")

@@ -338,16 +338,20 @@ finding's state. Those still open stand in signoff/pending under the key named.
        buffer's injection amplitude do not hold there.
      - high
      - Partly done. The VCO buffer has a tuned load, a 13.9 nH coil from each output to vdd outside
-       the cell (vco_buf_load), and needs about 0.75 mA instead of 2 mA; the injection gate must see
-       0.45 V or more, within the 1.8 V between any two of its terminals
+       the cell (vco_buf_load), and takes 0.85, 0.74 and 1.00 mA at tt, ss_hot and ff_cold instead
+       of 2 mA; the injection gate must see 0.45 V or more, within the corner's supply between any
+       two of its terminals, and sees 0.611, 0.525 and 0.684 V at 3.192 GHz
        (doc/failures/vco-buffer-rc-load.md). Every code the calibration ends on at tt, ss_hot and
-       ff_cold starts from the seed and locks within 160 ns: the project's own row ilfd_start
-       (signoff/sarild.toml) replaces the start-up gain of 2, which is still printed. The DAC steps
-       (own row ilfd_dac_step, pending after four attempts), the budget line of the injection
-       gate's replica (pending after three attempts; doc/failures/ilfd-replica-budget-line.md) and
-       the crossings (pending) are open. No ILFD size changed, so the cells were not redrawn.
-     - ilfd bench at every corner (ilfd_start, gate_amp_v, replica_headroom_v, dac_step_counts_min);
-       ilfd, duty and mmd benches at the four crossings on the drawn ILFD (doc/crossings.md).
+       ff_cold starts from the seed and locks within 160 ns (latest starts 21.2, 36.4 and 15.5 ns):
+       the project's own row ilfd_start (signoff/sarild.toml) replaces the start-up gain of 2,
+       which is still printed (lowest 0.970, 0.845 and 1.035). The DAC steps (own row
+       ilfd_dac_step: 1.00, 0.73 and 0.69 counts, pending after seven attempts), the budget line of
+       the injection gate's replica (pending after three attempts;
+       doc/failures/ilfd-replica-budget-line.md) and the crossings (pending) are open. No ILFD size
+       changed, so the cells were not redrawn.
+     - ilfd bench at every corner (ilfd_start, gate_amp_v, replica_headroom_v, dac_step_counts_min;
+       CI run of 440b481); ilfd, duty and mmd benches at the four crossings on the drawn ILFD
+       (doc/crossings.md).
    * - E9
      - Kvco flatness is 28.5 % at ss, 1.71 V, -40 C, and no bench measures pushing.
      - medium
@@ -357,8 +361,9 @@ finding's state. Those still open stand in signoff/pending under the key named.
        with Kvco flatness 28.4 % named in the pending row vco-kvco-flatness. The pump's hold node,
        49 mV low there, is the hold switch's drop at low gate drive and does not endanger lock
        (doc/crossings.md).
-     - vco bench at every corner (signoff sim, 2026-12-22), tests/test_pushing.py; model bench at
-       ss_cold_low (crossings/crossings.toml).
+     - vco bench at every corner (signoff sim, 2026-12-22; -77.2, -82.6 and -86.2 MHz/V in the CI
+       run of 440b481), tests/test_pushing.py; model bench at ss_cold_low
+       (crossings/crossings.toml).
    * - E10
      - The 20 nH widening coils carry only 60 fF to the substrate in their pi model.
      - medium
@@ -366,7 +371,8 @@ finding's state. Those still open stand in signoff/pending under the key named.
        a met4 underpass; sarild/coil.py gives 85 fF and 194 Ohm to the substrate at each end, 11 fF
        across the winding and a self-resonance of 3.9 GHz, and Q is 7.6 at 3.2 GHz
        (doc/coils.md). The map moved by less than 10 MHz and the lock rows stay met.
-     - tests/test_coil.py; ilfd bench with the sized coils at every corner.
+     - tests/test_coil.py; ilfd bench with the sized coils at every corner (CI run of 440b481:
+       lower edges 3.0750, 3.0980 and 3.0750 GHz, upper edges 3.3250, the search's end).
    * - E11, P3
      - The ilfd bench starts each lock probe with a 1.5 pC kick; from rest at ss_hot the divider
        locks only from about 3.112 GHz.
@@ -377,7 +383,9 @@ finding's state. Those still open stand in signoff/pending under the key named.
        stays in the free-running map (doc/failures/ilfd-probe-kick.md). With the real VCO core
        and buffer and the same seed, doc/ilfd_drive.md compares the edge with the bench's drive.
      - tests/test_ilfd.py (a slow start and a seed that never grows fail); ilfd bench at every
-       corner, lock edges from the seed.
+       corner, lock edges from the seed (CI run of 440b481: 3.0750 to 3.3250, 3.0980 to 3.3250 and
+       3.0750 to 3.3250 GHz, the ends being the search's reach); doc/ilfd_drive.md (0.1 MHz at
+       ss_hot, 3.6 MHz at tt between the two drives).
    * - E12
      - The held and released transistor runs started at the VCO fit's reference voltage, and the
        held divider drifted 16 to 26 ps a cycle (CI run of ec77836).
@@ -396,6 +404,7 @@ finding's state. Those still open stand in signoff/pending under the key named.
      - Open (pending: ci-cpu-budget). Every bench prints its CPU time by part; the loop bench's
        probe run is gone and the ilfd bench reads each calibration in one session. The CI run of
        dc171d8 took 42 minutes and 224.9 CPU-minutes (54 and 269.0 in that of 46af583), because
-       the model bench now drives the ILFD from the buffer (E2); doc/failures/ci-cpu-budget.md
-       gives the next cuts.
+       the model bench now drives the ILFD from the buffer (E2). The CI run of 440b481 took 48
+       minutes and 288.7 CPU-minutes, with the ilfd bench at 105.5 of them, because every count
+       probe now starts from the seed (E11); doc/failures/ci-cpu-budget.md gives the next cuts.
      - CI wall time and CPU-minutes in the README.

@@ -6,6 +6,19 @@ import numpy as np
 
 from sarild.measure import MeasureError, crossings, frequency, waveform
 
+# THERMAL-LEVEL SEED
+# ngspice's devices are silent in a transient and the injection is common mode,
+# so the divide-by-2 mode needs a differential seed to grow from.
+SEED_C = 0.1e-15
+SEED_AT_NS = 2.0
+
+
+def seed(f_in, phase=0):
+    """Differential seed of SEED_C into ta, delayed by PHASE half periods of F_IN."""
+    at = SEED_AT_NS * 1e-9 + phase / (2 * f_in)
+    width = 10e-12
+    return f"ISEED tb ta pulse(0 {SEED_C / (2 * width):.4g} {at:.6g} {width:g} {width:g} {width:g} 1)"
+
 
 @dataclass
 class LockState:

@@ -10,6 +10,7 @@ from benches.dcc_range import deck as range_deck
 from benches.duty import deck, preset
 from sarild.duty import (correction_range, cycle_duties, halving, settled_duty, settling, steady_duty,
                          window_duties)
+from sarild.ilfd import seed
 from sarild.measure import MeasureError
 from sarild.spice import SimulationError, read_wrdata
 
@@ -186,6 +187,13 @@ def test_deck_places_every_cell_of_the_bench():
     cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "duty")
     placed = set(re.findall(r"^x\w+ .* (\w+)$", deck(4, 6, 700e-9, 400e-9, "duty.txt"), re.M))
     assert set(cells) <= placed
+
+
+def test_deck_starts_the_ilfd_from_the_seed_without_a_kick():
+    text = deck(4, 6, 700e-9, 400e-9, "duty.txt")
+    assert seed(3.192e9) in text
+    kicked = [line for line in text.splitlines() if line.lower().startswith("ikick")]
+    assert kicked and all(" tp tn " in line for line in kicked)
 
 
 # HALVING

@@ -611,7 +611,7 @@ def test_run_shorter_than_three_periods_fails():
 
 
 def test_seed_carries_a_tenth_of_a_femtocoulomb():
-    from benches.ilfd import SEED_C, seed
+    from sarild.ilfd import SEED_C, seed
     words = seed(3.2e9, 1).replace("(", " ").replace(")", " ").split()
     level, delay, rise, fall, width = (float(word) for word in words[5:10])
     assert words[1:3] == ["tb", "ta"]

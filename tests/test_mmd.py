@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from benches import mmd as bench
+from benches.ilfd import seed
+from benches.loop_behavioural import TARGET_HZ
 from sarild.measure import MeasureError
 from sarild.mmd import (changes_after_edges, clock_period, edge_delay, increasing, ratio_at_edges,
                         ratio_errors)
@@ -174,5 +176,42 @@ def test_loop_words_change_on_reference_falling_edges():
 def test_every_ratio_bit_passes_a_kit_buffer():
     text = bench.bit_sources([10e-9], [16, 15])
     for bit in range(5):
-        assert f"xbuf{bit} ri{bit} 0 0 vddb vddb r{bit} sky130_fd_sc_hd__buf_2" in text
+        assert f"xbuf{bit} ri{bit} 0 0 vddr vddr r{bit} sky130_fd_sc_hd__buf_2" in text
     assert f"1.000000e-08 {{1*vdd}} {10e-9 + bench.BRIDGE_EDGE:.6e} {{0*vdd}}" in text
+
+
+# DRIVE
+
+def divider_deck_lines(code=1):
+    text = bench.divider_deck("cells.spice", (code, 0.4, 1.2, 120.0), 200e-9, [10e-9], [16, 15])
+    return [line.split() for line in text.lower().splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_divider_deck_starts_the_ilfd_from_the_seed_and_never_a_kick():
+    lines = divider_deck_lines()
+    seeds = [words for words in lines if words[0] == "iseed"]
+    assert len(seeds) == 1 and seeds[0][1:3] == ["tb", "ta"]
+    assert seeds[0][3:] == seed(TARGET_HZ, 0).lower().split()[3:]
+    assert not [words for words in lines if "kick" in words[0]]
+    assert ["rhold", "vtune", "vhold", "1k"] in lines
+
+
+def test_divider_deck_drives_the_ilfd_through_the_loaded_vco_buffer():
+    lines = divider_deck_lines(code=5)
+    assert ["vsp", "sp", "0", "sin(1.2000", "0.4000", "3.192e+09)"] in lines
+    assert ["vsn", "sn", "0", "sin(1.2000", "-0.4000", "3.192e+09)"] in lines
+    assert ["rsp", "sp", "inp", "120.0"] in lines and ["rsn", "sn", "inn", "120.0"] in lines
+    assert ["xbuf", "inp", "inn", "inj", "injd", "ib_buf", "vddb", "0", "vco_buf"] in lines
+    assert ["xbufload", "inj", "injd", "vddb", "vco_buf_load"] in lines
+    assert ["xilfd", "inj", "outp", "outn", "vtune", "ta", "tb", "td", "ts", "ib_ilfd", "vddi", "0", "ilfd"] in lines
+    assert ["vc2", "c2", "0", "{1*vdd}"] in lines and ["vc1", "c1", "0", "{0*vdd}"] in lines
+
+
+def test_divider_deck_has_one_converter_on_its_own_supply():
+    lines = divider_deck_lines()
+    converters = [words for words in lines if words[-1] == "cml2cmos"]
+    assert converters == [["xconv", "outp", "outn", "to_dcc", "to_mmd", "ib_cml", "vddc", "0", "cml2cmos"]]
+    names = [words[0] for words in lines if not words[0].startswith(".")]
+    assert len(names) == len(set(names))
+    sources = {words[0]: words[1] for words in lines if words[0].startswith("v") and len(words) > 2}
+    assert sources["vddb"] == "vddb" and sources["vddm"] == "vddm" and sources["vddc"] == "vddc"

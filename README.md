@@ -19,19 +19,21 @@ ref_clk -> PFD -> CP -> LPF -- vctrl --> VCO 3.2G -> VCO_BUF -> ILFD /2 -> CML2C
 ## Status
 
 Every block runs at tt, ss_hot and ff_cold and the loop locks on transistors at all three. The ILFD
-and its DAC are drawn in Magic, and every bench simulates their extracted netlists. The control
-logic goes through the kit's stock OpenROAD flow, and the power bench runs its routed netlist on
-the kit's transistors. The last CI run (`bash .ci/run` on a clean clone of commit dc171d8, empty
-HOME, 8 cores, 2026-12-22) ended with `SIGNOFF PASS ilfd` for the drawn blocks alone and `SIGNOFF
-PASS sarild` for the whole IP: all 24 of its spec items passed (the 23 rows of the specification
-and the project's own model_tracking row), its three planted faults were caught, and the layout
-fault was caught in signoff/ilfd.toml. Of the two stretch rows, which gate nothing, cold_start
-misses at every corner and jitter_stretch is met at every corner, at ff_cold by 2 fs. signoff/pending
-lists everything not met: three block figures that stand after three or more recorded attempts
-(ILFD DAC steps, ILFD start-up gain, Kvco flatness), the misses at the crossings, CI's CPU time and
-the third review's findings on the ILFD's range that are still open (E9 to E11;
-doc/design_review.rst). doc/datasheet.md is the datasheet, and the release check below gives what
-`signoff run --release` leaves open.
+and its DAC are drawn in Magic, and every bench simulates their extracted netlists. Every lock probe
+of the ILFD starts it from a thermal-level seed, as at power-up and after every DAC step, and the
+VCO buffer drives its injection gate through a tuned load. The control logic goes through the kit's
+stock OpenROAD flow, and the power bench runs its routed netlist on the kit's transistors. The last
+CI run (`bash .ci/run` on a clean clone of commit 440b481, empty HOME, 8 cores, 2026-12-23) ended
+with `SIGNOFF PASS ilfd` for the drawn blocks alone and `SIGNOFF OPEN sarild` for the whole IP: 25
+of its 26 spec items passed (the 23 rows of the specification and the project's own model_tracking
+and ilfd_start rows), the project's own ilfd_dac_step row is open and listed in signoff/pending,
+its three planted faults were caught, and the layout fault was caught in signoff/ilfd.toml. Of the
+two stretch rows, which gate nothing, cold_start misses at every corner and jitter_stretch misses
+at ff_cold (1.898 ps against 1.8). signoff/pending lists everything not met: three block figures
+that stand after three or more recorded attempts (the ILFD's DAC steps, the budget line of its
+injection gate, Kvco flatness), the misses at the crossings and CI's CPU time.
+doc/datasheet.md is the datasheet, and the release check below gives what `signoff run --release`
+left open when it last ran.
 
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
 
@@ -43,28 +45,25 @@ signoff/sarild.toml ended with `SIGNOFF PASS sarild` (23 of 23 spec items, 3 of 
 minutes 46 s of wall time and 184.5 CPU-minutes) and signoff/ilfd.toml with `SIGNOFF PASS ilfd` (6
 checks passed). Every row's value in its values.csv was the same as in that commit's CI run. The CI
 run of 46af583 differed from it only in the loop bench's figures (model_agreement 12.37 and 10.42 %
-at tt and ff_cold instead of 10.62 and 8.72). The CI run of dc171d8 changed the logic, the model bench and the loop bench (third review E1
-to E3, E5 to E7), and the release check has not been run on it. The release check's notes left
-open only the two stretch rows, which gate nothing:
+at tt and ff_cold instead of 10.62 and 8.72). Later CI runs changed the logic, the model bench and the loop bench (third review E1 to
+E3, E5 to E7, dc171d8) and then the ILFD's probes, the VCO buffer and the widening coils (third
+review E8 to E11, 014ec54), and the release check has not been run again since. Its notes left open
+only the two stretch rows, which gate nothing:
 
 - jitter_stretch: 1.815 ps rms at ff_cold against 1.8 (model estimate); the MASH's noise is the
-  source to cut (Stretch rows, below).
+  source to cut (Stretch rows, below). The CI run named in Status reads 1.898.
 - cold_start: 137.22, 168.16 and 125.91 us at tt, ss_hot and ff_cold against 100 (model with the
   RTL); the calibration's counts set it.
 
-The project's own open items in signoff/pending, none of them a row of the specification's limits,
-stand as before:
+The open items of signoff/pending after the CI run named in Status:
 
 | item | state | why it is still open |
 |---|---|---|
-| ilfd-dac-steps | 4.6, 6.2 and 4.3 MHz against a 19 MHz budget | the usable vtune span covers 140 to 290 MHz of map; three recorded attempts (doc/failures/ilfd-dac-steps.md) |
-| ilfd-start-gain | lowest 0.95, 0.82 and 1.01 against a budget of 2 | wide lock appears only where the gain is 1.0 to 1.2; six recorded attempts (doc/failures/ilfd-start-margin-against-lock-range.md, doc/failures/ilfd-extracted-map-low.md) |
-| vco-kvco-flatness | 8.5, 10.5 and 17.0 % against 10 % | the swing follows the flat tail reference; the attempts in doc/failures/vco-kvco-roll-off.md and doc/failures/vco-kvco-swing.md |
-| crossings | ILFD misses at the four crossings, MMD at ratio 12 at ss, 1.71 V, -40 C | run on the schematic ILFD and not repeated on the drawn one (doc/crossings.md) |
-| ci-cpu-budget | 224.9 CPU-minutes against 200 (CI run of dc171d8) | the extracted ILFD in the ilfd and loop benches at every corner, the model bench's runs with the ILFD as the buffer's load, and the flow; next cuts in doc/failures/ci-cpu-budget.md |
-
-The third review's open findings joined signoff/pending after the release check. Those of E1 to
-E3 and E5 to E7 have since been built and left it; review-e9, review-e10 and review-e11 remain.
+| sarild:spec:ilfd_dac_step (the project's own row) | smallest live step 1.00, 0.73 and 0.69 counts (6.23, 4.54 and 4.33 MHz) at tt, ss_hot and ff_cold against 3 counts (19 MHz) | the usable vtune span covers only 140 to 290 MHz of map; seven recorded attempts (doc/failures/ilfd-dac-steps.md). No false window forms, because every counted code inside the windows locks from the seed |
+| ilfd-replica-budget | 1.884 V against 1.71 V at ss, 1.71 V, -40 C | vtune_max + Vgs of the injection gate's replica + 0.25 V; three recorded attempts (doc/failures/ilfd-replica-budget-line.md). The replica keeps 0.186 to 0.219 V of headroom at the signoff corners |
+| vco-kvco-flatness | 8.45, 10.48 and 17.12 % against 10 %; 28.4 % at ss, 1.71 V, -40 C | the swing follows the flat tail reference; the attempts in doc/failures/vco-kvco-roll-off.md and doc/failures/vco-kvco-swing.md |
+| crossings | lower lock edge 3.1249, 3.1636, 3.1623 and 3.1072 GHz against 3.10 at the four crossings; the MMD's speed margin 12 % at ss, 1.71 V, -40 C | on the drawn ILFD from the seed the core is weak at three crossings and the map high at the fourth, and the small DAC steps keep the chosen codes close (doc/crossings.md); the duty and mmd benches pass at all four |
+| ci-cpu-budget | 288.7 CPU-minutes against 200 (CI run named in Status) | every count probe of the ilfd bench's three calibrations starts from the seed, and the windows span 11 to 13 codes because the DAC steps are small; next cuts in doc/failures/ci-cpu-budget.md |
 
 ## Results
 
@@ -78,27 +77,29 @@ transistor simulations. signoff's own table (build/signoff/sarild/spec/values.cs
 
 | row (limit) | tt | ss_hot | ff_cold | bench, kind |
 |---|---|---|---|---|
-| vco_range_low (at most 3.15 GHz) | 2.8537 | 2.7195 | 2.9385 | vco, transistors |
-| vco_range_high (at least 3.25 GHz) | 3.5274 | 3.4456 | 3.5707 | vco, transistors |
-| vco_code_overlap (at least 0.25 %) | 1.273 | 0.933 | 1.529 | vco, transistors |
-| ilfd_lock_low (at most 3.10 GHz) | 3.0750 | 3.0860 | 3.0750 | ilfd, transistors, drawn ILFD |
-| ilfd_lock_high (at least 3.30 GHz) | 3.3250 | 3.3167 | 3.3250 | ilfd, transistors, drawn ILFD |
-| ilfd_drawn_lock_span (at least 200 MHz, signoff/ilfd.toml) | 354.1 | 308.3 | 400.0 (sweep reach) | ilfd_alone, drawn ILFD and DAC |
-| bandwidth (0.7 to 1.4 MHz) | 0.944 | 0.932 | 1.076 | model |
-| phase_margin (at least 50 deg) | 56.8 | 54.4 | 59.4 | model |
-| jitter (at most 2.5 ps rms, estimate) | 1.406 | 1.278 | 1.798 | model |
-| jitter_stretch (at most 1.8 ps rms, stretch) | 1.406 | 1.278 | 1.798 | model |
-| reference_spur (at most -40 dBc) | -59.85 | -63.60 | -53.81 | spur, transistors |
+| vco_range_low (at most 3.15 GHz) | 2.8529 | 2.7201 | 2.9360 | vco, transistors |
+| vco_range_high (at least 3.25 GHz) | 3.5284 | 3.4459 | 3.5721 | vco, transistors |
+| vco_code_overlap (at least 0.25 %) | 1.261 | 0.922 | 1.525 | vco, transistors |
+| ilfd_lock_low (at most 3.10 GHz) | 3.0750 | 3.0980 | 3.0750 | ilfd, transistors, drawn ILFD, from the seed |
+| ilfd_lock_high (at least 3.30 GHz) | 3.3250 | 3.3250 | 3.3250 | ilfd, transistors, drawn ILFD, from the seed |
+| ilfd_drawn_lock_span (at least 200 MHz, signoff/ilfd.toml) | 346.3 | 342.6 | 400.0 (sweep reach) | ilfd_alone, drawn ILFD and DAC |
+| bandwidth (0.7 to 1.4 MHz) | 0.957 | 0.943 | 1.103 | model |
+| phase_margin (at least 50 deg) | 56.6 | 54.2 | 59.0 | model |
+| jitter (at most 2.5 ps rms, estimate) | 1.415 | 1.307 | 1.898 | model |
+| jitter_stretch (at most 1.8 ps rms, stretch) | 1.415 | 1.307 | 1.898, missed | model |
+| reference_spur (at most -40 dBc) | -59.64 | -63.43 | -53.54 | spur, transistors |
 | spread_depth (0.45 to 0.55 %) | 0.5044 | 0.5046 | 0.5039 | model |
 | spread_lock (at most 0 cycles) | 0 | 0 | 0 | model |
-| calibration (at least 1) | 1 (band 7, DAC 4) | 1 (band 4, DAC 4) | 1 (band 8, DAC 4) | model, RTL in Icarus |
-| cold_start (at most 100 us, stretch) | 137.23, missed | 244.66, missed | 125.92, missed | model, RTL in Icarus |
-| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) | | 50.18 to 50.92 | | duty, transistors |
-| power (at most 32 mW, tt) | 22.7125 | | | power, transistors with the routed logic |
+| calibration (at least 1) | 1 (band 6, DAC 5) | 1 (band 4, DAC 4) | 1 (band 8, DAC 4) | model, RTL in Icarus |
+| cold_start (at most 100 us, stretch) | 142.88, missed | 222.20, missed | 125.92, missed | model, RTL in Icarus |
+| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) |  | 50.46 to 50.86 | | duty, transistors |
+| power (at most 32 mW, tt) | 20.7136 | | | power, transistors with the routed logic |
 | lock_typical (at least 1, tt) | 1 | | | loop, transistors |
 | lock_corners (at least 1) | 1 | 1 | 1 | loop, transistors |
-| model_agreement (at most 20 %) | 5.82 | 12.70 | 6.03 | loop, transistors against model |
-| model_tracking (own row, at most 20 %) | 1.75 | 7.56 | 9.11 | loop, ten transistor cycles against model |
+| model_agreement (at most 20 %) | 5.76 | 13.17 | 5.94 | loop, transistors against model |
+| model_tracking (own row, at most 20 %) | 1.81 | 4.30 | 8.62 | loop, ten transistor cycles against model |
+| ilfd_start (own row, at least 1) | 1 | 1 | 1 | ilfd, every code the calibration ends on starts from the seed and locks within the 16 settling cycles |
+| ilfd_dac_step (own row, at least 3 counts) | 1.00, open | 0.73, open | 0.69, open | ilfd, smallest step between live codes |
 | logic_failures (at most 0) | 0 | | | logic, RTL |
 | logic_cases (at least 8) | 24 | | | logic, RTL |
 | logic_reset_unknowns (at most 0) | 0 | | | logic, RTL |
@@ -107,45 +108,49 @@ transistor simulations. signoff's own table (build/signoff/sarild/spec/values.cs
 | flow_route_violations (at most 0) | 0 | | | flow, detailed route |
 
 The ilfd bench stops its edge search 25 MHz past each row limit, so 3.075 and 3.325 GHz mean that
-the calibrated codes still locked there.
+the calibrated codes still locked there from the seed. At ss_hot the lower edge, 3.0980 GHz, is
+that of code 6, which the calibration ends on at 3.222 GHz; it leaves 2.0 MHz to the row (ILFD
+start and injection, below).
 
 ### Stretch rows
 
 Both stretch rows are printed from the model at every corner and do not fail signoff.
 
-- jitter_stretch is met at every corner, at ff_cold by 2 fs (1.798 ps against 1.8), which is
-  within the estimate's own spread. The source to cut is the MASH's quantisation noise (1.415 ps
-  rms at ff_cold, against the VCO's 0.995 and the pump's 0.467). At ff_cold the pump current and
-  the bandwidth are at their highest, so the MASH's noise, which rises at 40 dB a decade in phase,
-  is least filtered. A further filter pole above the bandwidth, or a pump current that does not
-  rise at the fast corner, is the change to make; neither has been tried.
-- cold_start misses at every corner (137.23, 244.66 and 125.92 us). The calibration sets it
-  (121.37 us of the 137.23 at tt and 228.80 of the 244.66 at ss_hot): it reads 41, 79 and 37
+- jitter_stretch is met at tt and ss_hot and missed at ff_cold, 1.898 ps against 1.8 (1.798 in
+  the CI run of dc171d8). The source to cut is the MASH's quantisation noise (1.461 ps rms at
+  ff_cold, against the VCO's 1.107 and the pump's 0.469). At ff_cold the pump current and the
+  bandwidth are at their highest (1.103 MHz), so the MASH's noise, which rises at 40 dB a decade
+  in phase, is least filtered. Since dc171d8 the VCO's share rose from 0.995 to 1.107 ps and the
+  bandwidth from 1.076 to 1.103 MHz: the buffer's tuned load changed the VCO's load and its gain at
+  the model's operating point (117.4 MHz/V). A further filter pole above the bandwidth, or a pump
+  current that does not rise at the fast corner, is the change to make; neither has been tried.
+- cold_start misses at every corner (142.88, 222.20 and 125.92 us). The calibration sets it
+  (127.02 us of the 142.88 at tt and 206.34 of the 222.20 at ss_hot): it reads 43, 71 and 37
   counts of about 3 us each at tt, ss_hot and ff_cold. At ss_hot every code that the model counts
-  locks, so the band search falls back to full DAC passes, which now read all 16 codes to keep the
-  longest run (third review E7). Elsewhere each
-  trial band sweeps a DAC window that is 10 to 12 codes wide at 3.192 GHz. Bias start-up, the VCO
-  wait, settling and lock detection add about 16 us at tt. The 100 us goal needs about 28
-  counts or fewer. The datasheet gives every part.
+  locks, so the band search falls back to full DAC passes, which read all 16 codes to keep the
+  longest run (third review E7). Elsewhere each trial band sweeps a DAC window that is 10 to 12
+  codes wide at 3.192 GHz, because the DAC's steps are small (ilfd_dac_step). Bias start-up, the
+  VCO wait, settling and lock detection add about 16 us. The 100 us goal needs about 28 counts or
+  fewer. The datasheet gives every part.
 
 ### The loop bench at each corner
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| VCO at the fitted vctrl (GHz); start vctrl of the held and released runs (V) | 3.19118; 0.8697 | 3.19251; 0.9656 | 3.19143; 0.9141 |
-| fitted Kvco (MHz/V); VCO step: gain in the first and third reference cycle (%), slow part (%, ns) | 104.94; 93.4, 98.5; 6.1, 18.1 | 112.51; 94.7, 98.3; 5.2, 21.9 | 99.47; 92.0, 98.1; 7.1, 19.6 |
-| fitted pump gain (uA) | 99.74 | 79.08 | 125.46 |
-| fitted CML2CMOS and MMD delay (ps) | 340.7 | 423.3 | 278.8 |
-| lock point, predicted / measured (ps) | 2425.8 / 2424.4 | 2466.0 / 2477.8 | 2444.0 / 2439.8 |
-| settling run: locked, settle time (us) | 1, 0.861 | 1, 0.731 | 1, 0.962 |
-| settling run: error from lock point, drift over the last 50 cycles (ps) | 5.67, 6.53 | 14.54, 3.65 | 9.34, 8.04 |
-| ten cycles: largest deviation from word times ILFD period (%) | 0.0037 | 0.0033 | 0.0039 |
-| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0054 | 0.0128 | 0.0040 |
-| ten cycles: held (at most 5 either way) / released / model slope (ps a cycle) | -0.38 / -11.61 / -11.11 | 3.18 / -6.76 / -9.13 | -1.76 / -17.02 / -13.80 |
-| ten cycles: start from the nominal step (ps, at most 50); model's movement for the nominal step (ps) | 0.0; -97.4 | -0.1; -80.8 | 0.6; -119.7 |
-| ten cycles: vctrl step (mV) | 55.8 | 53.3 | 67.7 |
-| step_error_pct, settling run / ten cycles | 5.82 / 0.34 | 12.70 / 1.22 | 6.03 / 2.18 |
-| model_tracking_pct | 1.75 | 7.56 | 9.11 |
+| VCO at the fitted vctrl (GHz); start vctrl of the held and released runs (V) | 3.1921; 0.8803 | 3.1910; 0.9766 | 3.1926; 0.9290 |
+| fitted Kvco (MHz/V); VCO step: gain in the first and third reference cycle (%), slow part (%, ns) | 106.08; 93.3, 98.4; 6.3, 17.7 | 113.89; 94.8, 98.4; 5.1, 21.5 | 101.00; 92.1, 97.9; 6.8, 21.7 |
+| fitted pump gain (uA) | 99.74 | 79.07 | 125.46 |
+| fitted CML2CMOS and MMD delay (ps) | 339.4 | 421.6 | 276.3 |
+| lock point, predicted / measured (ps) | 2427.8 / 2426.1 | 2472.1 / 2485.4 | 2446.4 / 2442.2 |
+| settling run: locked, settle time (us) | 1, 0.851 | 1, 0.721 | 1, 0.962 |
+| settling run: error from lock point, drift over the last 50 cycles (ps) | 5.86, 6.09 | 16.24, 3.52 | 9.78, 8.45 |
+| ten cycles: largest deviation from word times ILFD period (%) | 0.0037 | 0.0038 | 0.0034 |
+| ten cycles: ILFD wander (VCO cycles, at most 0.05) | 0.0071 | 0.0146 | 0.0067 |
+| ten cycles: held (at most 5 either way) / released / model slope (ps a cycle) | -0.30 / -11.63 / -11.25 | 3.03 / -7.30 / -9.82 | -1.62 / -17.07 / -14.02 |
+| ten cycles: start from the nominal step (ps, at most 50); model's movement for the nominal step (ps) | -0.2; -98.7 | 25.2; -82.1 | 0.5; -121.7 |
+| ten cycles: vctrl step (mV) | 55.8 | 58.7 | 68.1 |
+| step_error_pct, settling run / ten cycles | 5.76 / 0.36 | 13.17 / 0.71 | 5.94 / 2.10 |
+| model_tracking_pct | 1.81 | 4.30 | 8.62 |
 | locked | 1 | 1 | 1 |
 
 `plots/lock_tt.png` (the ten cycles on transistors) and `plots/settle_tt.png` (the settling run
@@ -156,23 +161,27 @@ writes them again and copies them to plots/.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| VCO calibrated code, Kvco (MHz/V), flatness 0.6 to 1.2 V (%) | 6, 105.9, 8.48 | 4, 106.1, 10.50 | 8, 103.0, 16.96 | vco bench, CI run above |
-| VCO drift at a fixed code, -40 to 125 C (MHz), budget | +7.04, 23.63 | -17.26, 32.99 | +25.66, 30.67 | vco bench, CI run above |
-| VCO differential peak swing (V), core current (mA) | 1.009, 3.74 | 0.749, 2.69 | 1.190, 4.83 | vco bench, CI run above |
-| ILFD calibrated code, smallest DAC step (MHz), lowest start-up gain, codes that do not start alone | 5, 4.63, 0.945, none | 5, 6.17, 0.821, 0 to 2 | 4, 4.33, 1.010, none | ilfd bench, CI run above, drawn ILFD |
-| ILFD and VCO buffer current (mA) | 2.13, 1.97 | 2.60, 1.60 | 1.70, 2.05 | ilfd bench, CI run above, drawn ILFD |
-| pump static phase offset (ps), spur bench | 2409 | 2423 | 2444 | spur bench, CI run above |
+| VCO calibrated code, Kvco (MHz/V), flatness 0.6 to 1.2 V (%) | 6, 106.7, 8.45 | 4, 106.8, 10.48 | 8, 104.1, 17.12 | vco bench, CI run above |
+| VCO drift at a fixed code, -40 to 125 C (MHz), budget | +6.07, 25.05 | -18.13, 32.03 | +24.70, 32.75 | vco bench, CI run above |
+| VCO differential peak swing (V), core current (mA), pushing (MHz/V of vdd) | 1.011, 3.74, -77.2 | 0.750, 2.69, -82.6 | 1.191, 4.83, -86.2 | vco bench, CI run above |
+| ILFD calibrated code, smallest DAC step (MHz), lowest start-up gain, codes that do not start alone | 4, 6.23, 0.970, none | 5 (6 at 3.222 GHz), 4.54, 0.845, 0 and 1 | 4, 4.33, 1.035, none | ilfd bench, CI run above, drawn ILFD |
+| ILFD start from the seed: latest start of a calibrated code (ns) | 21.2 | 36.4 | 15.5 | ilfd bench, CI run above |
+| injection at the buffer output and at the injection gate, locked at 3.192 GHz (V, half peak to peak); replica headroom (V) | 0.728, 0.611; 0.186 | 0.615, 0.525; 0.186 | 0.831, 0.684; 0.219 | ilfd bench, CI run above |
+| ILFD and VCO buffer current (mA) | 2.13, 0.85 | 2.60, 0.74 | 1.70, 1.00 | ilfd bench, CI run above, drawn ILFD |
+| pump static phase offset (ps), spur bench | 2412 | 2427 | 2446 | spur bench, CI run above |
 | pump up / down / offset current (uA) | 99.74 / 100.06 / 25.04 | 79.11 / 79.36 / 19.86 | 125.47 / 125.73 / 31.46 | pfdcp bench, by hand |
 | static phase offset (ps), PFD reset pulse (ps), pump node error in hold (mV) | 2432, 250, 1.48 | 2417, 345, 3.15 | 2450, 195, 0.47 | pfdcp bench, by hand |
-| jitter by source (ps rms): VCO, MASH, pump, R1, R3, DCC, MMD, reference, ILFD | 0.943, 0.895, 0.502, 0.124, 0.096, 0.079, 0.048, 0.039, 0.019 | 0.790, 0.762, 0.597, 0.166, 0.133, 0.137, 0.077, 0.039, 0.023 | 0.995, 1.415, 0.467, 0.100, 0.076, 0.052, 0.034, 0.040, 0.019 | model bench, CI run above (estimate) |
+| jitter by source (ps rms): VCO, MASH, pump, R1, R3, DCC, MMD, reference, ILFD | 0.937, 0.913, 0.504, 0.125, 0.097, 0.079, 0.048, 0.039, 0.018 | 0.824, 0.774, 0.599, 0.167, 0.134, 0.137, 0.077, 0.039, 0.018 | 1.107, 1.461, 0.469, 0.102, 0.078, 0.052, 0.034, 0.041, 0.018 | model bench, CI run above (estimate) |
 | MMD period errors over ratios 12 to 20, jumps and the loop's words | 0 | 0 | 0 | mmd bench, by hand |
 | MMD plus CML2CMOS delay (ps), highest input for ratio 12 (GHz) | 334.4, 2.50 | 418.8, 2.00 | 275.6, 3.20 | mmd bench, by hand |
-| duty at the DCC input, after the DCC (%) | | 48.14 to 49.81, 50.18 to 50.92 | | duty bench, CI run above, 10 samples |
+| duty at the DCC input, after the DCC (%) | | 47.87 to 49.62, 50.46 to 50.86 | | duty bench, CI run above, 10 samples |
 
 The mmd and pfdcp benches carry no row, so signoff leaves them out of CI; they ran by hand with
 `make mmd CORNER=...` and `make pfdcp CORNER=...` (2026-12-21). The pfdcp figures hold for this
 design, whose pump and detector did not change. The mmd bench drives its divider from the ILFD, and
-its figures were read on the schematic ILFD before the layout; it has not been run on the drawn one.
+its figures at these three corners were read on the schematic ILFD before the layout. Since the
+bench drives the drawn ILFD through the VCO buffer from the seed, it ran at tt (336.5 ps against 334.4,
+and 2.50 GHz) and at the crossings (doc/crossings.md).
 
 ## Layout
 
@@ -201,8 +210,9 @@ Python module).
 
 The extraction lowered the ILFD's free-running map by about 6 % (code 7 at tt from 1642 to 1544
 MHz), so C1 and C2 were cut from 0.7 to 0.3 pF (doc/failures/ilfd-extracted-map-low.md). The lock
-edges of the calibrated codes, schematic (CI run of commit 2068e59) against drawn (the CI run named
-above), in GHz:
+edges of the calibrated codes, schematic (CI run of commit 2068e59) against drawn (CI run of
+dc171d8), both with the probes then started by a 1.5 pC kick and the VCO buffer's resistive load, in
+GHz:
 
 | corner | calibrated code, schematic / drawn | ilfd_lock_low, schematic / drawn | ilfd_lock_high, schematic / drawn | swept edges of the code calibrated at 3.192 GHz, schematic / drawn |
 |---|---|---|---|---|
@@ -212,14 +222,66 @@ above), in GHz:
 
 With the drawn ILFD the swept lower edges moved up by 26 MHz at tt and 30 MHz at ss_hot, and the
 upper edge at ss_hot by 30 MHz; the row figures moved by 11 MHz (ss_hot, low) and 4 MHz (ss_hot,
-high), and all stay met.
+high), and all stay met. The edges from the seed, with the tuned buffer, are in the next section.
 
 The ilfd bench stops its edge search 25 MHz past each row limit (3.075 and 3.325 GHz). The swept
 edges are where a sweep at 1.5 MHz a nanosecond leaves lock, and "end" marks a sweep that held lock to
 its end. The drawn divider alone (ilfd_alone, at the DAC code of the loop presets, driven through the
-VCO buffer at the VCO's swing and loaded by CML2CMOS) holds lock over 354.1, 308.3 and 400.0 MHz at tt, ss_hot and
-ff_cold (400 MHz is the reach of both sweeps), against the 200 MHz of the ilfd_drawn_lock_span row. That span is a hold range, read from two
+VCO buffer at the VCO's swing and loaded by CML2CMOS) holds lock over 346.3, 342.6 and 400.0 MHz at tt, ss_hot and
+ff_cold in the CI run named in Status (400 MHz is the reach of both sweeps), against the 200 MHz of the ilfd_drawn_lock_span row. That span is a hold range, read from two
 sweeps out of 3.2 GHz (design review D8).
+
+### ILFD start, injection and coils
+
+ngspice's devices are silent in a transient and the injection is common mode, so without a seed
+the divide-by-2 mode would start from exactly zero. Every lock and count probe of the ilfd and
+ilfd_alone benches therefore starts the ILFD from a 0.1 fC differential impulse across its tank, the
+level of its thermal noise, at 2 ns, and again at the second phase, half an input period later; both
+must lock. A probe runs 50 ns before its judged cycles and, if not locked, again with 160 ns (the
+calibration's 16 settling cycles), then 50 judged output cycles (30 for a count). The start is when
+the tank's envelope reaches 90 % of its final value (sarild/ilfd.py, start_from_seed); a probe that
+starts after its judged cycles began is not locked, and a code that does not lock reads as no
+count. The 1.5 pC kick of the earlier probes stays only in the free-running map
+(doc/failures/ilfd-probe-kick.md). `make ilfd-drive` checked once that the bench's sine drive,
+through the VCO tank's source resistance at the VCO's swing, gives the lower edge that the VCO core
+and tank give with the same seed: 3.0899 against 3.0900 GHz at ss_hot and 3.0633 against 3.0669 GHz
+at tt, inside the 5 MHz resolution (doc/ilfd_drive.md).
+
+The VCO buffer drives the injection gate through a tuned load: a 13.9 nH coil from each output to
+vdd outside the cell (vco_buf_load in spice/sarild.spice), with a tail mirrored 8 to 1 from the bias.
+The ILFD needs a fundamental of at least 0.45 V at its injection gate from 3.10 to 3.30 GHz, and no
+two of the gate's terminals may differ by more than the corner's supply
+(doc/failures/vco-buffer-rc-load.md). The widening coils are 10 turns of 4 um met5 at 1.6 um
+spacing, 210 um across, whose pi model carries 85 fF and 194 Ohm to the substrate at each end and
+11 fF across the winding (Yue and Wong, "Physical Modeling of Spiral Inductors on Silicon", section
+II; doc/coils.md).
+
+From the ilfd bench in the CI run named in Status, drawn ILFD and DAC:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| codes the calibration ends on at 3.162, 3.192, 3.222 GHz (window) | 4 (0 to 9), 4 (0 to 9), 5 (0 to 10) | 5 (0 to 10), 5 (0 to 11), 6 (0 to 12) | 4 (0 to 9), 4 (0 to 9), 4 (0 to 9) |
+| ilfd_start; latest start of those codes from the seed (ns) | 1; 21.2 | 1; 36.4 | 1; 15.5 |
+| lower lock edge from the seed, by code (GHz) | 3.0750 (4 and 5, the search's end) | 3.0859 (5), 3.0980 (6) | 3.0750 (4, the search's end) |
+| upper lock edge from the seed (GHz) | 3.3250 (the search's end) | 3.3250 (the search's end) | 3.3250 (the search's end) |
+| margin to ilfd_lock_low, ilfd_lock_high (MHz) | 25.0, 25.0 | 2.0, 25.0 | 25.0, 25.0 |
+| hold range of a sweep at 1.5 MHz a ns from 3.162 GHz (GHz) | 3.0636 (end) to 3.3392 (end) | 3.0607 (end) to 3.3383 (end) | 3.0636 (end) to 3.3391 (end) |
+| start-up gain without injection, code 0 to code 15 | 0.970 to 1.906 | 0.845 to 1.442 | 1.035 to 2.304 |
+| smallest DAC step between live codes (MHz, counts) | 6.23, 1.00 | 4.54, 0.73 | 4.33, 0.69 |
+| buffer input, injection node, injection gate at 3.192 GHz (V, half peak to peak) | 1.004, 0.728, 0.611 | 0.739, 0.615, 0.525 | 1.181, 0.831, 0.684 |
+| replica headroom (V) | 0.186 | 0.186 | 0.219 |
+| ILFD and buffer current (mA) | 2.131, 0.854 | 2.598, 0.742 | 1.698, 1.001 |
+| CPU seconds of the bench | 1888 | 3094 | 1350 |
+
+The lower edges are set by the start from the seed, not by the hold range: at ss_hot code 5 holds a
+sweep down to 3.0607 GHz but starts from the seed and locks within 160 ns only down to 3.0859 GHz,
+where it starts at 129 to 146 ns. The margin at ss_hot is therefore budgeted against both the start
+and the DAC step. Code 6, which the calibration ends on at 3.222 GHz because the window there runs
+from 0 to 12, locks from 3.0980 GHz and leaves 2.0 MHz; each code up moves the lower edge by about
+12 MHz there (code 5 to 6). The calibration takes the window's middle, rounded down, so a window
+two codes wider at 3.222 GHz (0 to 14) would end on code 7, whose edge lies near 3.110 GHz if the
+step holds, and would miss the row. A larger DAC step (ilfd_dac_step, open) shortens the windows and moves the codes chosen at
+the three frequencies apart, which is what widens this margin.
 
 ## The closed loop
 
@@ -374,46 +436,58 @@ or check fail:
 | lock_total_cleared | the lock detector judges each 256-cycle window alone instead of accumulating the count | logic_failures (logic bench: the frozen VCO case) |
 | ilfd_injection_gate_via | the ILFD layout script leaves out the via stack from the injection device's gate riser to the metal3 tab of XCI's bottom plate | lvs of signoff/ilfd.toml (the gate floats off ig) |
 
-In the CI run named above all four were caught: lock_total_cleared gave logic_failures 1 (the
-frozen VCO case), spur_c2_tenth gave -43.67 to -37.64 dBc with ff_cold over the limit, lpf_r1_tenth
-gave a phase margin of 18.2 to 23.8 degrees, under 50 at every corner, and ilfd_injection_gate_via
-failed LVS of the ILFD with the injection device's gate on a net of its own, apart from ig.
+In the CI run named in Status all four were caught: lock_total_cleared gave logic_failures 3 (the
+frozen_vco, lock_wait_fail and lock_wait_recover cases), spur_c2_tenth gave -41.17, -43.54 and
+-37.42 dBc at tt, ss_hot and ff_cold with ff_cold over the limit, lpf_r1_tenth gave a phase margin
+of 20.2, 23.9 and 18.4 degrees, under 50 at every corner, and ilfd_injection_gate_via failed LVS of
+the ILFD with the injection device's gate on a net of its own, apart from ig.
 
 ## Crossings
 
 The signoff corners pair slow with hot and fast with cold. `make crossings` (outside CI) runs each
 block's shortest bench once at ss, 1.71 V, -40 C; ff, 1.71 V, 125 C; and with the passives against
 the transistors. doc/crossings.md records every result with its run, and the misses stand in
-signoff/pending.
+signoff/pending. On the drawn ILFD from the seed (crossing runs of 2026-12-23) windows form at all
+three calibration frequencies at every crossing and every code the calibration ends on starts and
+locks within the settling cycles, but the lower lock edge misses 3.10 GHz at all four (3.1249,
+3.1636, 3.1623 and 3.1072 GHz at ss_cold_low, ff_hot_low, ss_passives_low and ff_passives_high).
+The duty bench meets its row at all four.
 
 ## CPU time
 
-CPU seconds of each bench at each corner in the CI run named above (user plus system of its
+CPU seconds of each bench at each corner in the CI run named in Status (user plus system of its
 ngspice and Icarus runs, as each bench prints it in cpu_s, or total_cpu_s for the loop bench; each
-bench also prints its parts as cpu_PART_s). The whole of CI took 224.9 CPU-minutes (user plus
-system of `bash .ci/run`, from /usr/bin/time) and 42 minutes 14 s of wall time on 8 cores, against
-the 200 CPU-minutes that keep it inside 120 minutes on two cores. The figures depend on the machine
-and its load as much as on the decks: CI on the machine of an earlier session read two to three
-times as much for the same benches. doc/failures/ci-cpu-budget.md gives the split and the next
-cuts, and signoff/pending lists the overrun (ci-cpu-budget).
+bench also prints its parts as cpu_PART_s). The whole of CI took 288.7 CPU-minutes (user plus
+system of `bash .ci/run`, from /usr/bin/time) and 48 minutes 17 s of wall time on 8 cores, against
+the 200 CPU-minutes that keep it inside 120 minutes on two cores. Four runs of the ilfd bench at the
+crossings (`signoff sim crossings/crossings.toml ilfd`, at nice 19, three ngspice workers each) ran
+beside it for its whole length, so these figures include the slowing of shared cores. The figures
+depend on the machine and its load as much as on the decks: CI on the machine of an earlier session
+read two to three times as much for the same benches. doc/failures/ci-cpu-budget.md gives the split
+and the next cuts, and signoff/pending lists the overrun (ci-cpu-budget).
 
 | bench | tt | ss_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|
-| vco (band codes, sweep, drift, vctrl step) | 276 | 263 | 309 | 14.1 |
-| ilfd | 767 | 1196 | 823 | 46.4 |
-| spur | 66 | 60 | 76 | 3.4 |
-| model | 436 | 426 | 445 | 21.8 |
-| loop (total_cpu_s) | 730 | 976 | 959 | 44.4 |
-| duty (ss_hot only, 10 mismatch samples) | | 99 to 116 a sample, 1082 in all | | 18.0 |
-| power (tt only) | 776 |  |  | 12.9 |
-| logic (no corner) | 48 |  |  | 0.8 |
+| vco (band codes, sweep, drift, vctrl step, pushing) | 302 | 278 | 344 | 15.4 |
+| ilfd (calibration probes and edges from the seed) | 1888 | 3094 | 1350 | 105.5 |
+| spur | 78 | 71 | 85 | 3.9 |
+| model | 565 | 526 | 523 | 26.9 |
+| loop (total_cpu_s) | 665 | 954 | 846 | 41.1 |
+| duty (ss_hot only, 10 mismatch samples) | | 96 to 109 a sample, 1040 in all | | 17.3 |
+| power (tt only) | 682 |  |  | 11.4 |
+| logic (no corner) | 34 |  |  | 0.6 |
 | flow bench (no corner; reads the flow's reports and reruns OpenSTA) | 4 |  |  | 0.1 |
-| ilfd_alone (signoff/ilfd.toml) | 128 | 123 | 130 | 6.4 |
-| fault lpf_r1_tenth (model bench again) | 391 | 380 | 391 | 19.4 |
-| fault spur_c2_tenth (spur bench again) | 61 | 63 | 70 | 3.2 |
-| fault lock_total_cleared (logic bench again) | 35 |  |  | 0.6 |
-| the logic's OpenROAD flow (make flow, flow_cpu_s of the flow bench, from the step logs) | | | | 30.2 |
-| sum of the rows above | | | | 221.7 |
+| ilfd_alone (signoff/ilfd.toml) | 166 | 162 | 167 | 8.3 |
+| fault lpf_r1_tenth (model bench again) | 429 | 409 | 422 | 21.0 |
+| fault spur_c2_tenth (spur bench again) | 63 | 58 | 68 | 3.1 |
+| fault lock_total_cleared (logic bench again) | 34 |  |  | 0.6 |
+| the logic's OpenROAD flow (make flow, flow_cpu_s of the flow bench, from the step logs) | | | | 30.3 |
+| sum of the rows above | | | | 285.5 |
+
+The ilfd bench's CPU time went from 46.4 to 105.5 minutes with the start from the seed: its three
+calibrations read 36 to 48 count probes a corner, each started from the seed, and the windows span
+10 to 13 codes because the DAC's steps are small. At ss_hot its edge probes (1429 s) need the 160 ns
+start at nearly every point.
 
 The mmd, pfdcp and dcc_range benches are not part of CI. By hand on 2026-12-21 the mmd bench took
 538, 382 and 533 CPU-seconds at tt, ss_hot and ff_cold on the schematic ILFD, the pfdcp bench 126,
@@ -444,7 +518,8 @@ logic's flow, `make layout` and `make extracted` build the drawn blocks, and `ma
 draws their plots. `make vco`, `make ilfd`, `make pfdcp`, `make mmd`, `make spur` and `make model`
 run one bench at one corner (`CORNER=ss_hot`), and `make duty` runs the duty bench's ten mismatch
 samples at that corner. `make power` runs the power bench at tt and `make dcc-range` the DCC's
-correction range (outside CI, doc/dcc.md). `make logic` runs the logic bench and `make
+correction range (outside CI, doc/dcc.md). `make ilfd-drive` compares the ilfd bench's lock edge
+with the one that the VCO core and tank give (outside CI, doc/ilfd_drive.md). `make logic` runs the logic bench and `make
 loop-behavioural` the fast loop with behavioural VCO, ILFD and MMD. `make plots` draws the
 datasheet's plots from the benches' logs of the last CI run (plots/draw.py).
 
@@ -461,6 +536,8 @@ datasheet's plots from the benches' logs of the last CI run (plots/draw.py).
 | doc/crossings.md | the blocks at the crossings of the specification's ranges |
 | doc/registers.md | the control registers |
 | doc/vco.md | the VCO's design notes |
+| doc/coils.md | the off-cell coils: the VCO buffer's load and the ILFD's widening coils, sized from their geometry |
+| doc/ilfd_drive.md | the ilfd bench's sine drive against the VCO core and tank (make ilfd-drive) |
 
 ## Layout of the repository
 

@@ -120,12 +120,87 @@ CPU seconds of each run, from the shell's timer around signoff sim (ngspice incl
 | duty | 1 | 1 | 1 | 1 |
 | model | 366 | not run | not run | not run |
 
-## Drawn ILFD
+## Drawn ILFD from the seed
 
-Every run above used the schematic ILFD with 0.7 pF for C1 and C2. The ILFD and its DAC have since
-been drawn, C1 and C2 cut to 0.3 pF against the extraction, and crossings/crossings.toml now gives
-both their extracted netlists, but the crossings have not been run again on them, and the crossing
-presets in benches/loop_presets.toml still come from the schematic runs.
+Every run above used the schematic ILFD with 0.7 pF for C1 and C2, the VCO buffer's resistive load
+and probes started by a 1.5 pC kick. The ILFD and its DAC have since been drawn, with C1 and C2 cut
+to 0.3 pF, the buffer drives the injection gate through its tuned load (vco_buf_load), and every
+probe of the ilfd bench starts the divider from the 0.1 fC seed at two phases (README, ILFD start,
+injection and coils). We ran the ilfd bench again at the four crossings on commit 440b481 with
+`signoff sim --out DIR crossings/crossings.toml ilfd --corner C` (2026-12-23, 00:58 UTC on, the four
+side by side at nice 19 beside a CI run), and then the duty bench with the codes those runs chose,
+entered in benches/loop_presets.toml under each crossing's name.
+
+| figure | ss_cold_low | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| codes the calibration ends on at 3.162, 3.192, 3.222 GHz (window) | 2 (0 to 5), 3 (0 to 6), 3 (0 to 7) | 2 (0 to 4), 4 (0 to 8), 4 (0 to 9) | 1 (0 to 2), 1 (0 to 3), 2 (0 to 5) | 4 (0 to 8), 4 (0 to 9), 5 (0 to 10) |
+| ilfd_start; latest start of those codes from the seed (ns) | 1; 37.6 | 1; 83.8 | 1; 15.5 | 1; 47.1 |
+| lower lock edge from the seed, by code (GHz) | 3.1127 (2), 3.1249 (3) | 3.1545 (2), 3.1636 (4) | 3.1222 (1), 3.1623 (2) | 3.0995 (4), 3.1072 (5) |
+| lock_low_ghz against 3.10 (MHz of margin) | 3.1249 (-24.9) | 3.1636 (-63.6) | 3.1623 (-62.3) | 3.1072 (-7.2) |
+| lock_high_ghz | 3.3250 (search end) | 3.3250 (search end) | 3.3250 (search end) | 3.3250 (search end) |
+| lower end of a sweep from the code's start frequency (GHz) | 3.1057 (2), 3.1204 (3) | 3.1019 (2), 3.1163 (4) | 3.0824 (1), 3.0602 (2, sweep end) | 3.0607 (4, sweep end), 3.0714 (5) |
+| codes that do not start without injection; start-up gain, code 0 to 15 | 0 to 2; 0.890 to 1.927 | 0 to 5; 0.770 to 1.320 | none; 1.229 to 2.297 | 0 to 8; 0.702 to 1.404 |
+| smallest DAC step between live codes (MHz, counts) | 16.07, 2.57 | 9.04, 1.45 | 5.61, 0.90 | 23.91, 3.83 |
+| injection gate at 3.192 GHz (V, half peak to peak) | 0.559 | 0.571 | 0.765 | 0.499 |
+| replica headroom (V) | 0.094 | 0.220 | 0.132 | 0.216 |
+| ILFD and buffer current (mA) | 1.190, 0.771 | 2.845, 0.831 | 3.121, 1.089 | 1.469, 0.703 |
+| CPU seconds (user plus system of signoff sim) | 2478 | 3118 | 1985 | 3160 |
+
+Windows now form at all three frequencies at every crossing, at ss_passives_low too, where the
+schematic ILFD found none at 3.162 GHz, and every code the calibration ends on starts from the seed
+and locks within the 16 settling cycles. The injection gate sees at least 0.45 V everywhere. The
+lower lock edge misses the 3.10 GHz of the row at all four crossings, by 7 to 64 MHz:
+
+- At ss_cold_low, ff_hot_low and ff_passives_high the core is weak. Three, six and nine of the
+  lowest codes do not oscillate without injection, the start from the seed slows as the input falls
+  away from the free-running frequency, and the lower edge moves up. At ff_passives_high code 4
+  meets the row (3.0995 GHz), and only code 5, chosen at 3.222 GHz, misses it.
+- At ss_passives_low the core is strong but the map is high: with the capacitors low the
+  free-running frequencies run from 1657 to 1757 MHz over the DAC, and the window at 3.162 GHz holds
+  only codes 0 to 2. Code 2, chosen at 3.222 GHz, locks only from 3.1623 GHz.
+- The DAC step meets its 3 counts only at ff_passives_high. Where the steps are small, the windows
+  span most of the DAC, and the codes chosen at 3.162 and 3.222 GHz lie only one or two codes
+  apart.
+
+At ff_hot_low, code 8 read a count of 255 at 3.192 GHz and widened the window to codes 0 to 8,
+although its lock check from the seed failed (it started at 171 ns and slipped 15 degrees over the
+judged cycles). A divider that slips by 0.14 % still counts within 1 of the locked count, so a
+slowly starting code at the window's edge can move the calibration's middle code by one. Here it
+moved it from 3 to 4.
+
+The duty bench ran at the crossings' presets with the ILFD started from the same seed, the
+corrector released at 40 ns and the run stopped at 320 ns (see the note "Duty bench: the ILFD
+started by a kick"), one sample each, no mismatch (`signoff sim --out DIR crossings/crossings.toml
+duty --corner C`, 2026-12-23, 02:37 UTC, the four side by side):
+
+| crossing | band, DAC code | VCO (GHz) | ILFD: period ratio, drift (deg), differential peak (V) | duty in, out (%) | settling into 48 to 52 % (ns) | CPU seconds | verdict |
+|---|---|---|---|---|---|---|---|
+| ss_cold_low | 6, 3 | 3.1885 | 2.00000, 0.032, 0.330 | 43.79, 50.98 | 90.4 | 109 | pass |
+| ff_hot_low | 6, 4 | 3.1942 | 2.00000, 0.021, 0.645 | 49.39, 50.55 | 138.3 | 93 | pass |
+| ss_passives_low | 9, 1 | 3.1676 | 2.00000, 0.021, 0.776 | 46.79, 50.84 | 56.2 | 105 | pass |
+| ff_passives_high | 4, 4 | 3.1949 | 2.00000, 0.042, 0.453 | 49.02, 50.71 | 123.2 | 99 | pass |
+
+The duty row is met at every crossing, and the ILFD halves the VCO exactly at each preset code.
+At ss_passives_low, where the schematic ILFD at code 1 did not hold the VCO, the drawn one with the
+tuned buffer does.
+
+The mmd bench now drives its ILFD as the ilfd bench does, through the VCO buffer and its tuned load
+at the VCO's measured swing, started from the seed, with a 200 ns prelude (see the note "mmd bench:
+ILFD driven by a stand-in for the VCO buffer"). It ran at tt and at the four crossings on the drawn ILFD
+(`signoff sim --out DIR signoff/sarild.toml mmd --corner tt` and `... crossings/crossings.toml mmd
+--corner C`, 2026-12-23, 02:13 to 02:55 UTC):
+
+| corner | band, DAC code | divider input (GHz) | period errors over ratios 12 to 20, jumps and the loop's words | ILFD differential peak, injection (V) | CML2CMOS plus MMD delay (ps) | highest input for ratio 12 (GHz) | CPU seconds | verdict |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6, 5 | 1.5960 | 0 | 0.694, 0.725 | 336.5 | 2.50 | 450 | pass |
+| ss_cold_low | 6, 3 | 1.5959 | 0 | 0.345, 0.662 | 450.0 | 1.80 | 1733 | pass, with 12 % of speed margin |
+| ff_hot_low | 6, 4 | 1.5961 | 0 | 0.655, 0.680 | 320.6 | 2.70 | 421 | pass |
+| ss_passives_low | 9, 1 | 1.5959 | 0 | 0.902, 0.926 | 398.9 | 2.10 | 434 | pass |
+| ff_passives_high | 4, 4 | 1.5959 | 0 | 0.463, 0.582 | 302.6 | 2.90 | 395 | pass |
+
+The MMD divides every word at every crossing. Its speed margin is still smallest at ss, 1.71 V,
+-40 C, where ratio 12 stops dividing above 1.80 GHz, 12 % over its 1.596 GHz input. The miss at
+ss_passives_low in the earlier table came from the stand-in's weak injection and is gone.
 
 ## VCO at ss, 1.71 V, -40 C
 

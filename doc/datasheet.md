@@ -75,38 +75,67 @@ the opposite pairings, which are not all met.
 
 ## Results
 
-Unless a row names another run, every figure below comes from the CI run of commit dc171d8 (`bash
-.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-22), read from its logs in
+Unless a row names another run, every figure below comes from the CI run of commit 440b481 (`bash
+.ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-23), read from its logs in
 build/signoff/sarild/spec/BENCH/CORNER/command.log. The ILFD and its DAC are simulated as extracted
 from their layouts, every other block from its schematic with junction areas and estimated wire
 loads.
 
 | parameter (limit) | tt | ss_hot | ff_cold | unit | from |
 |---|---|---|---|---|---|
-| VCO lowest frequency over all bands (at most 3.15) | 2.8537 | 2.7195 | 2.9385 | GHz | vco bench, transistors |
-| VCO highest frequency over all bands (at least 3.25) | 3.5274 | 3.4456 | 3.5707 | GHz | vco bench |
-| smallest overlap of adjacent bands (at least 0.25) | 1.273 | 0.933 | 1.529 | % | vco bench |
-| ILFD lowest locked input, calibrated code (at most 3.10) | 3.0750 | 3.0860 | 3.0750 | GHz | ilfd bench, drawn ILFD |
-| ILFD highest locked input, calibrated code (at least 3.30) | 3.3250 | 3.3167 | 3.3250 | GHz | ilfd bench, drawn ILFD |
-| loop bandwidth (0.7 to 1.4) | 0.944 | 0.932 | 1.076 | MHz | model |
-| phase margin (at least 50) | 56.8 | 54.4 | 59.4 | deg | model |
-| rms jitter, 10 kHz to 50 MHz (at most 2.5; stretch 1.8) | 1.406 | 1.278 | 1.798 | ps | model, estimate |
-| reference spur at 100 MHz offset (at most -40) | -59.85 | -63.60 | -53.81 | dBc | spur bench, transistors |
+| VCO lowest frequency over all bands (at most 3.15) | 2.8529 | 2.7201 | 2.9360 | GHz | vco bench, transistors |
+| VCO highest frequency over all bands (at least 3.25) | 3.5284 | 3.4459 | 3.5721 | GHz | vco bench |
+| smallest overlap of adjacent bands (at least 0.25) | 1.261 | 0.922 | 1.525 | % | vco bench |
+| ILFD lowest locked input from the seed, calibrated codes (at most 3.10) | 3.0750 | 3.0980 | 3.0750 | GHz | ilfd bench, drawn ILFD |
+| ILFD highest locked input from the seed, calibrated codes (at least 3.30) | 3.3250 | 3.3250 | 3.3250 | GHz | ilfd bench, drawn ILFD |
+| ILFD: every calibrated code starts from the seed and locks in the 16 settling cycles (own row, 1) | 1 | 1 | 1 | | ilfd bench |
+| ILFD: smallest DAC step between live codes (own row, at least 3; open) | 1.00 | 0.73 | 0.69 | counts | ilfd bench |
+| loop bandwidth (0.7 to 1.4) | 0.957 | 0.943 | 1.103 | MHz | model |
+| phase margin (at least 50) | 56.6 | 54.2 | 59.0 | deg | model |
+| rms jitter, 10 kHz to 50 MHz (at most 2.5; stretch 1.8) | 1.415 | 1.307 | 1.898 | ps | model, estimate |
+| reference spur at 100 MHz offset (at most -40) | -59.64 | -63.43 | -53.54 | dBc | spur bench, transistors |
 | spread depth, peak to peak (0.45 to 0.55) | 0.5044 | 0.5046 | 0.5039 | % | model |
 | cycles without lock over a spread cycle (at most 0) | 0 | 0 | 0 | | model |
-| calibration ends in lock (1), band and DAC code | 1, 7, 4 | 1, 4, 4 | 1, 8, 4 | | model, RTL in Icarus |
-| cold start, reset to lock (stretch, at most 100) | 137.23 | 244.66 | 125.92 | us | model, RTL in Icarus |
-| output duty cycle, ten mismatch samples (48 to 52) | | 50.18 to 50.92 | | % | duty bench, transistors |
+| calibration ends in lock (1), band and DAC code | 1, 6, 5 | 1, 4, 4 | 1, 8, 4 | | model, RTL in Icarus |
+| cold start, reset to lock (stretch, at most 100) | 142.88 | 222.20 | 125.92 | us | model, RTL in Icarus |
+| output duty cycle, ten mismatch samples (48 to 52) | | 50.46 to 50.86 | | % | duty bench, transistors |
 | closed loop on transistors locks (1) | 1 | 1 | 1 | | loop bench |
-| transistor loop against the model (at most 20) | 5.82 | 12.70 | 6.03 | % of the step | loop bench |
-| ten transistor cycles against the model (own row, at most 20) | 1.75 | 7.56 | 9.11 | % of the model's movement | loop bench |
-| supply power with spreading on (at most 32) | 22.7125 | | | mW | power bench, transistors |
+| transistor loop against the model (at most 20) | 5.76 | 13.17 | 5.94 | % of the step | loop bench |
+| ten transistor cycles against the model (own row, at most 20) | 1.81 | 4.30 | 8.62 | % of the model's movement | loop bench |
+| supply power with spreading on (at most 32) | 20.7136 | | | mW | power bench, transistors |
 | logic: failed checks, cases, unknowns after reset | 0, 24, 0 | | | | logic bench, RTL |
 | routed logic: worst setup, hold slack (at least 0), route violations | 0.3495, 0.2958, 0 | | | ns | flow bench |
 
 The jitter and cold-start rows are printed by signoff as stretch goals. jitter_stretch (1.8 ps) is
-met at every corner, at ff_cold by 2 fs, where the MASH's share is the largest of any corner. The
-cold start misses at every corner, and its calibration part sets it (see below).
+met at tt and ss_hot and missed at ff_cold (1.898 ps), where the MASH's share is the largest of any
+corner. The cold start misses at every corner, and its calibration part sets it (see below). The
+ILFD's DAC step row is the project's own and is open (Open items).
+
+## Injection-locked divider
+
+The ILFD is a differential current-switching Colpitts pair with a tank of two 6.76 nH halves to ground and a
+4-bit varactor DAC (ilfd_dac) on vtune, drawn in Magic (150 x 150 um, with the DAC 31.7 x 64.4 um).
+The VCO buffer drives its injection gate through a 0.5 pF coupling capacitor and a tuned load, a
+13.9 nH coil from each buffer output to vdd. Two 20 nH widening coils resonate the injection
+device's drain and source. All coils lie outside the drawn cells. Every lock and count probe starts
+the divider from a 0.1 fC differential seed across the tank, at two phases, and judges lock on 50
+output cycles after at most 160 ns, the calibration's 16 settling cycles (README, ILFD start,
+injection and coils).
+
+| figure | tt | ss_hot | ff_cold | unit |
+|---|---|---|---|---|
+| codes the calibration ends on at 3.162, 3.192, 3.222 GHz | 4, 4, 5 | 5, 5, 6 | 4, 4, 4 | |
+| lowest locked input from the seed, by code | 3.0750 (search end) | 3.0859 (5), 3.0980 (6) | 3.0750 (search end) | GHz |
+| latest start of a calibrated code from the seed | 21.2 | 36.4 | 15.5 | ns |
+| start-up gain without injection, code 0 to 15 | 0.970 to 1.906 | 0.845 to 1.442 | 1.035 to 2.304 | |
+| smallest DAC step between live codes | 6.23 | 4.54 | 4.33 | MHz |
+| injection gate amplitude at 3.192 GHz (at least 0.45) | 0.611 | 0.525 | 0.684 | V |
+| replica headroom | 0.186 | 0.186 | 0.219 | V |
+| ILFD current, VCO buffer current | 2.131, 0.854 | 2.598, 0.742 | 1.698, 1.001 | mA |
+| hold range of the drawn ILFD alone at the preset code (ilfd_drawn_lock_span, at least 200) | 346.3 | 342.6 | 400.0 (sweep reach) | MHz |
+
+With the VCO core and tank in place of the bench's sine drive, the lower edge moved by 0.1 MHz at
+ss_hot and 3.6 MHz at tt (`make ilfd-drive`, doc/ilfd_drive.md).
 
 ## Loop
 
@@ -116,12 +145,12 @@ corner's model is fitted to that corner's block benches in the same run.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| Kvco at the operating point, local minimum to maximum | 107.94, 97.65 to 111.46 | 114.59, 97.18 to 117.26 | 114.24, 84.43 to 117.41 | MHz/V |
-| operating vctrl | 0.7778 | 0.8657 | 0.8964 | V |
-| pump up, down, offset current at the operating vctrl | 99.75, 99.99, 25.01 | 79.11, 79.36, 19.87 | 125.47, 125.71, 31.45 | uA |
-| filter R1, C1, C2 | 19.888, 100.09, 2.224 | 23.917, 111.85, 2.497 | 16.589, 88.86, 1.968 | kOhm, pF, pF |
-| filter R3, C3 | 9.881, 1.378 | 11.909, 1.104 | 8.244, 1.239 | kOhm, pF |
-| transistor loop: settle time of the settling run | 0.781 | 0.751 | 0.862 | us |
+| Kvco at the operating point, local minimum to maximum | 109.63, 98.48 to 112.41 | 116.14, 97.85 to 117.92 | 117.43, 85.27 to 118.81 | MHz/V |
+| operating vctrl | 0.7885 | 0.8762 | 0.9113 | V |
+| pump up, down, offset current at the operating vctrl | 99.75, 100.00, 25.02 | 79.11, 79.37, 19.87 | 125.47, 125.72, 31.46 | uA |
+| filter R1, C1, C2 | 19.889, 100.09, 2.224 | 23.918, 111.85, 2.497 | 16.590, 88.85, 1.968 | kOhm, pF, pF |
+| filter R3, C3 | 9.880, 1.370 | 11.910, 1.099 | 8.244, 1.231 | kOhm, pF |
+| transistor loop: settle time of the settling run | 0.851 | 0.721 | 0.962 | us |
 
 ## Jitter and phase noise
 
@@ -133,25 +162,26 @@ free-running .noise filtered by its injection bandwidth (doc/jitter.md).
 
 | source (ps rms) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| VCO | 0.943 | 0.790 | 0.995 |
-| MASH quantisation | 0.895 | 0.762 | 1.415 |
-| charge pump | 0.502 | 0.597 | 0.467 |
-| filter R1 | 0.124 | 0.166 | 0.100 |
-| filter R3 | 0.096 | 0.133 | 0.076 |
+| VCO | 0.937 | 0.824 | 1.107 |
+| MASH quantisation | 0.913 | 0.774 | 1.461 |
+| charge pump | 0.504 | 0.599 | 0.469 |
+| filter R1 | 0.125 | 0.167 | 0.102 |
+| filter R3 | 0.097 | 0.134 | 0.078 |
 | DCC | 0.079 | 0.137 | 0.052 |
 | MMD | 0.048 | 0.077 | 0.034 |
-| reference buffer | 0.039 | 0.039 | 0.040 |
-| ILFD | 0.019 | 0.023 | 0.019 |
-| VCO buffer | 0.007 | 0.009 | 0.007 |
+| reference buffer | 0.039 | 0.039 | 0.041 |
+| ILFD | 0.018 | 0.018 | 0.018 |
+| VCO buffer | 0.002 | 0.003 | 0.002 |
 | CML2CMOS | 0.003 | 0.004 | 0.002 |
-| total | 1.406 | 1.278 | 1.798 |
+| total | 1.415 | 1.307 | 1.898 |
 
 The VCO and the MASH set the total. At ff_cold the pump current is highest and the bandwidth
 widest, so the MASH's noise, which rises at 40 dB a decade in phase, is least filtered there. A
 further filter pole, or a pump current that does not rise at the fast corner, would bring the
-stretch row in at ff_cold with margin, where it is now met by 2 fs.
-At tt the output phase noise is -101.61 dBc/Hz at 100 kHz, -106.77 at 1 MHz and
--117.84 at 10 MHz (plots/phase_noise_tt.png).
+stretch row in at ff_cold, where it now misses by 0.098 ps. The VCO's share there rose from 0.995 to
+1.107 ps since the CI run of dc171d8, when the buffer's tuned load replaced its resistors.
+At tt the output phase noise is -101.69 dBc/Hz at 100 kHz, -106.77 at 1 MHz and
+-117.68 at 10 MHz (plots/phase_noise_tt.png).
 
 ## Spread spectrum
 
@@ -165,8 +195,8 @@ ask for, point by point.
 |---|---|---|---|---|
 | depth, peak to peak | 0.5044 | 0.5046 | 0.5039 | % |
 | rate, model against programmed | 31.511, 31.506 | 31.522, 31.506 | 31.506, 31.506 | kHz |
-| largest difference from the programmed triangle | 99.8 | 105.0 | 85.4 | ppm |
-| vctrl over the triangle | 0.633 to 0.782 | 0.729 to 0.869 | 0.760 to 0.900 | V |
+| largest difference from the programmed triangle | 99.7 | 104.1 | 84.1 | ppm |
+| vctrl over the triangle | 0.641 to 0.789 | 0.737 to 0.876 | 0.774 to 0.911 | V |
 | cycles with lock deasserted | 0 | 0 | 0 | |
 
 The largest difference from the triangle comes at its turning points, where the loop's bandwidth
@@ -189,14 +219,14 @@ each part with the RTL in Icarus around the plant fitted at its corner.
 |---|---|---|---|
 | bias start-up | 2.00 | 2.00 | 2.00 |
 | VCO start-up | 1.01 | 1.01 | 1.01 |
-| calibration | 121.37 | 228.80 | 110.06 |
+| calibration | 127.02 | 206.34 | 110.06 |
 | settling after calibration | 2.56 | 2.56 | 2.56 |
 | lock detection | 10.31 | 10.31 | 10.31 |
-| total, reset to lock | 137.23 | 244.66 | 125.92 |
-| counts read by the calibration | 41 | 79 | 37 |
+| total, reset to lock | 142.88 | 222.20 | 125.92 |
+| counts read by the calibration | 43 | 71 | 37 |
 
 Every count takes its 256-cycle window and its settling, close to 3 us, so the
-41 counts of the calibration at tt make up nearly all of the cold start. At ss_hot every code that
+43 counts of the calibration at tt make up nearly all of the cold start. At ss_hot every code that
 the model counts locks, so the band search falls back to full DAC passes, each of which reads all
 16 codes to keep the longest run. The stretch goal of
 100 us needs about 28 counts or fewer, for example shorter windows for the trial bands or a DAC
@@ -215,12 +245,12 @@ doc/dcc.md gives the circuit and every run in full.
 | settling to within 0.5 points of the final duty, same start | 99.5 | 120.2 | 77.0 | ns | duty bench, nominal, by hand |
 | settling into 48 to 52 % from the operating point (cold), 50 % input | 314.9 | 439.1 | 207.0 | ns | dcc_range bench, by hand |
 | duty at the DCC input, output duty, nominal | 48.13, 50.77 | 48.82, 50.67 | 47.23, 50.78 | % | duty bench, nominal, by hand |
-| duty at the DCC input, output duty, ten mismatch samples | | 48.14 to 49.81, 50.18 to 50.92 | | % | duty bench, CI run |
-| settling into 48 to 52 %, ten mismatch samples | | 91.3 to 103.9 | | ns | duty bench, CI run |
-| supply current at 1.6 GHz into 100 fF, ten samples | | 0.5905 to 0.5922 | | mA | duty bench, CI run |
+| duty at the DCC input, output duty, ten mismatch samples | | 47.87 to 49.62, 50.46 to 50.86 | | % | duty bench, CI run |
+| settling into 48 to 52 %, ten mismatch samples | | 88.1 to 103.9 | | ns | duty bench, CI run |
+| supply current at 1.6 GHz into 100 fF, ten samples | | 0.5909 to 0.5929 | | mA | duty bench, CI run |
 
-The duty bench holds the control node at vdd/2 through a switch until 20 ns, so its settling
-figures hold for that start. From the operating point the OTA slews its 4.2 pF for 200 to 400 ns
+The duty bench holds the control node at vdd/2 through a switch until 40 ns (20 ns in the nominal
+runs by hand, when the ILFD was started by a kick), so its settling figures hold for that start. From the operating point the OTA slews its 4.2 pF for 200 to 400 ns
 first (the cold rows).
 
 ## Power
@@ -232,17 +262,20 @@ the triangle. doc/power.md gives the method.
 
 | share (mW) | budget | measured |
 |---|---|---|
-| VCO | 5.4 | 6.6651 |
-| VCO buffer | 3.6 | 3.5381 |
-| ILFD and DAC | 3.2 | 3.9328 |
-| CML2CMOS | 1.8 | 1.5181 |
-| DCC, clk_out into 100 fF | 2.7 | 1.1466 |
+| VCO | 5.4 | 6.6640 |
+| VCO buffer, with its tuned load | 3.6 | 1.5410 |
+| ILFD and DAC | 3.2 | 3.9323 |
+| CML2CMOS | 1.8 | 1.5183 |
+| DCC, clk_out into 100 fF | 2.7 | 1.1462 |
 | MMD | 1.4 | 0.2906 |
 | bias | | 0.6643 |
 | PFD, pump and filter | | 0.4200 |
 | reference and ratio buffers | | 0.0094 |
 | logic, routed netlist (5279 cells, 56644 transistors, 19.462 pF of wire) | 2.0 | 4.5275 |
-| total (limit 32) | 21.3 | 22.7125 |
+| total (limit 32) | 21.3 | 20.7136 |
+
+The VCO buffer's share fell from 3.5381 mW (CI run of dc171d8) when its resistive loads gave way to
+the tuned load (13.9 nH coils outside the cell) and its tail to a mirror of 8 (0.85 mA at tt).
 
 ## Logic
 
@@ -266,22 +299,22 @@ MASH and the calibration's comparisons are pipelined to meet setup at the slow c
 
 ## Open items
 
-signoff/pending lists every figure of the specification not yet met, each with its best figure and
-reason. In short: the ILFD's DAC steps and start-up loop gain, Kvco flatness at ss_hot and ff_cold,
-the ILFD at the opposite pairings of process and passives (doc/crossings.md), CI's CPU time and the
-third review's open findings on the ILFD's range (doc/design_review.rst). The stretch row
-cold_start is missed at every corner as given above. `signoff run --release` on ec77836, the commit
-before the loop bench's start in lock, outside CI, ended with SIGNOFF PASS for the whole IP and for
-the drawn ILFD and DAC (README, Release check).
+signoff/pending lists every figure not yet met, each with its best figure and reason. In short: the
+ILFD's DAC steps (the project's own row ilfd_dac_step), the budget line of the ILFD's injection gate
+at ss, 1.71 V, -40 C, Kvco flatness at ss_hot and ff_cold, the blocks at the opposite pairings of
+process, supply, temperature and passives (doc/crossings.md), and CI's CPU time. The stretch rows
+are missed as given above: cold_start at every corner, jitter_stretch at ff_cold. `signoff run
+--release` on ec77836, outside CI, ended with SIGNOFF PASS for the whole IP and for the drawn ILFD
+and DAC (README, Release check); it has not been run since.
 
 ## Plots
 
 | plot | what it shows | run |
 |---|---|---|
-| plots/vco_tuning.png | every band code against vctrl at each corner | vco bench at each corner, CI run of dc171d8 |
-| plots/lock_tt.png, plots/settle_tt.png | the ten transistor cycles and the settling run against the model | loop bench at tt, CI run of dc171d8 |
-| plots/phase_noise_tt.png | output phase noise by source at tt, model | model bench at tt, CI run of dc171d8 |
-| plots/spread_profile_tt.png | output frequency over one triangle, model against the programmed words | model bench at tt, CI run of dc171d8 |
+| plots/vco_tuning.png | every band code against vctrl at each corner | vco bench at each corner, CI run of 440b481 |
+| plots/lock_tt.png, plots/settle_tt.png | the ten transistor cycles and the settling run against the model | loop bench at tt, CI run of 440b481 |
+| plots/phase_noise_tt.png | output phase noise by source at tt, model | model bench at tt, CI run of 440b481 |
+| plots/spread_profile_tt.png | output frequency over one triangle, model against the programmed words | model bench at tt, CI run of 440b481 |
 | plots/ilfd_layout.png, plots/ilfd_dac_layout.png | the drawn ILFD and its DAC | `make layout-plots` |
 
 `make plots` draws the first three kinds from the benches' printed figures (plots/draw.py).

@@ -62,7 +62,7 @@ Close to the high edge the loop settles slowly (the ss_hot point at 66.95 % ente
 
 Settling is read per output cycle, from rising crossing to rising crossing at vdd/2. dcc_settle_ns is the start of the first cycle from which every cycle stays within 48 to 52 %. dcc_settle_half_pct_ns is the same within 0.5 points (0.5 % of the period) either side of the final duty, which is the duty of the last 50 cycles. Both count from the start of the run and need at least 50 cycles inside at the end. Otherwise the bench prints the figure as not settled, with the reason.
 
-The duty bench does not start the corrector from its operating point. A switch holds vctl at vdd/2, the OTA's own reference, until 20 ns, and the ILFD runs at full swing by then (see the note "CI over its 200 CPU-minutes"). Its settling figures therefore hold for a control node that starts at vdd/2.
+The duty bench does not start the corrector from its operating point. A switch holds vctl at vdd/2, the OTA's own reference, until 40 ns, and the ILFD, started from the thermal-level seed, runs at full swing by then (see the note "Duty bench: the ILFD started by a kick"). Its settling figures therefore hold for a control node that starts at vdd/2.
 
 Runs: duty bench, nominal, schematic DCC with the drawn ILFD, `signoff sim signoff/sarild.toml duty --corner CORNER --samples 0 -j 1` by hand on 2026-12-21 (tt started 16:19 UTC, 354 CPU-seconds; ss_hot and ff_cold 16:40, 401 and 469 s).
 
@@ -99,7 +99,7 @@ Every corner reads 0.7 to 0.8 points above 50 % without mismatch, and the ten sa
 
 ## Testbenches
 
-- duty (CI, row duty_cycle): the VCO, vco_buf and the ILFD at their preset codes drive CML2CMOS and the DCC into 100 fF for 270 ns. Cut from 340 ns, the ten ss_hot samples of the local CI run of 397c8cc read within 0.06 points of their 340 ns duty when their waveforms end at 270 ns (0.11 points at 250 ns). Besides the duty and the lock checks, it prints dcc_settle_ns, dcc_settle_half_pct_ns and dcc_ctrl_v (vctl over the last 50 cycles). It keeps only the eight vectors it reads, so reading the output from 0 ns costs no extra time. On the header and netlist of the tt run above, its deck took 261 CPU-seconds and 234 MB, against 276 s and 418 MB for the former deck, which saved every node from 190 ns. Both read 50.77 % (run at once by hand on 2026-12-21).
+- duty (CI, row duty_cycle): the VCO, vco_buf and the ILFD at their preset codes drive CML2CMOS and the DCC into 100 fF for 320 ns (270 ns while the ILFD was started by a kick). Cut from 340 ns, the ten ss_hot samples of the local CI run of 397c8cc read within 0.06 points of their 340 ns duty when their waveforms end at 270 ns (0.11 points at 250 ns). Besides the duty and the lock checks, it prints dcc_settle_ns, dcc_settle_half_pct_ns and dcc_ctrl_v (vctl over the last 50 cycles). It keeps only the eight vectors it reads, so reading the output from 0 ns costs no extra time. On the header and netlist of the tt run above, its deck took 261 CPU-seconds and 234 MB, against 276 s and 418 MB for the former deck, which saved every node from 190 ns. Both read 50.77 % (run at once by hand on 2026-12-21).
 - dcc_range (no row, not in CI): `make dcc-range CORNER=tt`. It runs at most two ngspice runs at once, each on one thread, and 20 runs a corner: a short run that reads the buffers' offset, 13 sweep points and 6 bisection points.
 
 `signoff sim signoff/sarild.toml duty --corner tt` runs the row's ten mismatch samples at tt, on eight cores. Add `--samples 0` for one run without mismatch. Run outside signoff, the benches load the schematic ILFD, which did not start at the tt preset (DAC code 5) within 60 ns in a scratch run of the duty deck, so the duty figures need signoff's netlist with the drawn ILFD.

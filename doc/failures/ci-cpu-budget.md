@@ -245,3 +245,30 @@ The CI of 23684c8, which changed only the documents, the plots and one shared ch
 bench, ran on a clean clone straight after (empty HOME, 8 cores, 2026-12-22). It ended green in 45
 minutes 27 s and 248.4 CPU-minutes, about 10 % above the run of dc171d8 on the same decks. That is
 how far one run can move from the next on this machine.
+
+## CI of 440b481: the probes from the seed, 288.7 CPU-minutes
+
+The CI of 440b481 (a clean clone, empty HOME, 8 cores, 2026-12-23, /usr/bin/time of `bash .ci/run`)
+ended green in 48 minutes 17 s and 288.7 CPU-minutes. Four runs of the ilfd bench at the crossings
+ran beside it at nice 19 for its whole length, three ngspice workers each, so the figures include
+the slowing of shared cores. The README's CPU table gives every bench. What moved:
+
+- The ilfd bench rose from 46.4 to 105.5 CPU-minutes (1888, 3094 and 1350 CPU-seconds at tt,
+  ss_hot and ff_cold). Every probe now starts the divider from a 0.1 fC seed (third review E11).
+  A probe that has not locked 50 ns after the seed runs again with 160 ns, and both seed phases
+  must lock. The calibrations read 36 to 48 count probes a corner, because the windows span 10 to
+  13 codes at each of the three frequencies while the DAC's steps are small (ilfd_dac_step), and
+  took 875 to 1223 CPU-seconds. At ss_hot the edge search bisected the lower edges of two codes,
+  codes 5 and 6, near which nearly every probe needs the 160 ns start (1429 CPU-seconds).
+- The model bench rose from 21.8 to 26.9 CPU-minutes and the vco bench from 14.1 to 15.4; the VCO
+  buffer's tuned load and the vco bench's pushing runs are new in both.
+- The loop bench fell from 44.4 to 41.1, and the power bench from 12.9 to 11.4.
+
+On two cores the 288.7 CPU-minutes would take at least 144 minutes, past CI's 120. Next cuts for the
+ilfd bench, largest first:
+
+- A DAC whose steps meet the 3 counts of ilfd_dac_step would shorten every window to a few codes,
+  and the calibration's count probes with it, by about half.
+- The edge search could skip the 50 ns probe where the last probe of the same code needed the
+  160 ns start; near the lower edge at ss_hot that is nearly every probe, about a third of their
+  time.

@@ -34,7 +34,7 @@ The ilfd bench's lock probe deck with signoff's corner header, the drawn ILFD at
 | ss_hot | 0.515, 0.520, 0.477 | 0.605, 0.611, 0.559 | 0.74 | 1.35 | 1.68 |
 | ff_cold | 0.656, 0.680, 0.654 | 0.798, 0.829, 0.799 | 1.00 | 1.44 | 1.82 |
 
-The aim is met at every corner, and the gate stays at least 0.36 V inside its limit. The pair's drain rises 1.82 V above its source at ff_cold and 3.10 GHz, while that device is off.
+The aim is met at every corner, and the gate stays at least 0.36 V inside its limit. The pair's drain rises 1.82 V above its source at ff_cold and 3.10 GHz, while that device is off. That is 1 % above the 1.8 V of the devices' class, and below the 1.89 V supply of that corner, which every off device of the IP, the logic's included, holds between its drain and source there. The specification runs the kit's 1.8 V devices from 1.71 to 1.89 V, so we bound every pair of terminals by the corner's supply and keep the 1.8 V class as the aim for the gate.
 
 ## Bench results
 
