@@ -347,10 +347,13 @@ finding's state. Those still open stand in signoff/pending under the key named.
        which is still printed (lowest 0.970, 0.845 and 1.035). The DAC steps (own row
        ilfd_dac_step: 1.00, 0.73 and 0.69 counts, pending after seven attempts), the budget line of
        the injection gate's replica (pending after three attempts;
-       doc/failures/ilfd-replica-budget-line.md) and the crossings (pending) are open. No ILFD size
-       changed, so the cells were not redrawn.
+       doc/failures/ilfd-replica-budget-line.md) and the crossings (pending) are open. At ss_hot
+       the lower edge leaves 2.0 MHz to its row: code 6, which the calibration ends on at 3.222
+       GHz, starts from the seed and locks only from 3.0980 GHz, each code up costs about 12 MHz,
+       and the start, not the hold range (3.0607 GHz), sets the edge (README, ILFD start,
+       injection and coils). No ILFD size changed, so the cells were not redrawn.
      - ilfd bench at every corner (ilfd_start, gate_amp_v, replica_headroom_v, dac_step_counts_min;
-       CI run of 440b481); ilfd, duty and mmd benches at the four crossings on the drawn ILFD
+       CI run of e2156b7); ilfd, duty and mmd benches at the four crossings on the drawn ILFD
        (doc/crossings.md).
    * - E9
      - Kvco flatness is 28.5 % at ss, 1.71 V, -40 C, and no bench measures pushing.
@@ -362,7 +365,7 @@ finding's state. Those still open stand in signoff/pending under the key named.
        49 mV low there, is the hold switch's drop at low gate drive and does not endanger lock
        (doc/crossings.md).
      - vco bench at every corner (signoff sim, 2026-12-22; -77.2, -82.6 and -86.2 MHz/V in the CI
-       run of 440b481), tests/test_pushing.py; model bench at ss_cold_low
+       run of e2156b7), tests/test_pushing.py; model bench at ss_cold_low
        (crossings/crossings.toml).
    * - E10
      - The 20 nH widening coils carry only 60 fF to the substrate in their pi model.
@@ -371,7 +374,7 @@ finding's state. Those still open stand in signoff/pending under the key named.
        a met4 underpass; sarild/coil.py gives 85 fF and 194 Ohm to the substrate at each end, 11 fF
        across the winding and a self-resonance of 3.9 GHz, and Q is 7.6 at 3.2 GHz
        (doc/coils.md). The map moved by less than 10 MHz and the lock rows stay met.
-     - tests/test_coil.py; ilfd bench with the sized coils at every corner (CI run of 440b481:
+     - tests/test_coil.py; ilfd bench with the sized coils at every corner (CI run of e2156b7:
        lower edges 3.0750, 3.0980 and 3.0750 GHz, upper edges 3.3250, the search's end).
    * - E11, P3
      - The ilfd bench starts each lock probe with a 1.5 pC kick; from rest at ss_hot the divider
@@ -383,7 +386,7 @@ finding's state. Those still open stand in signoff/pending under the key named.
        stays in the free-running map (doc/failures/ilfd-probe-kick.md). With the real VCO core
        and buffer and the same seed, doc/ilfd_drive.md compares the edge with the bench's drive.
      - tests/test_ilfd.py (a slow start and a seed that never grows fail); ilfd bench at every
-       corner, lock edges from the seed (CI run of 440b481: 3.0750 to 3.3250, 3.0980 to 3.3250 and
+       corner, lock edges from the seed (CI run of e2156b7: 3.0750 to 3.3250, 3.0980 to 3.3250 and
        3.0750 to 3.3250 GHz, the ends being the search's reach); doc/ilfd_drive.md (0.1 MHz at
        ss_hot, 3.6 MHz at tt between the two drives).
    * - E12
@@ -404,7 +407,7 @@ finding's state. Those still open stand in signoff/pending under the key named.
      - Open (pending: ci-cpu-budget). Every bench prints its CPU time by part; the loop bench's
        probe run is gone and the ilfd bench reads each calibration in one session. The CI run of
        dc171d8 took 42 minutes and 224.9 CPU-minutes (54 and 269.0 in that of 46af583), because
-       the model bench now drives the ILFD from the buffer (E2). The CI run of 440b481 took 48
-       minutes and 288.7 CPU-minutes, with the ilfd bench at 105.5 of them, because every count
+       the model bench now drives the ILFD from the buffer (E2). The CI run of e2156b7 took 48
+       minutes and 281.6 CPU-minutes, with the ilfd bench at 100.5 of them, because every count
        probe now starts from the seed (E11); doc/failures/ci-cpu-budget.md gives the next cuts.
      - CI wall time and CPU-minutes in the README.

@@ -23,7 +23,7 @@ and its DAC are drawn in Magic, and every bench simulates their extracted netlis
 of the ILFD starts it from a thermal-level seed, as at power-up and after every DAC step, and the
 VCO buffer drives its injection gate through a tuned load. The control logic goes through the kit's
 stock OpenROAD flow, and the power bench runs its routed netlist on the kit's transistors. The last
-CI run (`bash .ci/run` on a clean clone of commit 440b481, empty HOME, 8 cores, 2026-12-23) ended
+CI run (`bash .ci/run` on a clean clone of commit e2156b7, empty HOME, 8 cores, 2026-12-23) ended
 with `SIGNOFF PASS ilfd` for the drawn blocks alone and `SIGNOFF OPEN sarild` for the whole IP: 25
 of its 26 spec items passed (the 23 rows of the specification and the project's own model_tracking
 and ilfd_start rows), the project's own ilfd_dac_step row is open and listed in signoff/pending,
@@ -63,7 +63,7 @@ The open items of signoff/pending after the CI run named in Status:
 | ilfd-replica-budget | 1.884 V against 1.71 V at ss, 1.71 V, -40 C | vtune_max + Vgs of the injection gate's replica + 0.25 V; three recorded attempts (doc/failures/ilfd-replica-budget-line.md). The replica keeps 0.186 to 0.219 V of headroom at the signoff corners |
 | vco-kvco-flatness | 8.45, 10.48 and 17.12 % against 10 %; 28.4 % at ss, 1.71 V, -40 C | the swing follows the flat tail reference; the attempts in doc/failures/vco-kvco-roll-off.md and doc/failures/vco-kvco-swing.md |
 | crossings | lower lock edge 3.1249, 3.1636, 3.1623 and 3.1072 GHz against 3.10 at the four crossings; the MMD's speed margin 12 % at ss, 1.71 V, -40 C | on the drawn ILFD from the seed the core is weak at three crossings and the map high at the fourth, and the small DAC steps keep the chosen codes close (doc/crossings.md); the duty and mmd benches pass at all four |
-| ci-cpu-budget | 288.7 CPU-minutes against 200 (CI run named in Status) | every count probe of the ilfd bench's three calibrations starts from the seed, and the windows span 11 to 13 codes because the DAC steps are small; next cuts in doc/failures/ci-cpu-budget.md |
+| ci-cpu-budget | 281.6 CPU-minutes against 200 (CI run named in Status) | every count probe of the ilfd bench's three calibrations starts from the seed, and the windows span 11 to 13 codes because the DAC steps are small; next cuts in doc/failures/ci-cpu-budget.md |
 
 ## Results
 
@@ -92,7 +92,7 @@ transistor simulations. signoff's own table (build/signoff/sarild/spec/values.cs
 | spread_lock (at most 0 cycles) | 0 | 0 | 0 | model |
 | calibration (at least 1) | 1 (band 6, DAC 5) | 1 (band 4, DAC 4) | 1 (band 8, DAC 4) | model, RTL in Icarus |
 | cold_start (at most 100 us, stretch) | 142.88, missed | 222.20, missed | 125.92, missed | model, RTL in Icarus |
-| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) |  | 50.46 to 50.86 | | duty, transistors |
+| duty_cycle (48 to 52 %, ss_hot, 10 mismatch samples) |  | 50.44 to 50.83 | | duty, transistors |
 | power (at most 32 mW, tt) | 20.7136 | | | power, transistors with the routed logic |
 | lock_typical (at least 1, tt) | 1 | | | loop, transistors |
 | lock_corners (at least 1) | 1 | 1 | 1 | loop, transistors |
@@ -174,7 +174,7 @@ writes them again and copies them to plots/.
 | jitter by source (ps rms): VCO, MASH, pump, R1, R3, DCC, MMD, reference, ILFD | 0.937, 0.913, 0.504, 0.125, 0.097, 0.079, 0.048, 0.039, 0.018 | 0.824, 0.774, 0.599, 0.167, 0.134, 0.137, 0.077, 0.039, 0.018 | 1.107, 1.461, 0.469, 0.102, 0.078, 0.052, 0.034, 0.041, 0.018 | model bench, CI run above (estimate) |
 | MMD period errors over ratios 12 to 20, jumps and the loop's words | 0 | 0 | 0 | mmd bench, by hand |
 | MMD plus CML2CMOS delay (ps), highest input for ratio 12 (GHz) | 334.4, 2.50 | 418.8, 2.00 | 275.6, 3.20 | mmd bench, by hand |
-| duty at the DCC input, after the DCC (%) | | 47.87 to 49.62, 50.46 to 50.86 | | duty bench, CI run above, 10 samples |
+| duty at the DCC input, after the DCC (%) | | 47.87 to 49.62, 50.44 to 50.83 | | duty bench, CI run above, 10 samples |
 
 The mmd and pfdcp benches carry no row, so signoff leaves them out of CI; they ran by hand with
 `make mmd CORNER=...` and `make pfdcp CORNER=...` (2026-12-21). The pfdcp figures hold for this
@@ -271,7 +271,7 @@ From the ilfd bench in the CI run named in Status, drawn ILFD and DAC:
 | buffer input, injection node, injection gate at 3.192 GHz (V, half peak to peak) | 1.004, 0.728, 0.611 | 0.739, 0.615, 0.525 | 1.181, 0.831, 0.684 |
 | replica headroom (V) | 0.186 | 0.186 | 0.219 |
 | ILFD and buffer current (mA) | 2.131, 0.854 | 2.598, 0.742 | 1.698, 1.001 |
-| CPU seconds of the bench | 1888 | 3094 | 1350 |
+| CPU seconds of the bench | 1774 | 2986 | 1272 |
 
 The lower edges are set by the start from the seed, not by the hold range: at ss_hot code 5 holds a
 sweep down to 3.0607 GHz but starts from the seed and locks within 160 ns only down to 3.0859 GHz,
@@ -457,37 +457,37 @@ The duty bench meets its row at all four.
 
 CPU seconds of each bench at each corner in the CI run named in Status (user plus system of its
 ngspice and Icarus runs, as each bench prints it in cpu_s, or total_cpu_s for the loop bench; each
-bench also prints its parts as cpu_PART_s). The whole of CI took 288.7 CPU-minutes (user plus
-system of `bash .ci/run`, from /usr/bin/time) and 48 minutes 17 s of wall time on 8 cores, against
-the 200 CPU-minutes that keep it inside 120 minutes on two cores. Four runs of the ilfd bench at the
-crossings (`signoff sim crossings/crossings.toml ilfd`, at nice 19, three ngspice workers each) ran
-beside it for its whole length, so these figures include the slowing of shared cores. The figures
-depend on the machine and its load as much as on the decks: CI on the machine of an earlier session
-read two to three times as much for the same benches. doc/failures/ci-cpu-budget.md gives the split
-and the next cuts, and signoff/pending lists the overrun (ci-cpu-budget).
+bench also prints its parts as cpu_PART_s). The whole of CI took 281.6 CPU-minutes (user plus
+system of `bash .ci/run`, from /usr/bin/time) and 47 minutes 44 s of wall time on 8 cores with
+nothing else running, against the 200 CPU-minutes that keep it inside 120 minutes on two cores. The
+CI run of 440b481, with the same decks except the duty bench's and four crossing runs beside it,
+took 288.7 CPU-minutes and 48 minutes 17 s. The figures depend on the machine and its load as much
+as on the decks: CI on the machine of an earlier session read two to three times as much for the
+same benches. doc/failures/ci-cpu-budget.md gives the split and the next cuts, and signoff/pending
+lists the overrun (ci-cpu-budget).
 
 | bench | tt | ss_hot | ff_cold | CPU-minutes |
 |---|---|---|---|---|
-| vco (band codes, sweep, drift, vctrl step, pushing) | 302 | 278 | 344 | 15.4 |
-| ilfd (calibration probes and edges from the seed) | 1888 | 3094 | 1350 | 105.5 |
-| spur | 78 | 71 | 85 | 3.9 |
-| model | 565 | 526 | 523 | 26.9 |
-| loop (total_cpu_s) | 665 | 954 | 846 | 41.1 |
-| duty (ss_hot only, 10 mismatch samples) | | 96 to 109 a sample, 1040 in all | | 17.3 |
-| power (tt only) | 682 |  |  | 11.4 |
-| logic (no corner) | 34 |  |  | 0.6 |
+| vco (band codes, sweep, drift, vctrl step, pushing) | 284 | 271 | 316 | 14.5 |
+| ilfd (calibration probes and edges from the seed) | 1774 | 2986 | 1272 | 100.5 |
+| spur | 84 | 72 | 83 | 4.0 |
+| model | 512 | 483 | 505 | 25.0 |
+| loop (total_cpu_s) | 594 | 909 | 764 | 37.8 |
+| duty (ss_hot only, 10 mismatch samples, 320 ns each) | | 109 to 125 a sample, 1152 in all | | 19.2 |
+| power (tt only) | 631 |  |  | 10.5 |
+| logic (no corner) | 31 |  |  | 0.5 |
 | flow bench (no corner; reads the flow's reports and reruns OpenSTA) | 4 |  |  | 0.1 |
-| ilfd_alone (signoff/ilfd.toml) | 166 | 162 | 167 | 8.3 |
-| fault lpf_r1_tenth (model bench again) | 429 | 409 | 422 | 21.0 |
-| fault spur_c2_tenth (spur bench again) | 63 | 58 | 68 | 3.1 |
-| fault lock_total_cleared (logic bench again) | 34 |  |  | 0.6 |
-| the logic's OpenROAD flow (make flow, flow_cpu_s of the flow bench, from the step logs) | | | | 30.3 |
-| sum of the rows above | | | | 285.5 |
+| ilfd_alone (signoff/ilfd.toml) | 174 | 166 | 172 | 8.5 |
+| fault lpf_r1_tenth (model bench again) | 510 | 473 | 482 | 24.4 |
+| fault spur_c2_tenth (spur bench again) | 72 | 69 | 81 | 3.7 |
+| fault lock_total_cleared (logic bench again) | 40 |  |  | 0.7 |
+| the logic's OpenROAD flow (make flow, flow_cpu_s of the flow bench, from the step logs) | | | | 28.9 |
+| sum of the rows above | | | | 278.3 |
 
-The ilfd bench's CPU time went from 46.4 to 105.5 minutes with the start from the seed: its three
+The ilfd bench's CPU time went from 46.4 to 100.5 minutes with the start from the seed: its three
 calibrations read 36 to 48 count probes a corner, each started from the seed, and the windows span
-10 to 13 codes because the DAC's steps are small. At ss_hot its edge probes (1429 s) need the 160 ns
-start at nearly every point.
+10 to 13 codes because the DAC's steps are small. At ss_hot its edge probes need the 160 ns start
+at nearly every point.
 
 The mmd, pfdcp and dcc_range benches are not part of CI. By hand on 2026-12-21 the mmd bench took
 538, 382 and 533 CPU-seconds at tt, ss_hot and ff_cold on the schematic ILFD, the pfdcp bench 126,

@@ -75,7 +75,7 @@ the opposite pairings, which are not all met.
 
 ## Results
 
-Unless a row names another run, every figure below comes from the CI run of commit 440b481 (`bash
+Unless a row names another run, every figure below comes from the CI run of commit e2156b7 (`bash
 .ci/run` on a clean clone, empty HOME, 8 cores, 2026-12-23), read from its logs in
 build/signoff/sarild/spec/BENCH/CORNER/command.log. The ILFD and its DAC are simulated as extracted
 from their layouts, every other block from its schematic with junction areas and estimated wire
@@ -98,7 +98,7 @@ loads.
 | cycles without lock over a spread cycle (at most 0) | 0 | 0 | 0 | | model |
 | calibration ends in lock (1), band and DAC code | 1, 6, 5 | 1, 4, 4 | 1, 8, 4 | | model, RTL in Icarus |
 | cold start, reset to lock (stretch, at most 100) | 142.88 | 222.20 | 125.92 | us | model, RTL in Icarus |
-| output duty cycle, ten mismatch samples (48 to 52) | | 50.46 to 50.86 | | % | duty bench, transistors |
+| output duty cycle, ten mismatch samples (48 to 52) | | 50.44 to 50.83 | | % | duty bench, transistors |
 | closed loop on transistors locks (1) | 1 | 1 | 1 | | loop bench |
 | transistor loop against the model (at most 20) | 5.76 | 13.17 | 5.94 | % of the step | loop bench |
 | ten transistor cycles against the model (own row, at most 20) | 1.81 | 4.30 | 8.62 | % of the model's movement | loop bench |
@@ -245,9 +245,9 @@ doc/dcc.md gives the circuit and every run in full.
 | settling to within 0.5 points of the final duty, same start | 99.5 | 120.2 | 77.0 | ns | duty bench, nominal, by hand |
 | settling into 48 to 52 % from the operating point (cold), 50 % input | 314.9 | 439.1 | 207.0 | ns | dcc_range bench, by hand |
 | duty at the DCC input, output duty, nominal | 48.13, 50.77 | 48.82, 50.67 | 47.23, 50.78 | % | duty bench, nominal, by hand |
-| duty at the DCC input, output duty, ten mismatch samples | | 47.87 to 49.62, 50.46 to 50.86 | | % | duty bench, CI run |
-| settling into 48 to 52 %, ten mismatch samples | | 88.1 to 103.9 | | ns | duty bench, CI run |
-| supply current at 1.6 GHz into 100 fF, ten samples | | 0.5909 to 0.5929 | | mA | duty bench, CI run |
+| duty at the DCC input, output duty, ten mismatch samples | | 47.87 to 49.62, 50.44 to 50.83 | | % | duty bench, CI run |
+| settling into 48 to 52 %, ten mismatch samples, corrector released at 40 ns | | 117.1 to 135.3 | | ns | duty bench, CI run |
+| supply current at 1.6 GHz into 100 fF, ten samples | | 0.5883 to 0.5933 | | mA | duty bench, CI run |
 
 The duty bench holds the control node at vdd/2 through a switch until 40 ns (20 ns in the nominal
 runs by hand, when the ILFD was started by a kick), so its settling figures hold for that start. From the operating point the OTA slews its 4.2 pF for 200 to 400 ns
@@ -311,10 +311,10 @@ and DAC (README, Release check); it has not been run since.
 
 | plot | what it shows | run |
 |---|---|---|
-| plots/vco_tuning.png | every band code against vctrl at each corner | vco bench at each corner, CI run of 440b481 |
-| plots/lock_tt.png, plots/settle_tt.png | the ten transistor cycles and the settling run against the model | loop bench at tt, CI run of 440b481 |
-| plots/phase_noise_tt.png | output phase noise by source at tt, model | model bench at tt, CI run of 440b481 |
-| plots/spread_profile_tt.png | output frequency over one triangle, model against the programmed words | model bench at tt, CI run of 440b481 |
+| plots/vco_tuning.png | every band code against vctrl at each corner | vco bench at each corner, CI run of e2156b7 |
+| plots/lock_tt.png, plots/settle_tt.png | the ten transistor cycles and the settling run against the model | loop bench at tt, CI run of e2156b7 |
+| plots/phase_noise_tt.png | output phase noise by source at tt, model | model bench at tt, CI run of e2156b7 |
+| plots/spread_profile_tt.png | output frequency over one triangle, model against the programmed words | model bench at tt, CI run of e2156b7 |
 | plots/ilfd_layout.png, plots/ilfd_dac_layout.png | the drawn ILFD and its DAC | `make layout-plots` |
 
 `make plots` draws the first three kinds from the benches' printed figures (plots/draw.py).
