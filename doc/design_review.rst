@@ -350,8 +350,9 @@ finding's state. Those still open stand in signoff/pending under the key named.
        doc/failures/ilfd-replica-budget-line.md) and the crossings (pending) are open. At ss_hot
        the lower edge leaves 2.0 MHz to its row: code 6, which the calibration ends on at 3.222
        GHz, starts from the seed and locks only from 3.0980 GHz, each code up costs about 12 MHz,
-       and the start, not the hold range (3.0607 GHz), sets the edge (README, ILFD start,
-       injection and coils). No ILFD size changed, so the cells were not redrawn.
+       and the start, not the hold range (3.0607 GHz), sets the edge. The window there holds code
+       12, which slips but counts within 1 of the locked codes, so the small steps already move the
+       chosen code by one (README, ILFD start, injection and coils). No ILFD size changed, so the cells were not redrawn.
      - ilfd bench at every corner (ilfd_start, gate_amp_v, replica_headroom_v, dac_step_counts_min;
        CI run of e2156b7); ilfd, duty and mmd benches at the four crossings on the drawn ILFD
        (doc/crossings.md).

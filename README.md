@@ -31,7 +31,8 @@ its three planted faults were caught, and the layout fault was caught in signoff
 two stretch rows, which gate nothing, cold_start misses at every corner and jitter_stretch misses
 at ff_cold (1.898 ps against 1.8). signoff/pending lists everything not met: three block figures
 that stand after three or more recorded attempts (the ILFD's DAC steps, the budget line of its
-injection gate, Kvco flatness), the misses at the crossings and CI's CPU time.
+injection gate, Kvco flatness), the misses at the crossings, the ILFD's kick in the loop and power
+benches and CI's CPU time.
 doc/datasheet.md is the datasheet, and the release check below gives what `signoff run --release`
 left open when it last ran.
 
@@ -59,11 +60,12 @@ The open items of signoff/pending after the CI run named in Status:
 
 | item | state | why it is still open |
 |---|---|---|
-| sarild:spec:ilfd_dac_step (the project's own row) | smallest live step 1.00, 0.73 and 0.69 counts (6.23, 4.54 and 4.33 MHz) at tt, ss_hot and ff_cold against 3 counts (19 MHz) | the usable vtune span covers only 140 to 290 MHz of map; seven recorded attempts (doc/failures/ilfd-dac-steps.md). No false window forms, because every counted code inside the windows locks from the seed |
+| sarild:spec:ilfd_dac_step (the project's own row) | smallest live step 1.00, 0.73 and 0.69 counts (6.23, 4.54 and 4.33 MHz) at tt, ss_hot and ff_cold against 3 counts (19 MHz) | the usable vtune span covers only 140 to 290 MHz of map; seven recorded attempts (doc/failures/ilfd-dac-steps.md). A code that slips can still count within 1 of the locked codes: code 12 at 3.222 GHz at ss_hot widened that window by one code and moved the code chosen there from 5 to 6 |
 | ilfd-replica-budget | 1.884 V against 1.71 V at ss, 1.71 V, -40 C | vtune_max + Vgs of the injection gate's replica + 0.25 V; three recorded attempts (doc/failures/ilfd-replica-budget-line.md). The replica keeps 0.186 to 0.219 V of headroom at the signoff corners |
 | vco-kvco-flatness | 8.45, 10.48 and 17.12 % against 10 %; 28.4 % at ss, 1.71 V, -40 C | the swing follows the flat tail reference; the attempts in doc/failures/vco-kvco-roll-off.md and doc/failures/vco-kvco-swing.md |
 | crossings | lower lock edge 3.1249, 3.1636, 3.1623 and 3.1072 GHz against 3.10 at the four crossings; the MMD's speed margin 12 % at ss, 1.71 V, -40 C | on the drawn ILFD from the seed the core is weak at three crossings and the map high at the fourth, and the small DAC steps keep the chosen codes close (doc/crossings.md); the duty and mmd benches pass at all four |
-| ci-cpu-budget | 281.6 CPU-minutes against 200 (CI run named in Status) | every count probe of the ilfd bench's three calibrations starts from the seed, and the windows span 11 to 13 codes because the DAC steps are small; next cuts in doc/failures/ci-cpu-budget.md |
+| ci-cpu-budget | 281.6 CPU-minutes against 200 (CI run named in Status) | every count probe of the ilfd bench's three calibrations starts from the seed, and the windows span 10 to 13 codes because the DAC steps are small; next cuts in doc/failures/ci-cpu-budget.md |
+| loop-ilfd-start | the loop and power benches start the ILFD with a 0.8 pC kick | part of their preset start near lock; the start from rest at every calibrated code is judged by ilfd_start; moving them to the seed changes their release timing and has not been run |
 
 ## Results
 
@@ -278,9 +280,11 @@ sweep down to 3.0607 GHz but starts from the seed and locks within 160 ns only d
 where it starts at 129 to 146 ns. The margin at ss_hot is therefore budgeted against both the start
 and the DAC step. Code 6, which the calibration ends on at 3.222 GHz because the window there runs
 from 0 to 12, locks from 3.0980 GHz and leaves 2.0 MHz; each code up moves the lower edge by about
-12 MHz there (code 5 to 6). The calibration takes the window's middle, rounded down, so a window
-two codes wider at 3.222 GHz (0 to 14) would end on code 7, whose edge lies near 3.110 GHz if the
-step holds, and would miss the row. A larger DAC step (ilfd_dac_step, open) shortens the windows and moves the codes chosen at
+12 MHz there (code 5 to 6). Code 12 does not lock at 3.222 GHz (it slips, period ratio 1.98885),
+but it counts 258 against 257 for the locked codes and so widens the window by one code. The
+calibration takes the window's middle, rounded down, so without it the window would end on code 5
+(3.0859 GHz, 14.1 MHz of margin), and a window one more code wider (0 to 14) would end on code 7,
+whose edge lies near 3.110 GHz if the step holds, and would miss the row. A larger DAC step (ilfd_dac_step, open) shortens the windows and moves the codes chosen at
 the three frequencies apart, which is what widens this margin.
 
 ## The closed loop

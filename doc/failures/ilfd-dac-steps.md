@@ -53,3 +53,7 @@ The attempts below changed the extracted netlist by hand (varactor fingers, MIM 
 | ff_passives_high | 1596 to 1744 | 11 | 32.2 | 0.62 to 1.29 | 11 |
 
 With 320 um every map reaches 1.58 to 1.61 GHz, the passives low included, and 1.596 GHz falls at code 8 at tt. Codes that do not oscillate alone still start and lock from the seed under injection (see the note on start-up margin). With the tuned buffer, however, they also lock at all three calibration frequencies, so at ss_hot the windows grew to codes 0 to 13 and 0 to 14 and their middles (codes 6 and 7, 1512 and 1522 MHz free-running) sit far below the target. The ilfd bench (benches/ilfd.py with the seed, run by hand on the extracted ILFD with 64 varactor fingers, ss_hot, 22 December 2026) found both codes locked down to 3.06 GHz, but code 6 locked at 3.228 GHz and not at 3.293 GHz, and code 7 did not start at 3.301 GHz (see the note on seeds that do not start far from the free-running frequency). With 280 um, code 6 locks at 3.10 and 3.30 GHz there. The smallest steps are still under 19 MHz at six of the seven corners, most of them at the low end of the map, where the varactors are fully inverted. Around the codes that the windows use the steps are 21 to 36 MHz at tt, ff_cold, ss_cold_low and ff_passives_high, but 13 to 14 MHz at ss_hot and ff_hot_low and 8.5 MHz with the passives low. Steps of 19 MHz at every corner need a map of about 285 MHz where the varactors tune, and the first two attempts show that the share that gives it moves the calibrated codes below inversion, where the lock range is lost.
+
+## With the probes from the seed
+
+The CI run of e2156b7 (2026-12-23) started every count probe from the seed. No window formed from unlocked codes alone, but the ends still took in codes that slip. At ss_hot, code 12 at 3.222 GHz did not lock (period ratio 1.98885, 60 degrees of drift over the judged cycles) and counted 258 against 257 for codes 0 to 11, so the window ran from 0 to 12 and the calibration ended on code 6 instead of 5. Code 6 locks from the seed from 3.0980 GHz and code 5 from 3.0859 GHz, so this one count costs 12 MHz of the lower lock margin, which is 2.0 MHz at ss_hot. At the crossing ff_hot_low, code 8 at 3.192 GHz did the same (ilfd bench, crossing run of 2026-12-23). Steps of 3 counts would keep a slipping neighbour out of the window.
