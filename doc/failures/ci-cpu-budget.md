@@ -274,3 +274,5 @@ ilfd bench, largest first:
   time.
 
 The CI of e2156b7, which starts the duty bench's ILFD from the seed and runs it to 320 ns (see the note "Duty bench: the ILFD started by a kick"), ran with nothing beside it on a clean clone (empty HOME, 8 cores, 2026-12-23). It ended green in 47 minutes 44 s and 281.6 CPU-minutes. Every row's figure was the same as in the run of 440b481 except the duty bench's. The ilfd bench took 100.5 CPU-minutes (1774, 2986 and 1272 CPU-seconds), so the crossing runs had added about 5 % to it. The duty bench took 19.2 CPU-minutes against 17.3, because its runs are 320 ns long instead of 270 ns.
+
+The CI of 6d5f243, which changed only documents, ran on a clean clone straight after (empty HOME, 8 cores, nothing beside it, 2026-12-23). It ended green with the same figure in every row, in 51 minutes 50 s and 325.8 CPU-minutes, 16 % above the run of e2156b7 on the same decks (the ilfd bench took 2079, 3269 and 1566 CPU-seconds against 1774, 2986 and 1272).
