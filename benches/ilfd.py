@@ -139,8 +139,12 @@ XMCP ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 """
 
 
-def chain(code, cell="ilfd"):
+def chain(code, cell="ilfd", converter=True):
     bits = [(code >> bit) & 1 for bit in range(4)]
+    load = f"""XCML outp outn odcc ommd ib_cml vdd 0 cml2cmos
+CLD odcc 0 {LOAD_FF}f
+CLM ommd 0 {LOAD_FF}f
+""" if converter else ""
     return f"""
 XBUF inp inn inj injd ib_buf vddb 0 vco_buf
 XBUFLOAD inj injd vddb vco_buf_load
@@ -151,10 +155,7 @@ VC3 c3 0 {{{bits[3]}*vdd}}
 VC2 c2 0 {{{bits[2]}*vdd}}
 VC1 c1 0 {{{bits[1]}*vdd}}
 VC0 c0 0 {{{bits[0]}*vdd}}
-XCML outp outn odcc ommd ib_cml vdd 0 cml2cmos
-CLD odcc 0 {LOAD_FF}f
-CLM ommd 0 {LOAD_FF}f
-"""
+{load}"""
 
 
 def set_code(code, vdd):
@@ -197,7 +198,7 @@ CHOLD vhold 0 100p
 KICK = "IKICK 0 ta pulse(0 5m 0 10p 10p 300p 1)"  # free-running map only
 
 
-def ilfd_circuit(code, source, amplitude, common, resistance, start):
+def ilfd_circuit(code, source, amplitude, common, resistance, start, converter=True):
     """The chain of a lock probe: SOURCE is a fixed frequency or a B-source phase expression."""
     if isinstance(source, float):
         drive = (f"VSP sp 0 sin({common:.4f} {amplitude:.4f} {source:.6g})\n"
@@ -211,7 +212,7 @@ def ilfd_circuit(code, source, amplitude, common, resistance, start):
 {drive}
 RSP sp inp {resistance:.1f}
 RSN sn inn {resistance:.1f}
-{chain(code)}
+{chain(code, converter=converter)}
 {start}
 {HOLD}
 .option method=trap

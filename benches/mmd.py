@@ -1,13 +1,12 @@
 """The VCO buffer and the ILFD drive CML2CMOS and the multi-modulus divider at one corner, with the ratio through kit buffers."""
 
-import re
-
 import numpy as np
 
 from benches.duty import preset, run_bench
-from benches.ilfd import SEED_AT_NS, START_NS, Bench, ilfd_circuit, seed
+from benches.ilfd import START_NS, Bench, ilfd_circuit
 from benches.loop_behavioural import BRIDGE_EDGE, RATIO_FRAC, RATIO_INT, REF_PERIOD, TARGET_HZ
 from sarild import mash, mmd
+from sarild.ilfd import SEED_AT_NS, seed
 from sarild.measure import MeasureError, crossings
 from sarild.spice import corner, kit_cells, read_wrdata, run, workdir
 
@@ -68,19 +67,13 @@ def bit_sources(change_times, ratios):
     return "\n".join(lines)
 
 
-# The ilfd bench's chain ends in a CML2CMOS of its own on the common supply,
-# which is dropped here so that the converter below carries the ILFD outputs
-# alone and its current can be read.
-CHAIN_CONVERTER = re.compile(r"^(XCML|CLD|CLM)\s.*\n", re.M)
-
-
 def ilfd_drive(code, amplitude, common, resistance):
-    """The VCO buffer, its load and the ILFD at CODE as the ilfd bench's lock probe drives them, from its seed."""
-    circuit = ilfd_circuit(code, float(TARGET_HZ), amplitude, common, resistance, seed(TARGET_HZ, 0))
-    circuit, removed = CHAIN_CONVERTER.subn("", circuit)
-    if removed != 3:
-        raise MeasureError("the ilfd bench's chain no longer ends in one CML2CMOS and its two loads")
-    return circuit
+    """The VCO buffer, its load and the ILFD at CODE as the ilfd bench's lock probe drives them, from its seed.
+
+    The chain's own CML2CMOS is left out, so that the converter below carries
+    the ILFD outputs alone and its current can be read.
+    """
+    return ilfd_circuit(code, float(TARGET_HZ), amplitude, common, resistance, seed(TARGET_HZ, 0), converter=False)
 
 
 def divider_deck(cells, drive, stop, change_times, ratios):
